@@ -1,0 +1,196 @@
+"""Post script of the whole-circuit benches: reads the waveforms a deck wrote and prints figures.
+
+    python3 benches/post.py BENCH [RUN_DIR]
+
+RUN_DIR defaults to $SIGNOFF_DIR (the sign-off tool's run folder); the deck wrote BENCH.dat there
+(wrdata with wr_singlescale and wr_vecnames). The corner's temperature comes from $SIGNOFF_TEMP.
+Figures are printed as `name = number`, under the names the locked rows use. Anything that can't
+be measured, and a circuit that is not in the state the figure assumes (kick or fast still high,
+vr's period average still moving), exits non-zero with the reason: the run then fails.
+
+The time constants below (settle-in, steps, plateaus) are the decks' own; each deck names them
+in its header comment.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, check_low, check_steady, mean_over, moving_average,  # noqa: E402
+                     overshoot_pct, ripple_pct, settling_time, step_overshoot_pct, worst_of)
+
+T = 1e-6                 # clock period (1 MHz)
+I_NOM = 20e-9            # the specification's output current at 300.15 K
+LOGIC_LOW = 0.2          # kick and fast count as low below this (V)
+OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
+STATE = ["v(xdut.vr)", "v(xdut.kick)", "v(xdut.fast)"]
+# The reference copy of the power-up decks (benches/inc/reference.spice).
+REF_OUTPUTS = ["i(vm0r)", "i(vm1r)", "i(vm2r)", "i(vm3r)"]
+REF_STATE = ["v(xref.vr)", "v(xref.kick)", "v(xref.fast)"]
+
+
+def say(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def whole_end(t):
+    """The last whole-period boundary inside the data."""
+    return math.floor(t[-1] / T + 1e-6) * T
+
+
+def steady_state(d, t_end, periods=20, dut="xdut", tag=""):
+    """Refuse to measure unless kick and fast are low and vr's period average has stopped moving.
+
+    Returns the window (t0, t1) of the last `periods` whole periods before t_end.
+    """
+    t = d["time"]
+    t0 = t_end - periods * T
+    say(f"{tag}kick_max_v", check_low(t, d[f"v({dut}.kick)"], t0, t_end, LOGIC_LOW))
+    say(f"{tag}fast_max_v", check_low(t, d[f"v({dut}.fast)"], t0, t_end, LOGIC_LOW))
+    say(f"{tag}vr_mv", 1e3 * check_steady(t, d[f"v({dut}.vr)"], T, t_end, n=5, rel_tol=2e-3))
+    return t0, t_end
+
+
+def output_figures(d, t0, t1, temp_c):
+    """Iref (out0, period-averaged), the worst output against 20 nA x T/300.15 K, and ripple."""
+    t = d["time"]
+    target = I_NOM * (temp_c + 273.15) / 300.15
+    currents = [mean_over(t, d[name], t0, t1) for name in OUTPUTS]
+    for k, value in enumerate(currents):
+        say(f"iout{k}_nA", 1e9 * value)
+    say("iref_nA", 1e9 * currents[0])
+    say("iout_dev_pct", worst_of([100.0 * (value / target - 1.0) for value in currents]))
+    say("ripple_pct", ripple_pct(t, d["i(vm0)"], t0, t1))
+    return currents[0]
+
+
+def main_bench(run, temp_c):
+    d = read(run / "main.dat", OUTPUTS + STATE + ["i(vsup)"])
+    t0, t1 = steady_state(d, whole_end(d["time"]))
+    output_figures(d, t0, t1, temp_c)
+    say("iq_nA", -1e9 * mean_over(d["time"], d["i(vsup)"], t0, t1))
+
+
+def ptat_bench(run, _temp_c):
+    """Four temperatures, each a steady state as main: the worst of (Iref/T)/(Iref/T at 27 C) - 1."""
+    per_kelvin = {}
+    for temp in (0, 27, 50, 70):
+        d = read(run / f"ptat_{temp}.dat", OUTPUTS + STATE)
+        t0, t1 = steady_state(d, whole_end(d["time"]))
+        iref = mean_over(d["time"], d["i(vm0)"], t0, t1)
+        say(f"iref_{temp}c_nA", 1e9 * iref)
+        per_kelvin[temp] = iref / (temp + 273.15)
+    say("ptat_dev_pct", worst_of([100.0 * (per_kelvin[temp] / per_kelvin[27] - 1.0) for temp in (0, 50, 70)]))
+
+
+def power_up(run, name, t_ref, temp_c):
+    """Settling of the one-period average of out0 from t_ref, final over the last 20 us; then the
+    circuit must be in the state that main measures: kick and fast low, vr steady, ripple within
+    its limit, and Iref within 2 % of the steady-state run that the same deck made from .ic."""
+    d = read(run / f"{name}.dat", OUTPUTS + STATE + REF_OUTPUTS + REF_STATE)
+    t = d["time"]
+    t_end = whole_end(t)
+    say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, t_ref, final_window=20e-6, tol=0.02))
+    t0, t1 = steady_state(d, t_end)
+    final = mean_over(t, d["i(vm0)"], t0, t1)
+    say("final_nA", 1e9 * final)
+    ripple = ripple_pct(t, d["i(vm0)"], t0, t1)
+    say("final_ripple_pct", ripple)
+    r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
+    steady = mean_over(t, d["i(vm0r)"], r0, r1)
+    say("steady_nA", 1e9 * steady)
+    gap = 100.0 * (final / steady - 1.0)
+    say("final_vs_steady_pct", gap)
+    if abs(gap) > 2.0:
+        raise MeasureError(f"{name}: power-up ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
+                           f"steady state {steady * 1e9:.4g} nA reached from .ic: not the same state")
+    if ripple > 5.0:
+        raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
+
+
+def settle_bench(run, temp_c):
+    power_up(run, "settle", 0.0, temp_c)          # ramp 0 to vdd over 0..10 us; from the ramp's start
+
+
+def startup_bench(run, temp_c):
+    power_up(run, "startup", 1e-3, temp_c)        # ramp 0 to vdd over 0..1 ms; from the ramp's end
+
+
+def step_bench(run, _temp_c):
+    """Supply steps of +100 mV at 100 us and -100 mV at 250 us (100 ns edges); each settled value is
+    the mean over the last 20 us before the next event; the worst excursion of the moving average."""
+    d = read(run / "step.dat", OUTPUTS + STATE)
+    t, i = d["time"], d["i(vm0)"]
+    steady_state(d, 100e-6)
+    up = overshoot_pct(t, i, T, 100e-6, 230e-6, 250e-6)
+    down = overshoot_pct(t, i, T, 250e-6, 380e-6, 400e-6)
+    say("overshoot_up_pct", up)
+    say("overshoot_down_pct", down)
+    say("overshoot_pct", worst_of([up, down]))
+    say("kick_max_v", float(d["v(xdut.kick)"][t >= 100e-6].max()))
+    say("fast_max_v", float(d["v(xdut.fast)"][t >= 100e-6].max()))
+
+
+def line_bench(run, _temp_c):
+    """Plateaus at 1.62 V (to 100 us), 1.80 V (to 200 us), 1.98 V (to 300 us): Iref over the last
+    20 us of each; |I(1.98) - I(1.62)| / I(1.80) / 0.36 V."""
+    d = read(run / "line.dat", OUTPUTS + STATE)
+    t, i = d["time"], d["i(vm0)"]
+    levels = []
+    for volts, end in ((1.62, 100e-6), (1.80, 200e-6), (1.98, 300e-6)):
+        steady_state(d, end)
+        levels.append(mean_over(t, i, end - 20e-6, end))
+        say(f"iref_{int(round(volts * 100))}_nA", 1e9 * levels[-1])
+    say("line_pct_per_V", 100.0 * abs(levels[2] - levels[0]) / levels[1] / 0.36)
+
+
+def stab_bench(run, _temp_c):
+    """Clock 1.00 MHz to 1.05 MHz at 100 us: overshoot of the period-averaged vgp beyond its new
+    level, as a share of the step; the moving average spans one new period."""
+    d = read(run / "stab.dat", STATE + ["v(xdut.vgp)", "i(vm0)"])
+    t = d["time"]
+    steady_state(d, 100e-6)
+    new_period = 1.0 / 1.05e6
+    say("overshoot_pct", step_overshoot_pct(t, d["v(xdut.vgp)"], new_period, 100e-6,
+                                            (80e-6, 100e-6), (t[-1] - 40 * new_period, t[-1])))
+    say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 100e-6,
+                                                 (80e-6, 100e-6), (t[-1] - 40 * new_period, t[-1])))
+
+
+def mc_bench(run, temp_c):
+    d = read(run / "mc.dat", OUTPUTS + STATE)
+    t0, t1 = steady_state(d, whole_end(d["time"]), periods=10)
+    say("iref_nA", 1e9 * mean_over(d["time"], d["i(vm0)"], t0, t1))
+
+
+def read(path, columns):
+    from measure import read_wrdata
+    return read_wrdata(path, ["time"] + columns)
+
+
+BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
+           "step": step_bench, "line": line_bench, "stab": stab_bench, "mc": mc_bench}
+
+
+def run(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {{{'|'.join(BENCHES)}}} [RUN_DIR]")
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post.py: no run folder (give RUN_DIR or set SIGNOFF_DIR)")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise SystemExit("post.py: SIGNOFF_TEMP is not set")
+    try:
+        BENCHES[argv[1]](Path(folder), float(temp))
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    run(sys.argv)

@@ -1,0 +1,43 @@
+* ptat_amp: single-stage error amplifier that equalises the core's drains.
+*
+* A five-transistor OTA drives the gate (vcg) of its output device Mo, an nfet from out (vgp, the
+* core's PMOS diode M4) down to inp (vd2, the drain of M2): a regulated cascode. The OTA compares
+* inp with inn (vn, the drain of the diode M1) and raises vcg while inn > inp, so Mo holds
+* vd2 = vn, and M1 and M2 see the same drain voltage at every supply. The local loop (OTA, vcg,
+* Mo as a source follower into vd2) has one slow node, vcg, with Ccg; the source follower's pole
+* at vd2 lies some ten times above the loop's crossover. The core's beta-multiplier loop itself
+* is the classic one, M1 and M4 both diodes, so no node of the main loop has a gigaohm impedance.
+* While fast is high (start-up) a second tail device triples the tail current so that vcg rises
+* within microseconds and Mo can pass the core's regenerating current into vd2. The start-up holds
+* fast only while VR is below ~77 % of its target, so the boost never acts near the operating point.
+*
+* Ports: vdd vss inp inn out vbn fast  (inp = vd2, the regulated node; inn = vn, the reference;
+*        out = vgp; vbn = vn, the tail's mirror gate).  Budget: 10 nA at tt (tail 5 nA).
+.subckt ptat_amp vdd vss inp inn out vbn fast
+* --- tail: W=2 L=4 against the core's M1 (W=8 L=4 at 20 nA) gives 5 nA.
+XMt  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* --- boost while fast: W=4 L=4 adds 10 nA through a switch on fast.
+XMtb tb   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XMts tail fast tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* --- pair: W=20 L=2 (W/L 10, deep weak inversion) so the tail keeps >= 130 mV under vn; WL 40 um^2
+*     gives sigma(Vth) 0.53 mV each: the pair's offset (0.75 mV) is about 1.4 % of VR.
+XMpa nd  inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+XMpb vcg inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+* --- PMOS mirror load W=0.42 L=4: small gate (the node nd settles in ~1 us at a few nA); its
+*     mismatch only moves vd2 against vn by mV, which shifts M2's drain voltage, not VR.
+XMla nd  nd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMlb vcg nd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* --- output device Mo: W=4 L=1, 20 nA in weak inversion; gm ~ 0.55 uS into vd2 (~0.15 pF) puts
+*     the follower's pole near 500 kHz.
+XMo  out vcg inp vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* --- Ccg: 0.1 pF MIM (7 x 7 um) on vcg: unity gain of the local loop at gm/Ccg ~ 60 kHz.
+XCcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Estimated wire loads (removed when the block is drawn).
+Cw_tail tail vss 2f
+Cw_tb   tb   vss 1f
+Cw_nd   nd   vss 2f
+Cw_vcg  vcg  vss 3f
+Cw_out  out  vss 3f
+Cw_inp  inp  vss 3f
+Cw_inn  inn  vss 3f
+.ends ptat_amp

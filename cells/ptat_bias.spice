@@ -1,0 +1,15 @@
+* ptat_bias: clocked PTAT bias-current reference, top level. It only wires the five blocks.
+*
+*   clk -> ptat_clkgen -> phi1 phi1b phi2 phi2b -> ptat_core (C1 switched at fclk)
+*   ptat_amp equalises vd2 and vn and drives vgp; ptat_startup kicks vn from the zero-current state
+*   and holds fast (Rf bypassed, vgp pull-down on) until the loop is near balance;
+*   ptat_output filters vgp (Rf, Cf) and sinks four 20 nA outputs.
+*
+* Ports: vdd vss clk out0 out1 out2 out3. NMOS bulks at vss (the substrate), PMOS bulks at vdd.
+.subckt ptat_bias vdd vss clk out0 out1 out2 out3
+xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
+xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr    ptat_core
+xamp  vdd vss vd2 vn vgp vn fast                     ptat_amp
+xst   vdd vss vn vr vgp kick fast                    ptat_startup
+xout  vdd vss vgp fast out0 out1 out2 out3           ptat_output
+.ends ptat_bias

@@ -1,0 +1,118 @@
+* ptat_output: ripple filter on the mirror gate and cascoded four-output NMOS mirror of ptat_bias
+*
+* What it does
+*   vgp, the gate of the core's PMOS mirror (M3/M4: one pfet_01v8 W=2 L=20 each, 20 nA, VSG about
+*   1.0 V), carries a 1 MHz ripple of a few mV from the switched C1. Rf (a series stack of
+*   long-channel nfets, gates at vdd) and Cf (MIM, vgpf to vdd) low-pass it into vgpf. Rf's VGS is
+*   vdd - vgp = VSG of the mirror, so Rf tracks the mirror at every supply and corner. While fast is
+*   high an nfet bypasses Rf, so the loop powers up without waiting for tau_f.
+*   M5, a copy of the core's mirror unit on vgpf, feeds the diode M6; M6 and the four output
+*   devices run at the same VDS, set by cascodes whose gate vcn comes from a small bias branch, so
+*   out0..out3 each sink 20 nA from 0.4 V up to vdd.
+*
+* Ports  vdd vss vgp fast out0 out1 out2 out3
+*   vgp   in   gate of the core's PMOS mirror (vdd-referred; loaded here only by Rf to vgpf)
+*   fast  in   0 or vdd; high bypasses Rf (power-up)
+*   outN  out  20 nA sinks (current into the pin), 0.4 V to vdd
+*
+* Budget  about 30 nA from vdd, the 80 nA delivered excluded: M5 branch 20 nA, vcn bias about 6 nA.
+*   Ripple: tau_f = Rf*(Cf + gate loads on vgpf) in 3 to 15 us at every corner, so that 1 MHz on
+*   vgp drops by 20x or more at vgpf (and by a further ~10x at the outputs through the vgn pole).
+*   Mismatch (kit Pelgrom figures): M5 against an ideal copy of the mirror gate 1.45 % (0.93 mV,
+*   gm/ID 15.6 /V at tt), M6 and each output 0.87 % (0.38 mV, 23 /V): an output against the core's
+*   gate 1.9 % (sigma), output against output 1.2 %. M5 alone is near the 1.5 % aim, since it must
+*   be the core's unit; larger NMOS units would cut 0.87 % but slow power-up (vgn is charged by
+*   M5's 20 nA alone; 2 units per device doubled that lag from 47 to 82 us, see below).
+*
+* Supply steps: vgp and vgpf carry capacitance only to vdd (Cf, pfet gates, Rf's gates, and their
+*   wire loads, counted as routed over a vdd shield); vgn, vcn and the cascode nodes only to vss.
+*   Rf's channel has its depletion capacitance to the substrate, the one vss-referred load on the
+*   filter: a 100 mV step moves out0 by about 2.5 % for about tau_f (ad-hoc run, below).
+*
+* Runs (schematic, estimated wire loads; figures as printed):
+*   blk_output, signoff sim, corners tt / ss_cold / ff_hot:
+*     tauf_us 6.00 / 5.34 / 7.94, tauf_fast_us 0.031 / 0.031 / 0.037, rf_mohm 3.82 / 3.11 / 5.59,
+*     ripple_att 61.6 / 48.8 / 107.8, iout_dev_pct 0.24 / 0.03 / 0.46, icompl_pct 0.18 / 0.14 / 0.24,
+*     iblock_nA 26.2 / 28.1 / 25.1
+*   blk_output deck, ad hoc on the kit's model sections (not by signoff), crossings:
+*     ss 1.62 V 0 C cap low tauf_us 4.60; ff 1.62 V 70 C cap low 6.39, cap high 7.44;
+*     ff 1.62 V 0 C cap low 3.68 (ripple_att 28.8); ss 1.98 V 70 C cap high 11.60
+*   ad hoc, tt: 40-seed mismatch run with the emulated core's unit as a second draw: out sigma 2.47 %,
+*     out0 - out1 sigma 1.31 %; power-up with an ideal core (vdd 0 to 1.8 V in 10 us, fast high to
+*     30 us): out0 within 2 % at 47 / 48 / 46 us (tt / ss_cold / ff_hot settings); 100 mV supply
+*     steps, 100 ns edges (ideal core): out0 peaks +2.6 % / -2.5 % (tt), +2.8 % / -2.5 % (ss, 1.62 V)
+*
+.subckt ptat_output vdd vss vgp fast out0 out1 out2 out3
+*
+* --- ripple filter: Rf = 7 nfet 0.5/20 in series (0.44 to 0.80 Mohm each at the three corners),
+* gates at vdd so VGS = VSG(M3); W=0.5, not 0.42: an nfet 0.42/20 at ss made ngspice's operating
+* point fail (gmin and source stepping) in a one-device test deck
+XMR1 vgp  vdd rf1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 1 of 7
+XMR2 rf1  vdd rf2  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 2
+XMR3 rf2  vdd rf3  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 3
+XMR4 rf3  vdd rf4  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 4
+XMR5 rf4  vdd rf5  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 5
+XMR6 rf5  vdd rf6  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 6
+XMR7 rf6  vdd vgpf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Rf unit 7
+* bypass: about 20 kohm at VGS = VSG(M3), so tau under 0.1 us while fast is high; small so that
+* its channel charge (about 0.1 fC) and overlap (about 0.1 fF) barely move vgpf when fast falls
+XMBY vgp  fast vgpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Rf bypass
+* Cf: 22x22 um MIM, about 1 pF (+/-12 % by corner); top plate on vgpf, bottom plate (m3) on vdd
+XCF  vgpf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cf
+*
+* --- M5 copy and M6 diode (cascoded alike, so M6 sees the outputs' VDS) ---------------------------
+XM5  vgn  vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as M3/M4: 1:1 copy, 20 nA (a 2x2 series-parallel stack of it gave +5.7 %)
+XMC6 vgn  vcn  x6   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of M6, as the outputs'; diode taken at its drain
+XM6  x6   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/20: sigma 0.38 mV, gm/ID 23 /V; vgn gate load sets the power-up lag
+*
+* --- four output sinks, each a copy of M6 under a copy of MC6 ---------------------------------------
+XMC0 out0 vcn  x0   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: W/L 2, weak inversion, low VGS
+XMO0 x0   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out0 sink, copy of M6
+XMC1 out1 vcn  x1   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMO1 x1   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out1 sink
+XMC2 out2 vcn  x2   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMO2 x2   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 sink
+XMC3 out3 vcn  x3   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMO3 x3   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out3 sink
+*
+* --- cascode bias: about 6 nA from vgpf into a weak diode --------------------------------------------
+* In weak inversion the sinks' VDS is x = UT ln((Ib/I)(S_cascode/S_diode)) = UT ln(0.3*320), 4.6 UT;
+* the narrow diode sits nearer moderate inversion, and x runs at 0.14 to 0.17 V (about 6 UT): it
+* scales with UT, so each sink keeps 1-exp(-x/UT) near 0.998 at every temperature.
+XMBP1 bp1 vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 narrow units in series: about 6 nA
+XMBP2 bp2 vgpf bp1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pfet 2
+XMBP3 vcn vgpf bp2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pfet 3
+XMBN1 vcn vcn  bn1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode stack, W/L 0.5/80: vcn = VGS(MCn) + x
+XMBN2 bn1 vcn  bn2  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode stack 2
+XMBN3 bn2 vcn  bn3  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode stack 3
+XMBN4 bn3 vcn  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode stack 4
+*
+* --- estimated wire loads, to be removed when the block is drawn ------------------------------------
+* (vgp and vgpf to vdd: routed over a vdd shield, so that they stay vdd-referred; all else to vss)
+Cw_vgp  vgp  vdd 3f
+Cw_vgpf vgpf vdd 3f
+Cw_rf1  rf1  vss 1f
+Cw_rf2  rf2  vss 1f
+Cw_rf3  rf3  vss 1f
+Cw_rf4  rf4  vss 1f
+Cw_rf5  rf5  vss 1f
+Cw_rf6  rf6  vss 1f
+Cw_vdd  vdd  vss 5f
+Cw_fast fast vss 2f
+Cw_vgn  vgn  vss 5f
+Cw_vcn  vcn  vss 4f
+Cw_x6   x6   vss 1f
+Cw_x0   x0   vss 1f
+Cw_x1   x1   vss 1f
+Cw_x2   x2   vss 1f
+Cw_x3   x3   vss 1f
+Cw_out0 out0 vss 3f
+Cw_out1 out1 vss 3f
+Cw_out2 out2 vss 3f
+Cw_out3 out3 vss 3f
+Cw_bp1  bp1  vss 1f
+Cw_bp2  bp2  vss 1f
+Cw_bn1  bn1  vss 1f
+Cw_bn2  bn2  vss 1f
+Cw_bn3  bn3  vss 1f
+.ends ptat_output

@@ -1,6 +1,6 @@
 * mc: one mismatch sample (the sign-off tool draws the seeds) at tt, 27 C
 *
-* As main, from design values (.ic), 80 us settle-in, then Iref over the last 10 whole periods;
+* As main, from design values (.ic), 150 us settle-in, then Iref over the last 10 whole periods;
 * benches/post.py mc checks kick, fast and vr's steady state first.
 .include ../cells/ptat_bias.spice
 .include inc/harness.spice
@@ -11,7 +11,7 @@ Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)
 set wr_singlescale
 set wr_vecnames
 save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
-tran 2n 90u 0 20n
+tran 2n 160u 0 20n
 wrdata mc.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
 .endc
 .end

@@ -43,15 +43,18 @@ def whole_end(t):
 
 
 def steady_state(d, t_end, periods=20, dut="xdut", tag=""):
-    """Refuse to measure unless kick and fast are low and vr's period average has stopped moving.
+    """Refuse to measure unless kick and fast are low and the period averages of vr and of out0
+    have stopped moving (the last 5 periods against the 5 before, within 0.2 %).
 
     Returns the window (t0, t1) of the last `periods` whole periods before t_end.
     """
     t = d["time"]
     t0 = t_end - periods * T
+    out0 = "i(vm0)" if dut == "xdut" else "i(vm0r)"
     say(f"{tag}kick_max_v", check_low(t, d[f"v({dut}.kick)"], t0, t_end, LOGIC_LOW))
     say(f"{tag}fast_max_v", check_low(t, d[f"v({dut}.fast)"], t0, t_end, LOGIC_LOW))
     say(f"{tag}vr_mv", 1e3 * check_steady(t, d[f"v({dut}.vr)"], T, t_end, n=5, rel_tol=2e-3))
+    check_steady(t, d[out0], T, t_end, n=5, rel_tol=2e-3)
     return t0, t_end
 
 
@@ -120,28 +123,56 @@ def startup_bench(run, temp_c):
     power_up(run, "startup", 1e-3, temp_c)        # ramp 0 to vdd over 0..1 ms; from the ramp's end
 
 
+def late_case(run, temp_c):
+    """Clock's first edge at 60 us, 50 us after the ramp's end: out0's highest one-period average
+    between the ramp's end and the clock, against the target; then settling from the clock."""
+    d = read(run / "late.dat", OUTPUTS)
+    tk, m = moving_average(d["time"], d["i(vm0)"], T)
+    before = m[(tk >= 10e-6 + T) & (tk <= 60e-6)]
+    if before.size == 0:
+        raise MeasureError("late: no one-period average between the ramp's end and the clock")
+    say("noclock_max_nA", 1e9 * float(before.max()))
+    say("target_nA", 1e9 * I_NOM * (temp_c + 273.15) / 300.15)
+    power_up(run, "late", 60e-6, temp_c)
+
+
+def stop_case(run, temp_c):
+    """Clock held low from 150 us to 250 us: out0's highest one-period average while stopped
+    against its steady value before; then settling from the clock's return."""
+    d = read(run / "stop.dat", OUTPUTS + STATE)
+    t = d["time"]
+    t0, t1 = steady_state(d, 150e-6)
+    steady = mean_over(t, d["i(vm0)"], t0, t1)
+    tk, m = moving_average(t, d["i(vm0)"], T)
+    during = m[(tk >= 150e-6 + T) & (tk <= 250e-6)]
+    say("before_nA", 1e9 * steady)
+    say("stopped_max_nA", 1e9 * float(during.max()))
+    say("stopped_min_nA", 1e9 * float(during.min()))
+    power_up(run, "stop", 250e-6, temp_c)
+
+
 def step_bench(run, _temp_c):
-    """Supply steps of +100 mV at 100 us and -100 mV at 250 us (100 ns edges); each settled value is
+    """Supply steps of +100 mV at 150 us and -100 mV at 300 us (100 ns edges); each settled value is
     the mean over the last 20 us before the next event; the worst excursion of the moving average."""
     d = read(run / "step.dat", OUTPUTS + STATE)
     t, i = d["time"], d["i(vm0)"]
-    steady_state(d, 100e-6)
-    up = overshoot_pct(t, i, T, 100e-6, 230e-6, 250e-6)
-    down = overshoot_pct(t, i, T, 250e-6, 380e-6, 400e-6)
+    steady_state(d, 150e-6)
+    up = overshoot_pct(t, i, T, 150e-6, 280e-6, 300e-6)
+    down = overshoot_pct(t, i, T, 300e-6, 430e-6, 450e-6)
     say("overshoot_up_pct", up)
     say("overshoot_down_pct", down)
     say("overshoot_pct", worst_of([up, down]))
-    say("kick_max_v", float(d["v(xdut.kick)"][t >= 100e-6].max()))
-    say("fast_max_v", float(d["v(xdut.fast)"][t >= 100e-6].max()))
+    say("kick_max_v", float(d["v(xdut.kick)"][t >= 150e-6].max()))
+    say("fast_max_v", float(d["v(xdut.fast)"][t >= 150e-6].max()))
 
 
 def line_bench(run, _temp_c):
-    """Plateaus at 1.62 V (to 100 us), 1.80 V (to 200 us), 1.98 V (to 300 us): Iref over the last
+    """Plateaus at 1.62 V (to 150 us), 1.80 V (to 300 us), 1.98 V (to 450 us): Iref over the last
     20 us of each; |I(1.98) - I(1.62)| / I(1.80) / 0.36 V."""
     d = read(run / "line.dat", OUTPUTS + STATE)
     t, i = d["time"], d["i(vm0)"]
     levels = []
-    for volts, end in ((1.62, 100e-6), (1.80, 200e-6), (1.98, 300e-6)):
+    for volts, end in ((1.62, 150e-6), (1.80, 300e-6), (1.98, 450e-6)):
         steady_state(d, end)
         levels.append(mean_over(t, i, end - 20e-6, end))
         say(f"iref_{int(round(volts * 100))}_nA", 1e9 * levels[-1])
@@ -149,16 +180,16 @@ def line_bench(run, _temp_c):
 
 
 def stab_bench(run, _temp_c):
-    """Clock 1.00 MHz to 1.05 MHz at 100 us: overshoot of the period-averaged vgp beyond its new
+    """Clock 1.00 MHz to 1.05 MHz at 150 us: overshoot of the period-averaged vgp beyond its new
     level, as a share of the step; the moving average spans one new period."""
     d = read(run / "stab.dat", STATE + ["v(xdut.vgp)", "i(vm0)"])
     t = d["time"]
-    steady_state(d, 100e-6)
+    steady_state(d, 150e-6)
     new_period = 1.0 / 1.05e6
-    say("overshoot_pct", step_overshoot_pct(t, d["v(xdut.vgp)"], new_period, 100e-6,
-                                            (80e-6, 100e-6), (t[-1] - 40 * new_period, t[-1])))
-    say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 100e-6,
-                                                 (80e-6, 100e-6), (t[-1] - 40 * new_period, t[-1])))
+    say("overshoot_pct", step_overshoot_pct(t, d["v(xdut.vgp)"], new_period, 150e-6,
+                                            (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
+    say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 150e-6,
+                                                 (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
 
 
 def mc_bench(run, temp_c):
@@ -173,7 +204,8 @@ def read(path, columns):
 
 
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
-           "step": step_bench, "line": line_bench, "stab": stab_bench, "mc": mc_bench}
+           "step": step_bench, "line": line_bench, "stab": stab_bench, "mc": mc_bench,
+           "late": late_case, "stop": stop_case}
 
 
 def run(argv):

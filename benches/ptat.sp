@@ -1,6 +1,6 @@
 * ptat: Iref at 0, 27, 50 and 70 C at the corner's process and supply, each as main
 *
-* Four transients from design values (.ic), 80 us settle-in each, Iref over the last 20 periods
+* Four transients from design values (.ic), 150 us settle-in each, Iref over the last 20 periods
 * (benches/post.py ptat checks each steady state): ptat_dev_pct is the largest deviation of Iref/T
 * from its 27 C value.
 .include ../cells/ptat_bias.spice
@@ -14,7 +14,7 @@ set wr_vecnames
 save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
 foreach temp_c 0 27 50 70
   set temp = $temp_c
-  tran 2n 100u 0 20n
+  tran 2n 170u 0 20n
   wrdata ptat_{$temp_c}.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
 end
 .endc

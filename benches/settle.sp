@@ -10,6 +10,7 @@
 .include inc/reference.spice
 Vsup vsrc 0 pwl(0 0 10u {vdd})
 Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)
+Vckr ck01r 0 pulse(0 1 0 5n 5n 495n 1u)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -27,13 +27,13 @@ XM2h vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29}
 *     is a low-impedance node (1/gm ~ 3 MOhm), which keeps the loop to one slow node per branch.
 XM3  vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XM4  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* --- C1: four unit MIM caps (6.1 x 6.1 um, ~75 fF each at tt) in parallel, bottom plate at vss;
+* --- C1: four unit MIM caps (6.22 x 6.22 um, ~81 fF each at tt) in parallel, bottom plate at vss;
 *     units so that a binary trim can follow. Sized so that VR fclk C1 = 20 nA with VR from the
 *     core block bench at tt.
-XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
+XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
+XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
+XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
 * --- S1 (phi1: C1 to vr) and S2 (phi2: C1 to vss): transmission gates of minimum devices. At
 *     0 to 60 mV only the nfet half conducts (R ~ 20 kOhm, tau ~ 6 ns << 500 ns); minimum size keeps
 *     the channel charge (~0.6 fC) small against C1 VR (~16 fC).

@@ -63,17 +63,17 @@ XCF  vgpf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cf
 * --- M5 copy and M6 diode (cascoded alike, so M6 sees the outputs' VDS) ---------------------------
 XM5  vgn  vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as M3/M4: 1:1 copy, 20 nA (a 2x2 series-parallel stack of it gave +5.7 %)
 XMC6 vgn  vcn  x6   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of M6, as the outputs'; diode taken at its drain
-XM6  x6   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/20: sigma 0.38 mV, gm/ID 23 /V; vgn gate load sets the power-up lag
+XM6  x6   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/10: sigma 0.53 mV, gm/ID ~23 /V; vgn gate load (5 x 40 um^2) sets the power-up lag
 *
 * --- four output sinks, each a copy of M6 under a copy of MC6 ---------------------------------------
 XMC0 out0 vcn  x0   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: W/L 2, weak inversion, low VGS
-XMO0 x0   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out0 sink, copy of M6
+XMO0 x0   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out0 sink, copy of M6
 XMC1 out1 vcn  x1   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XMO1 x1   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out1 sink
+XMO1 x1   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out1 sink
 XMC2 out2 vcn  x2   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XMO2 x2   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 sink
+XMO2 x2   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 sink
 XMC3 out3 vcn  x3   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XMO3 x3   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out3 sink
+XMO3 x3   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out3 sink
 *
 * --- cascode bias: about 6 nA from vgpf into a weak diode --------------------------------------------
 * In weak inversion the sinks' VDS is x = UT ln((Ib/I)(S_cascode/S_diode)) = UT ln(0.3*320), 4.6 UT;

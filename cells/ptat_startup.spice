@@ -1,14 +1,14 @@
 * ptat_startup: current-sensed start-up of the beta-multiplier loop.
 *
-* Kick detector, node k: pulled up by a*I1 (an NMOS copy of vn, I1/14, through a PMOS mirror) plus a
+* Kick detector, node k: pulled up by a*I1 (an NMOS copy of vn, I1/7, through a PMOS mirror) plus a
 * small default Iw/10 (two stacked diode-connected long pfets), pulled down by b*I3 (a PMOS copy
-* of vgp, I3/7, through an NMOS mirror). With b = 2a, k is low whenever the mirror carries the
-* diode's current (I3 = I1, the operating point, at any current above the tiny default). At zero
-* current the default wins and Ck lifts k with the supply: the kick stack (16 long pfets in series)
-* feeds a limited current into vn, and a pull-down of 2 x I1 drains vgp. Since I1 = I3 + kick,
-* the kick holds until b*I3 > a*(I3 + kick), i.e. until the mirror itself carries about the kick
-* current, near target; then a*I1 falls by the kick's share and k drops cleanly. Nothing stays on
-* but the copies and Iw.
+* of vgp, I3/4, doubled through an NMOS mirror). With b ~ 3.5a, k is low whenever the mirror
+* carries the diode's current (I3 = I1, the operating point, at any current above the tiny
+* default). At zero current the default wins and Ck lifts k with the supply: the kick stack (16
+* long pfets in series) feeds a limited current into vn, and a pull-down set by a second stack
+* drains vgp. Since I1 = I3 + kick, the kick holds until b*I3 > a*(I3 + kick), i.e. until the
+* mirror itself carries about 40 % of the kick current; then a*I1 falls by the kick's share and
+* k drops cleanly. Nothing stays on but the copies and Iw.
 *
 * Release of fast from the loop itself (not from an absolute current): five long nfet units with
 * gate vn and source vr (a replica of M2) against one such unit with its source at vss (a replica
@@ -25,17 +25,18 @@
 XMw1 w1  w1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMw2 vss vss w1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMwk vdd k   w1  vdd ptat_startup_stack8 w=0.42
-* --- pull-up a*I1: Ma (W=0.5 L=3.5, a fourteenth of M1's W/L) sinks ~I1/14 from the PMOS
-*     mirror Mpa/Mpb, whose copy feeds k.
-XMa  pa  vn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* --- pull-up a*I1: Ma (W=1 L=3.5, a seventh of M1's W/L) sinks ~I1/7 from the PMOS mirror
+*     Mpa/Mpb, whose copy feeds k.
+XMa  pa  vn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XMpa pa  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMpb k   pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- pull-down b*I3: a PMOS copy of vgp (eight W=2 L=20 in series: ~I3/7; a single narrow pfet
-*     would carry as much as M3, the kit's pfet being stronger at W=0.42) into the nfet diode Mnd,
-*     copied 1:1 into k by Mk.
-XMc  vdd cd  vgp vdd ptat_startup_stack8 w=2
+* --- pull-down b*I3: a PMOS copy of vgp (four W=2 L=20 in series, M3's geometry, so the ratio
+*     stays near 1/4 from 1 to 170 nA, where a stack of narrow pfets drifts from 0.25 to 0.05, and
+*     its channel answers within ~2 us) into the nfet diode Mnd, copied into k by Mk1/Mk2: b ~ 0.5.
+XMc  vdd cd  vgp vdd ptat_startup_stack4 w=2
 XMnd cd  cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMk  k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMk1 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMk2 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * --- Ck: 12 fF MIM (2.3 x 2.3 um) from k to vdd: k follows the supply up at power-up; small, so
 *     that k answers the nA of its comparison within microseconds.
 XCk  vdd k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -48,12 +49,17 @@ XMi4 kick kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as
 *     kicking gives about 19 nA (ss, 1.62 V) to 55 nA (ff, 1.98 V); off, only leakage.
 XKa vdd ke kb vdd ptat_startup_stack8 w=0.42
 XKb ke  vn kb vdd ptat_startup_stack8 w=0.42
-* --- vgp pull-down while kicking: two units of M1's size (2 x I1) through a switch on kick, so
-*     the pF on vgp (mirror gates, Cf through the bypass) moves in microseconds. It ends with the
-*     kick, when the mirror carries about the kick current.
-XMb1 bst vn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-XMb2 bst vn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-XMbs vgp kick bst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* --- vgp pull-down while kicking: a second, shorter stack (eight W=0.42 L=20, gates at kb: about
+*     40 to 100 nA, ready within ~5 us) into the nfet diode Mbd; Mbm1..3 copy it three times onto
+*     vgp through a switch on kick (120 to 300 nA). Set by the
+*     stack, not by the core's current, so it cannot run away; it ends with the kick. It moves the
+*     pF on vgp (mirror gates, Cf through the bypass) in microseconds.
+XKbst vdd bd kb vdd ptat_startup_stack8 w=0.42
+XMbd bd  bd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMbm1 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMbm2 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMbm3 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMbs vgp kick bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * --- VR sensor: Mr (five units W=2 L=16, gate vn, source vr) into the PMOS mirror Mla/Mlb; Mq (one
 *     such unit, source vss) pulls d down. Both follow exp(vn / n UT): the replica wins while
 *     5 exp(-m VR / n UT) > 1, i.e. VR < (n/m) UT ln 5, about 77 % of the target (n/m) UT ln 8, at
@@ -87,16 +93,19 @@ Cw_ke   ke   vss 3f
 Cw_w1   w1   vss 1f
 Cw_pa   pa   vss 1f
 Cw_bst  bst  vss 2f
+Cw_bd   bd   vss 2f
 .ends ptat_startup
 
-* Eight pfets of width w, L=20 in series: one long-channel device (bulk b).
-.subckt ptat_startup_stack8 s d g b w=0.42
+* Four pfets of width w, L=20 in series: one long-channel device (bulk b).
+.subckt ptat_startup_stack4 s d g b w=0.42
 XS1 n1 g s  b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 XS2 n2 g n1 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 XS3 n3 g n2 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS4 n4 g n3 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS5 n5 g n4 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS6 n6 g n5 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS7 n7 g n6 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS8 d  g n7 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XS4 d  g n3 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends ptat_startup_stack4
+
+* Eight pfets of width w, L=20 in series (two of the above).
+.subckt ptat_startup_stack8 s d g b w=0.42
+XA s m g b ptat_startup_stack4 w={w}
+XB m d g b ptat_startup_stack4 w={w}
 .ends ptat_startup_stack8

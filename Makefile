@@ -1,0 +1,43 @@
+# ptat_bias: build and check targets. Every simulation goes through the sign-off tool's runner
+# (`signoff sim`), which supplies the kit's models for the corner and the cells of
+# signoff/ptat_bias.toml.
+
+CONFIG   := signoff/ptat_bias.toml
+CORNERS  := tt ss_cold ff_hot
+BLOCKS   := blk_core blk_amp blk_startup blk_clkgen blk_output
+CASES    := case_clock_late case_clock_stop
+PYTHON   ?= python3
+
+.PHONY: sim test unit signoff pending blocks cases clean
+
+# The main bench at tt: Iref, the four outputs, ripple and iq.
+sim:
+	signoff sim $(CONFIG) main --corner tt
+
+# Unit tests, then the whole sign-off on each configuration, then the list of what is open.
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+# Block benches at every corner; the table is written to docs/blocks.md.
+blocks:
+	$(PYTHON) scripts/record.py --title "Block benches" --out docs/blocks.md \
+	  --benches $(BLOCKS) --corners $(CORNERS)
+
+# Clock-late and clock-stop runs at every corner; the table is written to docs/cases.md.
+cases:
+	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out docs/cases.md \
+	  --benches $(CASES) --corners $(CORNERS)
+
+clean:
+	rm -rf build

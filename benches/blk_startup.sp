@@ -5,7 +5,8 @@
 * vgp tells the core current that a vgp stands for. DC sweeps only (the cell has no timing).
 * - kick_nA: current into vn at the zero-current state (vgp = vdd), vn held at 0.3 V.
 * - irelease_nA: the core current (reference pfet) at which kick falls through vdd/2 as vgp is
-*   swept down from vdd; irelease_pct: the same as a share of 20 nA.
+*   swept down from vdd, vn held at 0.3 V (the detector compares a copy of vgp with a copy of vn
+*   and a small default); irelease_pct: the same as a share of 20 nA.
 * - vr_release_mv: vr at which fast falls through vdd/2 as vr rises, with vn at 0.41 V and vgp at
 *   its operating level (kick off); compare with VR of blk_core at the same corner.
 * - ikick_res_nA: current into vn at the operating point; istart_nA: the cell's supply current there.

@@ -11,7 +11,7 @@
 .include inc/ic.spice
 Vsup vsrc 0 {vdd}
 Vp p 0 pulse(0 1 0 5n 5n 495n 1u)
-Bck ck01 0 v = (time < 150u | time > 250u) ? v(p) : 0
+Bck ck01 0 v = (time < 150u || time > 250u) ? v(p) : 0
 Vckr ck01r 0 pulse(0 1 0 5n 5n 495n 1u)
 .control
 set wr_singlescale

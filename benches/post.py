@@ -90,10 +90,11 @@ def ptat_bench(run, _temp_c):
     say("ptat_dev_pct", worst_of([100.0 * (per_kelvin[temp] / per_kelvin[27] - 1.0) for temp in (0, 50, 70)]))
 
 
-def power_up(run, name, t_ref, temp_c):
+def power_up(run, name, t_ref, temp_c, judge_ripple=True):
     """Settling of the one-period average of out0 from t_ref, final over the last 20 us; then the
-    circuit must be in the state that main measures: kick and fast low, vr steady, ripple within
-    its limit, and Iref within 2 % of the steady-state run that the same deck made from .ic."""
+    circuit must be in the state that main measures: kick and fast low, vr and out0 steady, Iref
+    within 2 % of the reference copy that the same deck started from design values, and (where the
+    deck resolves it, judge_ripple) the ripple within its 5 % limit."""
     d = read(run / f"{name}.dat", OUTPUTS + STATE + REF_OUTPUTS + REF_STATE)
     t = d["time"]
     t_end = whole_end(t)
@@ -101,8 +102,9 @@ def power_up(run, name, t_ref, temp_c):
     t0, t1 = steady_state(d, t_end)
     final = mean_over(t, d["i(vm0)"], t0, t1)
     say("final_nA", 1e9 * final)
-    ripple = ripple_pct(t, d["i(vm0)"], t0, t1)
-    say("final_ripple_pct", ripple)
+    ripple = ripple_pct(t, d["i(vm0)"], t0, t1) if judge_ripple else None
+    if judge_ripple:
+        say("final_ripple_pct", ripple)
     r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
     steady = mean_over(t, d["i(vm0r)"], r0, r1)
     say("steady_nA", 1e9 * steady)
@@ -111,7 +113,7 @@ def power_up(run, name, t_ref, temp_c):
     if abs(gap) > 2.0:
         raise MeasureError(f"{name}: power-up ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
                            f"steady state {steady * 1e9:.4g} nA reached from .ic: not the same state")
-    if ripple > 5.0:
+    if judge_ripple and ripple > 5.0:
         raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
 
 
@@ -120,7 +122,9 @@ def settle_bench(run, temp_c):
 
 
 def startup_bench(run, temp_c):
-    power_up(run, "startup", 1e-3, temp_c)        # ramp 0 to vdd over 0..1 ms; from the ramp's end
+    # Ramp 0 to vdd over 0..1 ms; from the ramp's end. The deck runs at reltol 1e-3, which keeps
+    # period averages but not the ripple's shape, so the ripple is judged by settle and main only.
+    power_up(run, "startup", 1e-3, temp_c, judge_ripple=False)
 
 
 def late_case(run, temp_c):
@@ -179,10 +183,10 @@ def line_bench(run, _temp_c):
     say("line_pct_per_V", 100.0 * abs(levels[2] - levels[0]) / levels[1] / 0.36)
 
 
-def stab_bench(run, _temp_c):
+def stab_bench(run, _temp_c, name="stab"):
     """Clock 1.00 MHz to 1.05 MHz at 150 us: overshoot of the period-averaged vgp beyond its new
     level, as a share of the step; the moving average spans one new period."""
-    d = read(run / "stab.dat", STATE + ["v(xdut.vgp)", "i(vm0)"])
+    d = read(run / f"{name}.dat", STATE + ["v(xdut.vgp)", "i(vm0)"])
     t = d["time"]
     steady_state(d, 150e-6)
     new_period = 1.0 / 1.05e6
@@ -190,6 +194,11 @@ def stab_bench(run, _temp_c):
                                             (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
     say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 150e-6,
                                                  (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
+
+
+def stab_fast_bench(run, temp_c):
+    """As stab, on the deck that holds the amplifier's and the output's fast inputs high."""
+    stab_bench(run, temp_c, name="stab_fast")
 
 
 def mc_bench(run, temp_c):
@@ -204,7 +213,7 @@ def read(path, columns):
 
 
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
-           "step": step_bench, "line": line_bench, "stab": stab_bench, "mc": mc_bench,
+           "step": step_bench, "line": line_bench, "stab": stab_bench, "stab_fast": stab_fast_bench, "mc": mc_bench,
            "late": late_case, "stop": stop_case}
 
 

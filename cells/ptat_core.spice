@@ -4,8 +4,9 @@
 * inversion with their bulks at vss, so the threshold of M2 is raised by VR through the body factor
 * m and VR = (n/m) UT ln 8. The PMOS mirror M3/M4 forces equal currents: M4 is the diode (vgp),
 * fed from vd2 through the output device of ptat_amp, a regulated cascode that holds vd2 = vn so
-* that M1 and M2 see the same drain voltage at every supply. C1 is switched at fclk between vr (phi1) and vss
-* (phi2), so vr sees Req = 1/(fclk C1) and Iref = VR fclk C1 (plus what the switches inject).
+* that M1 and M2 see the same drain voltage at every supply. C1 is switched at fclk between vr
+* (phi1) and vss (phi2), so vr sees Req = 1/(fclk C1) and Iref = VR fclk C1 (plus what the
+* switches inject). blk_core measured VR/(UT ln 8) = 1.180 (tt), 1.189 (ss_cold), 1.170 (ff_hot).
 * CA holds vr between transfers.
 *
 * Ports: vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr (vr goes out to the start-up's VR sensor).

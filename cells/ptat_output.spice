@@ -19,17 +19,19 @@
 *   Ripple: tau_f = Rf*(Cf + gate loads on vgpf) in 3 to 15 us at every corner, so that 1 MHz on
 *   vgp drops by 20x or more at vgpf (and by a further ~10x at the outputs through the vgn pole).
 *   Mismatch (kit Pelgrom figures): M5 against an ideal copy of the mirror gate 1.45 % (0.93 mV,
-*   gm/ID 15.6 /V at tt), M6 and each output 0.87 % (0.38 mV, 23 /V): an output against the core's
-*   gate 1.9 % (sigma), output against output 1.2 %. M5 alone is near the 1.5 % aim, since it must
-*   be the core's unit; larger NMOS units would cut 0.87 % but slow power-up (vgn is charged by
-*   M5's 20 nA alone; 2 units per device doubled that lag from 47 to 82 us, see below).
+*   gm/ID 15.6 /V at tt), M6 and each output W=4 L=10 1.2 % (0.53 mV, 23 /V): an output against the
+*   core's gate about 2.2 % (sigma), output against output 1.7 %. M5 alone is near the 1.5 % aim,
+*   since it must be the core's unit; larger NMOS units would cut the rest but slow power-up (vgn
+*   is charged by M5's 20 nA alone; the gate area on vgn sets that lag: 82 us with two W=4 L=20
+*   units per device, 47 us with one, less again at L=10).
 *
 * Supply steps: vgp and vgpf carry capacitance only to vdd (Cf, pfet gates, Rf's gates, and their
 *   wire loads, counted as routed over a vdd shield); vgn, vcn and the cascode nodes only to vss.
 *   Rf's channel has its depletion capacitance to the substrate, the one vss-referred load on the
 *   filter: a 100 mV step moves out0 by about 2.5 % for about tau_f (ad-hoc run, below).
 *
-* Runs (schematic, estimated wire loads; figures as printed):
+* Runs (schematic, estimated wire loads; figures as printed; these were made with M6 and the
+* outputs at W=4 L=20, before they became L=10 - docs/blocks.md holds the current blk_output runs):
 *   blk_output, signoff sim, corners tt / ss_cold / ff_hot:
 *     tauf_us 6.00 / 5.34 / 7.94, tauf_fast_us 0.031 / 0.031 / 0.037, rf_mohm 3.82 / 3.11 / 5.59,
 *     ripple_att 61.6 / 48.8 / 107.8, iout_dev_pct 0.24 / 0.03 / 0.46, icompl_pct 0.18 / 0.14 / 0.24,

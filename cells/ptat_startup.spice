@@ -17,7 +17,9 @@
 * the amplifier's tail boosted only while the loop is far below target.
 *
 * Ports: vdd vss vn vr vgp kick fast  (kick: logic flag, high while the kick current flows).
-* Budget: <= 5 nA after start at tt (the copies, Iw, the VR sensor).
+* Budget: 5 nA after start at tt, not met: blk_startup at tt gave 12.4 nA (copy of vgp ~5 nA, a*I1
+* branch ~3 nA, VR sensor ~2 nA, Iw twice); the whole circuit's iq stays at 172 nA of its 500 nA
+* (main, tt). Kick current 19 to 52 nA over the corners (blk_startup), above the plan's Iref.
 .subckt ptat_startup vdd vss vn vr vgp kick fast
 * --- Iw: two diode-connected pfets W=0.42 L=20 in series from vdd to vss (tens of pA at ss,
 *     1.62 V, 0 C; a few nA at ff, 1.98 V, 70 C); Mwk, a stack of eight such pfets, copies about

@@ -1,6 +1,6 @@
 """Run benches at corners through `signoff sim` and write their figures to a Markdown table.
 
-    python3 scripts/record.py --title T --out docs/blocks.md --benches B1 B2 --corners tt ss_cold
+    python3 scripts/record.py --title T --out docs/blocks.md --benches B1 B2 --corners tt ss_cold [-j 4]
 
 Each run's first output line is `BENCH CORNER: name=value, name=value, ...`, or the reason it
 failed. The table keeps failures too, with their reason. The script exits non-zero if any run
@@ -8,6 +8,7 @@ failed or printed nothing it could read, after writing the table.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import re
 import subprocess
@@ -32,7 +33,8 @@ def parse(bench, corner, text):
 
 
 def run(config, bench, corner):
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
+    out = f"build/record/{bench}_{corner}"
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", out, "-j", "1"],
                           capture_output=True, text=True)
     figures, fault = parse(bench, corner, done.stdout)
     if done.returncode != 0 and not fault:
@@ -65,13 +67,14 @@ def main(argv):
     parser.add_argument("--out", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("-j", type=int, default=4, help="runs at once, one ngspice thread each")
     args = parser.parse_args(argv)
-    results = {}
-    for bench in args.benches:
-        for corner in args.corners:
-            results[(bench, corner)] = run(args.config, bench, corner)
-            figures, fault = results[(bench, corner)]
-            print(f"{bench} {corner}: " + (fault or ", ".join(f"{k}={v}" for k, v in figures.items())))
+    points = [(bench, corner) for bench in args.benches for corner in args.corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
+        done = dict(zip(points, pool.map(lambda point: run(args.config, *point), points)))
+    results = {point: done[point] for point in points}
+    for (bench, corner), (figures, fault) in results.items():
+        print(f"{bench} {corner}: " + (fault or ", ".join(f"{k}={v}" for k, v in figures.items())))
     Path(args.out).write_text(table(args.title, args.config, results) + "\n")
     failed = [f"{bench} {corner}" for (bench, corner), (_, fault) in results.items() if fault]
     if failed:

@@ -1,0 +1,206 @@
+"""Tests of benches/post.py on synthetic waveform files with known answers.
+
+Each test writes a file in the format a deck writes (wrdata with wr_singlescale and wr_vecnames)
+into a temporary run folder, runs one bench's post step, and reads the printed figures.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+T = 1e-6
+OUT = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
+STATE = ["v(xdut.vr)", "v(xdut.kick)", "v(xdut.fast)"]
+
+
+def grid(t_end, dt=20e-9):
+    return np.arange(0.0, t_end + dt / 2, dt)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:>16}" for name in names)]
+    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ripple(t, amplitude):
+    """A 1 MHz sawtooth of the given peak-to-peak, zero mean."""
+    return amplitude * ((t / T) % 1.0 - 0.5)
+
+
+def steady_columns(t, currents, vr=0.0634, kick=0.0, fast=0.0, supply=-170e-9):
+    cols = {"time": t}
+    for name, value in zip(OUT, currents):
+        cols[name] = value + ripple(t, 0.01 * value)
+    cols["i(vsup)"] = np.full_like(t, supply)
+    cols["v(xdut.vr)"] = vr + ripple(t, 0.005)
+    cols["v(xdut.kick)"] = np.full_like(t, kick)
+    cols["v(xdut.fast)"] = np.full_like(t, fast)
+    return cols
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
+# --------------------------------------------------------------------------- main
+
+
+@pytest.mark.parametrize("currents", [(20e-9, 21e-9, 19.5e-9, 18e-9), (18e-9, 19.5e-9, 21e-9, 20e-9)])
+def test_main_known_answer_in_both_orders(tmp_path, capsys, currents):
+    t = grid(170e-6)
+    write(tmp_path / "main.dat", steady_columns(t, currents))
+    post.main_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["iref_nA"] == pytest.approx(currents[0] * 1e9, rel=1e-3)
+    assert got["iout_dev_pct"] == pytest.approx(-10.0, abs=0.02)   # 18 nA against 20 nA, sign kept
+    assert got["ripple_pct"] == pytest.approx(1.0, rel=0.02)
+    assert got["iq_nA"] == pytest.approx(170.0, rel=1e-6)
+
+
+def test_main_target_follows_absolute_temperature(tmp_path, capsys):
+    t = grid(170e-6)
+    target = 20e-9 * (70 + 273.15) / 300.15
+    write(tmp_path / "main.dat", steady_columns(t, [target] * 4))
+    post.main_bench(tmp_path, 70.0)
+    assert figures(capsys.readouterr().out)["iout_dev_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_main_refuses_kick_or_fast_high(tmp_path):
+    t = grid(170e-6)
+    for state in ({"kick": 1.8}, {"fast": 1.8}):
+        write(tmp_path / "main.dat", steady_columns(t, [20e-9] * 4, **state))
+        with pytest.raises(MeasureError, match="not low"):
+            post.main_bench(tmp_path, 27.0)
+
+
+def test_main_refuses_a_still_rising_vr_or_current(tmp_path):
+    t = grid(170e-6)
+    cols = steady_columns(t, [20e-9] * 4)
+    cols["v(xdut.vr)"] = 0.0634 * (1 + 0.2 * t / t[-1])
+    write(tmp_path / "main.dat", cols)
+    with pytest.raises(MeasureError, match="not steady"):
+        post.main_bench(tmp_path, 27.0)
+    cols = steady_columns(t, [20e-9] * 4)
+    cols["i(vm0)"] = 20e-9 * (1 + 0.2 * t / t[-1])
+    write(tmp_path / "main.dat", cols)
+    with pytest.raises(MeasureError, match="not steady"):
+        post.main_bench(tmp_path, 27.0)
+
+
+def test_main_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.main_bench(tmp_path, 27.0)
+    (tmp_path / "main.dat").write_text("time i(vm0)\n0 1e-9\n1e-6 x\n")
+    with pytest.raises(MeasureError):
+        post.main_bench(tmp_path, 27.0)
+
+
+def test_run_without_temperature_or_folder_stops(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(SystemExit):
+        post.run(["post.py", "main", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.run(["post.py", "main"])
+
+
+def test_run_exits_nonzero_on_a_measurement_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit) as stop:
+        post.run(["post.py", "main", str(tmp_path)])
+    assert stop.value.code == 1
+
+
+# --------------------------------------------------------------------------- line and ptat
+
+
+@pytest.mark.parametrize("levels", [(19.8e-9, 20e-9, 20.2e-9), (20.2e-9, 20e-9, 19.8e-9)])
+def test_line_known_answer_either_sign(tmp_path, capsys, levels):
+    t = grid(450e-6)
+    level = np.where(t < 152.5e-6, levels[0], np.where(t < 302.5e-6, levels[1], levels[2]))
+    cols = steady_columns(t, [1.0] * 4)
+    for name in OUT:
+        cols[name] = level + ripple(t, 0.01 * 20e-9)
+    write(tmp_path / "line.dat", cols)
+    post.line_bench(tmp_path, 27.0)
+    expected = 100 * 0.4e-9 / 20e-9 / 0.36          # 5.556 %/V
+    assert figures(capsys.readouterr().out)["line_pct_per_V"] == pytest.approx(expected, rel=1e-3)
+
+
+def ptat_files(tmp_path, scale_at_0c=1.0):
+    t = grid(170e-6)
+    for temp in (0, 27, 50, 70):
+        current = 20e-9 * (temp + 273.15) / 300.15 * (scale_at_0c if temp == 0 else 1.0)
+        write(tmp_path / f"ptat_{temp}.dat", steady_columns(t, [current] * 4))
+
+
+def test_ptat_exact_ptat_gives_zero(tmp_path, capsys):
+    ptat_files(tmp_path)
+    post.ptat_bench(tmp_path, 27.0)
+    assert figures(capsys.readouterr().out)["ptat_dev_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.02, 2.0), (0.97, -3.0)])
+def test_ptat_deviation_keeps_its_sign(tmp_path, capsys, scale, expected):
+    ptat_files(tmp_path, scale)
+    post.ptat_bench(tmp_path, 27.0)
+    assert figures(capsys.readouterr().out)["ptat_dev_pct"] == pytest.approx(expected, abs=0.01)
+
+
+# --------------------------------------------------------------------------- power-up
+
+
+def power_up_columns(t, tau, final, ref_final, t0=0.0):
+    cols = {"time": t}
+    rise = final * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    for k, name in enumerate(OUT):
+        cols[name] = rise + ripple(t, 0.01 * final)
+        cols[name.replace(")", "r)")] = ref_final + ripple(t, 0.01 * ref_final)
+    for dut in ("xdut", "xref"):
+        cols[f"v({dut}.vr)"] = np.full_like(t, 0.0634)
+        cols[f"v({dut}.kick)"] = np.zeros_like(t)
+        cols[f"v({dut}.fast)"] = np.zeros_like(t)
+    return cols
+
+
+def test_settle_known_answer(tmp_path, capsys):
+    t = grid(400e-6)
+    tau = 20e-6
+    write(tmp_path / "settle.dat", power_up_columns(t, tau, 20e-9, 20e-9))
+    post.settle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    # The one-period average of 1 - exp(-t/tau) enters the 2 % band at about tau ln 50 + T/2.
+    assert got["settle_us"] == pytest.approx(1e6 * (tau * math.log(50) + T / 2), abs=0.2)
+    assert got["final_vs_steady_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settle_fails_when_power_up_ends_in_another_state(tmp_path):
+    t = grid(400e-6)
+    write(tmp_path / "settle.dat", power_up_columns(t, 20e-6, 20e-9, 20.6e-9))   # 3 % apart
+    with pytest.raises(MeasureError, match="not the same state"):
+        post.settle_bench(tmp_path, 27.0)
+
+
+def test_startup_counts_from_the_ramps_end(tmp_path, capsys):
+    t = grid(1.3e-3, dt=50e-9)
+    tau = 10e-6
+    write(tmp_path / "startup.dat", power_up_columns(t, tau, 20e-9, 20e-9, t0=1e-3))
+    post.startup_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["settle_us"] == pytest.approx(1e6 * (tau * math.log(50) + T / 2), abs=0.2)

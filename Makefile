@@ -8,7 +8,7 @@ BLOCKS   := blk_core blk_amp blk_startup blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 
-.PHONY: sim test unit signoff pending blocks cases clean
+.PHONY: sim test unit signoff pending blocks cases crossings results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
@@ -38,6 +38,17 @@ blocks:
 cases:
 	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out docs/cases.md \
 	  --benches $(CASES) --corners $(CORNERS)
+
+# Block benches and the main bench at the crossings outside CI; written to docs/crossings.md.
+crossings:
+	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
+	  --title "Crossings outside CI" --out docs/crossings.md \
+	  --benches $(BLOCKS) main --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
+
+# The README's table of results and the datasheet's curves, from the last `make signoff`.
+results:
+	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -51,17 +51,27 @@ XMi4 kick kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as
 *     kicking gives about 19 nA (ss, 1.62 V) to 55 nA (ff, 1.98 V); off, only leakage.
 XKa vdd ke kb vdd ptat_startup_stack8 w=0.42
 XKb ke  vn kb vdd ptat_startup_stack8 w=0.42
-* --- vgp pull-down while kicking: a second, shorter stack (eight W=0.42 L=20, gates at kb: about
-*     40 to 100 nA, ready within ~5 us) into the nfet diode Mbd; Mbm1..3 copy it three times onto
-*     vgp through a switch on kick (120 to 300 nA). Set by the
-*     stack, not by the core's current, so it cannot run away; it ends with the kick. It moves the
-*     pF on vgp (mirror gates, Cf through the bypass) in microseconds.
+* --- vgp pull-down while kicking, steered so that it stops near target: a second, shorter stack
+*     (eight W=0.42 L=20, gates at kb: about 40 to 100 nA, Ib, ready within ~5 us) feeds the nfet
+*     diode Mbd. Mrd copies Ib into Mref, four units of M4's geometry in parallel: vref is the vgp
+*     at which M4 would carry Ib/4 (10 to 25 nA). The pair MbA (gate and drain at vgp) / MbB (gate
+*     vref, drain vdd) steers 3 Ib (Mbm1..3, through a switch on kick): it drains vgp while vgp is
+*     above vref and hands the current to vdd below it, so vgp stops where M4 carries about Ib/4
+*     instead of running on until M4 carries all of 3 Ib (a first cut without the pair peaked at
+*     340 nA at tt, 1.8 V). Set by the stack, not by the core's current: it cannot run away.
 XKbst vdd bd kb vdd ptat_startup_stack8 w=0.42
 XMbd bd  bd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMrd vref bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMf1 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf2 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf3 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf4 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMbA vgp vgp  tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMbB vdd vref tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMbs tb  kick bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XMbm1 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMbm2 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMbm3 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMbs vgp kick bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * --- VR sensor: Mr (five units W=2 L=16, gate vn, source vr) into the PMOS mirror Mla/Mlb; Mq (one
 *     such unit, source vss) pulls d down. Both follow exp(vn / n UT): the replica wins while
 *     5 exp(-m VR / n UT) > 1, i.e. VR < (n/m) UT ln 5, about 77 % of the target (n/m) UT ln 8, at
@@ -96,6 +106,8 @@ Cw_w1   w1   vss 1f
 Cw_pa   pa   vss 1f
 Cw_bst  bst  vss 2f
 Cw_bd   bd   vss 2f
+Cw_vref vref vss 2f
+Cw_tb   tb   vss 2f
 .ends ptat_startup
 
 * Four pfets of width w, L=20 in series: one long-channel device (bulk b).

@@ -39,6 +39,14 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
 - **The core's own current cannot move vgp fast.** With only the kick-driven M2 current
   (~20 to 30 nA) vgp, loaded by the mirror gates and Cf through the bypass (~2 pF), fell at
   ~12 mV/us: 80 us for the ~1 V it must travel. Fix: the stack-set pull-down above (120 to 300 nA).
+- **The stack-set pull-down drove the outputs to 340 nA at power-up.** Once vgp passed its
+  target, M4 (a diode) supplied the whole pull-down current (3 x the stack's, up to 300 nA), and
+  M5 copied it to the outputs until the kick detector, microseconds later, ended the kick (ad-hoc
+  deck with bench phases, tt, 1.8 V: peak 337 nA; 171 nA at 1.62 V). Fix: a pair steers the
+  pull-down against vref, the vgp at which M4 would carry a quarter of the stack current, so it
+  stops near target: peak 122 nA at 1.8 V and 72 nA at 1.62 V in the same deck, settling time
+  unchanged (102 and 110 us). A single-unit pull-down also cut the peak (190 nA) but slowed
+  settling to 125 us at 1.62 V.
 - **The kit's narrow pfets are strong.** A single pfet W=0.42 L=20 carries about what W=2 L=20
   does (reverse narrow-width effect), so two narrow pfets meant as an I3/10 copy drew 9.3 nA, and
   a stack of eight narrow pfets drifted from 1/4 to 1/20 of I3 between 1 nA and 170 nA. Fix: the

@@ -1,0 +1,60 @@
+# ptat_bias datasheet
+
+Clocked PTAT bias-current reference, SKY130 (sky130A), four 20 nA sinks. Every figure below is
+from a transistor-level schematic simulation (junction areas and estimated wire loads; no block
+is drawn yet) and names the run that made it. Locked rows at every corner: README, Results (the
+sign-off run of CI). No figure here comes from a model or an extracted layout.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground, the substrate (all NMOS bulks) |
+| clk | input | 1 MHz, 0 to vdd; the benches drive it through 1 kOhm with 5 ns edges |
+| out0..out3 | output | current sinks, 20 nA x T/300.15 K nominal, from 0.4 V to vdd at the pin |
+
+## Operation
+
+Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 1.18 in this kit
+(blk_core, tt: VR = 63.5 mV against UT ln 8 = 53.8 mV). Iref is PTAT and linear in fclk and in C1:
+
+- **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
+  higher. The stab bench steps the clock from 1.00 to 1.05 MHz, and Iref follows without
+  measurable overshoot.
+- **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main:
+  +15.4 % at ss_cold with cap high, -14.0 % at ff_hot with cap low, against 20 nA x T/300.15 K). A
+  binary trim of C1's units is later work.
+- **Clock late or stopped:** with no switching, vr has no discharge path, the loop loses
+  regulation, and the current collapses. When the clock starts, or returns, the circuit settles
+  as it does at power-up. The outputs are not held at or below target meanwhile: at tt the kick
+  phase before a late clock peaks well above target (docs/cases.md).
+- **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
+  mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
+  boosted) holds until VR reaches about 77 % of its own target, and everything but a few nA turns
+  off.
+
+## Figures
+
+| figure | value | run |
+|---|---|---|
+| Iref at tt, 1.8 V, 27 C | 19.99 nA | main, tt |
+| quiescent current at tt (clock generator included, outputs excluded) | 172 nA | main, tt |
+| ripple, peak-to-peak over mean | 0.39 % (tt), 0.54 % (ss_cold), 0.37 % (ff_hot) | main |
+| Iref/T deviation over 0 to 70 C | 0.25 % (tt), 0.27 % (ss_cold), 0.23 % (ff_hot) | ptat |
+| line sensitivity, 1.62 to 1.98 V | 0.56 %/V (tt), 0.82 %/V (ss_cold), 0.45 %/V (ff_hot) | line |
+| overshoot after a 100 mV supply step | 5.4 % (tt), 6.1 % (ss_cold), 4.9 % (ff_hot) | step |
+| settling to 2 % after a 10 us ramp to 1.62 V | see README (settle row) | settle |
+| clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns at ff_hot | blk_clkgen (docs/blocks.md) |
+| output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (docs/blocks.md) |
+| noise | not estimated yet (the model's .noise estimate is not built) | none |
+
+## Curves
+
+Written by `scripts/plots.py` from the waveforms of the sign-off run named in the README.
+
+![Iref against temperature](img/iref_vs_temperature.png)
+
+![Power-up](img/power_up.png)
+
+![Output current over five periods](img/ripple_tt.png)

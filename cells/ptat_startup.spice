@@ -1,7 +1,7 @@
 * ptat_startup: current-sensed start-up of the beta-multiplier loop.
 *
 * Kick detector, node k: pulled up by a*I1 (an NMOS copy of vn, I1/7, through a PMOS mirror) plus a
-* small default Iw/10 (two stacked diode-connected long pfets), pulled down by b*I3 (a PMOS copy
+* small default, a part of Iw (two stacked diode-connected long pfets), pulled down by b*I3 (a PMOS copy
 * of vgp, I3/4, doubled through an NMOS mirror). With b ~ 3.5a, k is low whenever the mirror
 * carries the diode's current (I3 = I1, the operating point, at any current above the tiny
 * default). At zero current the default wins and Ck lifts k with the supply: the kick stack (16
@@ -22,8 +22,8 @@
 * (main, tt). Kick current 19 to 52 nA over the corners (blk_startup), above the plan's Iref.
 .subckt ptat_startup vdd vss vn vr vgp kick fast
 * --- Iw: two diode-connected pfets W=0.42 L=20 in series from vdd to vss (tens of pA at ss,
-*     1.62 V, 0 C; a few nA at ff, 1.98 V, 70 C); Mwk, a stack of eight such pfets, copies about
-*     a tenth of it into k: the default that makes k high at zero current.
+*     1.62 V, 0 C; 7 nA at ff, 1.98 V, 70 C, ad-hoc runs); Mwk, a stack of eight such pfets on the
+*     same gate, copies a small part of it into k: the default that makes k high at zero current.
 XMw1 w1  w1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMw2 vss vss w1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMwk vdd k   w1  vdd ptat_startup_stack8 w=0.42

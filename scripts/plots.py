@@ -3,7 +3,7 @@
     python3 scripts/plots.py [--run build/signoff/ptat_bias] [--out docs/img]
 
 Reads the waveform files that the decks wrote in the run folders of `signoff run` (or of
-`signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<point>/settle.dat and
+`signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat and
 spec/main/tt/main.dat. Writes small PNGs; each names the run folder it came from. A missing file
 stops the script with its name.
 """
@@ -31,55 +31,52 @@ def one(run, pattern):
     return found[0]
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, legend=True):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3)
+    if legend:
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def iref_vs_temperature(run, out):
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         temps, currents = [], []
         for temp in (0, 27, 50, 70):
-            d = read_wrdata(one(run, f"spec/ptat/{corner}*/ptat_{temp}.dat"), ["time", "i(vm0)"])
+            d = read_wrdata(one(run, f"spec/ptat/{corner}/ptat_{temp}.dat"), ["time", "i(vm0)"])
             t = d["time"]
             currents.append(1e9 * mean_over(t, d["i(vm0)"], t[-1] - 20 * T, t[-1]))
             temps.append(temp)
         ax.plot(temps, currents, "o-", label=corner)
     ax.plot([0, 70], [20 * 273.15 / 300.15, 20 * 343.15 / 300.15], "k--", lw=0.8, label="20 nA x T/300.15 K")
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("Iref, out0 (nA)")
-    ax.set_title("Iref against temperature (ptat bench)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "iref_vs_temperature.png")
+    finish(fig, ax, "temperature (C)", "Iref, out0 (nA)", "Iref against temperature (ptat bench)",
+           out / "iref_vs_temperature.png")
 
 
 def power_up(run, out):
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
-        d = read_wrdata(one(run, f"spec/settle/{corner}_vdd=1.62*/settle.dat"), ["time", "i(vm0)"])
+        d = read_wrdata(one(run, f"spec/settle/{corner}_vdd_1.62/settle.dat"), ["time", "i(vm0)"])
         tk, m = moving_average(d["time"], d["i(vm0)"], T)
         ax.plot(1e6 * tk, 1e9 * m, lw=1, label=corner)
     ax.axvline(150, color="k", lw=0.8, ls="--")
-    ax.set_ylim(0, 60)
-    ax.set_xlabel("time from the start of the 10 us ramp to 1.62 V (us)")
-    ax.set_ylabel("out0, one-period average (nA)")
-    ax.set_title("Power-up (settle bench); dashed: the 150 us limit", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "power_up.png")
+    ax.set_ylim(bottom=0)
+    finish(fig, ax, "time from the start of the 10 us ramp to 1.62 V (us)", "out0, one-period average (nA)",
+           "Power-up (settle bench); dashed: the 150 us limit", out / "power_up.png")
 
 
 def ripple(run, out):
-    d = read_wrdata(one(run, "spec/main/tt*/main.dat"), ["time", "i(vm0)"])
+    d = read_wrdata(one(run, "spec/main/tt/main.dat"), ["time", "i(vm0)"])
     t, i = d["time"], d["i(vm0)"]
     keep = t >= t[-1] - 5 * T
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     ax.plot(1e6 * (t[keep] - t[keep][0]), 1e9 * i[keep], lw=1)
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("out0, instantaneous (nA)")
-    ax.set_title("Output current over five clock periods (main bench, tt)", fontsize=9)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "ripple_tt.png")
+    finish(fig, ax, "time (us)", "out0, instantaneous (nA)",
+           "Output current over five clock periods (main bench, tt)", out / "ripple_tt.png", legend=False)
 
 
 def main(argv):

@@ -27,8 +27,10 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
   binary trim of C1's units is later work.
 - **Clock late or stopped:** with no switching, vr has no discharge path, the loop loses
   regulation, and the current collapses. When the clock starts, or returns, the circuit settles
-  as it does at power-up. The outputs are not held at or below target meanwhile: at tt the kick
-  phase before a late clock peaks well above target (docs/cases.md).
+  as it does at power-up. With the clock stopped for 100 us the outputs fall to 2.5 to 2.9 nA and
+  are back within 2 % 139 to 157 us after it returns. Before a clock that starts late, the kick
+  phase lifts the outputs above target: out0 peaks at 95 nA (tt) and 160 nA (ff_hot) (make cases,
+  docs/cases.md).
 - **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
   mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
   boosted) holds until VR reaches about 77 % of its own target, and everything but a few nA turns

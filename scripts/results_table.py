@@ -61,13 +61,20 @@ def corner_values(values, name):
     return {corner: ", ".join(texts) for corner, texts in found.items()}
 
 
-def table(run, config, pending_file):
+def table(run, config, pending_file, label):
     report = json.loads((Path(run) / "report.json").read_text())
     with open(Path(run) / "spec" / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
-    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    spec = report["checks"].get("spec", {})
+    items = {item["name"]: item for item in spec.get("items", [])}
+    # Stretch rows gate nothing; the sign-off command reports them as notes, "stretch row NAME, met ...".
+    stretch = {}
+    for note in spec.get("notes", []):
+        words = note.split()
+        if note.startswith("stretch row ") and len(words) > 3:
+            stretch[words[2].rstrip(",")] = "stretch: " + words[3]
     pending = pending_of(pending_file)
-    lines = [f"Written by `scripts/results_table.py` from the sign-off run in `{run}` (verdict "
+    lines = [f"Written by `scripts/results_table.py` from {label or f'the sign-off run in `{run}`'} (verdict "
              f"{report['verdict']}, {datetime.date.today().isoformat()}): every figure is from the "
              "transistor-level schematics (junction areas, estimated wire loads; no block is drawn yet); "
              "the run of each row is the bench its figure names. Status is the sign-off command's; "
@@ -77,7 +84,7 @@ def table(run, config, pending_file):
     for row in rows_of(config):
         name = row["name"]
         item = items.get(name, {})
-        status = item.get("status", "not judged")
+        status = stretch.get(name) or item.get("status", "not judged")
         if "pending" in item:
             status = f"open: {item['pending']}"
         elif status == "pass":
@@ -86,13 +93,15 @@ def table(run, config, pending_file):
         if row.get("samples"):
             figure = report["figures"].get(f"spec.{name}")
             by_corner = {"tt": f"{figure:.4g}" if figure is not None else "none"}
+            by_corner |= {corner: "not run" for corner in CORNERS if corner != "tt"}
         cells = [by_corner.get(corner, "not run" if row.get("corners") and corner not in row["corners"] else "none")
                  for corner in CORNERS]
         lines.append(f"| {name} | {row.get('figure', '')} | {limit_text(row)} {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {status} |")
     parts = [f"`{key}`: {reason}" for key, reason in pending.items() if ":" not in key]
     if parts:
-        lines += ["", "Parts not built yet (signoff/pending): " + "; ".join(parts) + "."]
+        lines += ["", "Other open items of signoff/pending (parts not built yet and figures of the plan not "
+                  "met, under keys with no colon): " + "; ".join(parts) + "."]
     return "\n".join(lines)
 
 
@@ -102,6 +111,7 @@ def main(argv):
     parser.add_argument("--config", default="signoff/ptat_bias.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--label", default="", help="words naming the run, for the table's heading")
     args = parser.parse_args(argv)
     readme = Path(args.readme).read_text()
     if BEGIN not in readme or END not in readme:
@@ -109,7 +119,7 @@ def main(argv):
         return 1
     head, _, rest = readme.partition(BEGIN)
     _, _, tail = rest.partition(END)
-    Path(args.readme).write_text(head + BEGIN + "\n" + table(args.run, args.config, args.pending) + "\n" + END + tail)
+    Path(args.readme).write_text(head + BEGIN + "\n" + table(args.run, args.config, args.pending, args.label) + "\n" + END + tail)
     return 0
 
 

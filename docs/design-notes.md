@@ -90,3 +90,10 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   the .ic set (benches/inc/ic.spice).
 - **The line bench's 100 us plateaus were too short** for the steadiness check (vr's period average
   moved 0.42 % between the last two 5-period windows at tt). Fix: 150 us plateaus.
+- **The startup bench did not finish within the sign-off's 30 minutes.** 1.3 ms of two whole
+  circuits at reltol 1e-4 (the configuration's) ran past `signoff sim`'s time-out at tt. A 50 ns
+  step limit instead of 20 ns did not help (settle at tt: 103.9 us against 103.85 us, same run
+  time: the clock edges set the steps). Fix: the startup deck sets reltol 1e-3 and minutes = 60;
+  main at tt at 1e-3 gave Iref within 0.005 % of the 1e-4 run but a ripple of 0.016 % against
+  0.39 %, so the startup bench judges no ripple (settle and main do). In CI the startup runs took
+  about 15 minutes each.

@@ -96,4 +96,4 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   time: the clock edges set the steps). Fix: the startup deck sets reltol 1e-3 and minutes = 60;
   main at tt at 1e-3 gave Iref within 0.005 % of the 1e-4 run but a ripple of 0.016 % against
   0.39 %, so the startup bench judges no ripple (settle and main do). In CI the startup runs took
-  about 15 minutes each.
+  9 to 11 minutes each.

@@ -6,7 +6,8 @@ RUN_DIR defaults to $SIGNOFF_DIR (the sign-off tool's run folder); the deck wrot
 (wrdata with wr_singlescale and wr_vecnames). The corner's temperature comes from $SIGNOFF_TEMP.
 Figures are printed as `name = number`, under the names the locked rows use. Anything that can't
 be measured, and a circuit that is not in the state the figure assumes (kick or fast still high,
-vr's period average still moving), exits non-zero with the reason: the run then fails.
+the period average of vr or of out0 still moving), exits non-zero with the reason: the run then
+fails.
 
 The time constants below (settle-in, steps, plateaus) are the decks' own; each deck names them
 in its header comment.
@@ -19,7 +20,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, check_low, check_steady, mean_over, moving_average,  # noqa: E402
-                     overshoot_pct, ripple_pct, settling_time, step_overshoot_pct, worst_of)
+                     overshoot_pct, read_wrdata, ripple_pct, settling_time, step_overshoot_pct,
+                     worst_of)
 
 T = 1e-6                 # clock period (1 MHz)
 I_NOM = 20e-9            # the specification's output current at 300.15 K
@@ -68,7 +70,6 @@ def output_figures(d, t0, t1, temp_c):
     say("iref_nA", 1e9 * currents[0])
     say("iout_dev_pct", worst_of([100.0 * (value / target - 1.0) for value in currents]))
     say("ripple_pct", ripple_pct(t, d["i(vm0)"], t0, t1))
-    return currents[0]
 
 
 def main_bench(run, temp_c):
@@ -102,9 +103,6 @@ def power_up(run, name, t_ref, temp_c, judge_ripple=True):
     t0, t1 = steady_state(d, t_end)
     final = mean_over(t, d["i(vm0)"], t0, t1)
     say("final_nA", 1e9 * final)
-    ripple = ripple_pct(t, d["i(vm0)"], t0, t1) if judge_ripple else None
-    if judge_ripple:
-        say("final_ripple_pct", ripple)
     r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
     steady = mean_over(t, d["i(vm0r)"], r0, r1)
     say("steady_nA", 1e9 * steady)
@@ -113,8 +111,11 @@ def power_up(run, name, t_ref, temp_c, judge_ripple=True):
     if abs(gap) > 2.0:
         raise MeasureError(f"{name}: power-up ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
                            f"steady state {steady * 1e9:.4g} nA reached from .ic: not the same state")
-    if judge_ripple and ripple > 5.0:
-        raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
+    if judge_ripple:
+        ripple = ripple_pct(t, d["i(vm0)"], t0, t1)
+        say("final_ripple_pct", ripple)
+        if ripple > 5.0:
+            raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
 
 
 def settle_bench(run, temp_c):
@@ -208,7 +209,6 @@ def mc_bench(run, temp_c):
 
 
 def read(path, columns):
-    from measure import read_wrdata
     return read_wrdata(path, ["time"] + columns)
 
 

@@ -204,3 +204,12 @@ def test_startup_counts_from_the_ramps_end(tmp_path, capsys):
     post.startup_bench(tmp_path, 27.0)
     got = figures(capsys.readouterr().out)
     assert got["settle_us"] == pytest.approx(1e6 * (tau * math.log(50) + T / 2), abs=0.2)
+
+
+def test_settle_fails_on_ripple_above_its_limit_at_the_end(tmp_path):
+    t = grid(400e-6)
+    cols = power_up_columns(t, 20e-6, 20e-9, 20e-9)
+    cols["i(vm0)"] = cols["i(vm0)"] + ripple(t, 0.08 * 20e-9)      # 9 % peak-to-peak in all
+    write(tmp_path / "settle.dat", cols)
+    with pytest.raises(MeasureError, match="ripple after power-up"):
+        post.settle_bench(tmp_path, 27.0)

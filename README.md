@@ -6,8 +6,9 @@ frequency stays fixed over temperature. The tens-of-megaohm resistor of a weak-i
 beta-multiplier is replaced by a capacitor C1 switched at the 1 MHz clock, Iref = VR fclk C1 with
 VR = (n/m) UT ln 8. A current-sensed start-up kicks the loop through a limited current, holds it
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
-within 2 % about 100 us after power-up. Supply 1.62 to 1.98 V, 0 to 70 C. The specification is
-cited in the sign-off configuration's locked limits (`signoff/ptat_bias.limits.toml`).
+within 2 % some 110 us after a 10 us power-up ramp (settle row, CI run). Supply 1.62 to 1.98 V,
+0 to 70 C. The specification's figures are the locked limits that the sign-off configuration
+includes (`signoff/ptat_bias.limits.toml`). Datasheet: `docs/datasheet.md`.
 
 ## Block diagram
 

@@ -10,7 +10,7 @@ stretch 0.0267 missed (CI run).
 
 | id | finding | answered by | what it gave |
 |---|---|---|---|
-| R1 | a Miller Cc from vgp to vd2 cannot stabilise the loop | the topology changed (docs/design-notes.md, Loop topology): the amplifier drives a regulated cascode into vd2, M4 is a diode, no capacitor bridges the loop; `stability` row (stab bench, 5 % clock step) and `stability_fast` (the same with fast held high); `settle` row | stability (overshoot of vgp's period average past its new level, share of the step): 0.026 % tt, 0.058 % ss_cold, 0.036 % ff_hot; stability_fast: 0.020 % tt, 0.030 % ss_cold, 0.038 % ff_hot (stab, stab_fast); settle at 1.62 V: 109.5 us tt, 113.4 us ss_cold, 107.9 us ff_hot (settle). No ringing in any of them |
+| R1 | a Miller Cc from vgp to vd2 cannot stabilise the loop | the topology changed (docs/design-notes.md, Loop topology): the amplifier drives a regulated cascode into vd2, M4 is a diode, no capacitor bridges the loop; `stability` row (stab bench, 5 % clock step) and `stability_fast` (the same with fast held high); `settle` row | stability (overshoot of vgp's period average past its new level, share of the step): 0.026 % tt, 0.058 % ss_cold, 0.036 % ff_hot; stability_fast: 0.020 % tt, 0.030 % ss_cold, 0.038 % ff_hot (stab, stab_fast); settle at 1.62 V: 109.5 us tt, 113.4 us ss_cold, 107.9 us ff_hot (settle); CI run: stability 0.027 / 0.062 / 0.022 %, stability_fast 0.020 / 0.042 / 0.037 % |
 | R2 | the same Cc ties vdd-referred vgp to vss-referred vd2 | no Cc across the loop; vgp and vgpf carry only capacitance to vdd (Cf, gates, wire loads drawn to vdd), vn, vd2 and the output gates only to vss; `overshoot` row (step bench, 100 mV up and down), which also prints the highest kick and fast after the first step | overshoot_pct 5.4 % tt, 6.1 % ss_cold, 4.9 % ff_hot (limit 10); highest kick after the steps 4.5e-5 V (tt), 3.2e-5 V (ss_cold), 6.1e-5 V (ff_hot), highest fast 1.1e-4 V, 1.1e-4 V, 1.2e-4 V: neither rose (step) |
 | R3 | Rf as a pfet with its gate at vss | Rf is seven nfet W=0.5 L=20 in series with gates at vdd (VGS = VSG of the mirror) and an nfet bypass; blk_output prints Rf and tau_f at every corner (`make blocks`, docs/blocks.md); crossings run once by hand | tau_f 6.0 us tt, 5.3 us ss_cold, 7.9 us ff_hot, Rf 3.8 / 3.1 / 5.6 MOhm, with fast high 0.03 us; crossings, ad hoc by the block's first cut (M6 and outputs then at L=20): 3.7 to 11.6 us (blk_output, docs/blocks.md; cells/ptat_output.spice) |
 | R4 | VR is not UT ln 8 in the kit | blk_core prints VR/(UT ln 8) at every corner; C1 (four 6.22 x 6.22 um MIM units) sized from it for 20 nA at tt; `iref_tt` and `iout` rows | VR/(UT ln 8) 1.180 tt, 1.189 ss_cold, 1.170 ff_hot (VR 63.5, 58.2, 72.0 mV); C1 = 4 x 6.22 x 6.22 um gives Iref 19.99 nA at tt; iout -0.05 % tt, +15.4 % ss_cold, -14.0 % ff_hot (blk_core, main) |

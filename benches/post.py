@@ -39,6 +39,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def target(temp_c):
+    """The specification's output current at temp_c: 20 nA x T / 300.15 K."""
+    return I_NOM * (temp_c + 273.15) / 300.15
+
+
 def whole_end(t):
     """The last whole-period boundary inside the data."""
     return math.floor(t[-1] / T + 1e-6) * T
@@ -63,12 +68,11 @@ def steady_state(d, t_end, periods=20, dut="xdut", tag=""):
 def output_figures(d, t0, t1, temp_c):
     """Iref (out0, period-averaged), the worst output against 20 nA x T/300.15 K, and ripple."""
     t = d["time"]
-    target = I_NOM * (temp_c + 273.15) / 300.15
     currents = [mean_over(t, d[name], t0, t1) for name in OUTPUTS]
     for k, value in enumerate(currents):
         say(f"iout{k}_nA", 1e9 * value)
     say("iref_nA", 1e9 * currents[0])
-    say("iout_dev_pct", worst_of([100.0 * (value / target - 1.0) for value in currents]))
+    say("iout_dev_pct", worst_of([100.0 * (value / target(temp_c) - 1.0) for value in currents]))
     say("ripple_pct", ripple_pct(t, d["i(vm0)"], t0, t1))
 
 
@@ -91,12 +95,14 @@ def ptat_bench(run, _temp_c):
     say("ptat_dev_pct", worst_of([100.0 * (per_kelvin[temp] / per_kelvin[27] - 1.0) for temp in (0, 50, 70)]))
 
 
-def power_up(run, name, t_ref, temp_c, judge_ripple=True):
+POWER_UP = OUTPUTS + STATE + REF_OUTPUTS + REF_STATE
+
+
+def power_up(d, name, t_ref, judge_ripple=True):
     """Settling of the one-period average of out0 from t_ref, final over the last 20 us; then the
     circuit must be in the state that main measures: kick and fast low, vr and out0 steady, Iref
     within 2 % of the reference copy that the same deck started from design values, and (where the
-    deck resolves it, judge_ripple) the ripple within its 5 % limit."""
-    d = read(run / f"{name}.dat", OUTPUTS + STATE + REF_OUTPUTS + REF_STATE)
+    deck resolves it, judge_ripple) the ripple within its 5 % limit. d holds the POWER_UP columns."""
     t = d["time"]
     t_end = whole_end(t)
     say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, t_ref, final_window=20e-6, tol=0.02))
@@ -118,42 +124,45 @@ def power_up(run, name, t_ref, temp_c, judge_ripple=True):
             raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
 
 
-def settle_bench(run, temp_c):
-    power_up(run, "settle", 0.0, temp_c)          # ramp 0 to vdd over 0..10 us; from the ramp's start
+def settle_bench(run, _temp_c):
+    # Ramp 0 to vdd over 0..10 us; from the ramp's start.
+    power_up(read(run / "settle.dat", POWER_UP), "settle", 0.0)
 
 
-def startup_bench(run, temp_c):
+def startup_bench(run, _temp_c):
     # Ramp 0 to vdd over 0..1 ms; from the ramp's end. The deck runs at reltol 1e-3, which keeps
     # period averages but not the ripple's shape, so the ripple is judged by settle and main only.
-    power_up(run, "startup", 1e-3, temp_c, judge_ripple=False)
+    power_up(read(run / "startup.dat", POWER_UP), "startup", 1e-3, judge_ripple=False)
 
 
 def late_case(run, temp_c):
     """Clock's first edge at 60 us, 50 us after the ramp's end: out0's highest one-period average
     between the ramp's end and the clock, against the target; then settling from the clock."""
-    d = read(run / "late.dat", OUTPUTS)
+    d = read(run / "late.dat", POWER_UP)
     tk, m = moving_average(d["time"], d["i(vm0)"], T)
     before = m[(tk >= 10e-6 + T) & (tk <= 60e-6)]
     if before.size == 0:
         raise MeasureError("late: no one-period average between the ramp's end and the clock")
     say("noclock_max_nA", 1e9 * float(before.max()))
-    say("target_nA", 1e9 * I_NOM * (temp_c + 273.15) / 300.15)
-    power_up(run, "late", 60e-6, temp_c)
+    say("target_nA", 1e9 * target(temp_c))
+    power_up(d, "late", 60e-6)
 
 
-def stop_case(run, temp_c):
+def stop_case(run, _temp_c):
     """Clock held low from 150 us to 250 us: out0's highest one-period average while stopped
     against its steady value before; then settling from the clock's return."""
-    d = read(run / "stop.dat", OUTPUTS + STATE)
+    d = read(run / "stop.dat", POWER_UP)
     t = d["time"]
     t0, t1 = steady_state(d, 150e-6)
     steady = mean_over(t, d["i(vm0)"], t0, t1)
     tk, m = moving_average(t, d["i(vm0)"], T)
     during = m[(tk >= 150e-6 + T) & (tk <= 250e-6)]
+    if during.size == 0:
+        raise MeasureError("stop: no one-period average while the clock is stopped")
     say("before_nA", 1e9 * steady)
     say("stopped_max_nA", 1e9 * float(during.max()))
     say("stopped_min_nA", 1e9 * float(during.min()))
-    power_up(run, "stop", 250e-6, temp_c)
+    power_up(d, "stop", 250e-6)
 
 
 def step_bench(run, _temp_c):
@@ -191,10 +200,9 @@ def stab_bench(run, _temp_c, name="stab"):
     t = d["time"]
     steady_state(d, 150e-6)
     new_period = 1.0 / 1.05e6
-    say("overshoot_pct", step_overshoot_pct(t, d["v(xdut.vgp)"], new_period, 150e-6,
-                                            (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
-    say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 150e-6,
-                                                 (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])))
+    before, after = (130e-6, 150e-6), (t[-1] - 40 * new_period, t[-1])
+    say("overshoot_pct", step_overshoot_pct(t, d["v(xdut.vgp)"], new_period, 150e-6, before, after))
+    say("iout_overshoot_pct", step_overshoot_pct(t, d["i(vm0)"], new_period, 150e-6, before, after))
 
 
 def stab_fast_bench(run, temp_c):

@@ -71,8 +71,7 @@ def main(argv):
     args = parser.parse_args(argv)
     points = [(bench, corner) for bench in args.benches for corner in args.corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
-        done = dict(zip(points, pool.map(lambda point: run(args.config, *point), points)))
-    results = {point: done[point] for point in points}
+        results = dict(zip(points, pool.map(lambda point: run(args.config, *point), points)))
     for (bench, corner), (figures, fault) in results.items():
         print(f"{bench} {corner}: " + (fault or ", ".join(f"{k}={v}" for k, v in figures.items())))
     Path(args.out).write_text(table(args.title, args.config, results) + "\n")

@@ -54,10 +54,9 @@ def corner_values(values, name):
         if entry["row"] != name:
             continue
         corner, _, rest = entry["where"].partition(" ")
-        text = f"{float(entry['value']):.4g}" + (f" ({rest})" if rest and "sample" not in rest else "")
         if "sample" in rest:
             continue
-        found.setdefault(corner, []).append(text)
+        found.setdefault(corner, []).append(f"{float(entry['value']):.4g}" + f" ({rest})" * bool(rest))
     return {corner: ", ".join(texts) for corner, texts in found.items()}
 
 

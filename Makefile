@@ -8,14 +8,27 @@ BLOCKS   := blk_core blk_amp blk_startup blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 
-.PHONY: sim test unit signoff pending blocks cases crossings results clean
+.PHONY: sim test unit layout signoff pending blocks cases crossings results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
 	signoff sim $(CONFIG) main --corner tt
 
+# The drawn cells: each layout/CELL.tcl is a Magic script from the kit's device generators that
+# writes CELL.gds into build/gds (nothing drawn is committed).
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := ptat_core ptat_amp
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds && rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/gds/$*.log; exit 1; }
+
 # Unit tests, then the whole sign-off on each configuration, then the list of what is open.
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

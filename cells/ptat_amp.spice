@@ -32,12 +32,4 @@ XMlb vcg nd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={
 XMo  out vcg inp vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * --- Ccg: 0.1 pF MIM (7 x 7 um) on vcg: unity gain of the local loop at gm/Ccg ~ 60 kHz.
 XCcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Estimated wire loads (removed when the block is drawn).
-Cw_tail tail vss 2f
-Cw_tb   tb   vss 1f
-Cw_nd   nd   vss 2f
-Cw_vcg  vcg  vss 3f
-Cw_out  out  vss 3f
-Cw_inp  inp  vss 3f
-Cw_inn  inn  vss 3f
 .ends ptat_amp

@@ -46,10 +46,4 @@ XS2p c1t phi2b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29}
 *     and the vr pole (1.2 MOhm x 2.5 pF) sits near 55 kHz.
 XCAa vr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCAb vr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Estimated wire loads (removed when the block is drawn).
-Cw_vn  vn  vss 5f
-Cw_vd2 vd2 vss 5f
-Cw_vr  vr  vss 8f
-Cw_c1t c1t vss 4f
-Cw_vgp vgp vss 5f
 .ends ptat_core

@@ -20,9 +20,15 @@ XMt  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad={2*0.29} as={2*0.2
 XMtb tb   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XMts tail fast tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * --- pair: W=20 L=2 (W/L 10, deep weak inversion) so the tail keeps >= 130 mV under vn; WL 40 um^2
-*     gives sigma(Vth) 0.53 mV each: the pair's offset (0.75 mV) is about 1.4 % of VR.
-XMpa nd  inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
-XMpb vcg inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+*     gives sigma(Vth) 0.53 mV each: the pair's offset (0.75 mV) is about 1.4 % of VR. Each side
+*     is two W=10 L=2 halves drawn common-centroid in one row D A1 B1 B2 A2 D, with a dummy at each
+*     end (all terminals at vss) so that every half has the same neighbours.
+XMpa1 nd  inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMpb1 vcg inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMpb2 vcg inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMpa2 nd  inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMd1  vss vss vss  vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMd2  vss vss vss  vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 * --- PMOS mirror load W=0.42 L=4: small gate (the node nd settles in ~1 us at a few nA); its
 *     mismatch only moves vd2 against vn by mV, which shifts M2's drain voltage, not VR.
 XMla nd  nd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}

@@ -97,3 +97,12 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   main at tt at 1e-3 gave Iref within 0.005 % of the 1e-4 run but a ripple of 0.016 % against
   0.39 %, so the startup bench judges no ripple (settle and main do). In CI the startup runs took
   9 to 11 minutes each.
+
+## Layout (ptat_amp)
+
+- **Magic's full DRC flagged capm.11 on the first draw of ptat_amp.** The metal-3 drop of vcg
+  (via3 from Ccg's top plate) stood 0.8 um from the MIM's edge; unrelated metal 3 must keep
+  1.34 um. Fix: Ccg moved 1 um away from the drop (layout/ptat_amp.tcl).
+- **A second `make build/gds/ptat_amp.gds` failed to write the GDS.** The first run had saved
+  ptat_amp.mag in build/gds, and `load ptat_amp` read it back with generator subcells that were
+  never saved. Fix: the script deletes a stale ptat_amp.mag before `load` and saves no .mag.

@@ -174,14 +174,10 @@ for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set x [lindex $cxs $c] ;  set y [expr {$CY + $r * 7.82}]
         set flip [expr {$c < 2}]
-        dev xc${r}${c} sky130_fd_pr__cap_mim_m3_1 $x $y $flip w 6.22 l 6.22
+        dev xc${r}${c} sky130_fd_pr__cap_mim_m3_1 $x $y $flip w 6.22 l 6.22 ccov +5
         if {$r == 0 || $r == 3 || $c == 0 || $c == 3} {
             # dummy: top plate to its own bottom-plate contact
-            if {$flip} {
-                rect m4 [expr {$x - 3.7}] [expr {$y - 0.5}] [expr {$x - 2.0}] [expr {$y + 0.5}]
-            } else {
-                rect m4 [expr {$x + 2.0}] [expr {$y - 0.5}] [expr {$x + 3.7}] [expr {$y + 0.5}]
-            }
+            rect m4 [expr {$x - 3.7}] [expr {$y - 0.5}] [expr {$x + 3.7}] [expr {$y + 0.5}]
         }
     }
 }

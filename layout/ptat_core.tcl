@@ -103,15 +103,18 @@ for {set r 1} {$r <= 3} {incr r} {
     # gate line of the active row (vn), joined to the two vertical combs beside the active block
     rect m1 [expr {$AX + 2.6}] [expr {$y + 4.16}] [expr {$AX + 19.8}] [expr {$y + 4.39}]
     # tracks: vr and vd2 run to the spines over the dummy columns, vss to the dummies' strips,
-    # vn to the combs
+    # vn (row 2) to the combs
     rect m2 [expr {$AX - 1.1}] [expr {$y + $T(vr) - 0.2}] [expr {$AX + 23.5}] [expr {$y + $T(vr) + 0.2}]
     rect m2 [expr {$AX + 0.5}] [expr {$y + $T(vd2) - 0.2}] [expr {$AX + 21.9}] [expr {$y + $T(vd2) + 0.2}]
     rect m2 [expr {$AX + 1.9}] [expr {$y + $T(vss) - 0.2}] [expr {$AX + 20.5}] [expr {$y + $T(vss) + 0.2}]
-    rect m2 [expr {$AX + 2.6}] [expr {$y + $T(vn) - 0.2}] [expr {$AX + 19.8}] [expr {$y + $T(vn) + 0.2}]
     cut via1 [expr {$AX + 2.145}] [expr {$y + $T(vss)}]
     cut via1 [expr {$AX + 4 * $px - 2.145}] [expr {$y + $T(vss)}]
-    cut via1 [expr {$AX + 2.8}] [expr {$y + $T(vn)}]
-    cut via1 [expr {$AX + 19.6}] [expr {$y + $T(vn)}]
+    if {$r == 2} {
+        # the vn track only where M1's drain is
+        rect m2 [expr {$AX + 2.6}] [expr {$y + $T(vn) - 0.2}] [expr {$AX + 19.8}] [expr {$y + $T(vn) + 0.2}]
+        cut via1 [expr {$AX + 2.8}] [expr {$y + $T(vn)}]
+        cut via1 [expr {$AX + 19.6}] [expr {$y + $T(vn)}]
+    }
     cut via2 [expr {$AX - 0.8}] [expr {$y + $T(vr)}] 0.4
     cut via2 [expr {$AX + 23.2}] [expr {$y + $T(vr)}] 0.4
     cut via2 [expr {$AX + 0.8}] [expr {$y + $T(vd2)}] 0.4
@@ -168,8 +171,8 @@ cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 # C1: 4 x 4 cap_mim_m3_1 units 6.22 x 6.22, the four in the middle are C1, the ring around them are
 # dummies (both plates at vss). Columns 0 and 1 are mirrored so that the four C1 top plates face
 # one channel in the middle, where the top-plate route c1t runs over no bottom plate.
-set CX 54.0 ;  set CY 39.2
-set cxs [list $CX [expr {$CX + 9.28}] [expr {$CX + 19.56}] [expr {$CX + 28.84}]]
+set CX 52.0 ;  set CY 39.2 ;  set cg 3.0
+set cxs [list $CX [expr {$CX + 9.28}] [expr {$CX + 18.56 + $cg}] [expr {$CX + 27.84 + $cg}]]
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set x [lindex $cxs $c] ;  set y [expr {$CY + $r * 7.82}]
@@ -184,13 +187,13 @@ for {set r 0} {$r < 4} {incr r} {
 # bottom plates joined on metal 3, except in the channel under c1t
 set cy0 [expr {$CY - 3.31}] ;  set cy1 [expr {$CY + 3 * 7.82 + 3.31}]
 rect m3 [expr {$CX - 4.04}] $cy0 [expr {$CX + 13.32}] $cy1
-rect m3 [expr {$CX + 15.52}] $cy0 [expr {$CX + 32.88}] $cy1
-rect m3 [expr {$CX + 13.32}] [expr {$CY + 3 * 7.82 - 3.31}] [expr {$CX + 15.52}] $cy1
+rect m3 [expr {$CX + 14.52 + $cg}] $cy0 [expr {$CX + 31.88 + $cg}] $cy1
+rect m3 [expr {$CX + 13.32}] [expr {$CY + 3 * 7.82 - 3.31}] [expr {$CX + 14.52 + $cg}] $cy1
 # c1t: the four top plates bridged across the channel, then down the channel to the switches
-set xc1 [expr {$CX + 14.42}]
+set xc1 [expr {$CX + 13.92 + $cg / 2.0}]
 foreach r {1 2} {
     set y [expr {$CY + $r * 7.82}]
-    rect m4 [expr {$CX + 12.625}] [expr {$y - 0.5}] [expr {$CX + 16.215}] [expr {$y + 0.5}]
+    rect m4 [expr {$CX + 12.625}] [expr {$y - 0.5}] [expr {$CX + 15.215 + $cg}] [expr {$y + 0.5}]
 }
 rect m4 [expr {$xc1 - 0.2}] 33.8 [expr {$xc1 + 0.2}] [expr {$CY + 2 * 7.82 + 0.5}]
 

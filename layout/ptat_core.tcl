@@ -170,7 +170,10 @@ cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 # =================================================================================================
 # C1: 4 x 4 cap_mim_m3_1 units 6.22 x 6.22, the four in the middle are C1, the ring around them are
 # dummies (both plates at vss). Columns 0 and 1 are mirrored so that the four C1 top plates face
-# one channel in the middle, where the top-plate route c1t runs over no bottom plate.
+# one channel in the middle, where the top-plate route c1t runs over no bottom plate. Each unit's
+# top contact is the minimum strip (ccov +5) on its channel side: Magic counts metal 4 over the
+# MIM layer as coupling to the bottom plate, about 3.9 fF a unit at full cover and 1 fF at this.
+# cg widens the channel beyond the units' 1.2 um spacing.
 set CX 52.0 ;  set CY 39.2 ;  set cg 3.0
 set cxs [list $CX [expr {$CX + 9.28}] [expr {$CX + 18.56 + $cg}] [expr {$CX + 27.84 + $cg}]]
 for {set r 0} {$r < 4} {incr r} {

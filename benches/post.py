@@ -148,21 +148,42 @@ def late_case(run, temp_c):
     power_up(d, "late", 60e-6)
 
 
-def stop_case(run, _temp_c):
-    """Clock held low from 150 us to 250 us: out0's highest one-period average while stopped
-    against its steady value before; then settling from the clock's return."""
-    d = read(run / "stop.dat", POWER_UP)
+STOP_AT, RESUME = 150e-6, 3150e-6   # case_clock_stop: the clock is held low between these
+
+
+def stop_case(run, temp_c):
+    """Clock held low from STOP_AT to RESUME (the sleep state): out0's highest and lowest one-period
+    average while stopped, against the target and the steady value before; the highest kick and
+    the lowest clock-present flag while stopped; then settling from the clock's return, and the
+    run must end in the state it started from (Iref within 2 % of its value before the stop)."""
+    d = read(run / "stop.dat", OUTPUTS + STATE + ["v(xdut.xst.cp)"])
     t = d["time"]
-    t0, t1 = steady_state(d, 150e-6)
-    steady = mean_over(t, d["i(vm0)"], t0, t1)
+    t0, t1 = steady_state(d, STOP_AT)
+    before = mean_over(t, d["i(vm0)"], t0, t1)
     tk, m = moving_average(t, d["i(vm0)"], T)
-    during = m[(tk >= 150e-6 + T) & (tk <= 250e-6)]
+    during = m[(tk >= STOP_AT + T) & (tk <= RESUME)]
     if during.size == 0:
         raise MeasureError("stop: no one-period average while the clock is stopped")
-    say("before_nA", 1e9 * steady)
+    stopped = (t >= STOP_AT + T) & (t <= RESUME)
+    say("before_nA", 1e9 * before)
+    say("target_nA", 1e9 * target(temp_c))
     say("stopped_max_nA", 1e9 * float(during.max()))
     say("stopped_min_nA", 1e9 * float(during.min()))
-    power_up(d, "stop", 250e-6)
+    say("stopped_kick_max_v", float(d["v(xdut.kick)"][stopped].max()))
+    say("stopped_cp_min_v", float(d["v(xdut.xst.cp)"][stopped].min()))
+    say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, RESUME, final_window=20e-6, tol=0.02))
+    r0, r1 = steady_state(d, whole_end(t))
+    final = mean_over(t, d["i(vm0)"], r0, r1)
+    say("final_nA", 1e9 * final)
+    gap = 100.0 * (final / before - 1.0)
+    say("final_vs_before_pct", gap)
+    if abs(gap) > 2.0:
+        raise MeasureError(f"stop: the run ends at {final * 1e9:.4g} nA, {gap:+.2f} % from "
+                           f"{before * 1e9:.4g} nA before the stop: not the same state")
+    ripple = ripple_pct(t, d["i(vm0)"], r0, r1)
+    say("final_ripple_pct", ripple)
+    if ripple > 5.0:
+        raise MeasureError(f"stop: ripple after the clock's return {ripple:.3g} % exceeds 5 %")
 
 
 def step_bench(run, _temp_c):
@@ -216,13 +237,28 @@ def mc_bench(run, temp_c):
     say("iref_nA", 1e9 * mean_over(d["time"], d["i(vm0)"], t0, t1))
 
 
+def core_bench(run, temp_c):
+    """The core with its amplifier alone: the branch current (half the core's supply current),
+    period-averaged over the last 20 whole periods once it and vr are steady, against the target."""
+    d = read(run / "core.dat", ["i(vddc)", "v(vr)"])
+    t = d["time"]
+    t1 = whole_end(t)
+    t0 = t1 - 20 * T
+    say("vr_mv", 1e3 * check_steady(t, d["v(vr)"], T, t1, n=5, rel_tol=2e-3))
+    check_steady(t, d["i(vddc)"], T, t1, n=5, rel_tol=2e-3)
+    branch = -0.5 * mean_over(t, d["i(vddc)"], t0, t1)
+    say("iref_nA", 1e9 * branch)
+    say("target_nA", 1e9 * target(temp_c))
+    say("iref_dev_pct", 100.0 * (branch / target(temp_c) - 1.0))
+
+
 def read(path, columns):
     return read_wrdata(path, ["time"] + columns)
 
 
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
            "step": step_bench, "line": line_bench, "stab": stab_bench, "stab_fast": stab_fast_bench, "mc": mc_bench,
-           "late": late_case, "stop": stop_case}
+           "late": late_case, "stop": stop_case, "core": core_bench}
 
 
 def run(argv):

@@ -8,7 +8,7 @@
 xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
 xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr    ptat_core
 xamp  vdd vss vd2 vn vgp vn fastin                   ptat_amp
-xst   vdd vss vn vr vgp kick fast                    ptat_startup
+xst   vdd vss vn vr vgp phi1b phi2b kick fast        ptat_startup
 xout  vdd vss vgp fastin out0 out1 out2 out3         ptat_output
 .ends ptat_bias_fast_forced
 Rsup vsrc vdd 10

@@ -16,11 +16,16 @@
 * VR = (n/m) UT ln 8, at every corner and temperature. fast = kick OR (VR low): Rf is bypassed and
 * the amplifier's tail boosted only while the loop is far below target.
 *
-* Ports: vdd vss vn vr vgp kick fast  (kick: logic flag, high while the kick current flows).
-* Budget: 5 nA after start at tt, not met: blk_startup at tt gave 12.4 nA (copy of vgp ~5 nA, a*I1
-* branch ~3 nA, VR sensor ~2 nA, Iw twice); the whole circuit's iq stays at 172 nA of its 500 nA
-* (main, tt). Kick current 19 to 52 nA over the corners (blk_startup), above the plan's Iref.
-.subckt ptat_startup vdd vss vn vr vgp kick fast
+* Clock-present flag: the kick is enabled only while the clock runs. A stopped clock is the IP's
+* sleep state: vr then charges, the core's current collapses toward zero, and without the flag the
+* detector would fire the kick after a millisecond or so. Cs is charged to vdd during phi2 and shares
+* its charge with Cp during phi1, so Cp (node cp) is pumped only while both phases alternate; a
+* copy of the core's current leaks it. With the clock stopped at either level cp falls through the
+* NAND's threshold while the current collapses, and the kick is held off; a few periods after the
+* clock returns cp is up again and the detector acts as at power-up.
+*
+* Ports: vdd vss vn vr vgp phi1b phi2b kick fast  (kick: logic flag, high while the kick current flows).
+.subckt ptat_startup vdd vss vn vr vgp phi1b phi2b kick fast
 * --- Iw: two diode-connected pfets W=0.42 L=20 in series from vdd to vss (tens of pA at ss,
 *     1.62 V, 0 C; 7 nA at ff, 1.98 V, 70 C, ad-hoc runs); Mwk, a stack of eight such pfets on the
 *     same gate, copies a small part of it into k: the default that makes k high at zero current.
@@ -42,9 +47,35 @@ XMk2 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={
 * --- Ck: 12 fF MIM (2.3 x 2.3 um) from k to vdd: k follows the supply up at power-up; small, so
 *     that k answers the nA of its comparison within microseconds.
 XCk  vdd k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-* --- kb = not k, kick = not kb (L=1 keeps the crowbar small while k moves slowly).
+* --- clock-present pump: Mcs charges Cs to vdd while phi2 is high (phi2b low), Mct shares it with
+*     Cp while phi1 is high (phi1b low); the phases never overlap, so nothing static reaches cp from
+*     vdd, and a clock stopped at either level stops the pump. Cs = Cp = 7 x 7 um MIM (~100 fF):
+*     each period closes half of cp's gap to vdd, less the leak's charge (5 fC at target). L=1
+*     for a small off-state leak into cp once stopped (at L=0.15 it held cp near the NAND's
+*     threshold at ff_hot after the core's current had collapsed).
+XMcs cs  phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMct cp  phi1b cs  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCs  cs  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp  cp  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* --- leak of cp: Mlk (W=2 L=4 on vn, a quarter of M1's W/L) sinks I1/4 ~ 5 nA. Tied to the core's
+*     own current, the leak follows the current's collapse when the clock stops: it has taken the
+*     ~90 fC that brings cp through the NAND's threshold (vdd/2) within a few of the collapse's
+*     time constants, long before the current is down at the detector's default; at zero current it
+*     leaks nothing, so the clock alone raises the flag at power-up.
+XMlk cp  vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* --- Mlf: a minimum nfet held off (gate at vss), whose off-state leak outweighs that of the long pump
+*     switches, so that cp stays down however far the core's current has collapsed.
+XMlf cp  vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* --- Ckc: 12 fF MIM (2.3 x 2.3 um) from cp to k: when the clock returns after a stop, cp's rise
+*     lifts k as Ck does at power-up, so the kick fires even where the collapsed current (tens of
+*     pA at ss, 0 C) has left the default too weak to raise k; once the kick flows, a*I1 holds k.
+XCkc cp  k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* --- kb = NAND(k, cp), kick = not kb: the kick needs the detector and the clock-present flag
+*     (L=1 keeps the crowbar small while k and cp move slowly).
 XMi1 kb   k  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi2 kb   k  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMi5 kb   cp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMi2 kb   k  ni  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMi6 ni   cp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMi3 kick kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMi4 kick kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * --- kick: 16 pfets W=0.42 L=20 in series (two stacks of eight), gates at kb: VSG = vdd while
@@ -75,15 +106,18 @@ XMbm3 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={
 * --- VR sensor: Mr (five units W=2 L=16, gate vn, source vr) into the PMOS mirror Mla/Mlb; Mq (one
 *     such unit, source vss) pulls d down. Both follow exp(vn / n UT): the replica wins while
 *     5 exp(-m VR / n UT) > 1, i.e. VR < (n/m) UT ln 5, about 77 % of the target (n/m) UT ln 8, at
-*     every corner. At target Mq carries I1/16 ~ 1.2 nA and Mr 0.8 nA: d is low.
+*     every corner. At target Mq carries I1/16 ~ 1.2 nA and Mr 0.8 nA: d is low. Mr's current
+*     flows into vr and is taken from M2's share of VR fclk C1, so it stays small (units of W=2
+*     L=4, four times faster, took 3 nA and cut Iref by 9 %: main, tt); the price is a trip that
+*     lags a moving vr by tens of us (doc/design-notes.md).
 XMr1 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMr2 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMr3 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMr4 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMr5 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMq  d   vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMla dl  dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMlb d   dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMla dl  dl  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XMlb d   dl  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * --- db = not d (L=1: small crowbar while d moves slowly).
 XMj1 db  d   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMj2 db  d   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -108,6 +142,9 @@ Cw_bst  bst  vss 2f
 Cw_bd   bd   vss 2f
 Cw_vref vref vss 2f
 Cw_tb   tb   vss 2f
+Cw_cp   cp   vss 2f
+Cw_cs   cs   vss 1f
+Cw_ni   ni   vss 1f
 .ends ptat_startup
 
 * Four pfets of width w, L=20 in series: one long-channel device (bulk b).

@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/ptat_bias.toml
 CORNERS  := tt ss_cold ff_hot
-BLOCKS   := blk_core blk_amp blk_startup blk_clkgen blk_output
+BLOCKS   := blk_core blk_amp blk_startup blk_flag blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 

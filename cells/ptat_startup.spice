@@ -66,10 +66,12 @@ XMlk cp  vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad={2*0.29} as={2*0.29
 * --- Mlf: a minimum nfet held off (gate at vss), whose off-state leak outweighs that of the long pump
 *     switches, so that cp stays down however far the core's current has collapsed.
 XMlf cp  vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- Ckc: 12 fF MIM (2.3 x 2.3 um) from cp to k: when the clock returns after a stop, cp's rise
+* --- Ckc: ~55 fF MIM (5 x 5 um) from cp to k: when the clock returns after a stop, cp's rise
 *     lifts k as Ck does at power-up, so the kick fires even where the collapsed current (tens of
-*     pA at ss, 0 C) has left the default too weak to raise k; once the kick flows, a*I1 holds k.
-XCkc cp  k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+*     pA at ss, 0 C) has left the default too weak to raise k, and holds it for the ~20 us the kick
+*     stack takes to deliver; once the kick flows, a*I1 holds k. (12 fF let k fall back before the
+*     kick arrived: 203 us to settle after a 3 ms stop at ss_cold, case_clock_stop.)
+XCkc cp  k sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * --- kb = NAND(k, cp), kick = not kb: the kick needs the detector and the clock-present flag
 *     (L=1 keeps the crowbar small while k and cp move slowly).
 XMi1 kb   k  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}

@@ -42,20 +42,20 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-# Block benches at every corner; the table is written to docs/blocks.md.
+# Block benches at every corner; the table is written to doc/blocks.md.
 blocks:
-	$(PYTHON) scripts/record.py --title "Block benches" --out docs/blocks.md \
+	$(PYTHON) scripts/record.py --title "Block benches" --out doc/blocks.md \
 	  --benches $(BLOCKS) --corners $(CORNERS)
 
-# Clock-late and clock-stop runs at every corner; the table is written to docs/cases.md.
+# Clock-late and clock-stop runs at every corner; the table is written to doc/cases.md.
 cases:
-	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out docs/cases.md \
+	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out doc/cases.md \
 	  --benches $(CASES) --corners $(CORNERS)
 
-# Block benches and the main bench at the crossings outside CI; written to docs/crossings.md.
+# Block benches and the main bench at the crossings outside CI; written to doc/crossings.md.
 crossings:
 	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
-	  --title "Crossings outside CI" --out docs/crossings.md \
+	  --title "Crossings outside CI" --out doc/crossings.md \
 	  --benches $(BLOCKS) main --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.

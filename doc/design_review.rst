@@ -40,7 +40,7 @@ a ratio of core currents (a PMOS copy of vgp against an NMOS copy of vn). The cr
 
 In the plan the amplifier drives vgp, a weak tail sets the crossover, and a boosted tail during
 power-up would push the crossover past the vr pole; the stability bench saw only the unboosted
-loop. The design moved away from that topology (docs/design-notes.md): the amplifier now drives
+loop. The design moved away from that topology (doc/design-notes.md): the amplifier now drives
 only the gate of a regulated cascode into vd2, so its tail sets a local loop's bandwidth, and the
 pull-down on vgp is a fixed, stack-set current that acts only while the kick is on, not a
 boosted gm. The boosted state is still a state that power-up passes through, so the deck

@@ -1,6 +1,6 @@
 """Draw the datasheet's curves from the waveforms of a sign-off run.
 
-    python3 scripts/plots.py [--run build/signoff/ptat_bias] [--out docs/img]
+    python3 scripts/plots.py [--run build/signoff/ptat_bias] [--out doc/img]
 
 Reads the waveform files that the decks wrote in the run folders of `signoff run` (or of
 `signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat and
@@ -82,7 +82,7 @@ def ripple(run, out):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ptat_bias")
-    parser.add_argument("--out", default="docs/img")
+    parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 """Run benches at corners through `signoff sim` and write their figures to a Markdown table.
 
-    python3 scripts/record.py --title T --out docs/blocks.md --benches B1 B2 --corners tt ss_cold [-j 4]
+    python3 scripts/record.py --title T --out doc/blocks.md --benches B1 B2 --corners tt ss_cold [-j 4]
 
 Each run's first output line is `BENCH CORNER: name=value, name=value, ...`, or the reason it
 failed. The table keeps failures too, with their reason. The script exits non-zero if any run

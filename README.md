@@ -8,7 +8,7 @@ VR = (n/m) UT ln 8. A current-sensed start-up kicks the loop through a limited c
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
 within 2 % some 110 us after a 10 us power-up ramp (settle row, CI run). Supply 1.62 to 1.98 V,
 0 to 70 C. The specification's figures are the locked limits that the sign-off configuration
-includes (`signoff/ptat_bias.limits.toml`). Datasheet: `docs/datasheet.md`.
+includes (`signoff/ptat_bias.limits.toml`). Datasheet: `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -73,8 +73,8 @@ make test
 ```
 
 Other targets: `make sim` (the main bench at tt: Iref, the four outputs, ripple and iq),
-`make blocks` (block benches at every corner, written to `docs/blocks.md`), `make cases` (the
-clock-late and clock-stop runs at every corner, written to `docs/cases.md`). `.ci/run` installs
+`make blocks` (block benches at every corner, written to `doc/blocks.md`), `make cases` (the
+clock-late and clock-stop runs at every corner, written to `doc/cases.md`). `.ci/run` installs
 what CI needs and runs `make test`.
 
 Required tools: GNU make; Python 3.11 with the packages of `requirements.txt`; ngspice 45; the
@@ -93,5 +93,5 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `signoff/`: the configuration, the locked limits (a copy, not edited here) and `pending`.
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted
   fault (`tests/faults/`).
-- `docs/`: design notes (each failure met: what, cause, fix), the review table, generated block
+- `doc/`: design notes (each failure met: what, cause, fix), the review table, generated block
   and case tables; `doc/design_review.rst`: cases of the second review of the plan.

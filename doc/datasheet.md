@@ -24,14 +24,14 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
   0.06 % overshoot (of the step) at the three corners (CI run).
 - **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main:
   +15.4 % at ss_cold with cap high, -14.0 % at ff_hot with cap low, against 20 nA x T/300.15 K;
-  crossings with the cap corner swapped: -13.5 % and +14.6 %, docs/crossings.md). A binary trim of
+  crossings with the cap corner swapped: -13.5 % and +14.6 %, doc/crossings.md). A binary trim of
   C1's units is later work.
 - **Clock late or stopped:** with no switching, vr has no discharge path, the loop loses
   regulation, and the current collapses. When the clock starts, or returns, the circuit settles
   as it does at power-up. With the clock stopped for 100 us the outputs fall to 2.5 to 2.9 nA and
   are back within 2 % 139 to 157 us after it returns. Before a clock that starts late, the kick
   phase lifts the outputs above target: out0 peaks at 95 nA (tt) and 160 nA (ff_hot) (make cases,
-  docs/cases.md).
+  doc/cases.md).
 - **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
   mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
   boosted) holds until VR reaches about 77 % of its own target, and everything but a few nA turns
@@ -51,9 +51,9 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
 | settling to 2 % after a 10 us ramp to 1.62 V | 109.5 us (tt), 113.4 us (ss_cold), 107.9 us (ff_hot) | settle (CI run) |
 | settling to 2 % after a 1 ms ramp, from its end | 5.2 us (tt), 12.8 us (ss_cold), 7.5 us (ff_hot) | startup (CI run) |
 | mismatch, sigma/mean of Iref | 0.033 (50 samples, tt) | mc (CI run) |
-| clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (docs/blocks.md) |
-| output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (docs/blocks.md) |
-| output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (docs/blocks.md) |
+| clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
+| output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (doc/blocks.md) |
+| output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (doc/blocks.md) |
 | noise | not estimated yet (the model's .noise estimate is not built) | none |
 
 ## Curves

@@ -1,13 +1,181 @@
+Design review table
+===================
+
+The project's one review table: each finding R1 to R14 of the design review of the plan
+(design-review.md: R1 to R7 from the review of the plan, R8 to R14 from the review of the first
+circuit and of the plan for the drawn core, trim and model), and each case of the second review of
+the plan, with the test or run that answers it and what that run gave.
+
+Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` on the schematics (junction
+areas, estimated wire loads) unless named otherwise; the sign-off run of CI repeats every row at
+every corner (README, Results: the run of commit 2ecff21). Figures here are from the runs named
+beside them; where a corner's run is not listed, it was not run outside CI. The figures of R1 to
+R7 and of the three cases were entered at commit 0f437e8, before the start-up's clock-present flag
+and the drawn core and amplifier (commit 2997ebd); this table has not been updated from later
+runs. mismatch (50 samples, tt): sigma/mean 0.033, met (limit 0.05), the stretch 0.0267 missed
+(CI run).
+
+Findings R1 to R14
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 37 38
+
+   * - id
+     - finding
+     - answered by
+     - what it gave
+   * - R1
+     - a Miller Cc from vgp to vd2 cannot stabilise the loop
+     - the topology changed (doc/design-notes.md, Loop topology): the amplifier drives a regulated
+       cascode into vd2, M4 is a diode, no capacitor bridges the loop; ``stability`` row (stab
+       bench, 5 % clock step) and ``stability_fast`` (the same with fast held high); ``settle``
+       row
+     - stability (overshoot of vgp's period average past its new level, share of the step):
+       0.026 % tt, 0.058 % ss_cold, 0.036 % ff_hot; stability_fast: 0.020 % tt, 0.030 % ss_cold,
+       0.038 % ff_hot (stab, stab_fast); settle at 1.62 V: 109.5 us tt, 113.4 us ss_cold,
+       107.9 us ff_hot (settle); CI run: stability 0.027 / 0.062 / 0.022 %, stability_fast
+       0.020 / 0.042 / 0.037 %
+   * - R2
+     - the same Cc ties vdd-referred vgp to vss-referred vd2
+     - no Cc across the loop; vgp and vgpf carry only capacitance to vdd (Cf, gates, wire loads
+       drawn to vdd), vn, vd2 and the output gates only to vss; ``overshoot`` row (step bench,
+       100 mV up and down), which also prints the highest kick and fast after the first step
+     - overshoot_pct 5.4 % tt, 6.1 % ss_cold, 4.9 % ff_hot (limit 10); highest kick after the
+       steps 4.5e-5 V (tt), 3.2e-5 V (ss_cold), 6.1e-5 V (ff_hot), highest fast 1.1e-4 V,
+       1.1e-4 V, 1.2e-4 V: neither rose (step)
+   * - R3
+     - Rf as a pfet with its gate at vss
+     - Rf is seven nfet W=0.5 L=20 in series with gates at vdd (VGS = VSG of the mirror) and an
+       nfet bypass; blk_output prints Rf and tau_f at every corner (``make blocks``,
+       doc/blocks.md); crossings run once by hand
+     - tau_f 6.0 us tt, 5.3 us ss_cold, 7.9 us ff_hot, Rf 3.8 / 3.1 / 5.6 MOhm, with fast high
+       0.03 us; crossings, ad hoc by the block's first cut (M6 and outputs then at L=20): 3.7 to
+       11.6 us (blk_output, doc/blocks.md; cells/ptat_output.spice)
+   * - R4
+     - VR is not UT ln 8 in the kit
+     - blk_core prints VR/(UT ln 8) at every corner; C1 (four 6.22 x 6.22 um MIM units) sized from
+       it for 20 nA at tt; ``iref_tt`` and ``iout`` rows
+     - VR/(UT ln 8) 1.180 tt, 1.189 ss_cold, 1.170 ff_hot (VR 63.5, 58.2, 72.0 mV); C1 = 4 x
+       6.22 x 6.22 um gives Iref 19.99 nA at tt; iout -0.05 % tt, +15.4 % ss_cold, -14.0 %
+       ff_hot (blk_core, main)
+   * - R5
+     - the start-up senses its own kick and over-charges vr
+     - kick of a limited current (16 long pfets) into vn, ended on a ratio of core currents; a
+       stack-set vgp pull-down only while kicking; fast released from a replica of M2 (VR < ~77 %
+       of target); ``settle`` and ``startup`` rows with the end-state checks (``settle_state``,
+       ``startup_state``), ``settle_ff_cold``; clock-late (50 us) and clock-stop (100 us) runs
+       (``make cases``, doc/cases.md)
+     - settle 109.5 / 113.4 / 107.9 us at 1.62 V (tt / ss_cold / ff_hot), settle_ff_cold
+       94.9 us, startup 4.8 us after the 1 ms ramp's end at tt; every end state within 0.001 % of
+       its reference copy with kick and fast low; clock late: settled 93 / 49 / 111 us after the
+       clock's first edge, but out0 peaked at 95 / 31 / 160 nA before it (the plan wanted at or
+       below target: not met, listed in signoff/pending); clock stopped for 100 us: out0 fell to
+       2.6 / 2.5 / 2.9 nA, never above its steady value, and settled 146 / 139 / 157 us after the
+       clock's return (doc/cases.md)
+   * - R6
+     - benches "from the operating point" measure a start-up
+     - every steady-state deck starts from design values (.ic without uic, vcg included) and
+       benches/post.py refuses to measure unless kick and fast are low and the period averages of
+       vr and out0 are steady (5 periods against 5, 0.2 %); tests:
+       tests/test_measure.py::test_check_steady_still_rising_ramp_fails,
+       tests/test_post.py::test_main_refuses_a_still_rising_vr_or_current,
+       ::test_main_refuses_kick_or_fast_high
+     - every steady-state run printed kick_max_v, fast_max_v and vr_mv and passed the check; the
+       line bench's first 100 us plateaus failed it (vr moved 0.42 % between windows) and became
+       150 us (doc/design-notes.md); the tests named pass (pytest)
+   * - R7
+     - clock generator current and CI time do not close
+     - clock generator with a current-limited input stage and long pull-ups for the gap, its
+       current itemised in doc/cells.md (ptat_clkgen); ``iq`` row at tt; blk_clkgen at every
+       corner; CI's wall time printed by .ci/run
+     - iq 172 nA at tt (main, limit 500); clock generator 106 nA at tt, 88 nA ss_cold, 143 nA
+       ff_hot, gap 3.9 / 6.8 / 2.6 ns (blk_clkgen); the start-up draws 12.4 nA at tt, over its
+       5 nA budget (blk_startup); CI's wall time: 1944 s for the whole .ci/run on a clean clone of
+       commit 2ecff21, 8 cores (its sign-off spec check 1860 s; the long poles are the startup
+       bench, 1.3 ms of two circuits, run at reltol 1e-3 after a first try at 1e-4 passed
+       ``signoff sim``'s 30-minute limit, and the 50 mismatch samples)
+   * - R8
+     - the VR sensor's pfet mirror (Mla/Mlb, W=0.42 L=4) is too small for its margin: some dies
+       would keep fast high at the operating point
+     - the mirror is now W=1 L=10 (cells/ptat_startup.spice, commit 2997ebd); blk_startup over 50
+       mismatch samples at ff_hot and tt, counting samples whose release VR lies above the core's
+       VR
+     - pending: run not recorded yet
+   * - R9
+     - a stopped clock lets the kick fire again after milliseconds
+     - the kick is enabled only while a clock-present flag is high (cells/ptat_startup.spice,
+       commit 2997ebd); blk_startup prints the flag (cp_run_min_v, cp_off_us, kick_off_v);
+       case_clock_stop holds the clock low for 3 ms from 150 us and prints the highest kick and
+       out0 (``make cases``, doc/cases.md); the late-clock case then stays at or below target
+     - pending: run not recorded yet
+   * - R10
+     - a trim range of +/-20 % cannot reach the corners under mismatch
+     - the C1 trim (range -25 % to +30 % of nominal C1, step <= 2 %); the trim bench on the lowest
+       and highest mismatch samples at ff_hot and ss_cold
+     - pending: the C1 trim is not built yet
+   * - R11
+     - the CI budget was counted from the fastest run
+     - CI wall time recorded with each landing
+     - 1944 s for the whole .ci/run on a clean clone of commit 2ecff21, 8 cores (README, Results:
+       the last figure recorded there)
+   * - R12
+     - fast does not re-arm when vr falls to 62 % of target (case_clock_late, ff_hot)
+     - blk_startup's slow vr sweep (0.1 mV/us) up and down at the three corners, vr_up_mv and
+       vr_dn_mv (commit 2997ebd)
+     - pending: run not recorded yet
+   * - R13
+     - power-up over-charges vr, and only the nominal die is powered up
+     - settle over 20 fixed-seed mismatch samples at tt and ss_cold, with vr's and out0's peaks
+       printed, the settle figure to keep >= 25 % margin (to be a make target, recorded; not in
+       the Makefile yet)
+     - pending: run not recorded yet
+   * - R14
+     - the core's block bench stands an ideal transconductor in for the amplifier
+     - the core bench (benches/core.sp) in signoff/ptat_core.toml: ptat_core with ptat_amp itself,
+       both drawn (layout/CELL.tcl) and extracted, row ``core_iref``
+     - pending: run not recorded yet
+
 Second review of the plan: cases that held
-===========================================
+------------------------------------------
 
 Cases found by reading the plan (architecture.md) against the specification, entered here in
 short once a simulation showed that they held for the plan, with what the design does about them
-now. The rows named are in ``signoff/ptat_bias.toml`` (the project's own, not locked); the runs are
-``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER``.
+now. The rows named are in ``signoff/ptat_bias.toml`` (the project's own, not locked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 37 38
+
+   * - case
+     - finding
+     - answered by
+     - what it gave
+   * - 1
+     - power-up rows could pass in the wrong state
+     - a reference copy of the whole circuit in each power-up deck (``benches/inc/reference.spice``);
+       benches/post.py's end-state checks; rows ``settle_state`` and ``startup_state``
+       (final_vs_steady_pct)
+     - settle_state -0.00041 % tt, -0.00024 % ss_cold, -0.00048 % ff_hot (at 1.62 V);
+       startup_state -0.00025 / -0.00020 / -0.00024 % (CI run of commit 2ecff21, limit +/-2 %)
+   * - 2
+     - the release of fast needs a reference that tracks the target
+     - a replica of the core (five long nfet units, source vr, against one at vss) releases fast;
+       blk_startup's vr_release_mv against blk_core's VR; row ``settle_ff_cold`` (ff, 0 C, 1.98 V,
+       low C1)
+     - release at 80 % of VR at tt, 79 % at ss_cold, 86 % at ff_hot (blk_startup, blk_core);
+       settle_ff_cold 94.85 us (CI run of commit 2ecff21, limit 150)
+   * - 3
+     - the boosted loop and the stability bench
+     - the amplifier drives only a regulated cascode's gate; the vgp pull-down is a fixed,
+       stack-set current while kicking; ``benches/stab_fast.sp`` holds fast high and repeats the
+       stability step, row ``stability_fast``
+     - stability_fast 0.020 % tt, 0.042 % ss_cold, 0.037 % ff_hot (CI run of commit 2ecff21,
+       limit 20)
 
 1. Power-up rows could pass in the wrong state
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The settle and startup rows compared Iref only with its own final value, and the check that kick
 and fast are low applied only to benches started from design values. A power-up that ended with
@@ -20,7 +188,7 @@ steady, the ripple is within 5 %, and Iref is within 2 % of the reference's. The
 ``final_vs_steady_pct`` and held by the rows ``settle_state`` and ``startup_state``.
 
 2. The release of fast needs a reference that tracks the target
----------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An absolute threshold made from a long-channel device biased from vdd moves about 2x over
 process, temperature and supply while Iref moves by 0.8x to 1.2x; set for one end, fast would
@@ -36,7 +204,7 @@ a ratio of core currents (a PMOS copy of vgp against an NMOS copy of vn). The cr
 1.98 V, low C1 is the row ``settle_ff_cold``.
 
 3. The boosted loop and the stability bench
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the plan the amplifier drives vgp, a weak tail sets the crossover, and a boosted tail during
 power-up would push the crossover past the vr pole; the stability bench saw only the unboosted

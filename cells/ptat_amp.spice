@@ -1,15 +1,10 @@
 * ptat_amp: single-stage error amplifier that equalises the core's drains.
 *
-* A five-transistor OTA drives the gate (vcg) of its output device Mo, an nfet from out (vgp, the
-* core's PMOS diode M4) down to inp (vd2, the drain of M2): a regulated cascode. The OTA compares
-* inp with inn (vn, the drain of the diode M1) and raises vcg while inn > inp, so Mo holds
-* vd2 = vn, and M1 and M2 see the same drain voltage at every supply. The local loop (OTA, vcg,
-* Mo as a source follower into vd2) has one slow node, vcg, with Ccg; the source follower's pole
-* at vd2 lies some ten times above the loop's crossover. The core's beta-multiplier loop itself
-* is the classic one, M1 and M4 both diodes, so no node of the main loop has a gigaohm impedance.
-* While fast is high (start-up) a second tail device triples the tail current so that vcg rises
-* within microseconds and Mo can pass the core's regenerating current into vd2. The start-up holds
-* fast only while VR is below ~77 % of its target, so the boost never acts near the operating point.
+* A five-transistor OTA compares inp (vd2) with inn (vn) and drives the gate vcg of Mo, an nfet
+* from out (vgp) down to inp: a regulated cascode that holds vd2 = vn, so that the core's M1 and
+* M2 see the same drain voltage at every supply. The local loop has one slow node, vcg (Ccg).
+* While fast is high (start-up) a second tail device triples the tail current. Notes:
+* doc/cells.md (ptat_amp).
 *
 * Ports: vdd vss inp inn out vbn fast  (inp = vd2, the regulated node; inn = vn, the reference;
 *        out = vgp; vbn = vn, the tail's mirror gate).  Budget: 10 nA at tt (tail 5 nA).

@@ -1,13 +1,10 @@
 * ptat_core: weak-inversion beta-multiplier core whose resistor is the switched capacitor C1.
 *
-* M1 (one unit, diode, node vn) and M2 (eight units, gate vn, source vr, drain vd2) run in weak
-* inversion with their bulks at vss, so the threshold of M2 is raised by VR through the body factor
-* m and VR = (n/m) UT ln 8. The PMOS mirror M3/M4 forces equal currents: M4 is the diode (vgp),
-* fed from vd2 through the output device of ptat_amp, a regulated cascode that holds vd2 = vn so
-* that M1 and M2 see the same drain voltage at every supply. C1 is switched at fclk between vr
-* (phi1) and vss (phi2), so vr sees Req = 1/(fclk C1) and Iref = VR fclk C1 (plus what the
-* switches inject). blk_core measured VR/(UT ln 8) = 1.180 (tt), 1.189 (ss_cold), 1.170 (ff_hot).
-* CA holds vr between transfers.
+* M1 (one unit, diode, vn) and M2 (eight units, gate vn, source vr) run in weak inversion with
+* their bulks at vss, so VR = (n/m) UT ln 8; the PMOS mirror M3/M4 (M4 the diode, vgp) forces
+* equal currents, and ptat_amp's regulated cascode holds vd2 = vn. C1, switched at fclk between
+* vr (phi1) and vss (phi2), is the resistor 1/(fclk C1): Iref = VR fclk C1. CA holds vr between
+* transfers. Notes and runs: doc/cells.md (ptat_core).
 *
 * Ports: vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr (vr goes out to the start-up's VR sensor).
 * Budget: 40 nA (two 20 nA legs) at tt.

@@ -90,8 +90,19 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   through 1 kOhm with 5 ns edges, diode-connected pfet loads), the design-value initial
   conditions and the power-up reference copy; `benches/measure.py` and `benches/post.py` are the
   measurements (period average, ripple, settling, overshoot, steadiness), tested in `tests/`.
-- `signoff/`: the configuration, the locked limits (a copy, not edited here) and `pending`.
+- `layout/`: Magic Tcl scripts of the drawn cells ptat_core and ptat_amp, from the kit's device
+  generators, built by `make layout` into `build/gds` (git-ignored: no GDS is committed);
+  `layout/plot_layout.py` draws their PNGs in `doc/img`.
+- `signoff/`: the configurations (`ptat_bias.toml`, the whole circuit; `ptat_core.toml`, the drawn
+  core with its amplifier), their locked limits (copies, not edited here) and `pending`.
+- `crossings/`: the corners outside CI that `make crossings` runs.
+- `scripts/`: `record.py` (the block, case and crossing tables), `results_table.py` (the README's
+  results) and `plots.py` (the datasheet's curves).
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted
-  fault (`tests/faults/`).
-- `doc/`: design notes (each failure met: what, cause, fix), the review table, generated block
-  and case tables; `doc/design_review.rst`: cases of the second review of the plan.
+  faults (`tests/faults/`).
+- `doc/`: the one documentation folder: `datasheet.md` (its curves in `doc/img`),
+  `design-notes.md` (each failure met: what, cause, fix), `design_review.rst` (the review table:
+  each finding of the design review and each case of the second review, with the run that answers
+  it), `cells.md` (notes on the cells: structure, itemised charge and runs), and the generated
+  `blocks.md`, `cases.md` and `crossings.md` (`make blocks`, `make cases`, `make crossings`);
+  `doc/img` holds the datasheet's curves (`scripts/plots.py`) and the layout plots.

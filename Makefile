@@ -8,7 +8,7 @@ BLOCKS   := blk_core blk_amp blk_startup blk_flag blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 
-.PHONY: sim test unit layout signoff pending blocks cases crossings results clean
+.PHONY: sim test unit layout signoff pending blocks cases crossings startup-mc powerup-mc results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
@@ -57,6 +57,26 @@ crossings:
 	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
 	  --title "Crossings outside CI" --out doc/crossings.md \
 	  --benches $(BLOCKS) main --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
+
+# Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
+# the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there
+# (the core bench's vr_mv on the extracted core, doc/blocks.md), and power-up at 1.62 V over 20
+# samples at tt and ss_cold with vr's and out0's peaks.
+MISMATCH := mismatch/ptat_bias_mismatch.toml
+VR_CORE_TT := 63.4
+VR_CORE_FF := 72.0
+
+startup-mc: layout
+	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench blk_startup --corners tt ff_hot \
+	  --samples 50 --figures vr_release_mv irelease_pct kick_nA istart_nA \
+	  --bound vr_release_mv tt $(VR_CORE_TT) --bound vr_release_mv ff_hot $(VR_CORE_FF) \
+	  --title "Start-up sensors over mismatch" --out doc/mismatch_startup.md
+
+powerup-mc: layout
+	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench settle --corners tt ss_cold \
+	  --samples 20 --at vdd=1.62 --figures settle_us vr_peak_mv out0_peak_nA final_nA -j 5 \
+	  --bound settle_us tt 112 --bound settle_us ss_cold 112 \
+	  --title "Power-up over mismatch (1.62 V)" --out doc/mismatch_powerup.md
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.
 results:

@@ -28,16 +28,19 @@ Vref iref 0 0.4
 XMrn irn vn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 Vrn irn 0 0.4
 .control
+op
+let vsup = v(vdd)
 let vhalf = v(vdd) / 2
+set vsup = $&vsup
 set vhalf = $&vhalf
-dc Vgp 1.98 0.3 -2m
+dc Vgp $vsup 0.3 -2m
 meas dc vgp_op when i(Vref)=20n
+let vgpo = vgp_op
+set vgpo = $&vgpo
 dc Vvn 0.2 0.8 1m
 meas dc vn_op when i(Vrn)=-20n
-let vgpo = vgp_op
 let vno = vn_op
 let vnlo = vn_op - 0.06
-set vgpo = $&vgpo
 set vno = $&vno
 set vnlo = $&vnlo
 alter vgp = $vgpo

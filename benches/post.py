@@ -99,13 +99,18 @@ POWER_UP = OUTPUTS + STATE + REF_OUTPUTS + REF_STATE
 
 
 def power_up(d, name, t_ref, judge_ripple=True):
-    """Settling of the one-period average of out0 from t_ref, final over the last 20 us; then the
+    """Settling of the one-period average of out0 from t_ref, final over the last 20 us, and the
+    peaks of vr and of out0's one-period average after t_ref; then the
     circuit must be in the state that main measures: kick and fast low, vr and out0 steady, Iref
     within 2 % of the reference copy that the same deck started from design values, and (where the
     deck resolves it, judge_ripple) the ripple within its 5 % limit. d holds the POWER_UP columns."""
     t = d["time"]
     t_end = whole_end(t)
     say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, t_ref, final_window=20e-6, tol=0.02))
+    after = t >= t_ref
+    tk, m = moving_average(t, d["i(vm0)"], T)
+    say("vr_peak_mv", 1e3 * float(d["v(xdut.vr)"][after].max()))
+    say("out0_peak_nA", 1e9 * float(m[tk >= t_ref + T].max()))
     t0, t1 = steady_state(d, t_end)
     final = mean_over(t, d["i(vm0)"], t0, t1)
     say("final_nA", 1e9 * final)

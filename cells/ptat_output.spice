@@ -1,49 +1,14 @@
 * ptat_output: ripple filter on the mirror gate and cascoded four-output NMOS mirror of ptat_bias
 *
-* What it does
-*   vgp, the gate of the core's PMOS mirror (M3/M4: one pfet_01v8 W=2 L=20 each, 20 nA, VSG about
-*   1.0 V), carries a 1 MHz ripple of a few mV from the switched C1. Rf (a series stack of
-*   long-channel nfets, gates at vdd) and Cf (MIM, vgpf to vdd) low-pass it into vgpf. Rf's VGS is
-*   vdd - vgp = VSG of the mirror, so Rf tracks the mirror at every supply and corner. While fast is
-*   high an nfet bypasses Rf, so the loop powers up without waiting for tau_f.
-*   M5, a copy of the core's mirror unit on vgpf, feeds the diode M6; M6 and the four output
-*   devices run at the same VDS, set by cascodes whose gate vcn comes from a small bias branch, so
-*   out0..out3 each sink 20 nA from 0.4 V up to vdd.
+* Rf (seven long nfets in series, gates at vdd, so that VGS = VSG of the core's mirror at every
+* supply and corner) and Cf (MIM, vgpf to vdd) low-pass the 1 MHz ripple of vgp into vgpf; an nfet
+* bypasses Rf while fast is high (power-up). M5, a copy of the core's mirror unit on vgpf, feeds
+* the diode M6; M6 and the four sinks run at one VDS set by cascodes, so out0..out3 each sink 20 nA
+* from 0.4 V up to vdd. vgp and vgpf carry capacitance only to vdd, vgn and the cascodes only to vss.
+* How it works, its mismatch estimate and its first runs: doc/cells.md (ptat_output).
 *
-* Ports  vdd vss vgp fast out0 out1 out2 out3
-*   vgp   in   gate of the core's PMOS mirror (vdd-referred; loaded here only by Rf to vgpf)
-*   fast  in   0 or vdd; high bypasses Rf (power-up)
-*   outN  out  20 nA sinks (current into the pin), 0.4 V to vdd
-*
-* Budget  about 30 nA from vdd, the 80 nA delivered excluded: M5 branch 20 nA, vcn bias about 6 nA.
-*   Ripple: tau_f = Rf*(Cf + gate loads on vgpf) in 3 to 15 us at every corner, so that 1 MHz on
-*   vgp drops by 20x or more at vgpf (and by a further ~10x at the outputs through the vgn pole).
-*   Mismatch (kit Pelgrom figures): M5 against an ideal copy of the mirror gate 1.45 % (0.93 mV,
-*   gm/ID 15.6 /V at tt), M6 and each output W=4 L=10 1.2 % (0.53 mV, 23 /V): an output against the
-*   core's gate about 2.2 % (sigma), output against output 1.7 %. M5 alone is near the 1.5 % aim,
-*   since it must be the core's unit; larger NMOS units would cut the rest but slow power-up (vgn
-*   is charged by M5's 20 nA alone; the gate area on vgn sets that lag: 82 us with two W=4 L=20
-*   units per device, 47 us with one, less again at L=10).
-*
-* Supply steps: vgp and vgpf carry capacitance only to vdd (Cf, pfet gates, Rf's gates, and their
-*   wire loads, counted as routed over a vdd shield); vgn, vcn and the cascode nodes only to vss.
-*   Rf's channel has its depletion capacitance to the substrate, the one vss-referred load on the
-*   filter: a 100 mV step moves out0 by about 2.5 % for about tau_f (ad-hoc run, below).
-*
-* Runs (schematic, estimated wire loads; figures as printed; these were made with M6 and the
-* outputs at W=4 L=20, before they became L=10 - docs/blocks.md holds the current blk_output runs):
-*   blk_output, signoff sim, corners tt / ss_cold / ff_hot:
-*     tauf_us 6.00 / 5.34 / 7.94, tauf_fast_us 0.031 / 0.031 / 0.037, rf_mohm 3.82 / 3.11 / 5.59,
-*     ripple_att 61.6 / 48.8 / 107.8, iout_dev_pct 0.24 / 0.03 / 0.46, icompl_pct 0.18 / 0.14 / 0.24,
-*     iblock_nA 26.2 / 28.1 / 25.1
-*   blk_output deck, ad hoc on the kit's model sections (not by signoff), crossings:
-*     ss 1.62 V 0 C cap low tauf_us 4.60; ff 1.62 V 70 C cap low 6.39, cap high 7.44;
-*     ff 1.62 V 0 C cap low 3.68 (ripple_att 28.8); ss 1.98 V 70 C cap high 11.60
-*   ad hoc, tt: 40-seed mismatch run with the emulated core's unit as a second draw: out sigma 2.47 %,
-*     out0 - out1 sigma 1.31 %; power-up with an ideal core (vdd 0 to 1.8 V in 10 us, fast high to
-*     30 us): out0 within 2 % at 47 / 48 / 46 us (tt / ss_cold / ff_hot settings); 100 mV supply
-*     steps, 100 ns edges (ideal core): out0 peaks +2.6 % / -2.5 % (tt), +2.8 % / -2.5 % (ss, 1.62 V)
-*
+* Ports: vdd vss vgp fast out0 out1 out2 out3 (vgp in; fast in, high bypasses Rf; outN 20 nA sinks).
+* Budget: about 30 nA from vdd, the 80 nA delivered excluded (M5 branch 20 nA, vcn bias about 6 nA).
 .subckt ptat_output vdd vss vgp fast out0 out1 out2 out3
 *
 * --- ripple filter: Rf = 7 nfet 0.5/20 in series (0.44 to 0.80 Mohm each at the three corners),

@@ -1,30 +1,13 @@
 * ptat_startup: current-sensed start-up of the beta-multiplier loop.
 *
-* Kick detector, node k: pulled up by a*I1 (an NMOS copy of vn, I1/7, through a PMOS mirror) plus a
-* small default, a part of Iw (two stacked diode-connected long pfets), pulled down by b*I3 (a PMOS copy
-* of vgp, I3/4, doubled through an NMOS mirror). With b ~ 3.5a, k is low whenever the mirror
-* carries the diode's current (I3 = I1, the operating point, at any current above the tiny
-* default). At zero current the default wins and Ck lifts k with the supply: the kick stack (16
-* long pfets in series) feeds a limited current into vn, and a pull-down set by a second stack
-* drains vgp. Since I1 = I3 + kick, the kick holds until b*I3 > a*(I3 + kick), i.e. until the
-* mirror itself carries about 40 % of the kick current; then a*I1 falls by the kick's share and
-* k drops cleanly. Nothing stays on but the copies and Iw.
-*
-* Release of fast from the loop itself (not from an absolute current): five long nfet units with
-* gate vn and source vr (a replica of M2) against one such unit with its source at vss (a replica
-* of M1): the first wins while VR < (n/m) UT ln 5, i.e. below ~77 % of the core's own target
-* VR = (n/m) UT ln 8, at every corner and temperature. fast = kick OR (VR low): Rf is bypassed and
-* the amplifier's tail boosted only while the loop is far below target.
-*
-* Clock-present flag: the kick is enabled only while the clock runs. A stopped clock is the IP's
-* sleep state: vr then charges, the core's current collapses toward zero, and without the flag the
-* detector would fire the kick after a millisecond or so. Cs is charged to vdd during phi2 and shares
-* its charge with Cp during phi1, so Cp (node cp) is pumped only while both phases alternate; a
-* copy of the core's current leaks it. With the clock stopped at either level cp falls through the
-* NAND's threshold while the current collapses, and the kick is held off; a few periods after the
-* clock returns cp is up again and the detector acts as at power-up.
+* A kick detector fires a limited kick into vn while the PMOS mirror carries little of the diode's
+* current, and only while a clock-present flag is up (a stopped clock is the sleep state); a
+* replica of M2 against one of M1 holds fast (Rf bypassed, amplifier tail boosted) while VR is below
+* about 77 % of the core's own target. Nothing stays on after start but the copies, the sensor, the
+* flag's pump and Iw. How each part works, and its runs: doc/cells.md (ptat_startup).
 *
 * Ports: vdd vss vn vr vgp phi1b phi2b kick fast  (kick: logic flag, high while the kick current flows).
+* Budget: 5 nA after start at tt in the plan; not met (blk_startup; signoff/pending, startup_budget).
 .subckt ptat_startup vdd vss vn vr vgp phi1b phi2b kick fast
 * --- Iw: two diode-connected pfets W=0.42 L=20 in series from vdd to vss (tens of pA at ss,
 *     1.62 V, 0 C; 7 nA at ff, 1.98 V, 70 C, ad-hoc runs); Mwk, a stack of eight such pfets on the

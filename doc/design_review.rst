@@ -99,17 +99,32 @@ Findings R1 to R14
    * - R8
      - the VR sensor's pfet mirror (Mla/Mlb, W=0.42 L=4) is too small for its margin: some dies
        would keep fast high at the operating point
-     - the mirror is now W=1 L=10 (cells/ptat_startup.spice, commit 2997ebd); blk_startup over 50
-       mismatch samples at ff_hot and tt, counting samples whose release VR lies above the core's
-       VR
-     - pending: run not recorded yet
+     - the mirror is now W=1 L=10 (cells/ptat_startup.spice); blk_startup over 50 fixed-seed
+       mismatch samples at tt and ff_hot (``make startup-mc``, doc/mismatch_startup.md), counting
+       samples whose release lies above the core's VR (63.4 mV at tt, 72.0 mV at ff_hot: main and
+       the core bench on the extracted core)
+     - release of fast: mean 51.6 mV, sigma 1.44 mV at tt; 59.2 mV, sigma 1.49 mV at ff_hot; no
+       sample of 50 above the core's VR at either corner, the mean 8.2 and 8.6 sigma below it.
+       The kick detector's release (irelease_pct, the share of 20 nA at which kick falls): mean
+       1.7 %, sigma 0.16 % at tt; 14.2 %, sigma 1.1 % at ff_hot, some 75 sigma below the
+       operating point at ff_hot
    * - R9
      - a stopped clock lets the kick fire again after milliseconds
-     - the kick is enabled only while a clock-present flag is high (cells/ptat_startup.spice,
-       commit 2997ebd); blk_startup prints the flag (cp_run_min_v, cp_off_us, kick_off_v);
-       case_clock_stop holds the clock low for 3 ms from 150 us and prints the highest kick and
-       out0 (``make cases``, doc/cases.md); the late-clock case then stays at or below target
-     - pending: run not recorded yet
+     - the kick is enabled only while a clock-present flag is high, pumped by alternating phases
+       and leaked by a copy of the core's current; its rise lifts the kick detector when the clock
+       returns (cells/ptat_startup.spice; doc/design-notes.md, Start-up); blk_flag prints the
+       flag (cp_run_min_v, cp_off_us, kick_off_v); case_clock_stop holds the clock low for 3 ms
+       from 150 us (``make cases``, doc/cases.md); case_clock_late
+     - case_clock_stop, drawn core extracted (``signoff sim`` at each corner): kick at most
+       1.2e-8 / 1.2e-8 / 1.8e-8 V during the stop (tt / ss_cold / ff_hot); out0's one-period
+       average at most its steady value before the stop (20.19 / 21.19 / 19.89 nA; at ss_cold that
+       value is itself 16 % above 20 nA x T/300.15 K, the cap corner before trim) and down to
+       0.06 / 0.06 / 0.08 nA; settled 84.3 / 84.3 / 92.9 us after the clock's return, within
+       0.06 % of the value before. blk_flag: cp's lowest level while running 1.74 / 1.57 / 1.91 V,
+       cp under half the supply 29.7 / 33.4 / 26.1 us after a stop with vn held. Late clock
+       (case_clock_late): out0 at most 0.0014 / 0.0011 / 0.0039 nA before the clock (the first
+       circuit: 95 / 31 / 160 nA), settled 93.9 / 102.8 / 95.5 us after its first edge; the
+       pending row clock_late_outputs is closed (doc/cases.md)
    * - R10
      - a trim range of +/-20 % cannot reach the corners under mismatch
      - the C1 trim (range -25 % to +30 % of nominal C1, step <= 2 %); the trim bench on the lowest
@@ -122,9 +137,15 @@ Findings R1 to R14
        the last figure recorded there)
    * - R12
      - fast does not re-arm when vr falls to 62 % of target (case_clock_late, ff_hot)
-     - blk_startup's slow vr sweep (0.1 mV/us) up and down at the three corners, vr_up_mv and
-       vr_dn_mv (commit 2997ebd)
-     - pending: run not recorded yet
+     - blk_flag's slow vr sweep (0.1 mV/us) up and down at the three corners, at the operating
+       vn and at a sixth of the current; the description mended (doc/design-notes.md, Start-up;
+       doc/cells.md, ptat_startup): the sensor is a slow comparator and re-arms only on dips
+       longer than its lag
+     - trip going up / down at the operating current: 56.5 / 47.3 mV (tt), 51.2 / 42.8 (ss_cold),
+       64.6 / 54.4 (ff_hot), against the static trip of blk_startup 51.7 / 46.7 / 59.3 mV: a lag
+       of about 45 us; at a sixth of the current 63.8 / 39.5, 59.1 / 34.4, 71.2 / 47.2 mV (about
+       120 us). The 20 us dip of the first circuit's late-clock case was shorter than the lag.
+       Faster units (W=2 L=4) took 3 nA from Iref (main, tt: 18.1 nA) and were not kept
    * - R13
      - power-up over-charges vr, and only the nominal die is powered up
      - settle over 20 fixed-seed mismatch samples at tt and ss_cold, with vr's and out0's peaks
@@ -134,8 +155,12 @@ Findings R1 to R14
    * - R14
      - the core's block bench stands an ideal transconductor in for the amplifier
      - the core bench (benches/core.sp) in signoff/ptat_core.toml: ptat_core with ptat_amp itself,
-       both drawn (layout/CELL.tcl) and extracted, row ``core_iref``
-     - pending: run not recorded yet
+       both drawn (layout/CELL.tcl) and extracted, phases from bench sources through 1 kOhm, vgp
+       loaded by the gates of M5 and the start-up's copy, row ``core_iref``
+     - core_iref (``signoff sim signoff/ptat_core.toml core``, extracted): +5.66 % tt, +21.85 %
+       ss_cold, -8.94 % ff_hot (limit +/-25 %), VR 63.5 / 58.2 / 72.0 mV; on the schematics at tt
+       +3.32 %. The branch carries about 0.8 nA more than out0 in the whole circuit: the start-up's
+       VR sensor takes that from vr there
 
 Second review of the plan: cases that held
 ------------------------------------------

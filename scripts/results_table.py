@@ -1,12 +1,13 @@
-"""Write the README's table of results from the last whole sign-off run.
+"""Write the README's tables of results from the last whole sign-off run of each configuration.
 
-    python3 scripts/results_table.py [--run build/signoff/ptat_bias] [--readme README.md]
+    python3 scripts/results_table.py [--build build/signoff] [--readme README.md] [--label TEXT]
 
-Reads, from the run folder that `signoff run signoff/ptat_bias.toml` leaves: report.json (each
-row's status as the sign-off command judged it, and its worst figure) and spec/values.csv (each
-row's figure at each corner and condition). Reads the limits from the configuration's files and
-the open items from signoff/pending. Replaces the part of the README between the results markers.
-It judges nothing itself: statuses are the sign-off command's.
+Reads, from the run folder that `signoff run signoff/NAME.toml` leaves (build/signoff/NAME) for
+NAME in ptat_bias and ptat_core: report.json (each row's status as the sign-off command judged it,
+and its worst figure) and spec/values.csv (each row's figure at each corner and condition, and the
+netlist it was simulated on). Reads the limits and the drawn cells from the configuration's files
+and the open items from signoff/pending. Replaces the part of the README between the results
+markers. It judges nothing itself: statuses are the sign-off command's.
 """
 
 import argparse
@@ -21,6 +22,9 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+CONFIGS = ["ptat_bias", "ptat_core"]
+
+
 def rows_of(config):
     """The [[spec]] rows of a configuration and the files it includes, in order."""
     data = tomllib.loads(Path(config).read_text())
@@ -28,6 +32,30 @@ def rows_of(config):
     for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
         found += rows_of(include)
     return found + data.get("spec", [])
+
+
+def drawn_cells(config):
+    """(drawn, others): the cells that a configuration simulates from their layouts (those of
+    [library] when it has a layout key, else those of [[cell]] entries with a non-empty one) and
+    the rest of its cells, simulated as schematics."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
+    if library.get("layout"):
+        drawn = cells
+    else:
+        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return drawn, [cell for cell in cells if cell not in drawn]
+
+
+def source_text(netlists, drawn, others):
+    """What a row's figures were simulated on, from the netlist column of spec/values.csv."""
+    if not netlists:
+        return "none"
+    if netlists == {"layout"}:
+        text = "extracted " + ", ".join(drawn)
+        return text + (f"; schematic {', '.join(others)}" if others else "")
+    return " / ".join(sorted(netlists))
 
 
 def pending_of(path):
@@ -60,10 +88,19 @@ def corner_values(values, name):
     return {corner: ", ".join(texts) for corner, texts in found.items()}
 
 
-def table(run, config, pending_file, label):
+def figure_value(report, name):
+    """The sign-off's figure of a row (a number, or a dict with its value), or None."""
+    figure = report["figures"].get(f"spec.{name}")
+    return figure.get("value") if isinstance(figure, dict) else figure
+
+
+def section(run, config):
+    """The table of one configuration's rows, each with its figure at each corner, the netlist it
+    was simulated on, and the sign-off's status."""
     report = json.loads((Path(run) / "report.json").read_text())
     with open(Path(run) / "spec" / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
+    drawn, others = drawn_cells(config)
     spec = report["checks"].get("spec", {})
     items = {item["name"]: item for item in spec.get("items", [])}
     # Stretch rows gate nothing; the sign-off command reports them as notes, "stretch row NAME, met ...".
@@ -72,14 +109,9 @@ def table(run, config, pending_file, label):
         words = note.split()
         if note.startswith("stretch row ") and len(words) > 3:
             stretch[words[2].rstrip(",")] = "stretch: " + words[3]
-    pending = pending_of(pending_file)
-    lines = [f"Written by `scripts/results_table.py` from {label or f'the sign-off run in `{run}`'} (verdict "
-             f"{report['verdict']}, {datetime.date.today().isoformat()}): every figure is from the "
-             "transistor-level schematics (junction areas, estimated wire loads; no block is drawn yet); "
-             "the run of each row is the bench its figure names. Status is the sign-off command's; "
-             "`open` rows stand in `signoff/pending` with their reason.", "",
-             "| row | figure (bench.name) | limit | " + " | ".join(CORNERS) + " | status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = [f"`{config}`, verdict {report['verdict']}:", "",
+             "| row | figure (bench.name) | limit | " + " | ".join(CORNERS) + " | simulated on | status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows_of(config):
         name = row["name"]
         item = items.get(name, {})
@@ -90,24 +122,37 @@ def table(run, config, pending_file, label):
             status = "met"
         by_corner = corner_values(values, name)
         if row.get("samples"):
-            figure = report["figures"].get(f"spec.{name}")
+            figure = figure_value(report, name)
             by_corner = {"tt": f"{figure:.4g}" if figure is not None else "none"}
             by_corner |= {corner: "not run" for corner in CORNERS if corner != "tt"}
         cells = [by_corner.get(corner, "not run" if row.get("corners") and corner not in row["corners"] else "none")
                  for corner in CORNERS]
+        source = source_text({entry["netlist"] for entry in values if entry["row"] == name}, drawn, others)
         lines.append(f"| {name} | {row.get('figure', '')} | {limit_text(row)} {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {status} |")
+                     + " | ".join(cells) + f" | {source} | {status} |")
+    return lines
+
+
+def table(build, pending_file, label):
+    lines = [f"Written by `scripts/results_table.py` from {label or f'the sign-off runs in `{build}`'} "
+             f"({datetime.date.today().isoformat()}). Each figure is from transistors: the column "
+             "'simulated on' says which cells were extracted from their layouts (capacitance only) and "
+             "which were schematics (junction areas, estimated wire loads); the run of each row is the "
+             "bench its figure names. Status is the sign-off command's; `open` rows stand in "
+             "`signoff/pending` with their reason.", ""]
+    for name in CONFIGS:
+        lines += section(Path(build) / name, f"signoff/{name}.toml") + [""]
+    pending = pending_of(pending_file)
     parts = [f"`{key}`: {reason}" for key, reason in pending.items() if ":" not in key]
     if parts:
-        lines += ["", "Other open items of signoff/pending (parts not built yet and figures of the plan not "
+        lines += ["Other open items of signoff/pending (parts not built yet and figures of the plan not "
                   "met, under keys with no colon): " + "; ".join(parts) + "."]
-    return "\n".join(lines)
+    return "\n".join(lines).rstrip()
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--run", default="build/signoff/ptat_bias")
-    parser.add_argument("--config", default="signoff/ptat_bias.toml")
+    parser.add_argument("--build", default="build/signoff")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--label", default="", help="words naming the run, for the table's heading")
@@ -118,7 +163,7 @@ def main(argv):
         return 1
     head, _, rest = readme.partition(BEGIN)
     _, _, tail = rest.partition(END)
-    Path(args.readme).write_text(head + BEGIN + "\n" + table(args.run, args.config, args.pending, args.label) + "\n" + END + tail)
+    Path(args.readme).write_text(head + BEGIN + "\n" + table(args.build, args.pending, args.label) + "\n" + END + tail)
     return 0
 
 

@@ -213,3 +213,90 @@ def test_settle_fails_on_ripple_above_its_limit_at_the_end(tmp_path):
     write(tmp_path / "settle.dat", cols)
     with pytest.raises(MeasureError, match="ripple after power-up"):
         post.settle_bench(tmp_path, 27.0)
+
+
+def test_settle_prints_the_peaks_of_vr_and_out0(tmp_path, capsys):
+    t = grid(400e-6)
+    cols = power_up_columns(t, 20e-6, 20e-9, 20e-9)
+    bump = np.exp(-((t - 60e-6) / 10e-6) ** 2)            # a smooth overshoot at 60 us
+    cols["i(vm0)"] = cols["i(vm0)"] + 40e-9 * bump
+    cols["v(xdut.vr)"] = cols["v(xdut.vr)"] + 0.030 * bump
+    write(tmp_path / "settle.dat", cols)
+    post.settle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["vr_peak_mv"] == pytest.approx(93.4, abs=0.1)
+    # one-period average of 20 nA (1 - exp(-t/tau)) + 40 nA bump near 60 us: about 59 nA
+    assert got["out0_peak_nA"] == pytest.approx(20 * (1 - math.exp(-3)) + 40, abs=0.5)
+
+
+# --------------------------------------------------------------------------- clock stop
+
+
+def stop_columns(t, before, low, after):
+    """Steady at `before` until the stop, an exponential fall toward `low` while stopped, then a
+    rise to `after` with tau 10 us from the clock's return."""
+    stop, back = post.STOP_AT, post.RESUME
+    i = np.where(t < stop, before, low + (before - low) * np.exp(-np.clip(t - stop, 0, None) / 20e-6))
+    i = np.where(t < back, i, after - (after - i[np.searchsorted(t, back)]) * np.exp(-(t - back) / 10e-6))
+    cols = steady_columns(t, (before,) * 4)
+    for name in OUT:
+        cols[name] = i + ripple(t, 0.01 * before)
+    cols["v(xdut.xst.cp)"] = np.where((t > stop + 20e-6) & (t < back), 0.0, 1.8)
+    return cols
+
+
+def test_stop_known_answer(tmp_path, capsys):
+    t = grid(post.RESUME + 400e-6, dt=50e-9)
+    write(tmp_path / "stop.dat", stop_columns(t, 19e-9, 0.1e-9, 19e-9))
+    post.stop_case(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["before_nA"] == pytest.approx(19.0, abs=0.01)
+    # the first one-period average inside the stop, over [STOP_AT, STOP_AT + T], of the fall
+    assert got["stopped_max_nA"] == pytest.approx(0.1 + 18.9 * 20 * (1 - math.exp(-1 / 20)), abs=0.02)
+    assert got["stopped_min_nA"] == pytest.approx(0.1, abs=0.01)
+    assert got["stopped_cp_min_v"] == 0.0 and got["stopped_kick_max_v"] == 0.0
+    # from ~0.1 nA to within 2 % of 19 nA with tau 10 us: about tau ln(~50) + T/2
+    assert got["settle_us"] == pytest.approx(1e6 * (10e-6 * math.log(18.9 / 0.38) + T / 2), abs=0.3)
+
+
+def test_stop_fails_when_the_run_ends_elsewhere(tmp_path):
+    t = grid(post.RESUME + 400e-6, dt=50e-9)
+    write(tmp_path / "stop.dat", stop_columns(t, 19e-9, 0.1e-9, 19.8e-9))    # 4 % above
+    with pytest.raises(MeasureError, match="not the same state"):
+        post.stop_case(tmp_path, 27.0)
+
+
+def test_stop_missing_flag_column_fails(tmp_path):
+    t = grid(post.RESUME + 400e-6, dt=50e-9)
+    cols = stop_columns(t, 19e-9, 0.1e-9, 19e-9)
+    del cols["v(xdut.xst.cp)"]
+    write(tmp_path / "stop.dat", cols)
+    with pytest.raises(MeasureError):
+        post.stop_case(tmp_path, 27.0)
+
+
+# --------------------------------------------------------------------------- core
+
+
+def core_columns(t, branch, vr=0.0634):
+    return {"time": t, "i(vddc)": -2 * branch + ripple(t, 0.02 * branch), "v(vr)": vr + ripple(t, 0.005)}
+
+
+@pytest.mark.parametrize("branch, dev", [(22e-9, 10.0), (18e-9, -10.0)])
+def test_core_known_answer_keeps_its_sign(tmp_path, capsys, branch, dev):
+    write(tmp_path / "core.dat", core_columns(grid(170e-6), branch))
+    post.core_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["iref_nA"] == pytest.approx(1e9 * branch, rel=1e-3)
+    assert got["iref_dev_pct"] == pytest.approx(dev, abs=0.05)
+
+
+def test_core_refuses_a_still_moving_vr_and_a_missing_file(tmp_path):
+    t = grid(170e-6)
+    cols = core_columns(t, 20e-9)
+    cols["v(vr)"] = 0.05 + 100.0 * t                     # rising 0.1 mV/us
+    write(tmp_path / "core.dat", cols)
+    with pytest.raises(MeasureError):
+        post.core_bench(tmp_path, 27.0)
+    with pytest.raises(MeasureError):
+        post.core_bench(tmp_path / "nowhere", 27.0)

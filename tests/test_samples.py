@@ -1,0 +1,89 @@
+"""Tests of scripts/samples.py: reading each mismatch sample's figures, and the per-corner summary."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from samples import collect, corner_of, read_figures, summary, table  # noqa: E402
+
+
+def sample(root, name, run="", post=None):
+    folder = root / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    return folder
+
+
+def test_reads_the_figures_asked_for_and_ignores_meas_lines(tmp_path):
+    run = ("vr_rel              =  5.150000e-02\n"
+           "vgp_rel             =  9.910000e-01 at=  1.0e-05\n"
+           "kick_na = 3.3249833695e+01\n"
+           "vr_release_mv = 5.1500000000e+01\n")
+    folder = sample(tmp_path, "tt_sample_1", run, post="settle_us = 87.25\n")
+    got = read_figures(folder, ["vr_release_mv", "kick_nA", "settle_us"])
+    assert got == {"vr_release_mv": 51.5, "kick_nA": pytest.approx(33.249833695), "settle_us": 87.25}
+
+
+def test_the_last_line_of_a_name_counts(tmp_path):
+    folder = sample(tmp_path, "tt_sample_1", "x = 1\nx = 2\n")
+    assert read_figures(folder, ["x"]) == {"x": 2.0}
+
+
+def test_missing_garbled_or_absent_logs_fail(tmp_path):
+    folder = sample(tmp_path, "tt_sample_1", "vr_release_mv = abc\nkick_na = nan\n")
+    with pytest.raises(ValueError, match="vr_release_mv"):
+        read_figures(folder, ["vr_release_mv"])
+    with pytest.raises(ValueError, match="kick_na"):
+        read_figures(folder, ["kick_na"])
+    empty = tmp_path / "tt_sample_2"
+    empty.mkdir()
+    with pytest.raises(ValueError, match="no run.log"):
+        read_figures(empty, ["x"])
+
+
+def test_summary_known_answer_in_both_orders():
+    for values in ([1.0, 2.0, 3.0, 4.0], [4.0, 1.0, 3.0, 2.0]):
+        s = summary(values, bound=3.5)
+        assert s["n"] == 4 and s["mean"] == 2.5
+        assert s["sigma"] == pytest.approx(1.2909944)
+        assert (s["min"], s["max"]) == (1.0, 4.0)
+        assert s["above"] == 1
+        assert s["margin_sigma"] == pytest.approx(1.0 / 1.2909944)
+
+
+def test_summary_of_nothing_is_not_a_number():
+    s = summary([])
+    assert s["n"] == 0 and math.isnan(s["mean"]) and math.isnan(s["sigma"])
+
+
+def test_collect_keeps_failed_samples_in_order_and_only_the_corners_asked(tmp_path):
+    sample(tmp_path, "tt_sample_10", "a = 3\n")
+    sample(tmp_path, "tt_sample_2", "a = 1\n")
+    sample(tmp_path, "tt_sample_3", "ngspice: Error\n")
+    sample(tmp_path, "ff_hot_sample_1", "a = 9\n")
+    got = collect(tmp_path, ["tt"], ["a"])
+    assert [k for k, _, _ in got["tt"]] == [2, 3, 10]
+    assert got["tt"][0][1] == {"a": 1.0} and got["tt"][2][1] == {"a": 3.0}
+    assert got["tt"][1][1] == {} and "not printed: a" in got["tt"][1][2]
+    assert set(got) == {"tt"}
+
+
+def test_table_lists_each_sample_and_the_count_above_the_bound(tmp_path):
+    results = {"tt": [(1, {"a": 1.0}, ""), (2, {"a": 5.0}, ""), (3, {}, "crashed")]}
+    text = table("T", "signoff sim x", ["a"], {("a", "tt"): 4.0}, results)
+    assert "| 1 | 1 | none |" in text and "| 3 |  | crashed |" in text
+    assert "| a | 2 | 3 | 2.83 | 1 | 5 | 4 | 1 | 0.354 |" in text
+
+
+def test_sample_folders_with_conditions_belong_to_their_corner():
+    corners = ["tt", "ss_cold", "ss"]
+    assert corner_of("tt_vdd_1.62", corners) == "tt"
+    assert corner_of("ss_cold_vdd_1.62", corners) == "ss_cold"
+    assert corner_of("ss_vdd_1.62", corners) == "ss"
+    assert corner_of("ff_hot", corners) is None
+    assert corner_of("ttx", corners) is None

@@ -6,9 +6,14 @@ frequency stays fixed over temperature. The tens-of-megaohm resistor of a weak-i
 beta-multiplier is replaced by a capacitor C1 switched at the 1 MHz clock, Iref = VR fclk C1 with
 VR = (n/m) UT ln 8. A current-sensed start-up kicks the loop through a limited current, holds it
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
-within 2 % some 110 us after a 10 us power-up ramp (settle row, CI run). Supply 1.62 to 1.98 V,
-0 to 70 C. The specification's figures are the locked limits that the sign-off configuration
-includes (`signoff/ptat_bias.limits.toml`). Datasheet: `doc/datasheet.md`.
+within 2 % of final in well under 150 us after a 10 us power-up ramp (settle row; figures in
+Results). A stopped clock is the IP's sleep state: the kick is enabled only while a clock-present
+flag is up, so the outputs stay at or below their steady value however long the clock is away,
+and settle again when it returns. The core and its error amplifier are drawn (Magic Tcl scripts
+from the kit's device generators) and every whole-circuit row is simulated on their extracted
+netlists. Supply 1.62 to 1.98 V, 0 to 70 C. The specification's figures are the locked limits that
+the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
+`signoff/ptat_core.limits.toml`). Datasheet: `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -24,9 +29,10 @@ includes (`signoff/ptat_bias.limits.toml`). Datasheet: `doc/datasheet.md`.
       │            │          ▲          │
       └─ ptat_amp: OTA on (vn, vd2) drives Mo from vgp into vd2 (regulated cascode: vd2 = vn);
       │            tail mirrored from vn, boosted while fast
-      └─ ptat_startup (vn, vr, vgp): kick (limited current into vn, stack-set pull-down on vgp)
-                   while the mirror carries little of the diode's current; fast while VR < ~77 %
-                   of its target (a replica of M2 against one of M1)
+      └─ ptat_startup (vn, vr, vgp, phi1b, phi2b): kick (limited current into vn, stack-set
+                   pull-down on vgp) while the mirror carries little of the diode's current and a
+                   clock-present flag (pumped by the phases) is up; fast while VR < ~77 % of its
+                   target (a replica of M2 against one of M1)
 ```
 
 The top cell `cells/ptat_bias.spice` (ports `vdd vss clk out0 out1 out2 out3`) only wires the five
@@ -73,12 +79,19 @@ make test
 ```
 
 Other targets: `make sim` (the main bench at tt: Iref, the four outputs, ripple and iq),
-`make blocks` (block benches at every corner, written to `doc/blocks.md`), `make cases` (the
-clock-late and clock-stop runs at every corner, written to `doc/cases.md`). `.ci/run` installs
-what CI needs and runs `make test`.
+`make layout` (the drawn cells into `build/gds`), `make blocks` (block benches at every corner,
+written to `doc/blocks.md`), `make cases` (the clock-late run and the 3 ms clock-stop run at every
+corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make startup-mc` (the
+start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
+`make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
+`doc/mismatch_powerup.md`). `.ci/run` installs what CI needs and runs `make test`.
 
-Required tools: GNU make; Python 3.11 with the packages of `requirements.txt`; ngspice 45; the
-sky130A kit under `$PDK_ROOT`; and `signoff`, the machine's sign-off command, which runs every
+The IP holds no synthesisable logic (the clock generator and the start-up's gates are transistors
+of their cells), so it has no logic bench and no OpenROAD flow.
+
+Required tools: GNU make; Python 3.11 with the packages of `requirements.txt`; ngspice 45; Magic
+(the layouts; the sign-off's DRC and LVS also use KLayout and netgen); the sky130A kit under
+`$PDK_ROOT`; and `signoff`, the machine's sign-off command, which runs every
 bench at the corners and judges each figure against the locked limits. Its last line is the
 verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FAIL` fails CI.
@@ -96,8 +109,11 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `signoff/`: the configurations (`ptat_bias.toml`, the whole circuit; `ptat_core.toml`, the drawn
   core with its amplifier), their locked limits (copies, not edited here) and `pending`.
 - `crossings/`: the corners outside CI that `make crossings` runs.
-- `scripts/`: `record.py` (the block, case and crossing tables), `results_table.py` (the README's
-  results) and `plots.py` (the datasheet's curves).
+- `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
+  `make powerup-mc`).
+- `scripts/`: `record.py` (the block, case and crossing tables), `samples.py` (the mismatch
+  tables, every sample listed), `results_table.py` (the README's results) and `plots.py` (the
+  datasheet's curves).
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted
   faults (`tests/faults/`).
 - `doc/`: the one documentation folder: `datasheet.md` (its curves in `doc/img`),

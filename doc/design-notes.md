@@ -58,6 +58,40 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   diode-connected pfets from vdd straight into k cannot lift it above vdd - 2 VSG. Fix: the
   stack is a reference branch, mirrored into k.
 
+- **A stopped clock let the kick fire with no clock (design review R9).** With no switching vr
+  charges, the current collapses about as 1/t, and once b·I3 fell under a·I1 plus the default the
+  kick fired (1.30 ms and 2.55 ms after the stop at tt in the first circuit). Fix: the kick needs a
+  clock-present flag (cp): Cs charged during phi2, shared with Cp during phi1, so only alternating
+  phases pump it. Attempts on the way, each on case_clock_stop (3 ms stop) or blk_flag:
+  - a leak of 32 long pfets with their gates at vss from cp to vss stopped leaking near |Vt| (cp
+    stayed about 1 V, above the NAND's threshold): a pfet whose gate is at vss cannot pull its
+    source below its threshold. An 8-pfet pull-up of a "clock absent" node instead was 10 to 50
+    times too strong (the node crossed half the supply within one period at ff_hot).
+  - the leak became a copy of the core's current (Mlk, I1/4), which collapses with the current;
+    but then the pump switches' off-state leak (W=0.42 L=0.15 pfets, gate at vdd) raised cp again
+    at ff_hot once the current had fallen to ~2 nA, and the kick fired 2.5 ms into the stop. Fix:
+    pump switches L=1 and a minimum nfet held off (Mlf) on cp, whose leak outweighs theirs.
+  - at ss_cold, after 3 ms, the collapsed current (60 pA) left the default too weak to raise k
+    when the clock returned, and the circuit restarted only through fast, 203 us after the clock's
+    return. Fix: Ckc from cp to k lifts k when the flag rises, as Ck does at power-up; at 12 fF k
+    fell back before the kick stack delivered (still 203 us), at 5 x 5 um (~55 fF) the kick holds.
+  case_clock_stop with the flag, drawn core extracted: kick at most 1.2e-8 V (tt), 1.2e-8 V
+  (ss_cold), 1.8e-8 V (ff_hot) during the 3 ms stop; out0 never above its steady value before
+  the stop; settled 84.3 / 84.3 / 92.9 us after the clock's return (doc/cases.md).
+- **Faster VR-sensor units took their current from Iref.** Units of W=2 L=4 (four times the
+  current of L=16) answered a slow vr sweep about three times faster, but Mr's current flows into
+  vr and is taken from M2's share of VR·fclk·C1: Iref fell from 20.0 to 18.1 nA (main, tt). Fix:
+  back to W=2 L=16 (0.8 nA); the sensor stays a slow comparator (below).
+- **The VR sensor lags a moving vr by tens of microseconds (design review R12).** blk_flag sweeps
+  vr at 0.1 mV/us up and down: fast falls at 56.5 mV going up and rises at 47.3 mV going down at
+  tt (static trip 51.7 mV, blk_startup), 51.2 / 42.8 mV at ss_cold (46.7), 64.6 / 54.4 mV at
+  ff_hot (59.3): a lag of about 45 us at the operating current, and of about 120 us at a sixth of
+  it (63.8 / 39.5 mV at tt). Cause: the sensor's currents are ~1 nA into the mirror's gates
+  (Mla/Mlb, now W=1 L=10 for matching). The dip to 45 mV that lasted some 20 us in the first
+  circuit's late-clock case at ff_hot was shorter than that lag, so fast did not re-arm. The
+  circuit is kept (faster units steal Iref, above; a smaller mirror loses the 4 sigma of R8);
+  its description now says that fast re-arms only on dips that last longer than the lag.
+
 ## Output stage (first cut by a helper, notes from its runs)
 
 - Rf units of W=0.42 L=20 failed the operating point at ss (gmin and source stepping): the model
@@ -98,6 +132,124 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   0.39 %, so the startup bench judges no ripple (settle and main do). In CI the startup runs took
   9 to 11 minutes each.
 
+- **The mismatch bench was the largest share of CI's time.** 50 samples of 160 us of the whole
+  circuit at reltol 1e-4 took about 100 s a sample. The row judges only Iref's period average, so
+  the deck now runs at reltol 1e-3 for 110 us (100 us settle-in): on the same three fixed-seed
+  samples at tt, with the drawn core extracted, Iref came out 18.552 to 19.836 nA against 18.554 to
+  19.834 nA, sigma/mean 0.0336 against 0.0335, every sample passing the steadiness check, in
+  30 s instead of 100 s (signoff sim with --samples 3, scratch configuration).
+
+## Mismatch: the split and the stretch (schematic, tt, 27 C)
+
+Runs: `signoff sim signoff/ptat_bias.toml BENCH --corner tt --samples N` (seed k for sample k)
+unless named otherwise; sigma/mean of Iref = out0 of the mc bench. These runs were made by a helper
+in a worktree of commit 0fc650a: all five blocks as schematics (the core and amplifier without
+wire loads, before they were extracted), the first circuit's start-up (before the clock-present
+flag), and the mc deck at reltol 1e-4 for 160 us.
+
+**The split.** The locked row's 0.0333 (mc, 50 samples) was split two ways.
+
+- Whole circuit, one block's mismatch at a time (ad hoc, not by the project's config): scratch
+  copies of the cells in build/ in which every kit device outside the chosen block carries
+  mult=1e12 (the kit's models use mult only in the mismatch term, sigma/sqrt(l w mult)), run as mc
+  with 20 samples. The draws stay in the same order, so sample k of each run holds the same numbers
+  as sample k of the full run, and the per-sample parts add up to the full deviation within a
+  sigma of 0.04 % of Iref.
+- Block benches with 30 samples: blk_core (VR, and in a variant of the deck that was not
+  committed, i2_nA, the M2 leg's current, and off_sens_pct_per_mv, below), blk_amp
+  (offset_mv), blk_output (out0 against a bench diode standing in for M4), and blk_output with
+  that bench diode's mismatch taken out (a scratch copy of the deck, output chain alone). The
+  scratch scripts and decks (not committed) are mksplit.py, decomp.py, stats.py, cm.py and
+  blk_output_ideal.sp under build/mm/ of the worktree that ran them.
+
+| block | share of sigma(Iref)/Iref | run | samples |
+|---|---|---|---|
+| core (M1/M2, M3/M4, switches, C1, CA) | 2.13 % | mc, core alone | 20 |
+| core: VR spread alone | 1.46 % (VR 1.45 %) | blk_core variant, i2_nA | 30 |
+| output chain (M5 against vgp, M6, sinks) | 1.79 % | mc, output alone | 20 |
+| output chain against an ideal gate | 2.03 % out0, 2.23 % pooled: sink 1.29 %, common 1.81 % | blk_output, bench diode ideal | 30 |
+| output chain with the bench diode (as M4) | 2.73 % out0 | blk_output | 30 |
+| amplifier | 0.03 % (mc, amp alone); 0.02 % from the block | mc, amp alone; blk_amp and blk_core | 20; 30 |
+| start-up and clock generator | 0.03 % | mc, start-up and clkgen alone | 20 |
+| all (same 20 samples; 50) | 3.19 %; 3.33 % | mc | 20; 50 |
+
+- The amplifier's share from block figures: blk_amp gives sigma(offset_mv) = 3.08 mV (30 samples;
+  much more than the 0.75 mV of the pair alone: the W=0.42 L=4 pfet load adds about 4.5 mV of
+  Vth spread through its gm). the blk_core variant's off_sens_pct_per_mv (vd2 held 10 mV above vn
+  by a source in the bench transconductor's input, the i2 change per mV) is 0.0061 %/mV at tt
+  (mean of 30 samples 0.0063): 3.08 mV x 0.0063 %/mV = 0.02 % of Iref. The offset moves only M2's
+  drain voltage (the regulated cascode), and with L=4 that barely moves VR.
+- The core's share in the whole circuit (2.13 %) exceeds its VR spread (1.45 %) because M4's
+  Vth enters twice with the same sign: through the M3/M4 ratio into VR (divided by ln 8) and as
+  the reference that M5 copies (vgp). The core alone therefore holds the circuit at about 2.1 to
+  2.3 %, and the output chain could be cut only to what is left under 2.67 %.
+- Per output: sink-to-sink 1.29 %, the common part (M5 and M6) 1.81 % (from the four outputs'
+  differences in blk_output, bench diode ideal).
+
+**Attempts at the stretch (0.02666), ptat_output only.** Baseline figures from the same kind of
+runs on the unchanged cells: mc 0.0333 (50), settle 109.8 us (settle, tt, 1.62 V, final ripple
+0.33 %), main at tt: Iref 19.741 nA, iout -1.30 %, ripple 0.40 %, iq 171 nA; step at tt:
+overshoot 5.29 %.
+
+1. *M5 four units of M4's geometry in parallel (80 nA), M6 and its cascode four units each, sinks
+   unchanged (W=4 L=10), Cf 22 x 22.* blk_output with an ideal gate, 30 samples: out0 1.41 %,
+   pooled 1.67 % (sink 1.37 %, common 0.97 %). settle at tt 1.62 V: 125.05 us, and the run's
+   final ripple 4.83 % (out0 wobbles with a period near 200 ns; likely the local loop of M6's
+   diode, taken at its cascode's drain: with 80 nA into four units the vgn pole moves up towards
+   the cascode node's; not analysed further). The same run at tt, 0 C, 1.62 V failed its post on
+   a ripple of 6.02 %. Cause of the slower
+   settle: M5's three extra gates (about 0.35 pF on vgpf, tau_f 6.0 to 7.9 us) load vgp through
+   the bypass while fast is high and lengthen the filter's lag behind vr's decay. mc (50) not run:
+   settle and ripple already ruled it out.
+2. *As 1, and M6 eight and each sink two W=4 L=20 units (160 um^2 a sink), Cf 18 x 18.* blk_output
+   ideal gate, 30 samples: 0.99 % out0, 1.09 % pooled (sink 0.60 %, common 0.91 %); tau_f 6.68 us,
+   ripple_att 69.6, iblock 86.3 nA (blk_output, tt). **mc (50): 0.02456** (met the stretch; on
+   samples 1 to 20 the output's part fell from 1.79 % to 0.76 %). settle at tt 1.62 V: 116.5 us
+   (final ripple 1.48 %). main at tt: Iref 19.741 nA, iout -1.30 %, ripple 1.66 %, iq 230 nA.
+   The larger vgn gate area (charged by 80 nA) makes out0 rise a few us later, and the tau_f of
+   6.7 us trails vr's 8 us decay: 6.7 us later than the baseline.
+3. *As 2, with Cf 16 x 16 (about 0.53 pF).* tau_f 6.16 us, ripple_att 63.3 (blk_output, tt).
+   settle at tt 1.62 V: **111.75 us** (final ripple 1.06 %). main at tt: Iref 19.740 nA,
+   iout -1.30 %, ripple 1.34 % (limit 5 %, stretch 2 %), iq 230 nA (limit 500). step at tt:
+   overshoot 4.97 % (limit 10 %). mc: Cf moves no DC figure, so the mc samples repeat attempt 2's;
+   the 50-sample run was stopped after 11 samples (time), each within 21 ppm of attempt 2's
+   sample of the same seed: mc (50) taken as attempt 2's 0.02456, not rerun whole.
+
+Not kept: attempt 3 met the stretch at tt and kept the settle margin there, but it tripled the
+ripple at tt (1.34 % against 0.40 %, with a ringing of M6's diode loop that the large vgn load
+damps but does not remove), raised iq by 59 nA (the M5 branch carries 80 nA), and was run at tt
+only (not at ss_cold or ff_hot, the crossings, startup, line, stab, the clock cases, or settle over
+mismatch samples). cells/ptat_output.spice stays as it was; the stretch row stays missed and
+listed in signoff/pending with this best figure.
+
+Stretch beyond this needs the core: its own share is 2.1 to 2.3 %, most of it M4 counted twice
+(through the M3/M4 ratio and as M5's reference, about 1.5 x its 1.45 % per-unit figure at
+gm/ID 15.6) and M1 against M2 (about 0.9 %). Proposed for when ptat_core may change: M3/M4 of
+four W=2 L=20 units each (common centroid, each unit its own instance), which halves M4's double
+term and M3's; M1 and M2 at twice the unit area would take the
+VR term from about 0.9 % to 0.65 %. Four units a device at the same 20 nA means a 2 x 2
+series-parallel group of the unit (M5's units would then be the same group): vgp's gate load
+grows with it, so the kick's vgp pull-down would need its sizing checked again.
+
+Run times (wall clock, this machine, other workers' runs alongside):
+
+| run | cores | time |
+|---|---|---|
+| mc, 50 samples (baseline; attempt 2) | 2 | 1531 s; 1491 s |
+| mc, attempt 3, stopped after 11 of 50 samples | 3 | about 7 min (with another worker's 5-core run alongside) |
+| mc, 3 samples | 3 | 66 s |
+| mc, 20 samples, one block's mismatch (output; core; amp; start-up) | 1; 2; 1; 1 | 1097; 554; 995; 1023 s |
+| blk_core, 30 samples (two transients a sample) | 1 | 99 s |
+| blk_amp, 30 samples | 1 | 14 s |
+| blk_output, 30 samples (baseline; attempt 1) | 1 | 243 s; 289 s |
+| settle at tt 1.62 V (baseline; attempt 2; attempt 3) | 1 | 333; 404; 365 s |
+| settle at tt 1.62 V with the project's rows (also runs tt, 0 C, 1.62 V: attempt 1) | 1 | 685 s |
+| main at tt (baseline; attempt 2; attempt 3) | 1 | 63; 70; 58 s |
+| step at tt (attempt 3; baseline) | 1 | 150 s; 131 s |
+
+One mc sample is about a minute of one core either way, so the output cell's changes do not move
+the CI time of the mismatch row.
+
 ## Layout (ptat_amp)
 
 - **Magic's full DRC flagged capm.11 on the first draw of ptat_amp.** The metal-3 drop of vcg
@@ -106,3 +258,16 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
 - **A second `make build/gds/ptat_amp.gds` failed to write the GDS.** The first run had saved
   ptat_amp.mag in build/gds, and `load ptat_amp` read it back with generator subcells that were
   never saved. Fix: the script deletes a stale ptat_amp.mag before `load` and saves no .mag.
+
+## Layout (ptat_core)
+
+- **C1's top plate extracted at 21 fF (6.5 % of C1) on the first draw.** Magic counts the metal-4
+  contact over each MIM unit as metal 4 to metal 3 coupling, 3.9 fF a 6.22 um unit at the
+  generator's default contact cover. Fix: the units take the minimum top contact (`ccov`), and
+  their top plates face one channel with no bottom plate under it, down which c1t runs to the
+  switches: c1t now extracts at 6.98 fF (2.2 % of C1; about 4.1 fF of it the contacts' count,
+  2.9 fF the route), against the plan's 1 %. It stays in the extracted netlist that every row
+  simulates; the C1 trim absorbs it with the cap corners. Widening the channel bought 0.07 fF.
+- **Extraction raised the core's current by about 2 %.** core bench at tt: +3.32 % on the
+  schematic, +5.66 % extracted (signoff sim signoff/ptat_core.toml core); main at tt: Iref
+  20.19 nA extracted against 19.99 nA on the schematic with wire loads (CI run of 2ecff21).

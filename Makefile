@@ -61,20 +61,24 @@ crossings:
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
 # the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there
 # (the core bench's vr_mv on the extracted core, doc/blocks.md), and power-up at 1.62 V over 20
-# samples at tt and ss_cold with vr's and out0's peaks.
+# samples at tt and ss_cold with vr's and out0's peaks. The settle deck's reference copy is a
+# second instance, so under mismatch it is another die: its end-state comparison then measures the
+# mismatch between two dies, and a sample that it fails is listed with that reason.
+# SAMPLES_FLAGS=--no-run tabulates the last run again without simulating.
 MISMATCH := mismatch/ptat_bias_mismatch.toml
 VR_CORE_TT := 63.4
 VR_CORE_FF := 72.0
 
 startup-mc: layout
-	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench blk_startup --corners tt ff_hot \
+	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench blk_startup --corners tt ff_hot \
 	  --samples 50 --figures vr_release_mv irelease_pct kick_nA istart_nA \
 	  --bound vr_release_mv tt $(VR_CORE_TT) --bound vr_release_mv ff_hot $(VR_CORE_FF) \
 	  --title "Start-up sensors over mismatch" --out doc/mismatch_startup.md
 
 powerup-mc: layout
-	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench settle --corners tt ss_cold \
-	  --samples 20 --at vdd=1.62 --figures settle_us vr_peak_mv out0_peak_nA final_nA -j 5 \
+	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench settle --corners tt ss_cold \
+	  --samples 20 --at vdd=1.62 -j 5 \
+	  --figures settle_us vr_peak_mv out0_peak_nA kick_max_v fast_max_v final_nA final_vs_steady_pct \
 	  --bound settle_us tt 112 --bound settle_us ss_cold 112 \
 	  --title "Power-up over mismatch (1.62 V)" --out doc/mismatch_powerup.md
 

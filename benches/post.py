@@ -98,12 +98,13 @@ def ptat_bench(run, _temp_c):
 POWER_UP = OUTPUTS + STATE + REF_OUTPUTS + REF_STATE
 
 
-def power_up(d, name, t_ref, judge_ripple=True):
+def power_up(d, name, t_ref, judge_ripple=True, steady=None):
     """Settling of the one-period average of out0 from t_ref, final over the last 20 us, and the
     peaks of vr and of out0's one-period average after t_ref; then the
     circuit must be in the state that main measures: kick and fast low, vr and out0 steady, Iref
-    within 2 % of the reference copy that the same deck started from design values, and (where the
-    deck resolves it, judge_ripple) the ripple within its 5 % limit. d holds the POWER_UP columns."""
+    within 2 % of the steady state (by default that of the reference copy that the same deck started
+    from design values), and (where the deck resolves it, judge_ripple) the ripple within its 5 %
+    limit. d holds the POWER_UP columns, or the reference's are not needed when steady is given."""
     t = d["time"]
     t_end = whole_end(t)
     say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, t_ref, final_window=20e-6, tol=0.02))
@@ -114,14 +115,15 @@ def power_up(d, name, t_ref, judge_ripple=True):
     t0, t1 = steady_state(d, t_end)
     final = mean_over(t, d["i(vm0)"], t0, t1)
     say("final_nA", 1e9 * final)
-    r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
-    steady = mean_over(t, d["i(vm0r)"], r0, r1)
+    if steady is None:
+        r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
+        steady = mean_over(t, d["i(vm0r)"], r0, r1)
     say("steady_nA", 1e9 * steady)
     gap = 100.0 * (final / steady - 1.0)
     say("final_vs_steady_pct", gap)
     if abs(gap) > 2.0:
-        raise MeasureError(f"{name}: power-up ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
-                           f"steady state {steady * 1e9:.4g} nA reached from .ic: not the same state")
+        raise MeasureError(f"{name}: the run ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
+                           f"steady state {steady * 1e9:.4g} nA: not the same state")
     if judge_ripple:
         ripple = ripple_pct(t, d["i(vm0)"], t0, t1)
         say("final_ripple_pct", ripple)
@@ -159,8 +161,8 @@ STOP_AT, RESUME = 150e-6, 3150e-6   # case_clock_stop: the clock is held low bet
 def stop_case(run, temp_c):
     """Clock held low from STOP_AT to RESUME (the sleep state): out0's highest and lowest one-period
     average while stopped, against the target and the steady value before; the highest kick and
-    the lowest clock-present flag while stopped; then settling from the clock's return, and the
-    run must end in the state it started from (Iref within 2 % of its value before the stop)."""
+    the lowest clock-present flag while stopped; then the power-up figures from the clock's return,
+    against the value before the stop (the run must end in the state it started from)."""
     d = read(run / "stop.dat", OUTPUTS + STATE + ["v(xdut.xst.cp)"])
     t = d["time"]
     t0, t1 = steady_state(d, STOP_AT)
@@ -176,19 +178,7 @@ def stop_case(run, temp_c):
     say("stopped_min_nA", 1e9 * float(during.min()))
     say("stopped_kick_max_v", float(d["v(xdut.kick)"][stopped].max()))
     say("stopped_cp_min_v", float(d["v(xdut.xst.cp)"][stopped].min()))
-    say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, RESUME, final_window=20e-6, tol=0.02))
-    r0, r1 = steady_state(d, whole_end(t))
-    final = mean_over(t, d["i(vm0)"], r0, r1)
-    say("final_nA", 1e9 * final)
-    gap = 100.0 * (final / before - 1.0)
-    say("final_vs_before_pct", gap)
-    if abs(gap) > 2.0:
-        raise MeasureError(f"stop: the run ends at {final * 1e9:.4g} nA, {gap:+.2f} % from "
-                           f"{before * 1e9:.4g} nA before the stop: not the same state")
-    ripple = ripple_pct(t, d["i(vm0)"], r0, r1)
-    say("final_ripple_pct", ripple)
-    if ripple > 5.0:
-        raise MeasureError(f"stop: ripple after the clock's return {ripple:.3g} % exceeds 5 %")
+    power_up(d, "stop", RESUME, steady=before)
 
 
 def step_bench(run, _temp_c):

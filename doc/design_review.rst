@@ -6,14 +6,13 @@ The project's one review table: each finding R1 to R14 of the design review of t
 circuit and of the plan for the drawn core, trim and model), and each case of the second review of
 the plan, with the test or run that answers it and what that run gave.
 
-Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` on the schematics (junction
-areas, estimated wire loads) unless named otherwise; the sign-off run of CI repeats every row at
-every corner (README, Results: the run of commit 2ecff21). Figures here are from the runs named
-beside them; where a corner's run is not listed, it was not run outside CI. The figures of R1 to
-R7 and of the three cases were entered at commit 0f437e8, before the start-up's clock-present flag
-and the drawn core and amplifier (commit 2997ebd); this table has not been updated from later
-runs. mismatch (50 samples, tt): sigma/mean 0.033, met (limit 0.05), the stretch 0.0267 missed
-(CI run).
+Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` unless named otherwise.
+The figures of R1 to R7 and of the three cases were entered at commit 0f437e8, from the first
+circuit on schematics (junction areas, estimated wire loads; README then: the CI run of commit
+2ecff21), and have not been updated from later runs; the README's Results hold the current
+figures of every locked row. The figures of R8, R9, R12, R13 and R14 are from the circuit with the
+start-up's clock-present flag and with ptat_core and ptat_amp drawn and simulated as extracted;
+where a corner is not listed, it was not run outside CI.
 
 Findings R1 to R14
 ------------------

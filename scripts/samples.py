@@ -9,8 +9,9 @@ samples; each sample's run folder (spec/BENCH/CORNER_sample_K) holds the log of 
 post script, where each figure is printed as `name = number`. The table lists every sample with the
 figures asked for, then per corner the count, mean, sigma, lowest and highest of each figure and,
 for a --bound NAME CORNER VALUE, how many samples lie above VALUE and how many sigma the mean lies
-below it. A sample whose run failed or printed a figure not at all stays in the table with its
-reason; the script then exits non-zero, after writing the table.
+below it. A sample whose run failed, whose post script failed it (its reason is kept beside the
+figures it printed first) or that printed a figure not at all stays in the table with its reason;
+the script then exits non-zero, after writing the table.
 """
 
 import argparse
@@ -51,6 +52,18 @@ def read_figures(folder, names):
     return found
 
 
+def post_failure(folder):
+    """The reason a sample's post script gave for failing the run (its line `post.py BENCH: ...`
+    in post.log), or "" when it gave none. The figures it printed before failing are kept."""
+    log = folder / "post.log"
+    if not log.is_file():
+        return ""
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("post.py "):
+            return line.strip()
+    return ""
+
+
 def corner_of(text, corners):
     """The corner a sample folder belongs to: its name before _sample_ is the corner, followed by
     the run's conditions where --at set any (tt_vdd_1.62); the longest corner that fits, or None."""
@@ -67,7 +80,7 @@ def collect(spec_bench, corners, names):
         if not corner:
             continue
         try:
-            results[corner].append((int(match["k"]), read_figures(folder, names), ""))
+            results[corner].append((int(match["k"]), read_figures(folder, names), post_failure(folder)))
         except ValueError as error:
             results[corner].append((int(match["k"]), {}, str(error)))
     for corner in corners:

@@ -87,3 +87,12 @@ def test_sample_folders_with_conditions_belong_to_their_corner():
     assert corner_of("ss_vdd_1.62", corners) == "ss"
     assert corner_of("ff_hot", corners) is None
     assert corner_of("ttx", corners) is None
+
+
+def test_a_failed_post_keeps_its_figures_and_gives_its_reason(tmp_path):
+    sample(tmp_path, "tt_vdd_1.62_sample_1", "", post="settle_us = 114\n"
+           "post.py settle: settle: the run ends at 18.52 nA: not the same state\n")
+    got = collect(tmp_path, ["tt"], ["settle_us"])
+    k, figures, fault = got["tt"][0]
+    assert k == 1 and figures == {"settle_us": 114.0}
+    assert fault.startswith("post.py settle:") and "not the same state" in fault

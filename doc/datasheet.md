@@ -30,7 +30,9 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
   70 C, 1.98 V, cap high, doc/crossings.md). A binary trim of C1's units is later work.
 - **Sleep state (clock stopped) and wake:** with no switching, vr has no discharge path and the
   current collapses; the kick is enabled only while a clock-present flag, pumped by the two
-  phases, is up, so it stays off however long the clock is away (stopped low or high). With the
+  phases, is up, so it stays off however long the clock is away (the pump needs both phases to
+  alternate, so a clock stopped high stops it too: by construction; only a clock held low was
+  simulated). With the
   clock held low for 3 ms the outputs never rise above their value before the stop and fall to
   0.06 to 0.08 nA; when the clock returns the flag's rise kicks the loop and out0 is back within
   2 % 84 to 93 us later (case_clock_stop at tt, ss_cold, ff_hot, doc/cases.md). A clock that

@@ -147,10 +147,18 @@ Findings R1 to R14
        Faster units (W=2 L=4) took 3 nA from Iref (main, tt: 18.1 nA) and were not kept
    * - R13
      - power-up over-charges vr, and only the nominal die is powered up
-     - settle over 20 fixed-seed mismatch samples at tt and ss_cold, with vr's and out0's peaks
-       printed, the settle figure to keep >= 25 % margin (to be a make target, recorded; not in
-       the Makefile yet)
-     - pending: run not recorded yet
+     - settle at 1.62 V over 20 fixed-seed mismatch samples at tt and ss_cold, printing settle,
+       vr's and out0's peaks, kick and fast at the end (``make powerup-mc``,
+       mismatch/ptat_bias_mismatch.toml, every sample in doc/mismatch_powerup.md); the plan's
+       figure is <= 112 us (25 % margin) for every sample
+     - settle 110.2 to 114.3 us at tt (mean 111.7, 7 of 20 above 112 us) and 110.4 to 118.2 us at
+       ss_cold (mean 113.1, 16 of 20 above): every sample within the locked 150 us, the worst with
+       21 % margin, but the plan's 112 us missed (signoff/pending, powerup_mc_margin). vr peaks at
+       94.0 to 96.2 mV (tt) and 83.5 to 85.4 mV (ss_cold), out0 at 60 to 80 nA and 44 to 53 nA.
+       Every sample ends with kick and fast low (at most 2.9e-5 V), vr and out0 steady; its Iref
+       differs from the reference copy's by -11.6 to +12.2 % (sigma 5.3 to 5.7 %), because the
+       copy is another die under mismatch: the post script then fails the sample on that
+       comparison, and the table lists it with that reason
    * - R14
      - the core's block bench stands an ideal transconductor in for the amplifier
      - the core bench (benches/core.sp) in signoff/ptat_core.toml: ptat_core with ptat_amp itself,

@@ -139,6 +139,13 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   19.834 nA, sigma/mean 0.0336 against 0.0335, every sample passing the steadiness check, in
   30 s instead of 100 s (signoff sim with --samples 3, scratch configuration).
 
+- **Under mismatch the settle deck's reference copy is another die.** make powerup-mc ran settle
+  at 1.62 V over 20 samples at tt and ss_cold: every sample ended with kick and fast low and vr
+  and out0 steady, but its Iref differed from the reference copy's by -11.6 to +12.2 % (sigma
+  about 5.5 %, two dies' mismatch), so post.py failed 34 of the 40 samples on the 2 % comparison.
+  The comparison is a state check for the nominal die only; the samples' figures are recorded
+  with that reason (doc/mismatch_powerup.md), and no limit was changed.
+
 ## Mismatch: the split and the stretch (schematic, tt, 27 C)
 
 Runs: `signoff sim signoff/ptat_bias.toml BENCH --corner tt --samples N` (seed k for sample k)

@@ -131,9 +131,13 @@ Findings R1 to R14
      - pending: the C1 trim is not built yet
    * - R11
      - the CI budget was counted from the fastest run
-     - CI wall time recorded with each landing
-     - 1944 s for the whole .ci/run on a clean clone of commit 2ecff21, 8 cores (README, Results:
-       the last figure recorded there)
+     - CI wall time recorded with each landing; each new bench timed before it went in (core
+       bench: 11 s for three corners; the mismatch deck cut from about 100 s to 30 s a sample at
+       reltol 1e-3, doc/design-notes.md, Benches)
+     - 1307 s for the whole .ci/run on a clean clone of commit abca890, 8 cores, empty HOME, with
+       the drawn core extracted, the analog configuration and its layout fault (ptat_bias's spec
+       check 1208 s, its fault 65 s); before: 1944 to 2163 s on schematics (commits 2ecff21,
+       0f437e8)
    * - R12
      - fast does not re-arm when vr falls to 62 % of target (case_clock_late, ff_hot)
      - blk_flag's slow vr sweep (0.1 mV/us) up and down at the three corners, at the operating

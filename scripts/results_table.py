@@ -4,9 +4,9 @@
 
 Reads, from the run folder that `signoff run signoff/NAME.toml` leaves (build/signoff/NAME) for
 NAME in ptat_bias and ptat_core: report.json (each row's status as the sign-off command judged it,
-and its worst figure) and spec/values.csv (each row's figure at each corner and condition, and the
-netlist it was simulated on). Reads the limits and the drawn cells from the configuration's files
-and the open items from signoff/pending. Replaces the part of the README between the results
+and its worst figure), spec/values.csv (each row's figure at each corner and condition) and the
+cell netlists of each bench's runs (which cells were extracted). Reads the limits from the
+configuration's files and the open items from signoff/pending. Replaces the part of the README between the results
 markers. It judges nothing itself: statuses are the sign-off command's.
 """
 
@@ -14,6 +14,7 @@ import argparse
 import csv
 import datetime
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -34,28 +35,24 @@ def rows_of(config):
     return found + data.get("spec", [])
 
 
-def drawn_cells(config):
-    """(drawn, others): the cells that a configuration simulates from their layouts (those of
-    [library] when it has a layout key, else those of [[cell]] entries with a non-empty one) and
-    the rest of its cells, simulated as schematics."""
-    data = tomllib.loads(Path(config).read_text())
-    library = data.get("library", {})
-    cells = list(library.get("cells", []))
-    if library.get("layout"):
-        drawn = cells
-    else:
-        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
-    return drawn, [cell for cell in cells if cell not in drawn]
-
-
-def source_text(netlists, drawn, others):
-    """What a row's figures were simulated on, from the netlist column of spec/values.csv."""
-    if not netlists:
+def netlist_of(run, bench):
+    """What the runs of a bench simulated, read from the cell netlists the sign-off wrote for them
+    (spec/BENCH/*/cells.spice, one comment line a cell: `* NAME` or `* NAME, extracted by Magic`):
+    'extracted A, B; schematic C, D', 'schematic', or 'none' where no run folder holds one."""
+    extracted, schematic = [], []
+    for path in sorted((Path(run) / "spec" / bench).glob("*/cells.spice")):
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.match(r"^\* (\w+)(, extracted by Magic)?\s*$", line)
+            if not match or match[1] in ("The",):
+                continue
+            target = extracted if match[2] else schematic
+            if match[1] not in target:
+                target.append(match[1])
+    schematic = [cell for cell in schematic if cell not in extracted]
+    if not extracted and not schematic:
         return "none"
-    if netlists == {"layout"}:
-        text = "extracted " + ", ".join(drawn)
-        return text + (f"; schematic {', '.join(others)}" if others else "")
-    return " / ".join(sorted(netlists))
+    parts = [f"extracted {', '.join(extracted)}"] * bool(extracted) + [f"schematic {', '.join(schematic)}"] * bool(schematic)
+    return "; ".join(parts)
 
 
 def pending_of(path):
@@ -100,7 +97,6 @@ def section(run, config):
     report = json.loads((Path(run) / "report.json").read_text())
     with open(Path(run) / "spec" / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
-    drawn, others = drawn_cells(config)
     spec = report["checks"].get("spec", {})
     items = {item["name"]: item for item in spec.get("items", [])}
     # Stretch rows gate nothing; the sign-off command reports them as notes, "stretch row NAME, met ...".
@@ -127,7 +123,7 @@ def section(run, config):
             by_corner |= {corner: "not run" for corner in CORNERS if corner != "tt"}
         cells = [by_corner.get(corner, "not run" if row.get("corners") and corner not in row["corners"] else "none")
                  for corner in CORNERS]
-        source = source_text({entry["netlist"] for entry in values if entry["row"] == name}, drawn, others)
+        source = netlist_of(run, row.get("figure", "").split(".")[0]) if row.get("figure") else "none"
         lines.append(f"| {name} | {row.get('figure', '')} | {limit_text(row)} {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {source} | {status} |")
     return lines

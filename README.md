@@ -42,30 +42,38 @@ the devices.
 ## Results
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 2ecff21 (wall time 1944 s) (verdict OPEN, 2026-12-24): every figure is from the transistor-level schematics (junction areas, estimated wire loads; no block is drawn yet); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit abca890 (wall time 1307 s, 8 cores, empty HOME) (2026-12-24). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
-| row | figure (bench.name) | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 19.99 | not run | not run | met |
-| iout | main.iout_dev_pct | >= -25 and <= 25 % | -0.0523 | 15.37 | -13.99 | met |
-| ptat | ptat.ptat_dev_pct | <= 3 % | 0.2443 | 0.2695 | 0.2311 | met |
-| settle | settle.settle_us | <= 150 us | 109.5 (vdd=1.62) | 113.3 (vdd=1.62) | 107.9 (vdd=1.62) | met |
-| overshoot | step.overshoot_pct | <= 10 % | 5.535 | 6.202 | 4.995 | met |
-| ripple | main.ripple_pct | <= 5 % | 0.3445 | 0.4784 | 0.2879 | met |
-| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.3445 | 0.4784 | 0.2879 | stretch: met |
-| line | line.line_pct_per_V | <= 3 %/V | 0.6268 | 0.8123 | 0.5631 | met |
-| iq | main.iq_nA | <= 500 nA | 172 | not run | not run | met |
-| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03328 | not run | not run | met |
-| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03328 | not run | not run | stretch: missed |
-| stability | stab.overshoot_pct | <= 20 % | 0.02748 | 0.06232 | 0.02182 | met |
-| startup | startup.settle_us | <= 150 us | 5.15 | 12.75 | 7.5 | met |
-| model | model.iref_err_pct | <= 3 % | none | none | none | open: the model (model/ptat_model.py, numpy and scipy, fed from block simulations at each corner) and its command bench are not built yet, so the row has no figure |
-| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004072 (vdd=1.62) | -0.0002414 (vdd=1.62) | -0.0004771 (vdd=1.62) | met |
-| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002461 | -0.0001972 | -0.0002436 | met |
-| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 94.85 (temp=0 vdd=1.98) | met |
-| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.02048 | 0.04207 | 0.03694 | met |
+`signoff/ptat_bias.toml`, verdict OPEN:
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `layout`: the drawn core is not built yet: layout/ptat_core.tcl in Magic from the kit's device generators (M1/M2 3 x 3 common centroid with dummies, M3/M4 common centroid, the switches, C1 as unit MIM caps with dummies, CA, ptat_amp beside it), its extraction (C only), every row simulated on it, and a configuration of kind analog with one row on the core alone; `model`: the Python model (switch charge injection, offset, ripple, a noise figure labelled as an estimate from .noise; filter-corner drift fo = Iref/(2 pi n UT C) over 0 to 70 C) is not built yet; `fault_model`: the second planted circuit fault, one that must move a figure of the model, comes with the model and is not built yet; `fault_layout`: the planted layout fault comes with the drawn core and is not built yet; `startup_budget`: the start-up draws 12.4 nA at tt after start (blk_startup), over the plan's 5 nA budget (the copy of vgp, the a*I1 branch, the VR sensor and Iw); iq as a whole is 172 nA of its 500 nA (main, tt); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (docs/design-notes.md); `clock_late_outputs`: before a late clock the outputs do not stay at or below target as the plan meant: out0's one-period average peaks at 95 nA (tt), 31 nA (ss_cold), 160 nA (ff_hot) during the kick (case_clock_late, docs/cases.md); with the clock stopped they do stay below (2.5 to 2.9 nA at the lowest); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0333 over 50 samples at tt (limit 0.02666; the locked row's 0.05 is met); by the Pelgrom estimates in the cells' comments most of it is in the output chain (M5 against the core's gate at gm/ID ~16); the spread has not yet been split by simulation.
+| row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
+|---|---|---|---|---|---|---|---|
+| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 20.19 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | 0.9577 | 16.42 | -13.02 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.2677 | 0.2942 | 0.2573 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 110.7 (vdd=1.62) | 111.2 (vdd=1.62) | 108.4 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.469 | 6.155 | 4.938 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 0.3025 | 0.4585 | 0.2828 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.3025 | 0.4585 | 0.2828 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: met |
+| line | line.line_pct_per_V | <= 3 %/V | 0.5662 | 0.7475 | 0.4453 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 199.6 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03503 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03503 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.0314 | 0.03918 | 0.009441 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 4.1 | 14.45 | 6.45 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | none | none | none | none | open: the model (model/ptat_model.py, numpy and scipy, fed from block simulations at each corner) and its command bench are not built yet, so the row has no figure |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004071 (vdd=1.62) | -3.992e-05 (vdd=1.62) | -0.0004771 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002478 | -0.0001171 | -0.0002438 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 94.35 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.03483 | 0.04964 | 0.01297 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+
+`signoff/ptat_core.toml`, verdict PASS:
+
+| row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
+|---|---|---|---|---|---|---|---|
+| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 5.664 | 21.85 | -8.939 | extracted ptat_core, ptat_amp | met |
+
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `trim`: the binary trim of C1 (a base plus five binary-weighted groups of unit caps, static inputs trim0..trim4 on the top cell, range -25 % to +30 % of nominal C1, step at most 2 %) is not built yet, nor the trim search and its trimmed-error row; `model`: the Python model (switch charge injection, offset, ripple, a noise figure labelled as an estimate from .noise; filter-corner drift fo = Iref/(2 pi n UT C) over 0 to 70 C) is not built yet; `fault_model`: the second planted circuit fault, one that must move a figure of the model, comes with the model and is not built yet; `startup_budget`: the start-up draws 17.5 nA at tt after start (blk_startup, istart_na: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw), over the plan's 5 nA budget; iq as a whole is 199.6 nA of its 500 nA (main, tt, drawn core extracted); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0350 over 50 samples at tt with the drawn core extracted (CI run of commit abca890; 0.0333 in the first circuit's; limit 0.02666, the locked row's 0.05 is met). Split by simulation on the first circuit: core 2.13 % (most of it M4, counted twice), output chain 1.79 %, amplifier and start-up 0.03 % each. Best figure 0.0246 (attempt 3 of three recorded, ptat_output only, tt, schematic), not kept: it tripled the ripple (1.34 % against 0.40 %), added 59 nA of iq and was run at tt only; the rest needs M3/M4 and M1/M2 changed in the drawn core (doc/design-notes.md, Mismatch); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); over 20 samples at 1.62 V the worst is 114.3 us at tt and 118.2 us at ss_cold (make powerup-mc, doc/mismatch_powerup.md), within the locked 150 us with 21 % margin; settle is the kick's dead time plus vr's decay through C1 (tau = CA/(fclk C1), about 8 us) and the filter's lag, and no attempt to shorten it has been made yet.
 <!-- results:end -->
 
 ## Use

@@ -65,9 +65,9 @@ The locked rows at every corner, with the run of each, are the README's Results.
 
 ## Curves
 
-The three curves were written by `scripts/plots.py` from the waveforms of the CI run of commit
-2ecff21, before the drawn core and the clock-present flag: they show the first circuit, on
-schematics. The layout plots are written by `layout/plot_layout.py CELL` from `make layout`.
+The three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of .ci/run
+on a clean clone of commit abca890 (README, Results): ptat_core and ptat_amp extracted, the other
+blocks schematics. The layout plots are written by `layout/plot_layout.py CELL` from `make layout`.
 
 ![Iref against temperature](img/iref_vs_temperature.png)
 

@@ -43,7 +43,7 @@ def netlist_of(run, bench):
     for path in sorted((Path(run) / "spec" / bench).glob("*/cells.spice")):
         for line in path.read_text(errors="replace").splitlines():
             match = re.match(r"^\* (\w+)(, extracted by Magic)?\s*$", line)
-            if not match or match[1] in ("The",):
+            if not match:
                 continue
             target = extracted if match[2] else schematic
             if match[1] not in target:

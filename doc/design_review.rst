@@ -134,9 +134,9 @@ Findings R1 to R14
      - CI wall time recorded with each landing; each new bench timed before it went in (core
        bench: 11 s for three corners; the mismatch deck cut from about 100 s to 30 s a sample at
        reltol 1e-3, doc/design-notes.md, Benches)
-     - 1307 s for the whole .ci/run on a clean clone of commit abca890, 8 cores, empty HOME, with
+     - 1252 s for the whole .ci/run on a clean clone of commit 9d28f39 (1307 s for abca890), 8 cores, empty HOME, with
        the drawn core extracted, the analog configuration and its layout fault (ptat_bias's spec
-       check 1208 s, its fault 65 s); before: 1944 to 2163 s on schematics (commits 2ecff21,
+       check 1144 s, its fault 73 s); before: 1944 to 2163 s on schematics (commits 2ecff21,
        0f437e8)
    * - R12
      - fast does not re-arm when vr falls to 62 % of target (case_clock_late, ff_hot)

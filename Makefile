@@ -60,7 +60,8 @@ crossings:
 
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
 # the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there
-# (the core bench's vr_mv on the extracted core, doc/blocks.md), and power-up at 1.62 V over 20
+# (vr_mv on the extracted core: main at tt 63.44 mV, the core bench at ff_hot 72.03 mV; signoff
+# sim), and power-up at 1.62 V over 20
 # samples at tt and ss_cold with vr's and out0's peaks. The settle deck's reference copy is a
 # second instance, so under mismatch it is another die: its end-state comparison then measures the
 # mismatch between two dies, and a sample that it fails is listed with that reason.

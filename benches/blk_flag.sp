@@ -23,10 +23,7 @@ Vq2b q2b 0 pulse({vdd} 0 505n 5n 5n 480n 1u)
 Vmode mode 0 dc 0 pwl(0 0 1u 0 1.001u 1 30u 1 30.001u 2)
 Bp1b phi1b 0 v = v(mode) < 0.5 ? 0 : (v(mode) < 1.5 ? v(q1b) : {vdd})
 Bp2b phi2b 0 v = v(mode) < 0.5 ? 0 : (v(mode) < 1.5 ? v(q2b) : 0)
-XMref iref vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Vref iref 0 0.4
-XMrn irn vn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Vrn irn 0 0.4
+.include inc/startup_refs.spice
 .control
 op
 let vsup = v(vdd)

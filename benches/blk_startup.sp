@@ -9,7 +9,8 @@
 *   and a small default); irelease_pct: the same as a share of 20 nA.
 * - vr_release_mv: vr at which fast falls through vdd/2 as vr rises, with vn and vgp at their
 *   operating levels (kick off); compare with VR of blk_core at the same corner.
-* - ikick_res_nA: current into vn at the operating point (vn_op, vgp_op, vr 66 mV); istart_nA: the cell's supply current there.
+* - ikick_res_nA: current into vn at the operating point (vn_op, vgp_op, vr 66 mV); istart_nA: the
+*   cell's supply current there.
 * - The clock-present flag is held high by both phases' complements at 0 V (both pump switches
 *   on), which stands for a running clock; benches/blk_flag.sp runs the clock itself.
 Vdd vdd 0 {vdd}
@@ -20,11 +21,7 @@ Vgp vgp 0 {vdd}
 xst vdds 0 vn vr vgp phi1b phi2b kick fast ptat_startup
 Vp1b phi1b 0 0
 Vp2b phi2b 0 0
-XMref iref vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Vref iref 0 0.4
-* and a reference nfet as the core's M1 (W=8 L=4) on vn: vn_op is the vn at which it carries 20 nA
-XMrn irn vn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Vrn irn 0 0.4
+.include inc/startup_refs.spice
 .control
 op
 let kick_nA = i(Vvn) * 1e9
@@ -49,9 +46,7 @@ print irelease_nA irelease_pct
 dc Vvn 0.2 0.8 1m
 meas dc vn_op when i(Vrn)=-20n
 let vno = vn_op
-let vnlo = vn_op - 0.06
 set vno = $&vno
-set vnlo = $&vnlo
 print vn_op
 alter vgp = $vgpo
 alter vvn = $vno

@@ -6,8 +6,8 @@ Reads, from the run folder that `signoff run signoff/NAME.toml` leaves (build/si
 NAME in ptat_bias and ptat_core: report.json (each row's status as the sign-off command judged it,
 and its worst figure), spec/values.csv (each row's figure at each corner and condition) and the
 cell netlists of each bench's runs (which cells were extracted). Reads the limits from the
-configuration's files and the open items from signoff/pending. Replaces the part of the README between the results
-markers. It judges nothing itself: statuses are the sign-off command's.
+configuration's files and the open items from signoff/pending. Replaces the part of the README
+between the results markers. It judges nothing itself: statuses are the sign-off command's.
 """
 
 import argparse

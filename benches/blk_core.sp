@@ -10,7 +10,13 @@ Vp1  phi1  0 pulse(0 {vdd} 5n 5n 5n 485n 1u)
 Vp1b phi1b 0 pulse({vdd} 0 5n 5n 5n 485n 1u)
 Vp2  phi2  0 pulse(0 {vdd} 505n 5n 5n 485n 1u)
 Vp2b phi2b 0 pulse({vdd} 0 505n 5n 5n 485n 1u)
-xcore vdd 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr ptat_core
+* trim code 14 (01110, nominal), each pin from the core's supply or 0 through 1 kOhm
+Rtd0 0 trim0 1k
+Rtd1 vdd trim1 1k
+Rtd2 vdd trim2 1k
+Rtd3 vdd trim3 1k
+Rtd4 0 trim4 1k
+xcore vdd 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
 Gamp vgp vd2 vn vd2 10u
 Cvgp vgp vdd 1p
 * the corner's temperature, as a voltage (1 V per degree C)

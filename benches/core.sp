@@ -18,7 +18,13 @@ Rq1  q1  phi1  1k
 Rq1b q1b phi1b 1k
 Rq2  q2  phi2  1k
 Rq2b q2b phi2b 1k
-xcore vddc 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr ptat_core
+* trim code 14 (01110, nominal), each pin from the core's supply or 0 through 1 kOhm
+Rtd0 0 trim0 1k
+Rtd1 vddc trim1 1k
+Rtd2 vddc trim2 1k
+Rtd3 vddc trim3 1k
+Rtd4 0 trim4 1k
+xcore vddc 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
 xamp  vdda 0 vd2 vn vgp vn 0 ptat_amp
 XL5  vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XLc1 vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

@@ -4,9 +4,9 @@
 * are wired here with the amplifier's and the output stage's fast inputs tied to the supply by a
 * bench source, while the start-up's own fast output drives nothing. It shows the boosted loop's
 * margin, which power-up passes through; benches/post.py stab_fast prints the same figures as stab.
-.subckt ptat_bias_fast_forced vdd vss clk out0 out1 out2 out3 fastin
+.subckt ptat_bias_fast_forced vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fastin
 xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
-xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr    ptat_core
+xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
 xamp  vdd vss vd2 vn vgp vn fastin                   ptat_amp
 xst   vdd vss vn vr vgp phi1b phi2b kick fast        ptat_startup
 xout  vdd vss vgp fastin out0 out1 out2 out3         ptat_output
@@ -14,7 +14,14 @@ xout  vdd vss vgp fastin out0 out1 out2 out3         ptat_output
 Rsup vsrc vdd 10
 Bdrv clkd 0 v = v(vsrc) * v(ck01)
 Rclk clkd clk 1k
-xdut vdd 0 clk out0 out1 out2 out3 vdd ptat_bias_fast_forced
+* trim code 14 (01110, nominal), each pin from the supply or 0 through 1 kOhm
+Btd1 td1 0 v = v(vsrc)
+Rtd0 0 trim0 1k
+Rtd1 td1 trim1 1k
+Rtd2 td1 trim2 1k
+Rtd3 td1 trim3 1k
+Rtd4 0 trim4 1k
+xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 vdd ptat_bias_fast_forced
 Vl0 vl0 0 {vdd}
 XL0 ld0 ld0 vl0 vl0 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 Vm0 ld0 out0 0

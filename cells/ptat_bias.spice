@@ -5,10 +5,12 @@
 *   and holds fast (Rf bypassed, vgp pull-down on) until the loop is near balance;
 *   ptat_output filters vgp (Rf, Cf) and sinks four 20 nA outputs.
 *
-* Ports: vdd vss clk out0 out1 out2 out3. NMOS bulks at vss (the substrate), PMOS bulks at vdd.
-.subckt ptat_bias vdd vss clk out0 out1 out2 out3
+* Ports: vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3. trim4..trim0 is the static
+* code of C1 (each 0 or vdd, trim0 the LSB; 14 is nominal). NMOS bulks at vss (the substrate), PMOS
+* bulks at vdd.
+.subckt ptat_bias vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3
 xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
-xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr    ptat_core
+xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
 xamp  vdd vss vd2 vn vgp vn fast                     ptat_amp
 xst   vdd vss vn vr vgp phi1b phi2b kick fast        ptat_startup
 xout  vdd vss vgp fast out0 out1 out2 out3           ptat_output

@@ -4,11 +4,12 @@
 * their bulks at vss, so VR = (n/m) UT ln 8; the PMOS mirror M3/M4 (M4 the diode, vgp) forces
 * equal currents, and ptat_amp's regulated cascode holds vd2 = vn. C1, switched at fclk between
 * vr (phi1) and vss (phi2), is the resistor 1/(fclk C1): Iref = VR fclk C1. CA holds vr between
-* transfers. Notes and runs: doc/cells.md (ptat_core).
+* transfers. C1 is a base plus five binary groups of unit caps, chosen by the static code trim4..trim0
+* (0 or vdd). Notes and runs: doc/cells.md (ptat_core).
 *
-* Ports: vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr (vr goes out to the start-up's VR sensor).
-* Budget: 40 nA (two 20 nA legs) at tt.
-.subckt ptat_core vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr
+* Ports: vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 (vr goes out to
+* the start-up's VR sensor; trim0 is the LSB). Budget: 40 nA (two 20 nA legs) at tt.
+.subckt ptat_core vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4
 * --- M1/M2: unit W=8 L=4 (W/L 2, WL 32 um^2): IC ~ 0.02 at 20 nA (Ispec ~ 1 uA for W/L 2),
 *     sigma(Vth) = 3.36/sqrt(32) = 0.6 mV, about 1.1 % of VR. 1:8 for the 3 x 3 common centroid.
 XM1  vn  vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
@@ -25,13 +26,72 @@ XM2h vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29}
 *     is a low-impedance node (1/gm ~ 3 MOhm), which keeps the loop to one slow node per branch.
 XM3  vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XM4  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* --- C1: four unit MIM caps (6.22 x 6.22 um, ~81 fF each at tt) in parallel, bottom plate at vss;
-*     units so that a binary trim can follow. Sized so that VR fclk C1 = 20 nA with VR from the
-*     core block bench at tt.
-XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
-XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
-XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
-XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
+* --- C1 base: four MIM units 5.3 x 5.3 um (~60 fF each at tt), bottom plate at vss. With the
+*     trim groups at code 14 (01110) C1 is ~330 fF, so that VR fclk C1 = 20 nA at tt, 27 C.
+XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* --- Trim of C1: group k (top plate c1gk) is 2^k MIM units of 1.5 x 1.5 um (5.6 fF, ~1.9 % of C1
+*     with its wiring; capm.1 allows 1 um, the generator is given wmin/lmin 1.5). 31 units span
+*     ~59 % of C1; code 14 leaves ~-27 % below and ~+32 % above (cap corners +-16 % plus 3 sigma).
+*     A group joins c1t through a series nfet gated by trimk (static: no charge per period), and
+*     when off its top plate is held at vss by a pull-down gated by trimkb, so that it stores no
+*     charge to dump into vr when the code changes. L=0.5 keeps each off switch's leak (Vds <= VR)
+*     at pA against 20 nA; Ron ~5 kOhm gives tau < 1 ns with 16 units.
+XC1t0  c1g0 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t1a c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t1b c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t2a c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t2b c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t2c c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t2d c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3a c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3b c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3c c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3d c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3e c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3f c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3g c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t3h c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4a c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4b c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4c c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4d c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4e c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4f c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4g c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4h c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4i c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4j c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4k c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4l c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4m c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4n c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4o c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC1t4p c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* series switches (c1t to c1gk, gate trimk) and pull-downs (c1gk to vss, gate trimkb)
+XST0 c1t  trim0  c1g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XST1 c1t  trim1  c1g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XST2 c1t  trim2  c1g2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XST3 c1t  trim3  c1g3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XST4 c1t  trim4  c1g4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSG0 c1g0 trim0b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSG1 c1g1 trim1b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSG2 c1g2 trim2b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSG3 c1g3 trim3b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSG4 c1g4 trim4b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* trimkb: one static inverter a bit (L=0.5: leak only, no current while the code stands)
+XIN0 trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIP0 trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIN1 trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIP1 trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIN2 trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIP2 trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIN3 trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIP3 trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIN4 trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIP4 trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * --- S1 (phi1: C1 to vr) and S2 (phi2: C1 to vss): transmission gates of minimum devices. At
 *     0 to 60 mV only the nfet half conducts (R ~ 20 kOhm, tau ~ 6 ns << 500 ns); minimum size keeps
 *     the channel charge (~0.6 fC) small against C1 VR (~16 fC).

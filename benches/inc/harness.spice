@@ -3,16 +3,36 @@
 * The including deck defines:
 *   Vsup vsrc 0 ...   the IP's supply (a level or a waveform)
 *   Vck  ck01 0 ...   the clock's shape, 0 to 1 V with 5 ns edges
+* and may set another trim code by a .param trim_code line after its include of this file (the last
+* definition stands).
 * Here:
 * - the supply reaches the IP through 10 Ohm; Vsup's current is the IP's own (iq);
 * - the clock driver swings 0 to the supply (it follows vsrc, from which it draws nothing: its
 *   current is metered apart, as the driver's own) and reaches clk through 1 kOhm;
 * - each output sinks from a diode-connected pfet_01v8 (W=4 L=2, the filter's bias mirror) on a
 *   supply of its own, metered by a 0 V source: i(vm0) is out0's current.
+* - the trim code trim_code (14, the nominal code, unless the deck sets another) drives each pin to
+*   0 or the supply through 1 kOhm, its bits taken as the deck reads them.
 Rsup vsrc vdd 10
 Bdrv clkd 0 v = v(vsrc) * v(ck01)
 Rclk clkd clk 1k
-xdut vdd 0 clk out0 out1 out2 out3 ptat_bias
+.param trim_code = 14
+.param tb0 = {trim_code - 2*floor(trim_code/2)}
+.param tb1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param tb2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param tb3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param tb4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+Btd0 td0 0 v = v(vsrc) * {tb0}
+Btd1 td1 0 v = v(vsrc) * {tb1}
+Btd2 td2 0 v = v(vsrc) * {tb2}
+Btd3 td3 0 v = v(vsrc) * {tb3}
+Btd4 td4 0 v = v(vsrc) * {tb4}
+Rtd0 td0 trim0 1k
+Rtd1 td1 trim1 1k
+Rtd2 td2 trim2 1k
+Rtd3 td3 trim3 1k
+Rtd4 td4 trim4 1k
+xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 ptat_bias
 Vl0 vl0 0 {vdd}
 Vl1 vl1 0 {vdd}
 Vl2 vl2 0 {vdd}

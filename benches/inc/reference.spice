@@ -7,7 +7,18 @@ Vsupr vsrcr 0 {vdd}
 Rsupr vsrcr vddr 10
 Bdrvr clkdr 0 v = v(vsrcr) * v(ck01r)
 Rclkr clkdr clkr 1k
-xref vddr 0 clkr out0r out1r out2r out3r ptat_bias
+* its trim pins take the code of harness.spice (tb0..tb4), from its own fixed supply through 1 kOhm
+Vtr0 tr0 0 {vdd*tb0}
+Vtr1 tr1 0 {vdd*tb1}
+Vtr2 tr2 0 {vdd*tb2}
+Vtr3 tr3 0 {vdd*tb3}
+Vtr4 tr4 0 {vdd*tb4}
+Rtr0 tr0 trim0r 1k
+Rtr1 tr1 trim1r 1k
+Rtr2 tr2 trim2r 1k
+Rtr3 tr3 trim3r 1k
+Rtr4 tr4 trim4r 1k
+xref vddr 0 clkr trim0r trim1r trim2r trim3r trim4r out0r out1r out2r out3r ptat_bias
 XL0r ld0r ld0r vl0 vl0 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XL1r ld1r ld1r vl1 vl1 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XL2r ld2r ld2r vl2 vl2 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}

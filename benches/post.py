@@ -18,6 +18,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, check_low, check_steady, mean_over, moving_average,  # noqa: E402
                      overshoot_pct, read_wrdata, ripple_pct, settling_time, step_overshoot_pct,
@@ -196,6 +198,37 @@ def step_bench(run, _temp_c):
     say("fast_max_v", float(d["v(xdut.fast)"][t >= 150e-6].max()))
 
 
+TRIM_STEP_AT = 150e-6    # trim_step: the code changes here (benches/trim_step.sp)
+
+
+def trim_step_bench(run, _temp_c):
+    """The trim code stepped at TRIM_STEP_AT: the state before it must be steady (kick and fast low,
+    vr and out0 steady); then the settling of out0's one-period average from the step to within 2 %
+    of its final value (mean over the last 20 us), how far it has moved toward that value 150 us
+    after the step, its overshoot beyond it, and the highest kick and fast after the step."""
+    d = read(run / "trim_step.dat", OUTPUTS + STATE)
+    t, i = d["time"], d["i(vm0)"]
+    t0, t1 = steady_state(d, TRIM_STEP_AT)
+    before = mean_over(t, i, t0, t1)
+    after = t >= TRIM_STEP_AT
+    final = mean_over(t, i, t[-1] - 20e-6, t[-1])
+    say("before_nA", 1e9 * before)
+    say("final_nA", 1e9 * final)
+    say("step_pct", 100.0 * (final / before - 1.0))
+    say("settle_us", 1e6 * settling_time(t[after], i[after], T, TRIM_STEP_AT, final_window=20e-6, tol=0.02))
+    tk, m = moving_average(t, i, T)
+    at_150 = m[tk >= TRIM_STEP_AT + 150e-6]
+    if at_150.size == 0:
+        raise MeasureError("trim_step: the run ends before 150 us after the step")
+    say("moved_pct", 100.0 * (at_150[0] - before) / (final - before))
+    # beyond the final value in the step's direction (negative: it never passed it)
+    sign = 1.0 if final > before else -1.0
+    later = m[tk >= TRIM_STEP_AT + T]
+    say("overshoot_pct", 100.0 * float(np.max(sign * (later - final))) / final)
+    say("kick_max_v", float(d["v(xdut.kick)"][after].max()))
+    say("fast_max_v", float(d["v(xdut.fast)"][after].max()))
+
+
 def line_bench(run, _temp_c):
     """Plateaus at 1.62 V (to 150 us), 1.80 V (to 300 us), 1.98 V (to 450 us): Iref over the last
     20 us of each; |I(1.98) - I(1.62)| / I(1.80) / 0.36 V."""
@@ -253,7 +286,8 @@ def read(path, columns):
 
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
            "step": step_bench, "line": line_bench, "stab": stab_bench, "stab_fast": stab_fast_bench, "mc": mc_bench,
-           "late": late_case, "stop": stop_case, "core": core_bench}
+           "late": late_case, "stop": stop_case, "core": core_bench,
+           "trim_step": trim_step_bench}
 
 
 def run(argv):

@@ -28,13 +28,13 @@ SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<k>\d+)$")
 
 
 def read_figures(folder, names):
-    """{name: value} for each of names, the last `name = number` line in the sample's post.log or
-    run.log (names compared without case: ngspice prints them in lower case). Raises ValueError
-    naming what is missing or unreadable."""
+    """{name: value} for each of names, the last `name = number` line in the sample's run.log and
+    post.log, or a command bench's command.log (names compared without case: ngspice prints them in
+    lower case). Raises ValueError naming what is missing or unreadable."""
     found = {}
-    logs = [folder / "run.log", folder / "post.log"]
+    logs = [folder / "run.log", folder / "post.log", folder / "command.log"]
     if not any(log.is_file() for log in logs):
-        raise ValueError(f"no run.log or post.log in {folder}")
+        raise ValueError(f"no run.log, post.log or command.log in {folder}")
     wanted = {name.lower(): name for name in names}
     for log in logs:
         if not log.is_file():

@@ -46,6 +46,15 @@ def test_missing_garbled_or_absent_logs_fail(tmp_path):
         read_figures(empty, ["x"])
 
 
+def test_a_command_benchs_log_is_read(tmp_path):
+    folder = tmp_path / "ff_hot_sample_3"
+    folder.mkdir()
+    (folder / "command.log").write_text("code = 17\ntrim_err_pct = -0.42\n")
+    assert read_figures(folder, ["code", "trim_err_pct"]) == {"code": 17.0, "trim_err_pct": -0.42}
+    with pytest.raises(ValueError, match="untrimmed_err_pct"):
+        read_figures(folder, ["untrimmed_err_pct"])
+
+
 def test_summary_known_answer_in_both_orders():
     for values in ([1.0, 2.0, 3.0, 4.0], [4.0, 1.0, 3.0, 2.0]):
         s = summary(values, bound=3.5)

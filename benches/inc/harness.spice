@@ -12,21 +12,29 @@
 * - each output sinks from a diode-connected pfet_01v8 (W=4 L=2, the filter's bias mirror) on a
 *   supply of its own, metered by a 0 V source: i(vm0) is out0's current.
 * - the trim code trim_code (14, the nominal code, unless the deck sets another) drives each pin to
-*   0 or the supply through 1 kOhm, its bits taken as the deck reads them.
+*   0 or the supply through 1 kOhm. A deck that steps the code while running sets trim_code_to and
+*   trim_step_at: each pin then ramps to its new level in 5 ns from that time.
 Rsup vsrc vdd 10
 Bdrv clkd 0 v = v(vsrc) * v(ck01)
 Rclk clkd clk 1k
 .param trim_code = 14
+.param trim_code_to = {trim_code}
+.param trim_step_at = 1
 .param tb0 = {trim_code - 2*floor(trim_code/2)}
 .param tb1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param tb2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
 .param tb3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
 .param tb4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
-Btd0 td0 0 v = v(vsrc) * {tb0}
-Btd1 td1 0 v = v(vsrc) * {tb1}
-Btd2 td2 0 v = v(vsrc) * {tb2}
-Btd3 td3 0 v = v(vsrc) * {tb3}
-Btd4 td4 0 v = v(vsrc) * {tb4}
+.param ts0 = {trim_code_to - 2*floor(trim_code_to/2)}
+.param ts1 = {floor(trim_code_to/2) - 2*floor(trim_code_to/4)}
+.param ts2 = {floor(trim_code_to/4) - 2*floor(trim_code_to/8)}
+.param ts3 = {floor(trim_code_to/8) - 2*floor(trim_code_to/16)}
+.param ts4 = {floor(trim_code_to/16) - 2*floor(trim_code_to/32)}
+Btd0 td0 0 v = v(vsrc) * ({tb0} + ({ts0} - {tb0}) * min(max((time - {trim_step_at}) / 5n, 0), 1))
+Btd1 td1 0 v = v(vsrc) * ({tb1} + ({ts1} - {tb1}) * min(max((time - {trim_step_at}) / 5n, 0), 1))
+Btd2 td2 0 v = v(vsrc) * ({tb2} + ({ts2} - {tb2}) * min(max((time - {trim_step_at}) / 5n, 0), 1))
+Btd3 td3 0 v = v(vsrc) * ({tb3} + ({ts3} - {tb3}) * min(max((time - {trim_step_at}) / 5n, 0), 1))
+Btd4 td4 0 v = v(vsrc) * ({tb4} + ({ts4} - {tb4}) * min(max((time - {trim_step_at}) / 5n, 0), 1))
 Rtd0 td0 trim0 1k
 Rtd1 td1 trim1 1k
 Rtd2 td2 trim2 1k

@@ -1,0 +1,25 @@
+* trim_step: the trim code stepped while the circuit runs: Iref moves to its new value
+*
+* The whole circuit as in main (benches/inc/harness.spice), from design values (.ic, no uic), at
+* code trim_code; at 150 us every trim pin ramps in 5 ns to its level in trim_code_to, and the run
+* goes on to 320 us. trim_case (set by the configuration's `at`) picks the step: 1 is 15 to 16 (one
+* LSB, every bit switching), 2 is 0 to 31 (full scale up), 3 is 31 to 0 (full scale down).
+* benches/post.py trim_step checks the state before the step, then prints the settling of out0's
+* one-period average from the step (2 % of its final value over 300..320 us), its overshoot, and
+* the highest kick and fast after the step.
+.include ../cells/ptat_bias.spice
+.include inc/harness.spice
+.include inc/ic.spice
+.param trim_code = {trim_case == 1 ? 15 : (trim_case == 2 ? 0 : 31)}
+.param trim_code_to = {trim_case == 1 ? 16 : (trim_case == 2 ? 31 : 0)}
+.param trim_step_at = 150u
+Vsup vsrc 0 {vdd}
+Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)
+.control
+set wr_singlescale
+set wr_vecnames
+save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
+tran 2n 320u 0 20n
+wrdata trim_step.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
+.endc
+.end

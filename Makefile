@@ -8,7 +8,7 @@ BLOCKS   := blk_core blk_amp blk_startup blk_flag blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 
-.PHONY: sim test unit layout signoff pending blocks cases crossings startup-mc powerup-mc results clean
+.PHONY: sim test unit layout signoff pending blocks cases crossings startup-mc powerup-mc trim-sweep trim-mc results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
@@ -82,6 +82,21 @@ powerup-mc: layout
 	  --figures settle_us vr_peak_mv out0_peak_nA kick_max_v fast_max_v final_nA final_vs_steady_pct \
 	  --bound settle_us tt 112 --bound settle_us ss_cold 112 \
 	  --title "Power-up over mismatch (1.62 V)" --out doc/mismatch_powerup.md
+
+# The trim of C1 at each of the 32 codes at tt (whole circuit, four runs at a time): Iref, each
+# step, monotonicity and range, written to doc/trim_sweep.md.
+trim-sweep: layout
+	@mkdir -p build
+	signoff sim $(CONFIG) trim_sweep --corner tt --out build/trim_sweep >build/trim_sweep.log 2>&1 \
+	  || { tail -20 build/trim_sweep.log; exit 1; }
+	$(PYTHON) benches/trim.py table build/trim_sweep/spec/trim_sweep/tt/command.log doc/trim_sweep.md
+
+# The trim search over 20 fixed-seed mismatch samples at ff_hot and ss_cold, so on the lowest and
+# highest of them too: each sample's untrimmed error, code and trimmed error, in doc/mismatch_trim.md.
+trim-mc: layout
+	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench trim --corners ff_hot ss_cold \
+	  --samples 20 -j 3 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct \
+	  --title "Trim search over mismatch" --out doc/mismatch_trim.md
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.
 results:

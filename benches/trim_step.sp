@@ -6,7 +6,9 @@
 * LSB, every bit switching), 2 is 0 to 31 (full scale up), 3 is 31 to 0 (full scale down).
 * benches/post.py trim_step checks the state before the step, then prints the settling of out0's
 * one-period average from the step (2 % of its final value over 300..320 us), its overshoot, and
-* the highest kick and fast after the step.
+* the highest kick and fast after the step. The deck runs at reltol 1e-3 (the configuration's is
+* 1e-4), as mc.sp does: it judges period averages only, and the ripple is judged by main.
+.options reltol=1e-3
 .include ../cells/ptat_bias.spice
 .include inc/harness.spice
 .include inc/ic.spice

@@ -73,3 +73,29 @@ def test_code_for_refuses_garbled_inputs():
         code_for(20e-9, 20e-9, {k: v for k, v in c1.items() if k != 7}, 1.0)
     with pytest.raises(ValueError):
         code_for(20e-9, 20e-9, c1, 0.0)
+
+
+def sweep_log(order=range(32)):
+    lines = []
+    for code in order:
+        lines += [f"iref_{code:02d}_nA = {15 + 0.4 * code:.4f}", f"c1_{code:02d}_fF = {250 + 6 * code}"]
+    lines += ["step_max_pct = 2.1", "step_min_pct = 1.9", "range_low_pct = -27", "range_high_pct = 32",
+              "nonmonotonic_steps = 0"]
+    return "\n".join(lines)
+
+
+def test_sweep_table_known_answer_in_either_order():
+    from trim import sweep_table
+    for order in (range(32), reversed(range(32))):
+        text = sweep_table(sweep_log(order))
+        rows = [row for row in text.splitlines() if row.startswith("| 14 |")]
+        # code 14: 20.6 nA, 01110, step 0.4 nA = 1.942 % of 20.6
+        assert rows == ["| 14 | 01110 | 20.6000 | 334.00 | 1.942 |"]
+
+
+def test_sweep_table_fails_on_a_missing_code_or_figure():
+    from trim import sweep_table
+    with pytest.raises(ValueError, match="iref_07_na"):
+        sweep_table(sweep_log([c for c in range(32) if c != 7]))
+    with pytest.raises(ValueError, match="range_low_pct"):
+        sweep_table(sweep_log().replace("range_low_pct = -27", "range_low_pct = n/a"))

@@ -278,3 +278,32 @@ the CI time of the mismatch row.
 - **Extraction raised the core's current by about 2 %.** core bench at tt: +3.32 % on the
   schematic, +5.66 % extracted (signoff sim signoff/ptat_core.toml core); main at tt: Iref
   20.19 nA extracted against 19.99 nA on the schematic with wire loads (CI run of 2ecff21).
+
+## Trim of C1
+
+- **A group's switch made the code non-monotonic.** First cut: one series nfet W=0.42 L=0.5 and
+  one pull-down a group, units 1.5 um. trim_step at tt on the schematic (`signoff sim
+  signoff/ptat_bias.toml trim_step --corner tt --schematic --at trim_case=1,2,3`) gave 20.23 nA at
+  code 15 and 20.05 nA at code 16, and code 14 to 15 moved Iref by 2.6 % against the 1.9 % of the
+  unit cap. Cause: an on switch puts its channel (W L Cox, about 1.9 fF at L=0.5) and junctions on
+  its group, about 2.9 fF a group whatever the group's weight, so code 15 (four groups on) carried
+  three such shares more than code 16. Fix: series switches W = 0.42 x 2^k at L=0.15, so that the
+  share is the same for every LSB.
+- **The pull-downs still made the major carry short.** With binary series switches and one minimum
+  pull-down a group, the C1 block run of benches/trim.py (code by code, tt, schematic) gave steps of
+  1.69 % for 0 to 1 and 1.14 % for 15 to 16: each pull-down's junction and overlap (about 0.46 fF)
+  rides on its group when the group is on. Fix: pull-downs binary too (W = 0.42 x 2^k, L=0.5).
+  Steps then 1.84 to 1.92 % of C1 at code 14 over the 32 codes.
+- **The range was short.** With units of 1.3 um the same run gave C1 at code 0 and 31 of -21.9 %
+  and +26.4 % of code 14: the switches' share and S1/S2's junctions enlarge the fixed part. Fix:
+  units of 1.44 um (5.2 fF, about 6.4 fF with the switches' share) and a base of 5.26 um units:
+  -26.5 % and +32.1 % (same run). The LSB stays under 2 %.
+- **The code by calculation from the drawn caps alone picked the wrong neighbour.** Reading C1(code)
+  from the netlist's MIM caps missed the switches' share (12 % of an LSB), so from 20.14 nA at code 14
+  the calculation chose 13 (19.82 nA, -0.90 %) where 14 was nearer (+0.68 %). Fix: C1 at each code
+  is measured at the corner by a block run of ptat_core (charge per period from vr held at VR); the
+  rerun at tt chose code 13 from 20.38 nA and confirmed 19.99 nA (-0.07 %).
+- **trim_step at reltol 1e-3.** At the configuration's 1e-4 a 320 us trim_step run took about
+  240 s; at 1e-3 (as mc.sp) 43 s, with the same figures within 0.3 us of settling and 0.01 % of
+  current (tt, schematic, cases 1 to 3: 57.85 against 57.7 us, 72.35 against 72.1 us, 20.778 against
+  20.776 nA before the step).

@@ -116,6 +116,9 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   `layout/plot_layout.py` draws their PNGs in `doc/img`.
 - `signoff/`: the configurations (`ptat_bias.toml`, the whole circuit; `ptat_core.toml`, the drawn
   core with its amplifier), their locked limits (copies, not edited here) and `pending`.
+- `model/`: the Python model (`ptat_model.py`, numpy and scipy), its reader of C1 and CA in the
+  core's netlist (`core_netlist.py`) and its command bench (`model_bench.py`, the row `model`, with
+  its block decks in `model/decks/`); `doc/model.md` gives its equations and figures.
 - `crossings/`: the corners outside CI that `make crossings` runs.
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
   `make powerup-mc`).
@@ -127,6 +130,7 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `doc/`: the one documentation folder: `datasheet.md` (its curves in `doc/img`),
   `design-notes.md` (each failure met: what, cause, fix), `design_review.rst` (the review table:
   each finding of the design review and each case of the second review, with the run that answers
-  it), `cells.md` (notes on the cells: structure, itemised charge and runs), and the generated
+  it), `cells.md` (notes on the cells: structure, itemised charge and runs), `model.md` (the
+  model's equations, the block runs that feed it and its figures), and the generated
   `blocks.md`, `cases.md` and `crossings.md` (`make blocks`, `make cases`, `make crossings`);
   `doc/img` holds the datasheet's curves (`scripts/plots.py`) and the layout plots.

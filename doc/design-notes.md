@@ -278,3 +278,21 @@ the CI time of the mismatch row.
 - **Extraction raised the core's current by about 2 %.** core bench at tt: +3.32 % on the
   schematic, +5.66 % extracted (signoff sim signoff/ptat_core.toml core); main at tt: Iref
   20.19 nA extracted against 19.99 nA on the schematic with wire loads (CI run of 2ecff21).
+
+## Model
+
+- **The model's noise run aborted on its first try.** ngspice's .noise named Vdd as its input
+  source, which has no AC value ("doAnalyses: ac input not found"). Fix: the noise deck has its
+  own 0 V source with ac 1 into 1 kOhm as the input; only the output noise is used.
+- **The suggested cause of Iref sitting about 5 % under <vr> fclk C1 did not hold.** The
+  sawtooth of vr puts the sampled voltage only 0.2 % under vr's period average, and M2's
+  exponential moves the loop's DC value another 0.13 % (model, tt). The 4.5 % is the loop's
+  output gain out0/I = 0.955 (block 3): the start-up's VR sensor sources 0.98 nA into vr, 4.8 % of
+  what C1 removes (one operating-point run of the block-3 deck, tt, schematic). The model carries
+  it as g; model and whole circuit agree within 0.41 % (doc/model.md).
+- **The ripple estimate is a hundred times under main's ripple figure.** The sawtooth through M2,
+  vgp, Rf Cf and vgn leaves 0.001 to 0.003 % at out0 (model, three corners); main measures 0.28 to
+  0.45 %. Cause: main's figure is the instantaneous i(vm0); half of it is the trapezoidal method's
+  step-to-step alternation (ff_hot: 0.18 % with method=gear against 0.34 %), the rest lies within
+  40 ns of the clock edges. Not changed: the ripple rows are met either way; doc/model.md says
+  what the estimate covers.

@@ -36,4 +36,23 @@ jittered) time grids:
   periods); too-short data fails.
 - `check_low`: a kick outside and inside the window; the interpolated window end counts.
 
+`test_model.py` tests the model (`model/ptat_model.py`), its netlist reader
+(`model/core_netlist.py`) and the command bench's own readings (`model/model_bench.py`):
+
+- the model: CA -> infinity with no corrections gives exactly VR fclk C1; a sawtooth by hand
+  (T1 = T2, C1 = 0.3 pF, CA = 1.2 pF: Iref = 18 nA / 1.00625) and its step C1 v_pk/(CA + C1);
+  M2's exponential correction against a var/2; signs (eps_inj, g and VR_loop raise Iref, by their
+  own share); unequal phases in both orders against the hand formula; the ripple of a pure
+  sawtooth's fundamental (2 h A / pi); fo = I/(2 pi n UT C). Must fail: every garbled or missing
+  parameter, a garbled table, a current outside a table, no operating point in the tables, a
+  transfer at the wrong frequencies.
+- the reader, on netlists written for it in `cases/`: the schematic form (`model_core_schematic.spice`,
+  every code's units), Magic's extracted form with C1's top plate under another name
+  (`model_core_extracted.spice`), and the committed cell. Must fail: no .ends, a size that is an
+  expression, no phi2 switch, a trim pin that switches nothing, an empty or binary file, a file of
+  another kind, a missing file, a garbled code, a subcircuit defined twice, garbled numbers.
+- the bench: printed values (missing, twice, nan fail), the one-pole fit, block 2's mean current
+  and phi1's high time on a synthetic waveform (a waveform with no phase fails), the whole-circuit
+  deck made from benches/main.sp, the template filler and the trim pins.
+
 Known misses: none (no test is marked xfail).

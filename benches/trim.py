@@ -9,19 +9,18 @@ Both run through the sign-off tool as command benches (signoff/ptat_bias.toml), 
 corner's header and the cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; ptat_core as extracted), and
 simulate the whole circuit with benches/whole.py.
 
-The calculation: Iref = fclk C1 v_s, where v_s, the voltage C1 leaves vr with, lies under vr's
-period average VR by about half vr's step, C1 v_s / CA; with VR fixed by the core,
+The calculation: Iref = fclk C1 v_s (1 + eps), where v_s, the voltage C1 leaves vr with, lies
+within 0.2 % of vr's period average VR, which the core fixes (model/ptat_model.py, doc/model.md), and
+eps (injection, the loop's offset and gain) holds from code to code; so Iref is linear in C1,
 
-    Iref(C1) = k C1 / (1 + C1 / (2 CA)),
+    Iref(code) = Iref(14) C1(code) / C1(14),
 
-so one run at the nominal code gives k, and the code is the one whose C1 gives 20 nA x T/300.15 K.
+and one run at the nominal code gives the code whose C1 gives 20 nA x T/300.15 K.
 C1(code) at the corner is measured on ptat_core alone (a block run, c1_codes): its phases from bench
 sources, vr held at the nominal run's VR by a source, M1 to M4 off (vn at 0, vgp at the supply), and
 the charge that vr's source gives each period over VR is C1 with its switches' channels, junctions
-and injection, for each of the 32 codes in turn. CA, and C1 as drawn (MIM at 2 fF/um^2 and
-0.19 fF/um of edge, with the extracted wiring), are read from the cell netlist: every capacitor with
-one end on c1t, or on the top plate of a group whose switch is on, and the other end elsewhere.
-The confirming run measures what the calculation left out.
+and injection, for each of the 32 codes in turn. The confirming run measures what the calculation
+left out.
 """
 
 import math
@@ -36,138 +35,22 @@ from post import target  # noqa: E402
 NOMINAL = 14
 BITS = 5
 CODES = range(2 ** BITS)
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-MIM_AREA = 2e-15      # F/um^2 (the kit's camimc at nominal)
-MIM_EDGE = 0.19e-15   # F/um (cpmimc)
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
-class NetlistError(Exception):
-    """The cell netlist lacks what the calculation needs, or holds what it can't read."""
+def iref_model(c1, k):
+    """Iref = k C1 (see the module's docstring)."""
+    return k * c1
 
 
-def _number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    value, suffix = float(match[1]), match[2].lower()
-    if suffix and suffix[0] in UNIT and not suffix.startswith("meg"):
-        value *= UNIT[suffix[0]]
-    elif suffix:
-        raise NetlistError(f"unknown unit in {text!r}")
-    return value
-
-
-def core_lines(text, cell="ptat_core"):
-    """The element lines of subcircuit `cell`, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    inside, found, body = False, False, []
-    for line in joined:
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside, found = True, True
-            continue
-        if inside and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside:
-            body.append(words)
-    if not found:
-        raise NetlistError(f"no subcircuit {cell} in the netlist")
-    if inside:
-        raise NetlistError(f"subcircuit {cell} has no .ends")
-    return body
-
-
-def capacitors(body):
-    """[(node_a, node_b, farads)] for MIM instances and plain capacitors."""
-    caps = []
-    for words in body:
-        name = words[0].lower()
-        if name.startswith("x") and MIM in words:
-            nodes = words[1:words.index(MIM)]
-            if len(nodes) != 2:
-                raise NetlistError(f"MIM instance {words[0]} has {len(nodes)} nodes")
-            params = dict(w.split("=", 1) for w in words[words.index(MIM) + 1:] if "=" in w)
-            if "w" not in params or "l" not in params:
-                raise NetlistError(f"MIM instance {words[0]} lacks w or l")
-            w, l = _number(params["w"]), _number(params["l"])
-            if not (w > 0 and l > 0):
-                raise NetlistError(f"MIM instance {words[0]} has w={w}, l={l}")
-            caps.append((nodes[0], nodes[1], MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)))
-        elif name.startswith("c"):
-            if len(words) < 4:
-                raise NetlistError(f"capacitor {words[0]} is incomplete")
-            value = _number(words[3])
-            if not value >= 0:
-                raise NetlistError(f"capacitor {words[0]} is {value}")
-            caps.append((words[1], words[2], value))
-    return caps
-
-
-def group_nodes(body):
-    """{k: top-plate node of group k}: the far side of the nfet gated by trimk with one side on c1t."""
-    groups = {}
-    for words in body:
-        if not words[0].lower().startswith("x") or "sky130_fd_pr__nfet_01v8" not in words:
-            continue
-        drain, gate, source = words[1:4]
-        match = re.fullmatch(r"trim(\d)", gate)
-        if not match or "c1t" not in (drain, source):
-            continue
-        k = int(match[1])
-        far = source if drain == "c1t" else drain
-        if groups.get(k, far) != far:
-            raise NetlistError(f"trim{k} switches c1t to two nodes: {groups[k]}, {far}")
-        groups[k] = far
-    missing = [k for k in range(BITS) if k not in groups]
-    if missing:
-        raise NetlistError(f"no series switch found for trim{missing}")
-    return groups
-
-
-class C1Table:
-    """C1(code) and CA from the netlist of ptat_core."""
-
-    def __init__(self, text):
-        body = core_lines(text)
-        self.caps = capacitors(body)
-        self.groups = group_nodes(body)
-        for k, node in self.groups.items():
-            if not any(node in (a, b) for a, b, _ in self.caps):
-                raise NetlistError(f"group {k} (node {node}) has no capacitor")
-        self.ca = sum(c for a, b, c in self.caps if "vr" in (a, b) and {a, b} == {"vr", "vss"})
-        if not self.ca > 0:
-            raise NetlistError("no capacitor from vr to vss (CA)")
-
-    def c1(self, code):
-        if not (isinstance(code, int) and 0 <= code < 2 ** BITS):
-            raise ValueError(f"trim code {code!r} is not an integer 0..31")
-        joined = {"c1t"} | {node for k, node in self.groups.items() if code >> k & 1}
-        return sum(c for a, b, c in self.caps if (a in joined) != (b in joined))
-
-
-def iref_model(c1, ca, k):
-    """Iref = k C1 / (1 + C1 / (2 CA)) (see the module's docstring)."""
-    return k * c1 / (1.0 + c1 / (2.0 * ca))
-
-
-def code_for(wanted, measured, c1, ca, nominal=NOMINAL):
+def code_for(wanted, measured, c1, nominal=NOMINAL):
     """The code whose Iref, scaled from the run at `nominal` by the C1 law, is nearest `wanted`;
     c1 is {code: C1} for every code."""
     if not (measured > 0 and wanted > 0):
         raise ValueError(f"currents must be positive (wanted {wanted}, measured {measured})")
-    if sorted(c1) != list(CODES) or not all(value > 0 for value in c1.values()) or not ca > 0:
-        raise ValueError("C1 must be given, positive, for every code 0..31, and CA positive")
-    k = measured / iref_model(c1[nominal], ca, 1.0)
-    return min(CODES, key=lambda code: abs(iref_model(c1[code], ca, k) - wanted))
+    if sorted(c1) != list(CODES) or not all(value > 0 for value in c1.values()):
+        raise ValueError("C1 must be given, positive, for every code 0..31")
+    k = measured / c1[nominal]
+    return min(CODES, key=lambda code: abs(iref_model(c1[code], k) - wanted))
 
 
 def c1_deck(header, netlist, vr):
@@ -236,14 +119,11 @@ def say(name, value):
 
 def search():
     header, netlist, folder, temp_c = whole.environment()
-    table = C1Table(netlist.read_text(errors="replace"))
     wanted = target(temp_c)
     first, vr0 = whole.iref_at(NOMINAL, header, netlist, folder)
     c1 = c1_by_code(header, netlist, folder, vr0)
-    code = code_for(wanted, first, c1, table.ca)
-    say("c1_drawn_fF", 1e15 * table.c1(NOMINAL))
+    code = code_for(wanted, first, c1)
     say("c1_nominal_fF", 1e15 * c1[NOMINAL])
-    say("ca_fF", 1e15 * table.ca)
     say("lsb_pct", 100.0 * (c1[NOMINAL + 1] - c1[NOMINAL]) / c1[NOMINAL])
     say("target_nA", 1e9 * wanted)
     say("iref_nominal_nA", 1e9 * first)
@@ -256,12 +136,13 @@ def search():
 
 def sweep(jobs=4):
     header, netlist, folder, _ = whole.environment()
-    table = C1Table(netlist.read_text(errors="replace"))
-    irefs = {code: i for code, (i, _) in whole.iref_at_codes(CODES, header, netlist, folder, jobs).items()}
+    runs = whole.iref_at_codes(CODES, header, netlist, folder, jobs)
+    irefs = {code: i for code, (i, _) in runs.items()}
+    c1 = c1_by_code(header, netlist, folder, runs[NOMINAL][1])
     nominal = irefs[NOMINAL]
     for code in CODES:
         say(f"iref_{code:02d}_nA", 1e9 * irefs[code])
-        say(f"c1_{code:02d}_fF", 1e15 * table.c1(code))
+        say(f"c1_{code:02d}_fF", 1e15 * c1[code])
     steps = [100.0 * (irefs[c + 1] - irefs[c]) / nominal for c in CODES if c + 1 in irefs]
     say("step_max_pct", max(steps))
     say("step_min_pct", min(steps))
@@ -288,7 +169,7 @@ def sweep_table(text):
     if missing:
         raise ValueError(f"the sweep's log lacks {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
     nominal = found[f"iref_{NOMINAL:02d}_na"]
-    rows = ["| code | bits | Iref (nA) | C1 drawn (fF) | step to next (% of code 14) |", "|---|---|---|---|---|"]
+    rows = ["| code | bits | Iref (nA) | C1 (fF, block run) | step to next (% of code 14) |", "|---|---|---|---|---|"]
     for c in CODES:
         step = (f"{100.0 * (found[f'iref_{c + 1:02d}_na'] - found[f'iref_{c:02d}_na']) / nominal:.3f}"
                 if c + 1 in CODES else "")
@@ -319,7 +200,7 @@ def main(argv):
         raise SystemExit("usage: trim.py {search|sweep} | trim.py table LOG OUT")
     try:
         modes[argv[1]]()
-    except (whole.RunError, NetlistError) as error:
+    except whole.RunError as error:
         print(f"trim.py {argv[1]}: {error}", file=sys.stderr)
         raise SystemExit(1)
 

@@ -9,6 +9,7 @@ refuse a run whose kick or fast is high or whose vr or out0 is still moving.
 """
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -76,6 +77,12 @@ def run_deck(deck_text, folder, name):
                                stderr=subprocess.STDOUT)
     if code != 0:
         raise RunError(f"ngspice failed on {deck} (exit {code}); see {log}")
+    bad = [line for line in log.read_text(errors="replace").splitlines()
+           if re.match(r"\s*(error|fatal)", line, flags=re.I)
+           or any(words in line.lower() for words in
+                  ("singular matrix", "timestep too small", "no convergence", "aborted"))]
+    if bad:
+        raise RunError(f"{name}: {bad[0].strip()} (see {log})")
     return log
 
 

@@ -304,13 +304,18 @@ def test_blk2_reading_fails_without_phases(tmp_path):
 
 
 def test_whole_deck_is_main_with_absolute_includes():
-    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
-    text = mb.whole_deck(env)
+    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+           "dir": Path("/run")}
+    text = mb.whole_deck(env, 14)
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     assert f".include {ROOT / 'benches' / 'inc' / 'harness.spice'}" in text
-    assert "set num_threads=1" in text
+    assert "set num_threads=1" in text and ".param trim_code = 14" in text
     assert "\n.include inc/" not in text and "../cells" not in text
-    assert "tran 2n 170u 0 20n" in text
+    main = (ROOT / "benches" / "main.sp").read_text()
+    for line in ("tran 2n 170u 0 20n", "Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)", "Vsup vsrc 0 {vdd}"):
+        assert line in main and line in text
+    with pytest.raises(Exception):
+        mb.whole_deck(env, 32)
 
 
 def test_fill_refuses_a_left_placeholder():

@@ -26,15 +26,17 @@ XM2h vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29}
 *     is a low-impedance node (1/gm ~ 3 MOhm), which keeps the loop to one slow node per branch.
 XM3  vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XM4  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* --- C1 base: four MIM units 5.3 x 5.3 um (~60 fF each at tt), bottom plate at vss. With the
-*     trim groups at code 14 (01110) C1 is ~330 fF, so that VR fclk C1 = 20 nA at tt, 27 C.
-XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-* --- Trim of C1: group k (top plate c1gk) is 2^k MIM units of 1.5 x 1.5 um (5.6 fF, ~1.9 % of C1
-*     with its wiring; capm.1 allows 1 um, the generator is given wmin/lmin 1.5). 31 units span
-*     ~59 % of C1; code 14 leaves ~-27 % below and ~+32 % above (cap corners +-16 % plus 3 sigma).
+* --- C1 base: four MIM units 4.92 x 4.92 um (~52 fF each), bottom plate at vss. With the trim
+*     groups at code 14 (01110) and the drawn core's wiring C1 is ~327 fF, so that VR fclk C1 =
+*     20 nA at tt, 27 C (main at tt on the extracted core: 20.02 nA).
+XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
+XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
+XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
+XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
+* --- Trim of C1: group k (top plate c1gk) is 2^k MIM units of 1.5 x 1.5 um (5.6 fF; with its
+*     drawn wiring and junctions group 0 is ~2.1 % of C1; capm.1 allows 1 um, the generator is
+*     given wmin/lmin 1.5). Drawn, code 14 leaves ~-30 % below and ~+30 % above (cap corners
+*     +-16 % plus 3 sigma).
 *     A group joins c1t through a series nfet gated by trimk (static: no charge per period), and
 *     when off its top plate is held at vss by a pull-down gated by trimkb, so that it stores no
 *     charge to dump into vr when the code changes. L=0.5 keeps each off switch's leak (Vds <= VR)

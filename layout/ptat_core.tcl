@@ -1,4 +1,4 @@
-# ptat_core: layout of the PTAT core (M1/M2, the mirror M3/M4, C1 with its switches, CA) on sky130A.
+# ptat_core: layout of the PTAT core (M1/M2, M3/M4, C1 with its trim and switches, CA) on sky130A.
 # Every device comes from the kit's Magic generators; the script only places them and paints the
 # wiring, rings and labels, then writes ptat_core.gds into the current folder.
 # Run from build/gds: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ptat_core.tcl
@@ -168,37 +168,256 @@ rect m2 [expr {$XP + 9.985}] [expr {$y1 - 0.16}] [expr {$xvn + 0.2}] [expr {$y1 
 cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 
 # =================================================================================================
-# C1: 4 x 4 cap_mim_m3_1 units 6.22 x 6.22, the four in the middle are C1, the ring around them are
+# C1 base: 4 x 4 cap_mim_m3_1 units CW x CW, the four in the middle are C1, the ring around them are
 # dummies (both plates at vss). Columns 0 and 1 are mirrored so that the four C1 top plates face
 # one channel in the middle, where the top-plate route c1t runs over no bottom plate. Each unit's
 # top contact is the minimum strip (ccov +5) on its channel side: Magic counts metal 4 over the
-# MIM layer as coupling to the bottom plate, about 3.9 fF a unit at full cover and 1 fF at this.
-# cg widens the channel beyond the units' 1.2 um spacing.
-set CX 52.0 ;  set CY 39.2 ;  set cg 3.0
-set cxs [list $CX [expr {$CX + 9.28}] [expr {$CX + 18.56 + $cg}] [expr {$CX + 27.84 + $cg}]]
+# MIM layer as coupling to the bottom plate. cg widens the channel beyond the units' 1.2 um spacing.
+# The array's right edge stays at x = 86.88 and its bottom at y = 35.89 whatever CW is.
+set CW 4.92 ;  set cg 3.0
+set hw [expr {($CW + 1.86) / 2.0}] ;  set hc [expr {$CW / 2.0}]
+set pxc [expr {$CW + 3.06}] ;  set pyc [expr {$CW + 1.6}]
+set CX [expr {86.88 - 3 * $pxc - $cg - $hw}] ;  set CY [expr {35.89 + $hc + 0.2}]
+set cxs [list $CX [expr {$CX + $pxc}] [expr {$CX + 2 * $pxc + $cg}] [expr {$CX + 3 * $pxc + $cg}]]
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
-        set x [lindex $cxs $c] ;  set y [expr {$CY + $r * 7.82}]
+        set x [lindex $cxs $c] ;  set y [expr {$CY + $r * $pyc}]
         set flip [expr {$c < 2}]
-        dev xc${r}${c} sky130_fd_pr__cap_mim_m3_1 $x $y $flip w 6.22 l 6.22 ccov +5
+        dev xc${r}${c} sky130_fd_pr__cap_mim_m3_1 $x $y $flip w $CW l $CW ccov +5
         if {$r == 0 || $r == 3 || $c == 0 || $c == 3} {
             # dummy: top plate to its own bottom-plate contact
-            rect m4 [expr {$x - 3.7}] [expr {$y - 0.5}] [expr {$x + 3.7}] [expr {$y + 0.5}]
+            rect m4 [expr {$x - $hw + 0.34}] [expr {$y - 0.5}] [expr {$x + $hw - 0.34}] [expr {$y + 0.5}]
         }
     }
 }
 # bottom plates joined on metal 3, except in the channel under c1t
-set cy0 [expr {$CY - 3.31}] ;  set cy1 [expr {$CY + 3 * 7.82 + 3.31}]
-rect m3 [expr {$CX - 4.04}] $cy0 [expr {$CX + 13.32}] $cy1
-rect m3 [expr {$CX + 14.52 + $cg}] $cy0 [expr {$CX + 31.88 + $cg}] $cy1
-rect m3 [expr {$CX + 13.32}] [expr {$CY + 3 * 7.82 - 3.31}] [expr {$CX + 14.52 + $cg}] $cy1
+set cy0 [expr {$CY - $hc - 0.2}] ;  set cy1 [expr {$CY + 3 * $pyc + $hc + 0.2}]
+set xl1 [expr {$CX + $pxc + $hw}] ;  set xr0 [expr {$CX + 2 * $pxc + $cg - $hw}]
+rect m3 [expr {$CX - $hw}] $cy0 $xl1 $cy1
+rect m3 $xr0 $cy0 [expr {$CX + 3 * $pxc + $cg + $hw}] $cy1
+rect m3 $xl1 [expr {$CY + 3 * $pyc - $hc - 0.2}] $xr0 $cy1
 # c1t: the four top plates bridged across the channel, then down the channel to the switches
-set xc1 [expr {$CX + 13.92 + $cg / 2.0}]
+set xe1 [expr {$CX + $pxc + 0.73 + $hc}] ;  set xw2 [expr {$CX + 2 * $pxc + $cg - 0.73 - $hc}]
+set xc1 [expr {($xe1 + $xw2) / 2.0}]
 foreach r {1 2} {
-    set y [expr {$CY + $r * 7.82}]
-    rect m4 [expr {$CX + 12.625}] [expr {$y - 0.5}] [expr {$CX + 15.215 + $cg}] [expr {$y + 0.5}]
+    set y [expr {$CY + $r * $pyc}]
+    rect m4 [expr {$xe1 - 0.495}] [expr {$y - 0.5}] [expr {$xw2 + 0.495}] [expr {$y + 0.5}]
 }
-rect m4 [expr {$xc1 - 0.2}] 33.8 [expr {$xc1 + 0.2}] [expr {$CY + 2 * 7.82 + 0.5}]
+rect m4 [expr {$xc1 - 0.2}] 33.8 [expr {$xc1 + 0.2}] [expr {$CY + 2 * $pyc + 0.5}]
+
+# =================================================================================================
+# C1 trim (cells/ptat_core.spice): 31 cap_mim_m3_1 units 1.5 x 1.5 in five binary groups c1g0..c1g4
+# on a 4 x 8 core (one spare unit) inside a ring of dummy units, 6 x 10 in all. The array is drawn
+# in its own frame (u along it, v across it) and turned a quarter clockwise into the cell:
+# x = TX + v, y = TY - u. Columns pair up as in C1's base: a mirrored column and a plain one face a
+# channel with no bottom plate under it, where each group's top plates join on metal-4 tracks of
+# their own; back-to-back columns share their bottom-plate contacts. The tracks leave at v > 12.65
+# for the bank of switches (series nfet, pull-down, inverter a group), except group 0, whose unit
+# sits beside its switch pair in the middle channel, so that the LSB carries the least wiring.
+# Placement (column 1..8, row 1..4; groups 1..4 centred on the array's middle, spare unit D):
+#   row 4:  4 4 3 0 1 3 4 4
+#   row 3:  4 4 3 2 2 3 4 4
+#   row 2:  3 4 4 2 2 4 4 3
+#   row 1:  3 4 4 1 D 4 4 3
+set TX 31.5 ;  set TY 67.6
+proc tr {layer u0 v0 u1 v1} {
+    global TX TY
+    rect $layer [expr {$TX + $v0}] [expr {$TY - $u1}] [expr {$TX + $v1}] [expr {$TY - $u0}]
+}
+# vias centred on (u, v): cut c um square, lower and upper metal p um square
+proc tvia {cut lo hi c p u v} {
+    set h [expr {$p / 2.0}] ;  set k [expr {$c / 2.0}]
+    tr $lo [expr {$u - $h}] [expr {$v - $h}] [expr {$u + $h}] [expr {$v + $h}]
+    tr $hi [expr {$u - $h}] [expr {$v - $h}] [expr {$u + $h}] [expr {$v + $h}]
+    tr $cut [expr {$u - $k}] [expr {$v - $k}] [expr {$u + $k}] [expr {$v + $k}]
+}
+proc tv1 {u v} {tvia via1 m1 m2 0.26 0.40 $u $v}
+proc tv2 {u v} {tvia via2 m2 m3 0.28 0.40 $u $v}
+proc tv3 {u v} {tvia via3 m3 m4 0.32 0.34 $u $v}
+proc tring {u0 v0 u1 v1 dtype ctype} {
+    global TX TY
+    ring [expr {$TX + $v0}] [expr {$TY - $u1}] [expr {$TX + $v1}] [expr {$TY - $u0}] $dtype $ctype 0
+}
+proc ttap {u v} { global TX TY ; ringtap [expr {$TX + $v}] [expr {$TY - $u}] }
+# a kit device whose diffusion (or MIM) centre is (cu, cv); dv is that centre's offset from the
+# generator's bounding-box centre along v (one-sided gate contacts); flip mirrors it along u
+proc tdev {inst gen cu cv dv flip args} {
+    global TX TY
+    box 0 0 0 0
+    magic::gencell sky130::$gen $inst {*}$args
+    select cell $inst
+    if {$flip} {sideways}
+    clockwise 90
+    select clear
+    select cell $inst
+    set b [box values]
+    set s [cif scale out]
+    set cx [expr {$TX + $cv - $dv}] ;  set cy [expr {$TY - $cu}]
+    set dx [expr {round(($cx - ([lindex $b 0] + [lindex $b 2]) * $s / 2.0) / $s)}]
+    set dy [expr {round(($cy - ([lindex $b 1] + [lindex $b 3]) * $s / 2.0) / $s)}]
+    if {$dx >= 0} {move e ${dx}i} else {move w [expr {-$dx}]i}
+    if {$dy >= 0} {move n ${dy}i} else {move s [expr {-$dy}]i}
+    select clear
+}
+set tp 2.34
+set uc {0 3.4 7.7 11.1 15.4 21.395 25.695 29.095 33.395 36.795}
+set TG {
+    {3 3 4 4} {4 4 4 4} {4 4 3 3} {1 2 2 0} {D 2 2 1} {4 4 3 3} {4 4 4 4} {3 3 4 4}
+}
+for {set c 0} {$c < 10} {incr c} {
+    set u [lindex $uc $c] ;  set flip [expr {$c % 2 == 0}]
+    set ub [expr {$flip ? $u - 0.73 : $u + 0.73}]
+    for {set r 0} {$r < 6} {incr r} {
+        set v [expr {$r * $tp}]
+        tdev xt${c}${r} sky130_fd_pr__cap_mim_m3_1 $ub $v 0 $flip w 1.5 l 1.5 wmin 1.5 lmin 1.5 ccov +5
+        set grp D
+        if {$c >= 1 && $c <= 8 && $r >= 1 && $r <= 4} {set grp [lindex $TG [expr {$c - 1}] [expr {$r - 1}]]}
+        if {$grp eq "D"} {
+            # dummy: top plate to its own bottom-plate contact
+            if {$flip} {tr m4 [expr {$u - 2.39}] [expr {$v - 0.15}] [expr {$u + 0.555}] [expr {$v + 0.15}]} \
+            else       {tr m4 [expr {$u - 0.555}] [expr {$v - 0.15}] [expr {$u + 2.39}] [expr {$v + 0.15}]}
+        }
+    }
+    # bottom plates: each column's metal 3 through the row gaps; bottom-contact strips on metal 4
+    # down to the vss bar at the far side
+    if {$flip} {
+        tr m3 [expr {$u - 2.41}] -0.95 [expr {$u + 0.95}] 12.65
+        tr m4 [expr {$u - 2.39}] -1.45 [expr {$u - 1.91}] 12.59
+    } else {
+        tr m3 [expr {$u - 0.95}] -0.95 [expr {$u + 2.41}] 12.65
+        tr m4 [expr {$u + 1.91}] -1.45 [expr {$u + 2.39}] 12.59
+    }
+}
+tr m4 -2.39 -1.45 39.185 -1.15
+# vss: the bar to the p+ ring of M1/M2 (metal 3 kept 1.34 um from the MIM layer)
+tr m4 29.8 -2.5 30.2 -1.15
+tv3 30.0 -2.3
+tv2 30.0 -2.3
+tv1 30.0 -2.3
+tr m3 29.64 -2.5 30.36 -2.1
+rect m1 [expr {$TX - 2.5}] [expr {$TY - 30.2}] [expr {$nx1 + 0.115}] [expr {$TY - 29.8}]
+
+# tracks: u, group, units (column row); a unit joins its track by a metal-4 jumper at its row,
+# the track ends on its group's bus (BUSV)
+array set BUSV {3 14.05 4 14.85 2 15.65 1 16.45}
+set tracks {
+    {1.27 3 {1 1} {1 2}}            {2.13 4 {1 3} {1 4}}
+    {8.97 4 {2 1} {2 2} {2 3} {2 4} {3 1} {3 2}}             {9.83 3 {3 3} {3 4}}
+    {18.47 2 {4 2} {4 3}}  {19.11 1 {4 1}}  {19.75 2 {5 2} {5 3}}  {20.39 1 {5 4}}
+    {26.965 3 {6 3} {6 4}}  {27.825 4 {6 1} {6 2} {7 1} {7 2} {7 3} {7 4}}
+    {34.665 4 {8 3} {8 4}}          {35.525 3 {8 1} {8 2}}
+}
+foreach t $tracks {
+    set ut [lindex $t 0] ;  set grp [lindex $t 1] ;  set vb $BUSV($grp)
+    set vlo 99.0
+    foreach cr [lrange $t 2 end] {
+        lassign $cr c r
+        set u [lindex $uc $c] ;  set v [expr {$r * $tp}]
+        if {$v < $vlo} {set vlo $v}
+        if {$c % 2 == 0} {tr m4 [expr {$u + 0.225}] [expr {$v - 0.15}] [expr {$ut + 0.15}] [expr {$v + 0.15}]} \
+        else             {tr m4 [expr {$ut - 0.15}] [expr {$v - 0.15}] [expr {$u - 0.225}] [expr {$v + 0.15}]}
+    }
+    tr m4 [expr {$ut - 0.15}] [expr {$vlo - 0.15}] [expr {$ut + 0.15}] $vb
+    tv3 $ut $vb
+}
+
+# --- group 0: its unit (column 4, row 4) to the switch pair in the middle channel, which holds
+#     c1g0 in one diffusion between the series nfet (trim0) and the pull-down (trim0b), in its
+#     own p+ ring; c1t, trim0, trim0b and vss come in from the bank along the channel
+set E0 [expr {[lindex $uc 4] + 0.75}] ;  set v4 [expr {4 * $tp}]
+set ua0 [expr {$E0 + 1.30}] ;  set ub0 [expr {$ua0 + 0.79}] ;  set ug0 [expr {$ua0 + 0.395}]
+tdev xst0 sky130_fd_pr__nfet_01v8 $ua0 $v4 -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+tdev xsg0 sky130_fd_pr__nfet_01v8 $ub0 $v4 -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+tring [expr {$E0 + 0.135}] [expr {$v4 - 1.25}] [expr {$E0 + 3.255}] [expr {$v4 + 1.25}] psd psc
+tr m4 [expr {[lindex $uc 4] + 0.225}] [expr {$v4 - 0.15}] [expr {$ug0 + 0.17}] [expr {$v4 + 0.15}]
+tv3 $ug0 $v4
+tr m3 [expr {$ug0 - 0.2}] [expr {$v4 - 0.36}] [expr {$ug0 + 0.2}] [expr {$v4 + 0.36}]
+tv2 $ug0 $v4
+tvia via1 m1 m2 0.26 0.32 $ug0 $v4
+# vss: pull-down source to the ring, the ring up to the bank's ring
+tr m1 [expr {$ub0 + 0.28}] [expr {$v4 - 0.115}] [expr {$E0 + 3.4}] [expr {$v4 + 0.115}]
+ttap [expr {$E0 + 3.255}] $v4
+# (the bank's end of it is the tap of group 2's pull-down)
+set uvs [expr {19.7 - 0.395}]
+tr m1 [expr {$uvs - 0.115}] [expr {$v4 + 1.25}] [expr {$uvs + 0.115}] 12.95
+ttap $uvs [expr {$v4 + 1.25}]
+
+# --- the bank: one row of nfets (v = 14.2) in a p+ ring, one row of pfets (v = 17.6) in an n-well
+#     with an n+ ring; the group buses run over them on metal 3, c1t on metal 3 beyond them.
+#     A group k >= 1 is one slot at u = a: pull-down (trimkb) | c1gk | series nfet (trimk) | c1t,
+#     then the inverter (nfet below, pfet above: trimkb on the left, vss and vdd on the right).
+set vn 14.2 ;  set vp 17.6 ;  set vc 17.25
+tring 4.6 12.95 39.3 15.45 psd psc
+tring 4.6 16.35 33.8 18.85 nsd nsc
+tr nwell 4.3 16.05 34.1 19.15
+tr m3 6.965 [expr {$vc - 0.2}] 34.2 [expr {$vc + 0.2}]
+foreach {k a} {4 6.0 3 11.0 2 19.7 1 24.3} {
+    tdev xsg$k sky130_fd_pr__nfet_01v8 $a $vn -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+    tdev xst$k sky130_fd_pr__nfet_01v8 [expr {$a + 0.79}] $vn 0.155 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
+    tdev xin$k sky130_fd_pr__nfet_01v8 [expr {$a + 2.4}] $vn 0.155 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
+    tdev xip$k sky130_fd_pr__pfet_01v8 [expr {$a + 2.4}] $vp -0.095 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+    # pull-down source down to the ring
+    tr m1 [expr {$a - 0.51}] 12.95 [expr {$a - 0.28}] $vn
+    ttap [expr {$a - 0.395}] 12.95
+    # c1gk up to its bus, c1t up to its line
+    tv1 [expr {$a + 0.395}] $vn
+    tr m2 [expr {$a + 0.265}] $vn [expr {$a + 0.525}] $BUSV($k)
+    tv2 [expr {$a + 0.395}] $BUSV($k)
+    tv1 [expr {$a + 1.185}] $vn
+    tr m2 [expr {$a + 1.055}] $vn [expr {$a + 1.315}] $vc
+    tv2 [expr {$a + 1.185}] $vc
+    # trimk: series gate to the inverter's gates (metal 1 under the row, metal 2 up to the pfet)
+    tr m1 [expr {$a + 0.56}] [expr {$vn - 0.6}] [expr {$a + 2.63}] [expr {$vn - 0.37}]
+    tvia via1 m1 m2 0.26 0.32 [expr {$a + 2.4}] [expr {$vn - 0.56}]
+    tr m2 [expr {$a + 2.27}] [expr {$vn - 0.56}] [expr {$a + 2.53}] [expr {$vp + 0.6}]
+    tvia via1 m1 m2 0.26 0.32 [expr {$a + 2.4}] [expr {$vp + 0.6}]
+    # trimkb: inverter drains, and across the row top to the pull-down's gate
+    tr m1 [expr {$a + 1.89}] $vn [expr {$a + 2.12}] $vp
+    tr m1 [expr {$a - 0.23}] [expr {$vn + 0.37}] [expr {$a + 2.12}] [expr {$vn + 0.6}]
+    # inverter source to the p+ ring, pfet source to the n+ ring
+    tr m1 [expr {$a + 2.68}] $vn [expr {$a + 2.91}] 15.45
+    ttap [expr {$a + 2.795}] 15.45
+    tr m1 [expr {$a + 2.68}] 16.35 [expr {$a + 2.91}] $vp
+    ttap [expr {$a + 2.795}] 16.35
+}
+# group buses: G3, G4 along the bank; G2, G1 from the middle channel's tracks to their slots
+tr m3 1.07 [expr {$BUSV(3) - 0.2}] 35.725 [expr {$BUSV(3) + 0.2}]
+tr m3 1.93 [expr {$BUSV(4) - 0.2}] 34.865 [expr {$BUSV(4) + 0.2}]
+tr m3 18.27 [expr {$BUSV(2) - 0.2}] 20.295 [expr {$BUSV(2) + 0.2}]
+tr m3 18.91 [expr {$BUSV(1) - 0.2}] 24.895 [expr {$BUSV(1) + 0.2}]
+# group 0's inverter in the bank in line with the channel: trim0 straight down to the series gate,
+# trim0b down metal 2 to the pull-down's gate, c1t down metal 2 to the series nfet's drain
+set ui0 $ua0
+tdev xin0 sky130_fd_pr__nfet_01v8 $ui0 $vn 0 0 w 0.42 l 0.5 guard 0 topc 1 botc 1
+tdev xip0 sky130_fd_pr__pfet_01v8 $ui0 $vp 0.095 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
+tr m1 [expr {$ui0 - 0.115}] [expr {$v4 + 0.37}] [expr {$ui0 + 0.115}] [expr {$vn - 0.37}]
+tr m1 [expr {$ui0 - 0.115}] [expr {$vn + 0.37}] [expr {$ui0 + 0.115}] [expr {$vp - 0.415}]
+set uo0 [expr {$ui0 + 0.395}]
+tv1 $uo0 $vn
+tv1 $uo0 $vp
+tr m2 [expr {$uo0 - 0.13}] 10.87 [expr {$uo0 + 0.13}] $vp
+tr m2 [expr {$uo0 - 0.13}] 10.87 [expr {$ub0 + 0.29}] 11.13
+tr m2 [expr {$ub0 + 0.03}] [expr {$v4 + 0.56}] [expr {$ub0 + 0.29}] 11.13
+tvia via1 m1 m2 0.26 0.32 [expr {$ub0 + 0.16}] [expr {$v4 + 0.56}]
+set ut0 [expr {$ua0 - 0.395}]
+tv1 $ut0 $v4
+tr m2 [expr {$ut0 - 0.13}] $v4 [expr {$ut0 + 0.13}] $vc
+tv2 $ut0 $vc
+# its sources: nfet to the p+ ring, pfet to the n+ ring (both leave along u, away from the gate)
+tr m1 [expr {$ui0 - 0.95}] [expr {$vn - 0.115}] [expr {$ui0 - 0.28}] [expr {$vn + 0.115}]
+tr m1 [expr {$ui0 - 0.95}] 12.95 [expr {$ui0 - 0.72}] $vn
+ttap [expr {$ui0 - 0.835}] 12.95
+tr m1 [expr {$ui0 - 0.95}] [expr {$vp - 0.115}] [expr {$ui0 - 0.28}] [expr {$vp + 0.115}]
+tr m1 [expr {$ui0 - 0.95}] 16.35 [expr {$ui0 - 0.72}] $vp
+ttap [expr {$ui0 - 0.835}] 16.35
+# the bank's p+ ring to the array's vss (the last bottom-plate strip, metal 3 clear of the MIM)
+tr m4 38.705 12.59 39.185 14.2
+tv3 38.945 14.0
+tv2 38.945 14.0
+tv1 38.945 14.0
+tr m3 38.745 13.8 39.145 14.44
+tr m1 38.83 12.95 39.06 14.0
+ttap 38.945 12.95
 
 # =================================================================================================
 # S1 (phi1/phi1b, c1t to vr) and S2 (phi2/phi2b, c1t to vss): minimum transmission gates under the
@@ -230,11 +449,13 @@ foreach {x y} [list $SX [expr {$SY + 0.535}]  [expr {$SX + $d}] [expr {$SY - 0.5
                     $SX [expr {$SP - 0.535}]  [expr {$SX + $d}] [expr {$SP + 0.535}]] {
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.165}] [expr {$x + 0.145}] [expr {$y + 0.165}]
 }
-# c1t up to the channel of C1 (its metal-3 step kept 1.34 um from the MIM layer)
+# c1t up to the channel of C1 (its metal-3 step kept 1.34 um from the MIM layer), and on metal 3
+# to the trim bank
 rect m2 [expr {$SX + 0.6}] [expr {$SY - 0.2}] [expr {$SX + 1.0}] 33.6
 cut via2 [expr {$SX + 0.8}] 33.4 0.4
 rect m3 [expr {$SX + 0.6}] 33.2 [expr {$SX + 1.0}] 34.2
 cut via3 [expr {$SX + 0.8}] 34.0 0.4
+rect m3 [expr {$TX + $vc - 0.2}] [expr {$TY - 34.2}] [expr {$SX + 1.0}] [expr {$TY - 33.8}]
 # vr down to the vr bus; vss right to the strap that joins the bottom plates of C1 and CA
 rect m2 [expr {$SX - 1.1}] 28.0 [expr {$SX - 0.7}] [expr {$SP + 0.2}]
 cut via2 [expr {$SX - 0.9}] 28.2 0.4
@@ -263,17 +484,24 @@ foreach x [list $AXA $AXB] { rect m4 [expr {$x - 2.0}] 25.4 [expr {$x + 2.0}] 27
 cut via3 [expr {$AX + 23.2}] 27.6 0.4
 
 # =================================================================================================
-# supplies: vss from the array's ring to CA's bottom plate; vdd from the mirror's ring to the
-# switches' n-well
+# supplies: vss from the array's ring to CA's bottom plate; vdd from the mirror's ring over the
+# trim array to the bank's n+ ring, and on to the switches' n-well
 rect m1 [expr {$nx1 - 0.1}] 4.8 31.2 5.2
 cut via1 31.0 5.0
 rect m2 30.8 4.8 31.2 5.9
 cut via2 31.0 5.7 0.4
 rect m3 30.8 5.5 32.5 5.9
-cut via1 $px1 $PY
-rect m2 [expr {$px1 - 0.16}] [expr {$PY - 0.2}] 45.2 [expr {$PY + 0.2}]
-rect m2 44.8 34.0 45.2 [expr {$PY + 0.2}]
-rect m2 44.8 34.0 [expr {$SX - 0.24}] 34.4
+set yvd [expr {$TY + 2.8}] ;  set xvd [expr {$TX + 18.85}]
+rect m1 [expr {$px1 - 1.16}] $py1 [expr {$px1 - 0.84}] [expr {$py1 + 0.66}]
+cut via1 [expr {$px1 - 1.0}] [expr {$py1 + 0.5}]
+rect m2 [expr {$px1 - 1.2}] [expr {$py1 + 0.3}] [expr {$px1 - 0.8}] [expr {$yvd + 0.2}]
+rect m2 [expr {$px1 - 1.2}] [expr {$yvd - 0.2}] [expr {$xvd + 0.2}] [expr {$yvd + 0.2}]
+cut via1 $xvd $yvd
+rect m1 [expr {$xvd - 0.115}] [expr {$TY - 4.9}] [expr {$xvd + 0.115}] [expr {$yvd + 0.16}]
+ringtap $xvd [expr {$TY - 4.9}]
+ringtap $xvd [expr {$TY - 33.3}]
+cut via1 $xvd [expr {$TY - 33.3}]
+rect m2 [expr {$xvd - 0.16}] 34.0 [expr {$SX - 0.24}] 34.4
 rect m1 [expr {$SX - 0.56}] [expr {$SP + 1.1}] [expr {$SX - 0.24}] 34.36
 cut via1 [expr {$SX - 0.4}] 34.2
 
@@ -289,6 +517,10 @@ pin phi1  metal1 62.2 [expr {$SY - 0.485}]
 pin phi1b metal1 62.2 [expr {$SP + 0.485}]
 pin phi2  metal1 86.6 [expr {$SY + 0.485}]
 pin phi2b metal1 86.6 [expr {$SP - 0.485}]
+pin trim0 metal1 [expr {$TX + $vn - 0.485}] [expr {$TY - $ui0}]
+foreach {k a} {1 24.3 2 19.7 3 11.0 4 6.0} {
+    pin trim$k metal1 [expr {$TX + $vn - 0.485}] [expr {$TY - $a - 2.4}]
+}
 
 select top cell
 gds write ptat_core.gds

@@ -120,8 +120,8 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
   `make powerup-mc`).
 - `scripts/`: `record.py` (the block, case and crossing tables), `samples.py` (the mismatch
-  tables, every sample listed), `results_table.py` (the README's results) and `plots.py` (the
-  datasheet's curves).
+  tables, every sample listed), `results_table.py` (the README's results), `plots.py` (the
+  datasheet's curves) and `c1_caps.py` (C1 at a trim code from the extracted core).
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted
   faults (`tests/faults/`).
 - `doc/`: the one documentation folder: `datasheet.md` (its curves in `doc/img`),

@@ -104,6 +104,70 @@ blk_core measured VR/(UT ln 8) = 1.180 (tt), 1.189 (ss_cold), 1.170 (ff_hot); C1
 the tt figure. These are the figures of the blk_core table of `doc/blocks.md` (VR 63.5, 58.2 and
 72.0 mV).
 
+### C1 and its trim, as drawn (layout/ptat_core.tcl)
+
+C1 is a base of four 4.92 um units (c1t) plus five binary groups c1g0..c1g4 of 1.5 um units,
+each group switched onto c1t by a series nfet and held at vss by a pull-down when off. The base
+keeps its 4 x 4 array (the middle four are C1, the ring of twelve is dummies of the same size),
+top right of the cell; its c1t channel runs down to S1/S2. The trim array sits between the M1/M2
+column and the base, drawn in its own frame and turned a quarter clockwise: 6 x 10 units, the 31
+trim units and one spare (D) on a 4 x 8 core inside a ring of 28 dummies (both plates at vss).
+Placement, column 1..8 along the array, row 1..4 across it (row 4 next to the switch bank):
+
+| row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 4 | 4 | 4 | 3 | 0 | 1 | 3 | 4 | 4 |
+| 3 | 4 | 4 | 3 | 2 | 2 | 3 | 4 | 4 |
+| 2 | 3 | 4 | 4 | 2 | 2 | 4 | 4 | 3 |
+| 1 | 3 | 4 | 4 | 1 | D | 4 | 4 | 3 |
+
+- Groups 1 to 4 each have their centroid on the array's centre in both directions: groups 2 to 4
+  are mirrored about the middle of the array along it (the column positions are symmetric) and
+  group 1 is point-symmetric about the centre, and each group's rows average to 2.5; groups 3
+  and 4 interleave in two-row blocks, groups 1 and 2 hold the two middle columns. Group 0 is one unit and cannot be centred: it sits in a middle
+  column at row 4, 3.0 um along and 3.5 um across from the centre, beside its switch pair, so
+  that the LSB carries the least wiring. The spare unit takes the place point-symmetric to it.
+- Columns pair up as in the base: a mirrored and a plain column face a channel with no bottom
+  plate under it, and back-to-back columns share their bottom-plate contacts. Each group's top
+  plates join by metal-4 jumpers on tracks of its own in the channels (two a channel, four in the
+  middle one), with no crossing: a wall's units reach the track nearest them. The tracks leave
+  the array toward the bank and drop onto metal-3 group buses there (groups 3 and 4 along the
+  bank, groups 1 and 2 joined at the middle channel), kept 1.34 um from the MIM layer.
+- Group 0's series nfet and pull-down sit in the middle channel in their own p+ ring, sharing
+  c1g0's diffusion; the unit's top plate drops to it through one via stack. c1t, trim0, trim0b
+  and vss come to them along the channel from the bank.
+- The bank holds, for each group 1 to 4, the pull-down and series nfet sharing c1gk's diffusion
+  and the inverter (nfet in the p+ ring, pfet in an n-well with an n+ ring), and group 0's
+  inverter in line with the middle channel; c1t runs over the bank on metal 3 to S1/S2. vdd comes
+  from the mirror's ring over the top of the trim array to the bank's n+ ring and on to S1/S2's
+  n-well. Pins trim0..trim4 are on the inverters' gate contacts (metal 1).
+- Cell: 86.5 x 70.3 um, 6078 um^2 (ptat_core.area_um2; 5843 um^2 before the trim).
+
+Extracted C1 (`signoff extract signoff/ptat_core.toml ptat_core`, Magic capacitance only, then
+`python3 scripts/c1_caps.py`): MIM from w and l at 2 fF/um^2 and 0.19 fF/um, wiring as extracted
+(all capacitance on the net), nfet junctions from the extracted ad and pd at 0 V (tt).
+
+| net | MIM | wiring | junctions |
+|---|---|---|---|
+| c1t | 208.61 fF | 16.81 fF | 2.10 fF |
+| c1g0 | 5.64 fF | 0.92 fF | 0.38 fF |
+| c1g1 | 11.28 fF | 6.95 fF | 0.38 fF |
+| c1g2 | 22.56 fF | 6.61 fF | 0.38 fF |
+| c1g3 | 45.12 fF | 15.82 fF | 0.38 fF |
+| c1g4 | 90.24 fF | 17.06 fF | 0.38 fF |
+
+- C1 at code 14: 326.8 fF (the capacitance from c1t and groups 1 to 3 to every other net).
+- LSB, group 0 with all its wiring and junctions: 6.95 fF, 2.13 % of C1 at code 14, over the
+  2 % asked (doc/design-notes.md, Layout (ptat_core)). The step from code 14 to 15 is 6.38 fF,
+  1.95 %: group 0's coupling to c1t and to the groups already on does not add to it.
+- Range against code 14: -30.4 % at code 0, +30.1 % at code 31 (asked: -25 % .. +30 %).
+- c1g1 to c1g2 couple by 3.4 fF (their tracks and buses side by side); it drops out while both are
+  on and counts in each group's step while the other is off.
+- Base units 4.92 um (5.3 in the first guess, 22.01 nA): main at tt on the extracted core gives
+  iref_na = 20.015 (`signoff sim signoff/ptat_bias.toml main --corner tt`). The core bench
+  (`signoff run signoff/ptat_core.toml`, row core_iref): +4.78 % tt (20.96 nA), +21.97 % ss_cold,
+  -10.36 % ff_hot; DRC and LVS clean; the planted fault (one M2 source on vss) caught by LVS.
+
 ## ptat_amp
 
 Single-stage error amplifier that equalises the core's drains. A five-transistor OTA drives the

@@ -278,3 +278,26 @@ the CI time of the mismatch row.
 - **Extraction raised the core's current by about 2 %.** core bench at tt: +3.32 % on the
   schematic, +5.66 % extracted (signoff sim signoff/ptat_core.toml core); main at tt: Iref
   20.19 nA extracted against 19.99 nA on the schematic with wire loads (CI run of 2ecff21).
+- **The LSB of the C1 trim came out at 2.13 % of C1 at code 14, against at most 2 %.** Group 0
+  carries 1.30 fF on its 5.64 fF unit (`signoff extract signoff/ptat_core.toml ptat_core`, then
+  `python3 scripts/c1_caps.py`): 0.92 fF of wiring, of which about 0.24 fF is the unit's own top
+  contact (metal 4 over the MIM layer, as Magic counts it) and the rest its jumper, the via stack
+  and its coupling to the next track and to c1t, plus 0.38 fF of junctions. C1 at code 14 is held
+  near 327 fF by the 20 nA target, so only that 1.30 fF can move. The switch pair already sits
+  beside the unit in the middle channel (a pair outside the array adds about 3 um of route). Not
+  fixed in the layout: the step actually taken from code 14 to 15 is 1.95 %, and the range,
+  +30.1 % at code 31, leaves no room to shrink all units (17 units must give 30 %, about 5.6 fF
+  each; 2 % with group 0's 1.30 fF allows about 5.2 fF). A schematic fix, computed from this
+  extraction only (not drawn or simulated): group 0's unit at 1.42 um (LSB about 1.96 %) and the
+  other units at 1.51 um (about +30.3 % at code 31), the base retuned.
+- **The first draw with the trim missed DRC and LVS in four places**, all in the new wiring: the
+  vdd riser stopped 0.16 um short of its tap on the bank's n+ ring (LVS: the bank's and S1/S2's
+  pfets on a well of their own); two ring taps 0.3 um apart (mcon.2, met1.2); via pads of metal 3
+  under 0.24 um^2 (met3.6); the trim array's last bottom-plate strip 0.32 um from the wide metal 4
+  of CA's top plate and the vr bus (met4.5a/b, 0.4 um). Fix: the riser reaches the tap, group 0's
+  ring joins the bank at group 2's pull-down tap, the pads are 0.72 um long, the trim array moved
+  up 0.1 um.
+- **With the first guess of the base (four 5.3 um units) the drawn core gave Iref 22.01 nA** (main
+  at tt): the drawn wiring put C1 at code 14 at 359 fF against 320 fF of MIM, c1t carrying 16.8 fF
+  of wiring and 2.1 fF of nfet junctions (S1/S2's and the five series nfets'), groups 1 to 3 the
+  rest. Fix: base units 4.92 um, 20.015 nA.

@@ -36,4 +36,9 @@ jittered) time grids:
   periods); too-short data fails.
 - `check_low`: a kick outside and inside the window; the interpolated window end counts.
 
+`test_c1_caps.py` tests `scripts/c1_caps.py` on a hand-written netlist with known answers: MIM
+capacitance from w and l (a dummy with both plates on vss is not counted), wiring summed per net,
+nfet junctions from ad and pd, and C1 at a code counting only the capacitance that leaves the
+nets switched on (coupling between two groups that are both on drops out).
+
 Known misses: none (no test is marked xfail).

@@ -4,7 +4,9 @@ ptat_bias is a clocked PTAT bias-current reference for SKY130 (sky130A: nfet_01v
 cap_mim_m3_1). It sinks four 20 nA currents for subthreshold gm-C filters, so that their corner
 frequency stays fixed over temperature. The tens-of-megaohm resistor of a weak-inversion
 beta-multiplier is replaced by a capacitor C1 switched at the 1 MHz clock, Iref = VR fclk C1 with
-VR = (n/m) UT ln 8. A current-sensed start-up kicks the loop through a limited current, holds it
+VR = (n/m) UT ln 8. C1 is a base plus five binary groups of unit caps on static trim pins
+(trim4..trim0, code 14 nominal, about 1.9 % a step, -27 % to +33 %), so that the cap corners and
+mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. A current-sensed start-up kicks the loop through a limited current, holds it
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
 within 2 % of final in well under 150 us after a 10 us power-up ramp (settle row; figures in
 Results). A stopped clock is the IP's sleep state: the kick is enabled only while a clock-present
@@ -23,7 +25,8 @@ the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
    ┌──────────── ptat_core ─┴──────────────────────┐            ptat_output
    │ M3 ─┬─ M4 (diode, vgp)                         │   vgp ─[Rf: 7 long nfets, gates at vdd]─ vgpf ── M5 ─> M6
    │ M1 diode (vn)    M2 x8 (drain vd2, source vr)  │   fast ─ bypass of Rf     Cf to vdd       │ cascoded
-   │ vr: CA to vss; C1 (4 MIM units) via S1/S2      │                                            └> out0..out3
+   │ vr: CA to vss; C1 via S1/S2: 4 base units and  │
+   │ five binary groups on trim0..trim4 (static)    │                                            └> out0..out3
    └──┬───────────┬──────────┬──────────┬──────────┘
       vn          vd2        vgp        vr
       │            │          ▲          │
@@ -35,8 +38,8 @@ the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
                    target (a replica of M2 against one of M1)
 ```
 
-The top cell `cells/ptat_bias.spice` (ports `vdd vss clk out0 out1 out2 out3`) only wires the five
-blocks, one hand-written SPICE subcircuit each in `cells/`, with the reasons for their sizes beside
+The top cell `cells/ptat_bias.spice` (ports `vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1
+out2 out3`) only wires the five blocks, one hand-written SPICE subcircuit each in `cells/`, with the reasons for their sizes beside
 the devices.
 
 ## Results
@@ -92,10 +95,14 @@ written to `doc/blocks.md`), `make cases` (the clock-late run and the 3 ms clock
 corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make startup-mc` (the
 start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
 `make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
-`doc/mismatch_powerup.md`). `.ci/run` installs what CI needs and runs `make test`.
+`doc/mismatch_powerup.md`), `make trim-sweep` (the whole circuit at each of the 32 trim codes at
+tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 20 mismatch samples at ff_hot
+and ss_cold, `doc/mismatch_trim.md`). `.ci/run` installs what CI needs and runs `make test`.
 
-The IP holds no synthesisable logic (the clock generator and the start-up's gates are transistors
-of their cells), so it has no logic bench and no OpenROAD flow.
+The IP holds no synthesisable logic: the trim code is static (each pin tied to 0 or vdd, or set
+once by the system), its switches and their inverters are transistors in ptat_core, and the clock
+generator and the start-up's gates are transistors of their cells; so it has no logic bench and no
+OpenROAD flow.
 
 Required tools: GNU make; Python 3.11 with the packages of `requirements.txt`; ngspice 45; Magic
 (the layouts; the sign-off's DRC and LVS also use KLayout and netgen); the sky130A kit under
@@ -110,7 +117,9 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `benches/`: plain ngspice decks; `benches/inc/` holds the shared rig (supply through 10 Ohm, clock
   through 1 kOhm with 5 ns edges, diode-connected pfet loads), the design-value initial
   conditions and the power-up reference copy; `benches/measure.py` and `benches/post.py` are the
-  measurements (period average, ripple, settling, overshoot, steadiness), tested in `tests/`.
+  measurements (period average, ripple, settling, overshoot, steadiness), tested in `tests/`;
+  `benches/whole.py` runs the whole circuit from a command bench, and `benches/trim.py` is the trim
+  search (the row `trim_err`) and the 32-code sweep.
 - `layout/`: Magic Tcl scripts of the drawn cells ptat_core and ptat_amp, from the kit's device
   generators, built by `make layout` into `build/gds` (git-ignored: no GDS is committed);
   `layout/plot_layout.py` draws their PNGs in `doc/img`.
@@ -121,7 +130,7 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   its block decks in `model/decks/`); `doc/model.md` gives its equations and figures.
 - `crossings/`: the corners outside CI that `make crossings` runs.
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
-  `make powerup-mc`).
+  `make powerup-mc`, `make trim-mc`).
 - `scripts/`: `record.py` (the block, case and crossing tables), `samples.py` (the mismatch
   tables, every sample listed), `results_table.py` (the README's results) and `plots.py` (the
   datasheet's curves).
@@ -132,5 +141,6 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   each finding of the design review and each case of the second review, with the run that answers
   it), `cells.md` (notes on the cells: structure, itemised charge and runs), `model.md` (the
   model's equations, the block runs that feed it and its figures), and the generated
-  `blocks.md`, `cases.md` and `crossings.md` (`make blocks`, `make cases`, `make crossings`);
+  `blocks.md`, `cases.md`, `crossings.md`, `trim_sweep.md` and the `mismatch_*.md` tables (their
+  make targets);
   `doc/img` holds the datasheet's curves (`scripts/plots.py`) and the layout plots.

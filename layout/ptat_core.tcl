@@ -173,11 +173,12 @@ cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 # one channel in the middle, where the top-plate route c1t runs over no bottom plate. Each unit's
 # top contact is the minimum strip (ccov +5) on its channel side: Magic counts metal 4 over the
 # MIM layer as coupling to the bottom plate. cg widens the channel beyond the units' 1.2 um spacing.
-# The array's right edge stays at x = 86.88 and its bottom at y = 35.89 whatever CW is.
-set CW 4.92 ;  set cg 3.0
+# The array's left edge stays at x = BL (clear of the trim bank) and its bottom at y = 35.89
+# whatever CW is.
+set CW 4.98 ;  set cg 3.0 ;  set BL 58.6
 set hw [expr {($CW + 1.86) / 2.0}] ;  set hc [expr {$CW / 2.0}]
 set pxc [expr {$CW + 3.06}] ;  set pyc [expr {$CW + 1.6}]
-set CX [expr {86.88 - 3 * $pxc - $cg - $hw}] ;  set CY [expr {35.89 + $hc + 0.2}]
+set CX [expr {$BL + $hw}] ;  set CY [expr {35.89 + $hc + 0.2}]
 set cxs [list $CX [expr {$CX + $pxc}] [expr {$CX + 2 * $pxc + $cg}] [expr {$CX + 3 * $pxc + $cg}]]
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
@@ -206,19 +207,22 @@ foreach r {1 2} {
 rect m4 [expr {$xc1 - 0.2}] 33.8 [expr {$xc1 + 0.2}] [expr {$CY + 2 * $pyc + 0.5}]
 
 # =================================================================================================
-# C1 trim (cells/ptat_core.spice): 31 cap_mim_m3_1 units 1.5 x 1.5 in five binary groups c1g0..c1g4
-# on a 4 x 8 core (one spare unit) inside a ring of dummy units, 6 x 10 in all. The array is drawn
-# in its own frame (u along it, v across it) and turned a quarter clockwise into the cell:
-# x = TX + v, y = TY - u. Columns pair up as in C1's base: a mirrored column and a plain one face a
-# channel with no bottom plate under it, where each group's top plates join on metal-4 tracks of
-# their own; back-to-back columns share their bottom-plate contacts. The tracks leave at v > 12.65
-# for the bank of switches (series nfet, pull-down, inverter a group), except group 0, whose unit
-# sits beside its switch pair in the middle channel, so that the LSB carries the least wiring.
-# Placement (column 1..8, row 1..4; groups 1..4 centred on the array's middle, spare unit D):
-#   row 4:  4 4 3 0 1 3 4 4
-#   row 3:  4 4 3 2 2 3 4 4
+# C1 trim (cells/ptat_core.spice): 31 cap_mim_m3_1 units in five binary groups c1g0..c1g4 on a 4 x 8
+# core (one spare unit) inside a ring of dummy units, 6 x 10 in all. The array is drawn in its own
+# frame (u along it, v across it) and turned a quarter clockwise into the cell: x = TX + v,
+# y = TY - u. Columns pair up as in C1's base: a mirrored column and a plain one face a channel
+# with no bottom plate under it, where the top plates join on metal-4 tracks; back-to-back columns
+# share their bottom-plate contacts (metal-4 strips at vss, which also part the channels). Each
+# unit keeps its far (bottom-contact) edge where the 1.5 um units had it whatever its side.
+# Placement (column 1..8, row 1..4): one group a channel, except the middle one.
+#   row 4:  3 4 4 1 0 4 4 3
+#   row 3:  3 4 4 1 D 4 4 3
 #   row 2:  3 4 4 2 2 4 4 3
-#   row 1:  3 4 4 1 D 4 4 3
+#   row 1:  3 4 4 2 2 4 4 3
+# Groups 3 (columns 1 and 8) and 4 (columns 2, 3, 6, 7) are centred on the array along it; group 2
+# holds rows 1 and 2 of the middle columns, group 1 the two units of column 4 nearest the bank,
+# group 0 the unit of column 5 nearest it (D: the spare, a dummy). No track of one group runs beside
+# a track of another: the middle channel's three tracks (1, 2, 0) are parted by vss shields.
 set TX 31.5 ;  set TY 67.6
 proc tr {layer u0 v0 u1 v1} {
     global TX TY
@@ -234,17 +238,12 @@ proc tvia {cut lo hi c p u v} {
 proc tv1 {u v} {tvia via1 m1 m2 0.26 0.40 $u $v}
 proc tv2 {u v} {tvia via2 m2 m3 0.28 0.40 $u $v}
 proc tv3 {u v} {tvia via3 m3 m4 0.32 0.34 $u $v}
-proc tring {u0 v0 u1 v1 dtype ctype} {
-    global TX TY
-    ring [expr {$TX + $v0}] [expr {$TY - $u1}] [expr {$TX + $v1}] [expr {$TY - $u0}] $dtype $ctype 0
-}
-proc ttap {u v} { global TX TY ; ringtap [expr {$TX + $v}] [expr {$TY - $u}] }
-# a kit device whose diffusion (or MIM) centre is (cu, cv); dv is that centre's offset from the
-# generator's bounding-box centre along v (one-sided gate contacts); flip mirrors it along u
-proc tdev {inst gen cu cv dv flip args} {
+# a trim unit placed by its far (bottom-contact) end: the bounding box's end at u = uf, its
+# centre at v = cv; flip mirrors it along u
+proc tunit {inst uf cv flip w l} {
     global TX TY
     box 0 0 0 0
-    magic::gencell sky130::$gen $inst {*}$args
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l wmin 1 lmin 1 ccov +5
     select cell $inst
     if {$flip} {sideways}
     clockwise 90
@@ -252,30 +251,54 @@ proc tdev {inst gen cu cv dv flip args} {
     select cell $inst
     set b [box values]
     set s [cif scale out]
-    set cx [expr {$TX + $cv - $dv}] ;  set cy [expr {$TY - $cu}]
-    set dx [expr {round(($cx - ([lindex $b 0] + [lindex $b 2]) * $s / 2.0) / $s)}]
-    set dy [expr {round(($cy - ([lindex $b 1] + [lindex $b 3]) * $s / 2.0) / $s)}]
+    set dx [expr {round(($TX + $cv - ([lindex $b 0] + [lindex $b 2]) * $s / 2.0) / $s)}]
+    if {$flip} {set dy [expr {round(($TY - $uf) / $s) - [lindex $b 3]}]} \
+    else       {set dy [expr {round(($TY - $uf) / $s) - [lindex $b 1]}]}
     if {$dx >= 0} {move e ${dx}i} else {move w [expr {-$dx}]i}
     if {$dy >= 0} {move n ${dy}i} else {move s [expr {-$dy}]i}
     select clear
 }
+# unit of each group (as in cells/ptat_core.spice): w along u (its far end fixed), l along v
+# (centred), both on a 10 nm grid (Magic extracts MIM sides to 10 nm), l at most 1.38 so that
+# back-to-back units' bottom contacts have the same three via3 cuts; and the dummies
+array set UW {0 1.18 1 1.26 2 1.31 3 1.21 4 1.36}
+array set UL {0 1.20 1 1.26 2 1.32 3 1.21 4 1.35}
+set DW 1.30 ;  set DL 1.30
 set tp 2.34
 set uc {0 3.4 7.7 11.1 15.4 21.395 25.695 29.095 33.395 36.795}
 set TG {
-    {3 3 4 4} {4 4 4 4} {4 4 3 3} {1 2 2 0} {D 2 2 1} {4 4 3 3} {4 4 4 4} {3 3 4 4}
+    {3 3 3 3} {4 4 4 4} {4 4 4 4} {2 2 1 1} {2 2 D 0} {4 4 4 4} {4 4 4 4} {3 3 3 3}
 }
+# tracks (u): one a channel for groups 3 and 4 (A and E beside the dummy columns, B and D in the
+# middle of theirs), three in the middle channel with the shields S1 and S2 between them
+array set TU {A 0.945 B 9.4 G1 16.345 S1 17.37 G2 18.3975 S2 19.42 G0 20.45 D 27.395 E 35.85}
+proc chan {c g} {
+    if {$c == 1} {return A}
+    if {$c == 2 || $c == 3} {return B}
+    if {$c == 6 || $c == 7} {return D}
+    if {$c == 8} {return E}
+    return G$g
+}
+# lowest row (v) served by each track
+array set VLO {}
 for {set c 0} {$c < 10} {incr c} {
     set u [lindex $uc $c] ;  set flip [expr {$c % 2 == 0}]
-    set ub [expr {$flip ? $u - 0.73 : $u + 0.73}]
     for {set r 0} {$r < 6} {incr r} {
         set v [expr {$r * $tp}]
-        tdev xt${c}${r} sky130_fd_pr__cap_mim_m3_1 $ub $v 0 $flip w 1.5 l 1.5 wmin 1.5 lmin 1.5 ccov +5
         set grp D
         if {$c >= 1 && $c <= 8 && $r >= 1 && $r <= 4} {set grp [lindex $TG [expr {$c - 1}] [expr {$r - 1}]]}
+        if {$grp eq "D"} {set a $DW ;  set l $DL} else {set a $UW($grp) ;  set l $UL($grp)}
+        tunit xt${c}${r} [expr {$flip ? $u - 2.41 : $u + 2.41}] $v $flip $a $l
         if {$grp eq "D"} {
             # dummy: top plate to its own bottom-plate contact
-            if {$flip} {tr m4 [expr {$u - 2.39}] [expr {$v - 0.15}] [expr {$u + 0.555}] [expr {$v + 0.15}]} \
-            else       {tr m4 [expr {$u - 0.555}] [expr {$v - 0.15}] [expr {$u + 2.39}] [expr {$v + 0.15}]}
+            if {$flip} {tr m4 [expr {$u - 2.39}] [expr {$v - 0.15}] [expr {$u - 0.945 + $a}] [expr {$v + 0.15}]} \
+            else       {tr m4 [expr {$u + 0.945 - $a}] [expr {$v - 0.15}] [expr {$u + 2.39}] [expr {$v + 0.15}]}
+        } else {
+            # jumper from the top contact to the group's track in the channel
+            set k [chan $c $grp] ;  set ut $TU($k)
+            if {![info exists VLO($k)] || $v < $VLO($k)} {set VLO($k) $v}
+            if {$flip} {tr m4 [expr {$u - 1.275 + $a}] [expr {$v - 0.15}] [expr {$ut + 0.15}] [expr {$v + 0.15}]} \
+            else       {tr m4 [expr {$ut - 0.15}] [expr {$v - 0.15}] [expr {$u + 1.275 - $a}] [expr {$v + 0.15}]}
         }
     }
     # bottom plates: each column's metal 3 through the row gaps; bottom-contact strips on metal 4
@@ -297,127 +320,184 @@ tv1 30.0 -2.3
 tr m3 29.64 -2.5 30.36 -2.1
 rect m1 [expr {$TX - 2.5}] [expr {$TY - 30.2}] [expr {$nx1 + 0.115}] [expr {$TY - 29.8}]
 
-# tracks: u, group, units (column row); a unit joins its track by a metal-4 jumper at its row,
-# the track ends on its group's bus (BUSV)
-array set BUSV {3 14.05 4 14.85 2 15.65 1 16.45}
-set tracks {
-    {1.27 3 {1 1} {1 2}}            {2.13 4 {1 3} {1 4}}
-    {8.97 4 {2 1} {2 2} {2 3} {2 4} {3 1} {3 2}}             {9.83 3 {3 3} {3 4}}
-    {18.47 2 {4 2} {4 3}}  {19.11 1 {4 1}}  {19.75 2 {5 2} {5 3}}  {20.39 1 {5 4}}
-    {26.965 3 {6 3} {6 4}}  {27.825 4 {6 1} {6 2} {7 1} {7 2} {7 3} {7 4}}
-    {34.665 4 {8 3} {8 4}}          {35.525 3 {8 1} {8 2}}
+# =================================================================================================
+# The trim bank, right of the array (cell coordinates). Each group's tracks leave the array on
+# metal 4 and never cross or run beside another group's: groups 3 and 4 join on two lanes along
+# the array (G4 inside, G3 outside, a vss shield between), which enclose the zones of the switches:
+# zone M (groups 0 to 2, fed from the middle channel), zone U (group 4, above its upper track) and
+# zone L (group 3, above its lower track), with vss shields where a zone meets another group's
+# track. c1t runs on a metal-3 trunk from the zones down to S1/S2; the inverters stand in a strip
+# right of the lanes, each at its group's height. Only static nets (trimk, trimkb, vdd, vss) and
+# c1t cross the lanes.
+# Switches: group 0 is one pull-down and one series nfet sharing c1g0's diffusion; groups 1 to 4
+# are a double pair vss | PD | c1gk | ST | c1t | ST | c1gk | PD | vss of two halves W = 0.42 x 2^(k-1)
+# each (LVS merges the parallel halves into the schematic's W = 0.42 x 2^k).
+set xL4 49.85 ;  set xSm 50.65 ;  set xL3 51.45 ;  set xT 49.2 ;  set xSp 47.6
+set xn 53.4 ;  set xp 56.4
+set yA [expr {$TY - $TU(A)}] ;  set yB [expr {$TY - $TU(B)}]
+set yD [expr {$TY - $TU(D)}] ;  set yE [expr {$TY - $TU(E)}]
+set yTS 65.75 ;  set yBS 39.605
+# the tracks, from their lowest unit to their lane, their zone or the spine
+array set XEND [list A [expr {$xL3 + 0.15}] E [expr {$xL3 + 0.15}] B [expr {$xL4 + 0.15}] \
+    D [expr {$xL4 + 0.15}] G1 46.79 G2 46.84 G0 46.84]
+foreach k {A B G1 G2 G0 D E} {
+    set ut $TU($k)
+    tr m4 [expr {$ut - 0.15}] [expr {$VLO($k) - 0.15}] [expr {$ut + 0.15}] [expr {$XEND($k) - $TX}]
 }
-foreach t $tracks {
-    set ut [lindex $t 0] ;  set grp [lindex $t 1] ;  set vb $BUSV($grp)
-    set vlo 99.0
-    foreach cr [lrange $t 2 end] {
-        lassign $cr c r
-        set u [lindex $uc $c] ;  set v [expr {$r * $tp}]
-        if {$v < $vlo} {set vlo $v}
-        if {$c % 2 == 0} {tr m4 [expr {$u + 0.225}] [expr {$v - 0.15}] [expr {$ut + 0.15}] [expr {$v + 0.15}]} \
-        else             {tr m4 [expr {$ut - 0.15}] [expr {$v - 0.15}] [expr {$u - 0.225}] [expr {$v + 0.15}]}
+foreach {k v0} {S1 6.3 S2 8.6} {
+    tr m4 [expr {$TU($k) - 0.15}] $v0 [expr {$TU($k) + 0.15}] [expr {$xSp + 0.15 - $TX}]
+}
+# lanes and shields
+rect m4 [expr {$xL4 - 0.15}] [expr {$yD - 0.15}] [expr {$xL4 + 0.15}] [expr {$yB + 0.15}]
+rect m4 [expr {$xL3 - 0.15}] [expr {$yE - 0.15}] [expr {$xL3 + 0.15}] [expr {$yA + 0.15}]
+rect m4 [expr {$xSm - 0.15}] [expr {$yBS - 0.15}] [expr {$xSm + 0.15}] [expr {$yTS + 0.15}]
+rect m4 44.4 [expr {$yTS - 0.15}] [expr {$xSm + 0.15}] [expr {$yTS + 0.15}]
+rect m4 44.4 [expr {$yBS - 0.15}] [expr {$xSm + 0.15}] [expr {$yBS + 0.15}]
+# vss: the bottom-contact strips between columns 1|2, 3|4, 5|6 and 7|8 run on into the zones
+rect m4 44.0 61.81 [expr {$xSm + 0.15}] 62.29
+rect m4 44.0 54.11 [expr {$xSp + 0.15}] 54.59
+rect m4 44.0 43.815 [expr {$xSp + 0.15}] 44.295
+rect m4 44.0 36.115 48.7 36.595
+rect m4 [expr {$xSp - 0.15}] 43.815 [expr {$xSp + 0.15}] 54.59
+# c1t trunk (metal 3) and its run to S1/S2 (drawn with them)
+rect m3 [expr {$xT - 0.2}] 33.4 [expr {$xT + 0.2}] 59.2
+
+# --- small stacks in cell coordinates
+proc v12 {x y} { rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                 rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                 cut via1 $x $y 0.26 }
+proc v23 {x y {along y}} {
+                 if {$along eq "y"} {set hx 0.16 ;  set hy 0.25} else {set hx 0.25 ;  set hy 0.16}
+                 rect m2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+                 rect m3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+                 cut via2 $x $y 0.28 }
+proc v34 {x y} { rect m3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+                 rect m4 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+                 cut via3 $x $y 0.32 }
+# a vss stack from a metal-4 strip down to a ring
+proc vssdrop {x y} { v34 $x $y ;  v23 $x $y ;  v12 $x $y ;  ringtap $x $y }
+# c1t from metal 1 onto the trunk
+proc totrunk {y} { global xT ;  v12 $xT $y ;  v23 $xT $y }
+
+# trimk (metal 1, at yk) and trimkb (metal 2, at ybk) from the switches to the strip: the inverter
+# of group k (nfet in the p+ ring, pfet in the n-well), its gates on trimk (the pin), its drains
+# on trimkb; sources to the rings
+proc inverter {k x0k x0b yk ybk} {
+    global xn xp
+    set yi [expr {$yk - 0.485}]
+    dev xin$k sky130_fd_pr__nfet_01v8 $xn [expr {$yi + 0.155}] 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+    dev xip$k sky130_fd_pr__pfet_01v8 $xp [expr {$yi + 0.05}] 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
+    rect m1 $x0k [expr {$yk - 0.115}] [expr {$xp + 0.23}] [expr {$yk + 0.115}]
+    rect m2 $x0b [expr {$ybk - 0.13}] [expr {$xn + 0.525}] [expr {$ybk + 0.13}]
+    rect m2 [expr {$xn + 0.265}] [expr {min($ybk, $yi) - 0.13}] [expr {$xn + 0.525}] [expr {max($ybk, $yi) + 0.13}]
+    v12 [expr {$xn + 0.395}] $yi
+    v12 [expr {$xp - 0.395}] [expr {$yi - 0.045}]
+    rect m2 [expr {$xn + 0.265}] [expr {$yi - 0.175}] [expr {$xp - 0.265}] [expr {$yi + 0.13}]
+    rect m1 52.3 [expr {$yi - 0.115}] [expr {$xn - 0.28}] [expr {$yi + 0.115}]
+    ringtap 52.3 $yi
+    rect m1 [expr {$xp + 0.28}] [expr {$yi - 0.16}] 57.5 [expr {$yi + 0.07}]
+    ringtap 57.5 [expr {$yi - 0.045}]
+    pin trim$k metal1 $xn $yk
+}
+
+# group 0: c1g0's strip at (xg, yc); vss up and left to the ring at xl
+proc spair {xg yc W xl} {
+    global xT
+    set t [expr {$yc + $W / 2.0}] ;  set b [expr {$yc - $W / 2.0}]
+    dev xsg0 sky130_fd_pr__nfet_01v8 [expr {$xg - 0.395}] [expr {$yc - 0.155}] 0 w $W l 0.5 guard 0 topc 0 botc 1
+    dev xst0 sky130_fd_pr__nfet_01v8 [expr {$xg + 0.22}] [expr {$yc + 0.155 + 0.115}] 0 w $W l 0.15 guard 0 topc 1 botc 0 gate_to_polycont 0.505
+    set xs [expr {$xg - 0.79}]
+    rect m1 [expr {$xs - 0.115}] $t [expr {$xs + 0.115}] [expr {$t + 0.615}]
+    rect m1 $xl [expr {$t + 0.385}] [expr {$xs + 0.115}] [expr {$t + 0.615}]
+    ringtap $xl [expr {$t + 0.5}]
+    set xc [expr {$xg + 0.44}]
+    rect m1 [expr {$xc - 0.115}] [expr {$b - 0.965}] [expr {$xc + 0.115}] $b
+    rect m1 [expr {$xc - 0.115}] [expr {$b - 0.965}] $xT [expr {$b - 0.735}]
+    totrunk [expr {$b - 0.85}]
+    v12 $xg $yc
+    v12 [expr {$xg - 0.395}] [expr {$b - 0.275}]
+    return [list [expr {$t + 0.505}] [expr {$b - 0.275}] [expr {$xg + 0.075}] [expr {$xg - 0.395}]]
+}
+# group k >= 1: double pair centred on the c1t strip (xc, yc), halves of width W; c1gk's strips
+# joined on metal 2 at ybr; vss up and out to the ring's sides xl and xr
+proc dpair {k xc yc W ybr xl xr} {
+    global xT
+    set t [expr {$yc + $W / 2.0}] ;  set b [expr {$yc - $W / 2.0}]
+    dev xsg${k}a sky130_fd_pr__nfet_01v8 [expr {$xc - 0.835}] [expr {$yc - 0.155}] 0 w $W l 0.5 guard 0 topc 0 botc 1
+    dev xst${k}a sky130_fd_pr__nfet_01v8 [expr {$xc - 0.22}] [expr {$yc + 0.155 + 0.115}] 0 w $W l 0.15 guard 0 topc 1 botc 0 gate_to_polycont 0.505
+    dev xst${k}b sky130_fd_pr__nfet_01v8 [expr {$xc + 0.22}] [expr {$yc + 0.155 + 0.115}] 0 w $W l 0.15 guard 0 topc 1 botc 0 gate_to_polycont 0.505
+    dev xsg${k}b sky130_fd_pr__nfet_01v8 [expr {$xc + 0.835}] [expr {$yc - 0.155}] 0 w $W l 0.5 guard 0 topc 0 botc 1
+    # the series gates' contacts merged
+    rect poly [expr {$xc - 0.385}] [expr {$t + 0.34}] [expr {$xc + 0.385}] [expr {$t + 0.67}]
+    rect li [expr {$xc - 0.385}] [expr {$t + 0.42}] [expr {$xc + 0.385}] [expr {$t + 0.59}]
+    rect m1 [expr {$xc - 0.365}] [expr {$t + 0.39}] [expr {$xc + 0.365}] [expr {$t + 0.62}]
+    # vss
+    foreach {xs xe} [list [expr {$xc - 1.23}] $xl [expr {$xc + 1.23}] $xr] {
+        rect m1 [expr {$xs - 0.115}] $t [expr {$xs + 0.115}] [expr {$t + 0.615}]
+        rect m1 [expr {min($xs, $xe) - 0.115}] [expr {$t + 0.385}] [expr {max($xs, $xe) + 0.115}] [expr {$t + 0.615}]
+        ringtap $xe [expr {$t + 0.5}]
     }
-    tr m4 [expr {$ut - 0.15}] [expr {$vlo - 0.15}] [expr {$ut + 0.15}] $vb
-    tv3 $ut $vb
+    # c1gk
+    v12 [expr {$xc - 0.44}] $ybr
+    v12 [expr {$xc + 0.44}] $ybr
+    rect m2 [expr {$xc - 0.6}] [expr {$ybr - 0.16}] [expr {$xc + 0.6}] [expr {$ybr + 0.16}]
+    # c1t down and along to the trunk
+    rect m1 [expr {$xc - 0.115}] [expr {$b - 0.965}] [expr {$xc + 0.115}] $b
+    rect m1 [expr {$xc - 0.115}] [expr {$b - 0.965}] $xT [expr {$b - 0.735}]
+    totrunk [expr {$b - 0.85}]
+    # trimk up from the merged contact; trimkb: the pull-down contacts joined on metal 2
+    rect m1 [expr {$xc - 0.115}] [expr {$t + 0.39}] [expr {$xc + 0.115}] [expr {$t + 1.115}]
+    v12 [expr {$xc - 0.835}] [expr {$b - 0.275}]
+    v12 [expr {$xc + 0.835}] [expr {$b - 0.275}]
+    return [list [expr {$t + 1.0}] [expr {$b - 0.275}] [expr {$xc - 0.115}] [expr {$xc - 0.965}]]
 }
+# the group's metal-4 arrival onto c1gk's metal 2
+proc gdrop {x y {along y}} { v34 $x $y ;  v23 $x $y $along }
 
-# --- group 0: its unit (column 4, row 4) to the switch pair in the middle channel, which holds
-#     c1g0 in one diffusion between the series nfet (trim0) and the pull-down (trim0b), in its
-#     own p+ ring; c1t, trim0, trim0b and vss come in from the bank along the channel
-set E0 [expr {[lindex $uc 4] + 0.75}] ;  set v4 [expr {4 * $tp}]
-set ua0 [expr {$E0 + 1.30}] ;  set ub0 [expr {$ua0 + 0.79}] ;  set ug0 [expr {$ua0 + 0.395}]
-tdev xst0 sky130_fd_pr__nfet_01v8 $ua0 $v4 -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
-tdev xsg0 sky130_fd_pr__nfet_01v8 $ub0 $v4 -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
-tring [expr {$E0 + 0.135}] [expr {$v4 - 1.25}] [expr {$E0 + 3.255}] [expr {$v4 + 1.25}] psd psc
-tr m4 [expr {[lindex $uc 4] + 0.225}] [expr {$v4 - 0.15}] [expr {$ug0 + 0.17}] [expr {$v4 + 0.15}]
-tv3 $ug0 $v4
-tr m3 [expr {$ug0 - 0.2}] [expr {$v4 - 0.36}] [expr {$ug0 + 0.2}] [expr {$v4 + 0.36}]
-tv2 $ug0 $v4
-tvia via1 m1 m2 0.26 0.32 $ug0 $v4
-# vss: pull-down source to the ring, the ring up to the bank's ring
-tr m1 [expr {$ub0 + 0.28}] [expr {$v4 - 0.115}] [expr {$E0 + 3.4}] [expr {$v4 + 0.115}]
-ttap [expr {$E0 + 3.255}] $v4
-# (the bank's end of it is the tap of group 2's pull-down)
-set uvs [expr {19.7 - 0.395}]
-tr m1 [expr {$uvs - 0.115}] [expr {$v4 + 1.25}] [expr {$uvs + 0.115}] 12.95
-ttap $uvs [expr {$v4 + 1.25}]
+# --- zone M: groups 2 (on its track), 1 (above) and 0 (below), in one p+ ring
+ring 44.3 44.055 48.1 54.35 psd psc 0
+vssdrop 45.5 44.055
+vssdrop 45.5 54.35
+set xcm 46.2 ;  set xgd 46.64
+set trims {}
+set g [dpair 2 $xcm 49.12 0.84 49.12 44.3 48.1]
+gdrop $xgd 49.12 x
+lappend trims 2 $g
+set g [dpair 1 $xcm 52.2 0.42 52.2 44.3 48.1]
+rect m4 [expr {$xgd - 0.15}] 51.105 [expr {$xgd + 0.15}] 52.2
+gdrop $xgd 52.2 x
+lappend trims 1 $g
+set g [spair $xgd 46.6 0.42 44.3]
+gdrop $xgd 46.6 x
+rect m4 [expr {$xgd - 0.2}] 46.6 [expr {$xgd + 0.2}] [expr {$TY - $TU(G0) + 0.15}]
+lappend trims 0 $g
 
-# --- the bank: one row of nfets (v = 14.2) in a p+ ring, one row of pfets (v = 17.6) in an n-well
-#     with an n+ ring; the group buses run over them on metal 3, c1t on metal 3 beyond them.
-#     A group k >= 1 is one slot at u = a: pull-down (trimkb) | c1gk | series nfet (trimk) | c1t,
-#     then the inverter (nfet below, pfet above: trimkb on the left, vss and vdd on the right).
-set vn 14.2 ;  set vp 17.6 ;  set vc 17.25
-tring 4.6 12.95 39.3 15.45 psd psc
-tring 4.6 16.35 33.8 18.85 nsd nsc
-tr nwell 4.3 16.05 34.1 19.15
-tr m3 6.965 [expr {$vc - 0.2}] 34.2 [expr {$vc + 0.2}]
-foreach {k a} {4 6.0 3 11.0 2 19.7 1 24.3} {
-    tdev xsg$k sky130_fd_pr__nfet_01v8 $a $vn -0.155 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
-    tdev xst$k sky130_fd_pr__nfet_01v8 [expr {$a + 0.79}] $vn 0.155 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
-    tdev xin$k sky130_fd_pr__nfet_01v8 [expr {$a + 2.4}] $vn 0.155 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
-    tdev xip$k sky130_fd_pr__pfet_01v8 [expr {$a + 2.4}] $vp -0.095 0 w 0.42 l 0.5 guard 0 topc 1 botc 0
-    # pull-down source down to the ring
-    tr m1 [expr {$a - 0.51}] 12.95 [expr {$a - 0.28}] $vn
-    ttap [expr {$a - 0.395}] 12.95
-    # c1gk up to its bus, c1t up to its line
-    tv1 [expr {$a + 0.395}] $vn
-    tr m2 [expr {$a + 0.265}] $vn [expr {$a + 0.525}] $BUSV($k)
-    tv2 [expr {$a + 0.395}] $BUSV($k)
-    tv1 [expr {$a + 1.185}] $vn
-    tr m2 [expr {$a + 1.055}] $vn [expr {$a + 1.315}] $vc
-    tv2 [expr {$a + 1.185}] $vc
-    # trimk: series gate to the inverter's gates (metal 1 under the row, metal 2 up to the pfet)
-    tr m1 [expr {$a + 0.56}] [expr {$vn - 0.6}] [expr {$a + 2.63}] [expr {$vn - 0.37}]
-    tvia via1 m1 m2 0.26 0.32 [expr {$a + 2.4}] [expr {$vn - 0.56}]
-    tr m2 [expr {$a + 2.27}] [expr {$vn - 0.56}] [expr {$a + 2.53}] [expr {$vp + 0.6}]
-    tvia via1 m1 m2 0.26 0.32 [expr {$a + 2.4}] [expr {$vp + 0.6}]
-    # trimkb: inverter drains, and across the row top to the pull-down's gate
-    tr m1 [expr {$a + 1.89}] $vn [expr {$a + 2.12}] $vp
-    tr m1 [expr {$a - 0.23}] [expr {$vn + 0.37}] [expr {$a + 2.12}] [expr {$vn + 0.6}]
-    # inverter source to the p+ ring, pfet source to the n+ ring
-    tr m1 [expr {$a + 2.68}] $vn [expr {$a + 2.91}] 15.45
-    ttap [expr {$a + 2.795}] 15.45
-    tr m1 [expr {$a + 2.68}] 16.35 [expr {$a + 2.91}] $vp
-    ttap [expr {$a + 2.795}] 16.35
+# --- zone U: group 4 above its upper track
+ring 44.7 58.65 48.5 64.75 psd psc 0
+vssdrop 48.5 62.05
+rect m1 48.5 61.935 52.3 62.165
+ringtap 52.3 62.05
+set g [dpair 4 46.6 61.48 3.36 60.4 44.7 48.5]
+rect m4 46.89 [expr {$yB + 0.15}] 47.19 60.4
+gdrop 47.04 60.4 x
+lappend trims 4 $g
+
+# --- zone L: group 3 above its lower track
+ring 44.7 33.3 48.5 38.4 psd psc 0
+vssdrop 48.5 36.355
+set g [dpair 3 46.6 35.74 1.68 35.4 44.7 48.5]
+rect m4 46.89 [expr {$yE + 0.15}] 47.19 35.4
+gdrop 47.04 35.4 x
+lappend trims 3 $g
+
+# --- the inverter strip: nfets in a p+ ring, pfets in an n-well with an n+ ring
+ring 52.3 35.9 54.5 65.3 psd psc 0
+ring 55.3 35.9 57.5 65.3 nsd nsc 0
+rect nwell 55.0 35.6 57.8 65.6
+foreach {k g} $trims {
+    lassign $g yk ybk x0k x0b
+    inverter $k $x0k $x0b $yk $ybk
 }
-# group buses: G3, G4 along the bank; G2, G1 from the middle channel's tracks to their slots
-tr m3 1.07 [expr {$BUSV(3) - 0.2}] 35.725 [expr {$BUSV(3) + 0.2}]
-tr m3 1.93 [expr {$BUSV(4) - 0.2}] 34.865 [expr {$BUSV(4) + 0.2}]
-tr m3 18.27 [expr {$BUSV(2) - 0.2}] 20.295 [expr {$BUSV(2) + 0.2}]
-tr m3 18.91 [expr {$BUSV(1) - 0.2}] 24.895 [expr {$BUSV(1) + 0.2}]
-# group 0's inverter in the bank in line with the channel: trim0 straight down to the series gate,
-# trim0b down metal 2 to the pull-down's gate, c1t down metal 2 to the series nfet's drain
-set ui0 $ua0
-tdev xin0 sky130_fd_pr__nfet_01v8 $ui0 $vn 0 0 w 0.42 l 0.5 guard 0 topc 1 botc 1
-tdev xip0 sky130_fd_pr__pfet_01v8 $ui0 $vp 0.095 0 w 0.42 l 0.5 guard 0 topc 0 botc 1
-tr m1 [expr {$ui0 - 0.115}] [expr {$v4 + 0.37}] [expr {$ui0 + 0.115}] [expr {$vn - 0.37}]
-tr m1 [expr {$ui0 - 0.115}] [expr {$vn + 0.37}] [expr {$ui0 + 0.115}] [expr {$vp - 0.415}]
-set uo0 [expr {$ui0 + 0.395}]
-tv1 $uo0 $vn
-tv1 $uo0 $vp
-tr m2 [expr {$uo0 - 0.13}] 10.87 [expr {$uo0 + 0.13}] $vp
-tr m2 [expr {$uo0 - 0.13}] 10.87 [expr {$ub0 + 0.29}] 11.13
-tr m2 [expr {$ub0 + 0.03}] [expr {$v4 + 0.56}] [expr {$ub0 + 0.29}] 11.13
-tvia via1 m1 m2 0.26 0.32 [expr {$ub0 + 0.16}] [expr {$v4 + 0.56}]
-set ut0 [expr {$ua0 - 0.395}]
-tv1 $ut0 $v4
-tr m2 [expr {$ut0 - 0.13}] $v4 [expr {$ut0 + 0.13}] $vc
-tv2 $ut0 $vc
-# its sources: nfet to the p+ ring, pfet to the n+ ring (both leave along u, away from the gate)
-tr m1 [expr {$ui0 - 0.95}] [expr {$vn - 0.115}] [expr {$ui0 - 0.28}] [expr {$vn + 0.115}]
-tr m1 [expr {$ui0 - 0.95}] 12.95 [expr {$ui0 - 0.72}] $vn
-ttap [expr {$ui0 - 0.835}] 12.95
-tr m1 [expr {$ui0 - 0.95}] [expr {$vp - 0.115}] [expr {$ui0 - 0.28}] [expr {$vp + 0.115}]
-tr m1 [expr {$ui0 - 0.95}] 16.35 [expr {$ui0 - 0.72}] $vp
-ttap [expr {$ui0 - 0.835}] 16.35
-# the bank's p+ ring to the array's vss (the last bottom-plate strip, metal 3 clear of the MIM)
-tr m4 38.705 12.59 39.185 14.2
-tv3 38.945 14.0
-tv2 38.945 14.0
-tv1 38.945 14.0
-tr m3 38.745 13.8 39.145 14.44
-tr m1 38.83 12.95 39.06 14.0
-ttap 38.945 12.95
 
 # =================================================================================================
 # S1 (phi1/phi1b, c1t to vr) and S2 (phi2/phi2b, c1t to vss): minimum transmission gates under the
@@ -455,7 +535,7 @@ rect m2 [expr {$SX + 0.6}] [expr {$SY - 0.2}] [expr {$SX + 1.0}] 33.6
 cut via2 [expr {$SX + 0.8}] 33.4 0.4
 rect m3 [expr {$SX + 0.6}] 33.2 [expr {$SX + 1.0}] 34.2
 cut via3 [expr {$SX + 0.8}] 34.0 0.4
-rect m3 [expr {$TX + $vc - 0.2}] [expr {$TY - 34.2}] [expr {$SX + 1.0}] [expr {$TY - 33.8}]
+rect m3 [expr {$xT - 0.2}] 33.4 [expr {$SX + 1.0}] 33.8
 # vr down to the vr bus; vss right to the strap that joins the bottom plates of C1 and CA
 rect m2 [expr {$SX - 1.1}] 28.0 [expr {$SX - 0.7}] [expr {$SP + 0.2}]
 cut via2 [expr {$SX - 0.9}] 28.2 0.4
@@ -485,22 +565,23 @@ cut via3 [expr {$AX + 23.2}] 27.6 0.4
 
 # =================================================================================================
 # supplies: vss from the array's ring to CA's bottom plate; vdd from the mirror's ring over the
-# trim array to the bank's n+ ring, and on to the switches' n-well
+# trim array to the inverter strip's n+ ring, and on to the switches' n-well
 rect m1 [expr {$nx1 - 0.1}] 4.8 31.2 5.2
 cut via1 31.0 5.0
 rect m2 30.8 4.8 31.2 5.9
 cut via2 31.0 5.7 0.4
 rect m3 30.8 5.5 32.5 5.9
-set yvd [expr {$TY + 2.8}] ;  set xvd [expr {$TX + 18.85}]
+set yvd [expr {$TY + 2.8}] ;  set xvd $xp
 rect m1 [expr {$px1 - 1.16}] $py1 [expr {$px1 - 0.84}] [expr {$py1 + 0.66}]
 cut via1 [expr {$px1 - 1.0}] [expr {$py1 + 0.5}]
 rect m2 [expr {$px1 - 1.2}] [expr {$py1 + 0.3}] [expr {$px1 - 0.8}] [expr {$yvd + 0.2}]
 rect m2 [expr {$px1 - 1.2}] [expr {$yvd - 0.2}] [expr {$xvd + 0.2}] [expr {$yvd + 0.2}]
 cut via1 $xvd $yvd
-rect m1 [expr {$xvd - 0.115}] [expr {$TY - 4.9}] [expr {$xvd + 0.115}] [expr {$yvd + 0.16}]
-ringtap $xvd [expr {$TY - 4.9}]
-ringtap $xvd [expr {$TY - 33.3}]
-cut via1 $xvd [expr {$TY - 33.3}]
+rect m1 [expr {$xvd - 0.115}] 65.3 [expr {$xvd + 0.115}] [expr {$yvd + 0.16}]
+ringtap $xvd 65.3
+ringtap $xvd 35.9
+cut via1 $xvd 35.9
+rect m2 [expr {$xvd - 0.16}] 34.0 [expr {$xvd + 0.16}] 35.9
 rect m2 [expr {$xvd - 0.16}] 34.0 [expr {$SX - 0.24}] 34.4
 rect m1 [expr {$SX - 0.56}] [expr {$SP + 1.1}] [expr {$SX - 0.24}] 34.36
 cut via1 [expr {$SX - 0.4}] 34.2
@@ -517,10 +598,6 @@ pin phi1  metal1 62.2 [expr {$SY - 0.485}]
 pin phi1b metal1 62.2 [expr {$SP + 0.485}]
 pin phi2  metal1 86.6 [expr {$SY + 0.485}]
 pin phi2b metal1 86.6 [expr {$SP - 0.485}]
-pin trim0 metal1 [expr {$TX + $vn - 0.485}] [expr {$TY - $ui0}]
-foreach {k a} {1 24.3 2 19.7 3 11.0 4 6.0} {
-    pin trim$k metal1 [expr {$TX + $vn - 0.485}] [expr {$TY - $a - 2.4}]
-}
 
 select top cell
 gds write ptat_core.gds

@@ -106,67 +106,100 @@ the tt figure. These are the figures of the blk_core table of `doc/blocks.md` (V
 
 ### C1 and its trim, as drawn (layout/ptat_core.tcl)
 
-C1 is a base of four 4.92 um units (c1t) plus five binary groups c1g0..c1g4 of 1.5 um units,
-each group switched onto c1t by a series nfet and held at vss by a pull-down when off. The base
-keeps its 4 x 4 array (the middle four are C1, the ring of twelve is dummies of the same size),
-top right of the cell; its c1t channel runs down to S1/S2. The trim array sits between the M1/M2
-column and the base, drawn in its own frame and turned a quarter clockwise: 6 x 10 units, the 31
-trim units and one spare (D) on a 4 x 8 core inside a ring of 28 dummies (both plates at vss).
-Placement, column 1..8 along the array, row 1..4 across it (row 4 next to the switch bank):
+C1 is a base of four 4.98 um units (c1t) plus five binary groups c1g0..c1g4, each group switched
+onto c1t by a series nfet (W = 0.42 x 2^k, L = 0.15) and held at vss by a pull-down (W = 0.42 x
+2^k, L = 0.5) when off. The base keeps its 4 x 4 array (the middle four are C1, the ring of twelve
+is dummies of the same size), right of the trim bank, with its left edge at x = 58.6 um; its c1t
+channel runs down to S1/S2. The trim array sits between the M1/M2 column and the bank, drawn in
+its own frame and turned a quarter clockwise: 6 x 10 units, the 31 trim units and one spare (D) on
+a 4 x 8 core inside a ring of 28 dummies (1.30 um, both plates at vss). Placement, column 1..8
+along the array, row 1..4 across it (row 4 next to the bank):
 
 | row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 4 | 4 | 3 | 0 | 1 | 3 | 4 | 4 |
-| 3 | 4 | 4 | 3 | 2 | 2 | 3 | 4 | 4 |
+| 4 | 3 | 4 | 4 | 1 | 0 | 4 | 4 | 3 |
+| 3 | 3 | 4 | 4 | 1 | D | 4 | 4 | 3 |
 | 2 | 3 | 4 | 4 | 2 | 2 | 4 | 4 | 3 |
-| 1 | 3 | 4 | 4 | 1 | D | 4 | 4 | 3 |
+| 1 | 3 | 4 | 4 | 2 | 2 | 4 | 4 | 3 |
 
-- Groups 1 to 4 each have their centroid on the array's centre in both directions: groups 2 to 4
-  are mirrored about the middle of the array along it (the column positions are symmetric) and
-  group 1 is point-symmetric about the centre, and each group's rows average to 2.5; groups 3
-  and 4 interleave in two-row blocks, groups 1 and 2 hold the two middle columns. Group 0 is one unit and cannot be centred: it sits in a middle
-  column at row 4, 3.0 um along and 3.5 um across from the centre, beside its switch pair, so
-  that the LSB carries the least wiring. The spare unit takes the place point-symmetric to it.
-- Columns pair up as in the base: a mirrored and a plain column face a channel with no bottom
-  plate under it, and back-to-back columns share their bottom-plate contacts. Each group's top
-  plates join by metal-4 jumpers on tracks of its own in the channels (two a channel, four in the
-  middle one), with no crossing: a wall's units reach the track nearest them. The tracks leave
-  the array toward the bank and drop onto metal-3 group buses there (groups 3 and 4 along the
-  bank, groups 1 and 2 joined at the middle channel), kept 1.34 um from the MIM layer.
-- Group 0's series nfet and pull-down sit in the middle channel in their own p+ ring, sharing
-  c1g0's diffusion; the unit's top plate drops to it through one via stack. c1t, trim0, trim0b
-  and vss come to them along the channel from the bank.
-- The bank holds, for each group 1 to 4, the pull-down and series nfet sharing c1gk's diffusion
-  and the inverter (nfet in the p+ ring, pfet in an n-well with an n+ ring), and group 0's
-  inverter in line with the middle channel; c1t runs over the bank on metal 3 to S1/S2. vdd comes
-  from the mirror's ring over the top of the trim array to the bank's n+ ring and on to S1/S2's
-  n-well. Pins trim0..trim4 are on the inverters' gate contacts (metal 1).
-- Cell: 86.5 x 70.3 um, 6078 um^2 (ptat_core.area_um2; 5843 um^2 before the trim).
+- The units are sized group by group so that each group, with its own wiring and switches, weighs
+  2^k LSBs (w x l, w along the array): group 0 1.18 x 1.20 um, group 1 1.26 x 1.26, group 2
+  1.31 x 1.32, group 3 1.21 x 1.21, group 4 1.36 x 1.35. A unit keeps its far (bottom-contact)
+  edge where the 1.5 um units had it, so back-to-back columns still share their bottom-plate
+  contacts; every unit's l stays under 1.4 um, where the generator's bottom contact changes from
+  three via3 cuts to four.
+- One group a channel: group 3 holds columns 1 and 8, group 4 columns 2, 3, 6 and 7 (both centred
+  on the array along it), and the middle channel holds group 2 (rows 1 and 2 of both middle
+  columns), group 1 (the two units of column 4 nearest the bank) and group 0 (column 5, row 4).
+  The spare takes column 5, row 3. Group 2 is centred along the array but 2.3 um off across it;
+  groups 0 and 1 are off by 3.0 um along and 2.3 to 3.5 um across. Such offsets weigh far less
+  here than each group's wiring.
+- A channel carries one track per group, no two groups side by side: groups 3 and 4 one track a
+  channel (group 3's beside the dummy column); in the middle channel the tracks of groups 1, 2
+  and 0 are parted by two vss shields (metal 4). The back-to-back bottom-contact strips (vss)
+  part the channels from each other.
+- The bank, right of the array (x 44.3 to 57.8 um): group 4's tracks join on a metal-4 lane, group
+  3's on a lane outside it, with a vss shield lane between. Inside them are three zones in p+
+  rings: zone M (switches of groups 0 to 2, fed from the middle channel, the shields running on to
+  a vss spine), zone U (group 4's switches, above its upper track) and zone L (group 3's, above its
+  lower track), with vss shields where a zone meets another group's track. The vss comes from the
+  array's bottom-contact strips, run on into the bank. Group 0 is one pull-down and one series
+  nfet sharing c1g0's diffusion; groups 1 to 4 are each a double pair vss | PD | c1gk | ST | c1t |
+  ST | c1gk | PD | vss of two halves (LVS merges them into the schematic's devices). c1t runs on a
+  metal-3 trunk from the zones down to S1/S2. The inverters stand in a strip right of the lanes
+  (nfets in a p+ ring, pfets in an n-well with an n+ ring), each at its group's height; only static
+  nets (trimk on metal 1, trimkb on metal 2, vdd, vss) and c1t cross the lanes. vdd comes from the
+  mirror's ring over the top of the trim array to the strip's n+ ring and on to S1/S2's n-well.
+  Pins trim0..trim4 are on the inverters' gate contacts (metal 1).
+- Cell: 92.1 x 70.3 um, 6469 um^2 (ptat_core.area_um2, `signoff run signoff/ptat_core.toml`;
+  6078 um^2 for the first draw of the trim).
 
 Extracted C1 (`signoff extract signoff/ptat_core.toml ptat_core`, Magic capacitance only, summed
-by a script of that drawing pass that is not kept): MIM from w and l at 2 fF/um^2 and 0.19 fF/um, wiring as extracted
-(all capacitance on the net), nfet junctions from the extracted ad and pd at 0 V (tt).
+by a few lines of Python that are not kept): MIM from w and l at 2 fF/um^2 and 0.19 fF/um, wiring
+as extracted (all wire capacitance on the net), of which the part to c1t and to the other groups.
 
-| net | MIM | wiring | junctions |
-|---|---|---|---|
-| c1t | 208.61 fF | 16.81 fF | 2.10 fF |
-| c1g0 | 5.64 fF | 0.92 fF | 0.38 fF |
-| c1g1 | 11.28 fF | 6.95 fF | 0.38 fF |
-| c1g2 | 22.56 fF | 6.61 fF | 0.38 fF |
-| c1g3 | 45.12 fF | 15.82 fF | 0.38 fF |
-| c1g4 | 90.24 fF | 17.06 fF | 0.38 fF |
+| net | units | MIM | wiring | wiring a unit | to c1t | to other groups |
+|---|---|---|---|---|---|---|
+| c1t | 4 | 213.54 fF | 18.84 fF | | | 3.37 fF (to the groups) |
+| c1g0 | 1 | 3.74 fF | 1.81 fF | 1.81 fF | 0.13 fF | 0.03 fF |
+| c1g1 | 2 | 8.27 fF | 2.81 fF | 1.40 fF | 0.23 fF | 0.06 fF |
+| c1g2 | 4 | 17.83 fF | 4.17 fF | 1.04 fF | 0.37 fF | 0.09 fF |
+| c1g3 | 8 | 30.78 fF | 13.22 fF | 1.65 fF | 0.82 fF | 0.002 fF |
+| c1g4 | 16 | 75.23 fF | 13.69 fF | 0.86 fF | 1.83 fF | 0.002 fF |
 
-- C1 at code 14: 326.8 fF (the capacitance from c1t and groups 1 to 3 to every other net).
-- LSB, group 0 with all its wiring and junctions: 6.95 fF, 2.13 % of C1 at code 14, over the
-  2 % asked (doc/design-notes.md, Layout (ptat_core)). The step from code 14 to 15 is 6.38 fF,
-  1.95 %: group 0's coupling to c1t and to the groups already on does not add to it.
-- Range against code 14: -30.4 % at code 0, +30.1 % at code 31 (asked: -25 % .. +30 %).
-- c1g1 to c1g2 couple by 3.4 fF (their tracks and buses side by side); it drops out while both are
-  on and counts in each group's step while the other is off.
-- Base units 4.92 um (5.3 in the first guess, 22.01 nA): main at tt on the extracted core gives
-  iref_na = 20.015 (`signoff sim signoff/ptat_bias.toml main --corner tt`). The core bench
-  (`signoff run signoff/ptat_core.toml`, row core_iref): +4.78 % tt (20.96 nA), +21.97 % ss_cold,
-  -10.36 % ff_hot; DRC and LVS clean; the planted fault (one M2 source on vss) caught by LVS.
+- Between groups the largest coupling is c1g1 to c1g2, 0.061 fF (the first draw: 3.4 fF, and
+  6.1 fF from c1g3 to c1g4). A coupling between two groups counts only while one is on and the
+  other off, so it is what makes the steps uneven beyond the group weights; the weights below fit
+  all 32 codes within 0.024 % of C1.
+- Group 3 carries the most wiring a unit (its two halves join on the outer lane, about 34 um), group
+  0 the most in all for one unit (its track and drop to zone M); the unit sizes take it up.
+
+The block run (`signoff sim signoff/ptat_bias.toml trim --corner tt --out build/runs/trim`: the
+whole circuit at code 14, then ptat_core alone at every code with vr held at 63.42 mV, the charge
+per period in build/runs/trim/spec/trim/tt/c1_codes.log, switches' channels, junctions and
+injection included; steps by a few lines of Python that are not kept):
+
+- C1 at code 14: 328.77 fF (c1_nominal_ff); lsb_pct (14 to 15) 1.897 %; Iref at code 14
+  19.959 nA, trimmed error -0.21 % at code 14.
+- Group weights fitted to the 32 codes, per LSB: 1.907, 1.905, 1.900, 1.902, 1.904 % of C1 at code
+  14 for groups 0 to 4 (6.25 to 6.27 fF); of an LSB, the unit and its wiring are given above and
+  the rest, 0.70 to 0.75 fF, is the switches' share.
+- Steps (Q[N+1] - Q[N]) / Q[14], %: all 31 between 1.878 % (27 to 28) and 1.934 % (15 to 16):
+
+| from code | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1.916 | 1.912 | 1.916 | 1.891 | 1.896 | 1.895 | 1.899 | 1.903 |
+| 8 | 1.916 | 1.914 | 1.916 | 1.881 | 1.898 | 1.895 | 1.897 | 1.934 |
+| 16 | 1.916 | 1.914 | 1.916 | 1.881 | 1.898 | 1.895 | 1.898 | 1.901 |
+| 24 | 1.915 | 1.912 | 1.915 | 1.878 | 1.896 | 1.893 | 1.895 | |
+
+- Range against code 14: -26.65 % at code 0, +32.35 % at code 31 (asked: at least -25 % and
+  +30 %).
+- Base units 4.98 um (5.26 in the schematic's guess: 21.71 nA at code 14, C1 356.9 fF): main at tt
+  on the extracted core gives iref_na = 19.959 (`signoff sim signoff/ptat_bias.toml main --corner
+  tt`). The core bench (`signoff run signoff/ptat_core.toml`, row core_iref): +4.52 % tt
+  (20.90 nA), +20.82 % ss_cold, -10.12 % ff_hot; DRC and LVS clean; the planted fault (one M2
+  source on vss) caught by LVS.
 
 ## ptat_amp
 

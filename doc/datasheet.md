@@ -52,15 +52,15 @@ The locked rows at every corner, with the run of each, are the README's Results.
 
 | figure | value | run |
 |---|---|---|
-| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.8 % (tt), +22.0 % (ss_cold), -10.4 % (ff_hot) | core (signoff run signoff/ptat_core.toml, C1 trim drawn) |
-| Iref at tt, 1.8 V, 27 C | 20.02 nA | main, tt (signoff sim, C1 trim drawn, code 14) |
-| quiescent current at tt (clock generator included, outputs excluded) | 197.8 nA | main, tt (signoff sim, C1 trim drawn) |
+| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.5 % (tt), +20.8 % (ss_cold), -10.1 % (ff_hot) | core (signoff run signoff/ptat_core.toml, C1 trim drawn) |
+| Iref at tt, 1.8 V, 27 C | 19.96 nA | main, tt (signoff sim, C1 trim drawn, code 14) |
+| quiescent current at tt (clock generator included, outputs excluded) | 197.6 nA | main, tt (signoff sim, C1 trim drawn) |
 | start-up's own current after start | 17.5 nA (tt), 15.2 nA (ss_cold), 26.9 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (doc/blocks.md) |
 | settling after a 10 us ramp to 1.62 V, at tt | 110.7 us; vr peaks at 95.8 mV, out0 at 72.9 nA | settle, tt (signoff sim) |
-| layout area | ptat_core 6078 um^2 (86.5 x 70.3 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
+| layout area | ptat_core 6469 um^2 (92.1 x 70.3 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise | not estimated yet (the model's .noise estimate is not built) | none |
 
 ## Curves

@@ -349,3 +349,40 @@ the CI time of the mismatch row.
   at tt): the drawn wiring put C1 at code 14 at 359 fF against 320 fF of MIM, c1t carrying 16.8 fF
   of wiring and 2.1 fF of nfet junctions (S1/S2's and the five series nfets'), groups 1 to 3 the
   rest. Fix: base units 4.92 um, 20.015 nA.
+
+## Layout (ptat_core): the trim redrawn for binary switches
+
+- **The first draw's wiring made the trim steps uneven.** Its extraction gave 0.92, 6.95, 6.61,
+  15.82 and 17.06 fF of wiring on groups 0 to 4 (units of 5.64 fF): group 1 carried 3.5 fF a
+  unit, so the step from code 1 to 2 was far over 2 %; and c1g1 coupled to c1g2 by 3.4 fF, c1g3
+  to c1g4 by 6.1 fF. Cause: groups 3 and 4 shared channels, groups 1 and 2 the middle one, and
+  their metal-3 buses ran side by side over the bank's devices; a coupling between two groups
+  counts only while one is on and the other off. Fix (layout/ptat_core.tcl): one group a
+  channel, vss shields between the middle channel's three tracks, groups 4 and 3 on two lanes
+  with a vss shield between, the switches in zones inside the lanes, only static nets and c1t
+  crossing a lane. Largest coupling between groups now 0.061 fF.
+- **Equal units on the redrawn wiring gave steps from -0.96 % to 2.68 %.** First block run of the
+  redraw (`signoff sim signoff/ptat_bias.toml trim --corner tt`, all units 1.30 um, base 5.26 um):
+  the groups weighed 1.92, 1.82, 1.72, 1.89 and 1.67 % of C1 an LSB. Cause: their wiring a unit
+  differs (1.8, 1.4, 1.0, 1.65, 0.86 fF; group 0's one unit has its track and drop to zone M alone,
+  group 3's halves join on the outer lane). Fix: units sized group by group from the weights fitted
+  to the 32 codes, two passes: steps 1.88 to 1.93 %, range -26.65 % / +32.35 %.
+- **The schematic's base (5.26 um) gave 21.71 nA at code 14** on the redrawn core (C1 356.9 fF
+  in the block run, c1t carrying 18.8 fF of wiring). Fix: base units 4.98 um, main at tt
+  19.959 nA.
+- **The first DRC of the redraw failed poly.2 at every switch pair.** Where a pull-down and a
+  series nfet share c1gk's diffusion, the series gate's contact (0.33 um wide on an L=0.15 gate)
+  stood 0.20 um from the pull-down's poly end. Fix: the series nfets' gate contacts 0.23 um
+  further out (the generator's gate_to_polycont 0.505).
+- **via3.1_b at back-to-back units of different sides.** The generator gives a unit's bottom
+  contact three via3 cuts up to l = 1.38 um and four from 1.40 um; a 1.44 um dummy beside a 1.30 um
+  unit put two offset sets of cuts on one strip. Fix: dummies of 1.30 um, every l under 1.4 um.
+- **via2.4a on the first via stacks**: metal-2 pads of 0.32 um enclose via2 by 0.06 um, and
+  0.085 um is needed on one side. Fix: pads 0.5 um long along one side.
+- **met4.2 in the middle channel**: group 0's track stood 0.135 um from a dummy's top contact, the
+  channel's lines having been placed for units centred on their column, not kept at their far
+  end. Fix: the lines re-spaced for the far-end placement.
+- **A 5 nm resize moved a group by 10 nm or not at all.** Magic extracts MIM sides to 10 nm:
+  units drawn at 1.175, 1.255 and 1.355 um came out at 1.18, 1.26 and 1.36 in the extracted
+  netlist (LVS passes within its 1 %), so the block run saw other sizes than the drawing. Fix:
+  unit sides on a 10 nm grid.

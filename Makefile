@@ -91,11 +91,11 @@ trim-sweep: layout
 	  || { tail -20 build/trim_sweep.log; exit 1; }
 	$(PYTHON) benches/trim.py table build/trim_sweep/spec/trim_sweep/tt/command.log doc/trim_sweep.md
 
-# The trim search over 20 fixed-seed mismatch samples at ff_hot and ss_cold, so on the lowest and
+# The trim search over 10 fixed-seed mismatch samples at ff_hot and ss_cold, so on the lowest and
 # highest of them too: each sample's untrimmed error, code and trimmed error, in doc/mismatch_trim.md.
 trim-mc: layout
 	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench trim --corners ff_hot ss_cold \
-	  --samples 20 -j 3 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct \
+	  --samples 10 -j 4 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct \
 	  --title "Trim search over mismatch" --out doc/mismatch_trim.md
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.

@@ -1,14 +1,17 @@
 """Draw the datasheet's curves from the waveforms of a sign-off run.
 
-    python3 scripts/plots.py [--run build/signoff/ptat_bias] [--out doc/img]
+    python3 scripts/plots.py [--run build/signoff/ptat_bias] [--out doc/img] \
+        [--trim-log build/trim_sweep/spec/trim_sweep/tt/command.log]
 
 Reads the waveform files that the decks wrote in the run folders of `signoff run` (or of
 `signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat and
-spec/main/tt/main.dat. Writes small PNGs; each names the run folder it came from. A missing file
+spec/main/tt/main.dat; and the figures that `make trim-sweep` printed (Iref at each code, tt).
+Writes small PNGs; each names the run folder it came from. A missing file
 stops the script with its name.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -79,16 +82,37 @@ def ripple(run, out):
            "Output current over five clock periods (main bench, tt)", out / "ripple_tt.png", legend=False)
 
 
+def trim_transfer(log, out):
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else None
+    if text is None:
+        raise SystemExit(f"plots.py: no {log} (run make trim-sweep)")
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*iref_(\d\d)_nA\s*=\s*(\S+)\s*", line, flags=re.I)
+        if match:
+            found[int(match[1])] = float(match[2])
+    if sorted(found) != list(range(32)):
+        raise SystemExit(f"plots.py: {log} lacks Iref at codes {sorted(set(range(32)) - set(found))}")
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    ax.plot(list(found), [found[c] for c in found], "o-", ms=3)
+    ax.axvline(14, color="k", lw=0.8, ls="--")
+    ax.axhline(20, color="k", lw=0.8, ls=":")
+    finish(fig, ax, "trim code (trim4..trim0)", "Iref, out0 (nA)",
+           "Trim transfer at tt (trim_sweep); dashed: nominal code 14", out / "trim_transfer.png", legend=False)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ptat_bias")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--trim-log", default="build/trim_sweep/spec/trim_sweep/tt/command.log")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     iref_vs_temperature(args.run, out)
     power_up(args.run, out)
     ripple(args.run, out)
+    trim_transfer(args.trim_log, out)
     return 0
 
 

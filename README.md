@@ -96,7 +96,7 @@ corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make
 start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
 `make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
 `doc/mismatch_powerup.md`), `make trim-sweep` (the whole circuit at each of the 32 trim codes at
-tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 20 mismatch samples at ff_hot
+tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 10 mismatch samples at ff_hot
 and ss_cold, `doc/mismatch_trim.md`). `.ci/run` installs what CI needs and runs `make test`.
 
 The IP holds no synthesisable logic: the trim code is static (each pin tied to 0 or vdd, or set

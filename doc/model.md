@@ -149,3 +149,21 @@ from them, at the level of reltol). The sawtooth through M2, vgp, Rf Cf and vgn 
   drawn core (no trim pins, C1 of four 6.22 um units, 6.98 fF of wiring on c1t) at tt: Iref
   20.17 nA from the model, eps_inj +0.46 %, C1 331.6 fF; no whole-circuit run was made with that
   netlist here.
+
+## The planted fault that moves the model
+
+`tests/faults/startup_flag_leak_on_vr.patch` (the [[fault]] startup_flag_leak_on_vr of
+signoff/ptat_bias.toml, which must fail spec:iref_tt) types the drain of ptat_startup's flag leak
+Mlk as vr instead of cp. Run once by hand on a copy with the patch applied, all cells as
+schematics, tt (`signoff sim signoff/ptat_bias.toml main --corner tt --schematic` and the same
+with `model`): out0 24.90 nA (iref_tt fails); the model's loop gain gain_out0 went from 0.955 to
+1.161, eps_off_pct from -4.46 to +16.61, iref_model_na from 20.29 to 24.82, and the model still
+agreed with the whole circuit (0.31 %), since block 3 carries the start-up as drawn in the
+schematic.
+
+## The model on the drawn core with the trim
+
+`signoff sim signoff/ptat_bias.toml model --corner tt` (ptat_core and ptat_amp extracted, trim
+drawn, code 14): iref_model_na 19.909, c1_ff 301.3 (265.3 fF of MIM and 36.1 fF of wire),
+eps_inj_pct +9.16 (the trim switches' channels and junctions fall here), gain_out0 0.955,
+iref_err_pct 0.25. The three corners are in the README's Results (CI).

@@ -128,7 +128,15 @@ Findings R1 to R14
      - a trim range of +/-20 % cannot reach the corners under mismatch
      - the C1 trim (range -25 % to +30 % of nominal C1, step <= 2 %); the trim bench on the lowest
        and highest mismatch samples at ff_hot and ss_cold
-     - pending: the C1 trim is not built yet
+     - C1 is a base plus five binary groups on static pins trim0..trim4 (code 14 nominal); on the
+       drawn core at tt the 32 codes give Iref steps of 1.91 to 1.98 % of its value at code 14,
+       monotonic, from -27.1 % (code 0) to +33.2 % (code 31) (``make trim-sweep``,
+       doc/trim_sweep.md); the trim search (row trim_err) at the three corners is in the README's
+       Results; over 10 fixed-seed mismatch samples at ff_hot and at ss_cold, so on the lowest and
+       highest of them (``make trim-mc``, doc/mismatch_trim.md): untrimmed -15.6 to -11.1 %
+       (ff_hot) and +12.8 to +20.1 % (ss_cold), codes 21 to 24 and 5 to 8, trimmed -0.18 to
+       +0.93 % and -1.22 to +0.30 %: every sample within 2 %, with 7 codes of range to spare at
+       either end
    * - R11
      - the CI budget was counted from the fastest run
      - CI wall time recorded with each landing; each new bench timed before it went in (core

@@ -1,11 +1,11 @@
 # ptat_bias datasheet
 
-Clocked PTAT bias-current reference, SKY130 (sky130A), four 20 nA sinks. Every figure below is
-from transistors and names the run that made it: ptat_core and ptat_amp are drawn (layout/CELL.tcl)
-and simulated as extracted from their layouts (capacitance only); the clock generator, the
-start-up and the output stage are schematics with junction areas and estimated wire loads. The
-locked rows at every corner are in the README's Results (the sign-off runs). No figure here comes
-from a model.
+Clocked PTAT bias-current reference, SKY130 (sky130A), four 20 nA sinks, with a 5-bit static trim
+of its switched capacitor. Every figure names the run that made it and says what it comes from:
+the model (model/ptat_model.py, fed from block runs), schematics (junction areas, estimated wire
+loads) or the drawn core (ptat_core and ptat_amp drawn by layout/CELL.tcl and simulated as
+extracted, capacitance only; the clock generator, the start-up and the output stage stay
+schematics). The sign-off runs of every row at every corner are the table under Rows.
 
 ## Pins
 
@@ -14,12 +14,16 @@ from a model.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground, the substrate (all NMOS bulks) |
 | clk | input | 1 MHz, 0 to vdd; the benches drive it through 1 kOhm with 5 ns edges |
+| trim0..trim4 | input, static | the code of C1, trim4 the MSB, each 0 or vdd (gates only: no current while the code stands); 14 (01110) is nominal; each pin is a gate of an inverter and of a series switch in ptat_core |
 | out0..out3 | output | current sinks, 20 nA x T/300.15 K nominal, from 0.4 V to vdd at the pin |
 
 ## Operation
 
-Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 1.18 in this kit
-(blk_core, tt: VR = 63.5 mV against UT ln 8 = 53.8 mV; doc/blocks.md). Iref is PTAT and linear in fclk and in C1:
+Iref = VR_s fclk C1 (1 + eps_inj + eps_off), VR = (n/m) UT ln 8 (doc/model.md): n/m is 1.18 in
+this kit (model, block 1 at tt: VR 63.39 mV against UT ln 8 = 53.8 mV), eps_inj is the charge the
+switches add (+9.2 % at tt on the drawn core with the trim, most of it the trim switches' channels
+and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR sensor feeds about
+1 nA into vr). Iref is PTAT and linear in fclk and in C1:
 
 - **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
   higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.02 to
@@ -27,7 +31,8 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
 - **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main:
   +15.4 % at ss_cold with cap high, -14.0 % at ff_hot with cap low, against 20 nA x T/300.15 K;
   crossings with the cap corner swapped: -12.5 % at ss, 0 C, 1.62 V, cap low and +15.6 % at ff,
-  70 C, 1.98 V, cap high, doc/crossings.md). A binary trim of C1's units is later work.
+  70 C, 1.98 V, cap high, doc/crossings.md; these runs are of the drawn core before the trim, at
+  the same C1). The trim takes this out (Trim, below).
 - **Sleep state (clock stopped) and wake:** with no switching, vr has no discharge path and the
   current collapses; the kick is enabled only while a clock-present flag, pumped by the two
   phases, is up, so it stays off however long the clock is away (the pump needs both phases to
@@ -37,7 +42,9 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
   0.06 to 0.08 nA; when the clock returns the flag's rise kicks the loop and out0 is back within
   2 % 84 to 93 us later (case_clock_stop at tt, ss_cold, ff_hot, doc/cases.md). A clock that
   starts 50 us after the supply holds the outputs at 0.001 to 0.004 nA until it comes, then they
-  settle 94 to 103 us after its first edge (case_clock_late, doc/cases.md).
+  settle 94 to 103 us after its first edge (case_clock_late, doc/cases.md). Both cases were run
+  on the drawn core before the trim (`make cases`, not run again since): the trim changes C1's
+  switches only, and the flag, the kick and the sensor are as they were.
 - **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
   mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
   boosted) holds until VR reaches about 77 % of its own target, and everything but the start-up's
@@ -46,9 +53,57 @@ Iref = VR fclk C1 (plus switch charge injection), VR = (n/m) UT ln 8, n/m about 
   vr that lasts longer than that. Over 50 mismatch samples its release stays 8 sigma below the
   core's VR at tt and ff_hot (doc/mismatch_startup.md).
 
+## Trim
+
+C1 is a base of four MIM units plus five binary groups (group k: 2^k units, each on its own series
+switch and pull-down, both W = 0.42 x 2^k, so that every LSB carries the same switch share).
+A group that is off has its top plate held at vss; the code is static and may be changed while
+running.
+
+- **Transfer at tt** (the whole circuit at each code, drawn core; `make trim-sweep`,
+  doc/trim_sweep.md): monotonic, steps 1.91 to 1.98 % of Iref at code 14, Iref from -27.1 %
+  (code 0) to +33.2 % (code 31) of its value at code 14. The block run of ptat_core alone gives
+  C1's steps as 1.88 to 1.94 % of C1 at code 14 and -26.7 % / +32.4 % (`signoff sim
+  signoff/ptat_bias.toml trim --corner tt`, its c1_codes run).
+- **How to trim** (the trim search, `benches/trim.py search`, the row trim_err): measure Iref at
+  code 14; Iref is linear in C1, so the code is the one whose C1 (the block run of ptat_core at
+  each code, or, without it, 14 + round((Itarget / I14 - 1) / 0.0193)) gives 20 nA x T/300.15 K;
+  a second run confirms it. Trimmed and untrimmed errors at the three corners are the rows
+  trim_err and iout in Rows below.
+- **Over mismatch** (the search on each of 10 fixed-seed samples at ff_hot and ss_cold, so on the
+  lowest and highest of them; `make trim-mc`, doc/mismatch_trim.md): untrimmed -15.6 to -11.1 %
+  at ff_hot and +12.8 to +20.1 % at ss_cold against 20 nA x T/300.15 K; codes 21 to 24 and 5 to
+  8; trimmed -0.18 to +0.93 % (ff_hot) and -1.22 to +0.30 % (ss_cold). The lowest and highest
+  samples trim to +0.13 % and +0.19 % (ff_hot), -0.84 % and -1.20 % (ss_cold).
+- **Code steps while running** (trim_step, rows trim_step and trim_step_lsb): 0 to 31 and 31 to 0
+  at every corner, 15 to 16 (one LSB, every bit switching) at tt; out0 settles to within 2 % of
+  its new value, kick and fast stay low (figures in Rows).
+
+## Model, noise and filter-corner drift
+
+The model (doc/model.md) is held against the transistors at each corner by the row model
+(`model.iref_err_pct`, at most 3 %). Its further figures, from the command bench `model` of the
+CI run (README, Results) at tt unless named: the noise of out0 is an **estimate from .noise**
+(ngspice has no periodic noise analysis and its devices are silent in transient; the loop with C1
+as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about 0.073 nA rms, 0.37 % of Iref (tt, drawn
+core, `signoff sim signoff/ptat_bias.toml model --corner tt`). The corner of a subthreshold gm-C
+filter biased by an output, fo = Iref / (2 pi n UT C), moves by about +10 % from 0 to 70 C (model:
++10.8 % tt, +9.6 % ss_cold, +11.9 % ff_hot on schematics, doc/model.md): Iref/T holds within
+0.3 %, but n of the filter's pfet (W=4 L=2 at 20 nA, the benches' load) falls from 2.28 to 2.04.
+
+## Rows
+
+Every row of the sign-off configurations at every corner, as the sign-off command judged it; the
+column 'simulated on' gives the source of each figure (extracted cells and schematics; the model
+row compares the model with the transistors). Written by scripts/results_table.py, as the
+README's Results.
+
+<!-- results:begin -->
+<!-- results:end -->
+
 ## Figures
 
-The locked rows at every corner, with the run of each, are the README's Results. Further figures:
+Further figures:
 
 | figure | value | run |
 |---|---|---|
@@ -61,19 +116,22 @@ The locked rows at every corner, with the run of each, are the README's Results.
 | output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (doc/blocks.md) |
 | settling after a 10 us ramp to 1.62 V, at tt | 110.7 us; vr peaks at 95.8 mV, out0 at 72.9 nA | settle, tt (signoff sim) |
 | layout area | ptat_core 6469 um^2 (92.1 x 70.3 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
-| noise | not estimated yet (the model's .noise estimate is not built) | none |
+| noise of out0, estimate from .noise | about 0.073 nA rms, 0.37 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (`signoff sim signoff/ptat_bias.toml model --corner tt`) |
 
 ## Curves
 
-The three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of .ci/run
-on a clean clone of commit abca890 (README, Results): ptat_core and ptat_amp extracted, the other
-blocks schematics. The layout plots are written by `layout/plot_layout.py CELL` from `make layout`.
+The first three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of
+.ci/run on a clean clone of commit CI_COMMIT (README, Results): ptat_core and ptat_amp extracted,
+the other blocks schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
+layout plots from `layout/plot_layout.py CELL` after `make layout`.
 
 ![Iref against temperature](img/iref_vs_temperature.png)
 
 ![Power-up](img/power_up.png)
 
 ![Output current over five periods](img/ripple_tt.png)
+
+![Trim transfer at tt](img/trim_transfer.png)
 
 ![Layout of ptat_core](img/ptat_core_layout.png)
 

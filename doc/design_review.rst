@@ -135,8 +135,8 @@ Findings R1 to R14
        Results; over 10 fixed-seed mismatch samples at ff_hot and at ss_cold, so on the lowest and
        highest of them (``make trim-mc``, doc/mismatch_trim.md): untrimmed -15.6 to -11.1 %
        (ff_hot) and +12.8 to +20.1 % (ss_cold), codes 21 to 24 and 5 to 8, trimmed -0.18 to
-       +0.93 % and -1.22 to +0.30 %: every sample within 2 %, with 7 codes of range to spare at
-       either end
+       +0.93 % and -1.22 to +0.30 %: every sample within 2 %, with 5 codes of range to spare below and
+       7 above
    * - R11
      - the CI budget was counted from the fastest run
      - CI wall time recorded with each landing; each new bench timed before it went in (core

@@ -141,8 +141,13 @@ Findings R1 to R14
      - the CI budget was counted from the fastest run
      - CI wall time recorded with each landing; each new bench timed before it went in (core
        bench: 11 s for three corners; the mismatch deck cut from about 100 s to 30 s a sample at
-       reltol 1e-3, doc/design-notes.md, Benches)
-     - 1252 s for the whole .ci/run on a clean clone of commit 9d28f39 (1307 s for abca890), 8 cores, empty HOME, with
+       reltol 1e-3, doc/design-notes.md, Benches; trim_step cut from about 240 s to 43 s a run at
+       reltol 1e-3; the model 70 to 123 s a corner; the trim search two whole runs and a block run
+       of the core a corner, the code by calculation)
+     - 1401 s for the whole .ci/run on a clean clone of commit b733cef, with the trim, the model,
+       the trim search and trim_step and two circuit faults (ptat_bias's spec check 1289 s, its
+       faults 70 s; make trim-mc was still running on the same machine for the first 7 minutes of
+       it); before: 1252 s on a clean clone of commit 9d28f39 (1307 s for abca890), 8 cores, empty HOME, with
        the drawn core extracted, the analog configuration and its layout fault (ptat_bias's spec
        check 1144 s, its fault 73 s); before: 1944 to 2163 s on schematics (commits 2ecff21,
        0f437e8)

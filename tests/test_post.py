@@ -300,3 +300,50 @@ def test_core_refuses_a_still_moving_vr_and_a_missing_file(tmp_path):
         post.core_bench(tmp_path, 27.0)
     with pytest.raises(MeasureError):
         post.core_bench(tmp_path / "nowhere", 27.0)
+
+
+# --------------------------------------------------------------------------- trim code step
+
+
+def trim_step_columns(t, before, after, tau=10e-6, kick_after=0.0):
+    """Steady at `before` until the step, then an exponential move to `after` with tau."""
+    at = post.TRIM_STEP_AT
+    i = np.where(t < at, before, after + (before - after) * np.exp(-np.clip(t - at, 0, None) / tau))
+    cols = steady_columns(t, (before,) * 4)
+    for name in OUT:
+        cols[name] = i + ripple(t, 0.001 * before)
+    cols["v(xdut.kick)"] = np.where(t > at + 20e-6, kick_after, 0.0)
+    return cols
+
+
+def test_trim_step_known_answer_both_ways(tmp_path, capsys):
+    t = grid(320e-6, dt=50e-9)
+    for before, after in ((15e-9, 27e-9), (27e-9, 15e-9)):
+        write(tmp_path / "trim_step.dat", trim_step_columns(t, before, after))
+        post.trim_step_bench(tmp_path, 27.0)
+        got = figures(capsys.readouterr().out)
+        assert got["before_nA"] == pytest.approx(1e9 * before, rel=1e-3)
+        assert got["final_nA"] == pytest.approx(1e9 * after, rel=1e-3)
+        assert got["step_pct"] == pytest.approx(100 * (after / before - 1), rel=1e-3)
+        # within 2 % of the final value: tau ln(|step| / (0.02 after)), plus about half a period
+        expected = 1e6 * (10e-6 * math.log(abs(after - before) / (0.02 * after)) + T / 2)
+        assert got["settle_us"] == pytest.approx(expected, abs=0.6)
+        assert got["overshoot_pct"] <= 0.01 and got["kick_max_v"] == 0.0
+        assert got["moved_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_trim_step_reports_a_kick_after_the_step(tmp_path, capsys):
+    t = grid(320e-6, dt=50e-9)
+    write(tmp_path / "trim_step.dat", trim_step_columns(t, 15e-9, 27e-9, kick_after=1.8))
+    post.trim_step_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["kick_max_v"] == 1.8
+
+
+def test_trim_step_missing_column_fails(tmp_path):
+    t = grid(320e-6, dt=50e-9)
+    cols = trim_step_columns(t, 15e-9, 27e-9)
+    del cols["v(xdut.fast)"]
+    write(tmp_path / "trim_step.dat", cols)
+    with pytest.raises(MeasureError):
+        post.trim_step_bench(tmp_path, 27.0)

@@ -99,6 +99,45 @@ row compares the model with the transistors). Written by scripts/results_table.p
 README's Results.
 
 <!-- results:begin -->
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit b733cef (wall time 1401 s, 8 cores, empty HOME) (2026-12-24). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+
+`signoff/ptat_bias.toml`, verdict PASS:
+
+| row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
+|---|---|---|---|---|---|---|---|
+| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 19.96 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | -0.205 | 15.5 | -13.93 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.2792 | 0.2763 | 0.2749 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 111 (vdd=1.62) | 111.2 (vdd=1.62) | 108.8 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.343 | 6.037 | 4.828 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: met |
+| line | line.line_pct_per_V | <= 3 %/V | 1.055 | 1.209 | 0.9518 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 197.5 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.01972 | 0.0539 | 0.01745 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 3.45 | 14.2 | 5.65 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.252 | 0.06827 | 0.001304 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004118 (vdd=1.62) | -4.032e-05 (vdd=1.62) | -0.0004799 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.00025 | -0.0001188 | -0.0002454 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 94.55 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01515 | 0.06461 | 0.024 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.205 | -0.5123 | 0.2459 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step | trim_step.settle_us | <= 150 us | 58.2 (trim_case=2), 72.4 (trim_case=3) | 53 (trim_case=2), 66.85 (trim_case=3) | 65.65 (trim_case=2), 81.15 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.937e-05 (trim_case=2), 1.96e-05 (trim_case=2), 1.942e-05 (trim_case=3), 2.42e-05 (trim_case=3) | 5.73e-06 (trim_case=2), 8.695e-06 (trim_case=2), 5.766e-06 (trim_case=3), 7.137e-06 (trim_case=3) | 3.035e-05 (trim_case=2), 3.808e-05 (trim_case=2), 3.095e-05 (trim_case=3), 3.552e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.138e-05 (trim_case=2), 5.152e-05 (trim_case=2), 5.147e-05 (trim_case=3), 5.142e-05 (trim_case=3) | 2.46e-05 (trim_case=2), 2.847e-05 (trim_case=2), 2.47e-05 (trim_case=3), 2.463e-05 (trim_case=3) | 7.246e-05 (trim_case=2), 8.05e-05 (trim_case=2), 7.461e-05 (trim_case=3), 7.318e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb | trim_step.settle_us | <= 150 us | 1 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 1.941e-05 (trim_case=1), 2.449e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.144e-05 (trim_case=1), 5.142e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+
+`signoff/ptat_core.toml`, verdict PASS:
+
+| row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
+|---|---|---|---|---|---|---|---|
+| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.521 | 20.82 | -10.12 | extracted ptat_core, ptat_amp | met |
+
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 17.5 nA at tt after start (blk_startup, istart_na: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw), over the plan's 5 nA budget; iq as a whole is 197.6 nA of its 500 nA (main, tt, drawn core extracted; CI run of commit b733cef); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0284 over 50 samples at tt with the drawn core extracted, C1 trim at code 14 (CI run of commit b733cef; 0.0350 before the trim's redraw, 0.0333 in the first circuit's; limit 0.02666, the locked row's 0.05 is met). Split by simulation on the first circuit: core 2.13 % (most of it M4, counted twice), output chain 1.79 %, amplifier and start-up 0.03 % each. Best figure 0.0246 (attempt 3 of three recorded, ptat_output only, tt, schematic), not kept: it tripled the ripple (1.34 % against 0.40 %), added 59 nA of iq and was run at tt only; the rest needs M3/M4 and M1/M2 changed in the drawn core (doc/design-notes.md, Mismatch); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); over 20 samples at 1.62 V the worst is 114.3 us at tt and 118.2 us at ss_cold (make powerup-mc, doc/mismatch_powerup.md), within the locked 150 us with 21 % margin; settle is the kick's dead time plus vr's decay through C1 (tau = CA/(fclk C1), about 8 us) and the filter's lag, and no attempt to shorten it has been made yet.
 <!-- results:end -->
 
 ## Figures
@@ -107,21 +146,23 @@ Further figures:
 
 | figure | value | run |
 |---|---|---|
-| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.5 % (tt), +20.8 % (ss_cold), -10.1 % (ff_hot) | core (signoff run signoff/ptat_core.toml, C1 trim drawn) |
-| Iref at tt, 1.8 V, 27 C | 19.96 nA | main, tt (signoff sim, C1 trim drawn, code 14) |
-| quiescent current at tt (clock generator included, outputs excluded) | 197.6 nA | main, tt (signoff sim, C1 trim drawn) |
+| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.5 % (tt), +20.8 % (ss_cold), -10.1 % (ff_hot) | core (CI run of b733cef, signoff/ptat_core.toml) |
+| Iref at tt, 1.8 V, 27 C, code 14 | 19.96 nA | main, tt (CI run of b733cef) |
+| quiescent current at tt (clock generator included, outputs excluded) | 197.5 nA | main, tt (CI run of b733cef) |
+| trimmed accuracy (trim search) against untrimmed (code 14) | -0.21 / -0.51 / +0.25 % against -0.21 / +15.5 / -13.9 % (tt / ss_cold / ff_hot) | trim and main (CI run of b733cef) |
+| model against transistors (mean Iref) | 0.25 / 0.07 / 0.001 % (tt / ss_cold / ff_hot) | model (CI run of b733cef) |
 | start-up's own current after start | 17.5 nA (tt), 15.2 nA (ss_cold), 26.9 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (doc/blocks.md) |
-| settling after a 10 us ramp to 1.62 V, at tt | 110.7 us; vr peaks at 95.8 mV, out0 at 72.9 nA | settle, tt (signoff sim) |
+| settling after a 10 us ramp to 1.62 V | 111.0 us (tt), 111.2 us (ss_cold), 108.8 us (ff_hot) | settle (CI run of b733cef) |
 | layout area | ptat_core 6469 um^2 (92.1 x 70.3 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise of out0, estimate from .noise | about 0.073 nA rms, 0.37 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (`signoff sim signoff/ptat_bias.toml model --corner tt`) |
 
 ## Curves
 
 The first three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of
-.ci/run on a clean clone of commit CI_COMMIT (README, Results): ptat_core and ptat_amp extracted,
+.ci/run on a clean clone of commit b733cef (README, Results): ptat_core and ptat_amp extracted,
 the other blocks schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
 layout plots from `layout/plot_layout.py CELL` after `make layout`.
 

@@ -386,3 +386,9 @@ the CI time of the mismatch row.
   units drawn at 1.175, 1.255 and 1.355 um came out at 1.18, 1.26 and 1.36 in the extracted
   netlist (LVS passes within its 1 %), so the block run saw other sizes than the drawing. Fix:
   unit sides on a 10 nm grid.
+- **trim_step prints kick_max_v and fast_max_v twice.** benches/post.py trim_step first checks the
+  state before the step with the same steady-state check as main, which prints kick_max_v and
+  fast_max_v over the 20 periods before the step, then prints them again over the run after the
+  step. The sign-off takes both values under the row (six values a corner in the CI run of
+  b733cef, all under 1e-4 V), so the rows trim_step_kick and trim_step_fast judge the windows
+  before and after the step alike. Not changed after that CI run.

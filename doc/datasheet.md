@@ -87,8 +87,8 @@ CI run (README, Results) at tt unless named: the noise of out0 is an **estimate 
 (ngspice has no periodic noise analysis and its devices are silent in transient; the loop with C1
 as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about 0.073 nA rms, 0.37 % of Iref (tt, drawn
 core, `signoff sim signoff/ptat_bias.toml model --corner tt`). The corner of a subthreshold gm-C
-filter biased by an output, fo = Iref / (2 pi n UT C), moves by about +10 % from 0 to 70 C (model:
-+10.8 % tt, +9.6 % ss_cold, +11.9 % ff_hot on schematics, doc/model.md): Iref/T holds within
+filter biased by an output, fo = Iref / (2 pi n UT C), moves by about +10 % from 0 to 70 C (model
+in CI's run of b733cef: +10.7 % tt, +9.6 % ss_cold, +11.7 % ff_hot, doc/model.md): Iref/T holds within
 0.3 %, but n of the filter's pfet (W=4 L=2 at 20 nA, the benches' load) falls from 2.28 to 2.04.
 
 ## Rows

@@ -166,4 +166,16 @@ schematic.
 `signoff sim signoff/ptat_bias.toml model --corner tt` (ptat_core and ptat_amp extracted, trim
 drawn, code 14): iref_model_na 19.909, c1_ff 301.3 (265.3 fF of MIM and 36.1 fF of wire),
 eps_inj_pct +9.16 (the trim switches' channels and junctions fall here), gain_out0 0.955,
-iref_err_pct 0.25. The three corners are in the README's Results (CI).
+iref_err_pct 0.25. In CI's run of commit b733cef (the command bench `model`, drawn core
+extracted, trim at code 14):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| iref_model_na (model) | 19.909 | 21.008 | 19.681 |
+| iref_sim_na (whole circuit) | 19.959 | 21.022 | 19.681 |
+| **iref_err_pct** (row, at most 3) | **0.25** | **0.068** | **0.0013** |
+| c1_ff | 301.3 | 349.2 | 258.9 |
+| eps_inj_pct | +9.16 | +8.41 | +10.54 |
+| eps_off_pct | -4.46 | -4.54 | -4.19 |
+| noise_est_rms_pct (estimate from .noise) | 0.37 | 0.36 | 0.36 |
+| fo_drift_pct (0 to 70 C) | +10.7 | +9.6 | +11.7 |

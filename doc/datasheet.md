@@ -26,11 +26,11 @@ and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR se
 1 nA into vr). Iref is PTAT and linear in fclk and in C1:
 
 - **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
-  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.02 to
-  0.06 % overshoot (of the step) at the three corners (CI run).
-- **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main:
-  +15.4 % at ss_cold with cap high, -14.0 % at ff_hot with cap low, against 20 nA x T/300.15 K;
-  crossings with the cap corner swapped: -12.5 % at ss, 0 C, 1.62 V, cap low and +15.6 % at ff,
+  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.017 to
+  0.054 % overshoot (of the step) at the three corners (CI run of b733cef).
+- **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main, CI run of
+  b733cef, code 14: +15.5 % at ss_cold with cap high, -13.9 % at ff_hot with cap low, against
+  20 nA x T/300.15 K; crossings with the cap corner swapped: -12.5 % at ss, 0 C, 1.62 V, cap low and +15.6 % at ff,
   70 C, 1.98 V, cap high, doc/crossings.md; these runs are of the drawn core before the trim, at
   the same C1). The trim takes this out (Trim, below).
 - **Sleep state (clock stopped) and wake:** with no switching, vr has no discharge path and the

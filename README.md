@@ -86,6 +86,18 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 17.5 nA at tt after start (blk_startup, istart_na: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw), over the plan's 5 nA budget; iq as a whole is 197.6 nA of its 500 nA (main, tt, drawn core extracted; CI run of commit b733cef); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0284 over 50 samples at tt with the drawn core extracted, C1 trim at code 14 (CI run of commit b733cef; 0.0350 before the trim's redraw, 0.0333 in the first circuit's; limit 0.02666, the locked row's 0.05 is met). Split by simulation on the first circuit: core 2.13 % (most of it M4, counted twice), output chain 1.79 %, amplifier and start-up 0.03 % each. Best figure 0.0246 (attempt 3 of three recorded, ptat_output only, tt, schematic), not kept: it tripled the ripple (1.34 % against 0.40 %), added 59 nA of iq and was run at tt only; the rest needs M3/M4 and M1/M2 changed in the drawn core (doc/design-notes.md, Mismatch); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); over 20 samples at 1.62 V the worst is 114.3 us at tt and 118.2 us at ss_cold (make powerup-mc, doc/mismatch_powerup.md), within the locked 150 us with 21 % margin; settle is the kick's dead time plus vr's decay through C1 (tau = CA/(fclk C1), about 8 us) and the filter's lag, and no attempt to shorten it has been made yet.
 <!-- results:end -->
 
+## Release
+
+`signoff run --release` was run once on each configuration, from /work's checkout of commit b733cef
+(the commit of the CI run above; its product files unchanged since): `signoff/ptat_bias.toml`
+gave SIGNOFF PASS (23 of 23 rows, both circuit faults caught, spec 1365 s) and
+`signoff/ptat_core.toml` SIGNOFF PASS (DRC, LVS, core_iref, the layout fault caught). The sign-off
+command puts nothing in the way of a release. What still stands open is the project's own list in
+`signoff/pending`, figures of the plan rather than locked rows: the start-up's 17.5 nA against
+its 5 nA budget, the kick current above Iref, the stretch mismatch row (sigma/mean 0.0284 against
+0.02666; a stretch row gates nothing) and the power-up margin over mismatch (worst 118.2 us
+against the plan's 112 us, within the locked 150 us).
+
 ## Use
 
 Set up, then run the main job (the unit tests, the whole sign-off on each configuration in

@@ -88,7 +88,7 @@ Other open items of signoff/pending (parts not built yet and figures of the plan
 
 ## Release
 
-`signoff run --release` was run once on each configuration, from /work's checkout of commit b733cef
+`signoff run --release` was run once on each configuration, on a checkout of commit b733cef
 (the commit of the CI run above; its product files unchanged since): `signoff/ptat_bias.toml`
 gave SIGNOFF PASS (23 of 23 rows, both circuit faults caught, spec 1365 s) and
 `signoff/ptat_core.toml` SIGNOFF PASS (DRC, LVS, core_iref, the layout fault caught). The sign-off

@@ -1,8 +1,8 @@
 * blk_amp: ptat_amp alone: regulation offset, DC gain, supply current
 *
 * Bench stand-ins for the core: vn from a diode nfet (W=8 L=4, as M1) fed 20 nA; the tail mirror
-* gate vbn = vn; the regulated node vd2 sinks 20 nA (as M2 does); out feeds from a diode pfet W=2
-* L=20 (as M4). fast low. Figures: offset_mv = vd2 - vn with the loop closed (systematic, no
+* gate vbn = vn; the regulated node vd2 sinks 20 nA (as M2 does); out feeds from a diode pfet pair, two
+* W=2 L=20 (as M4). fast low. Figures: offset_mv = vd2 - vn with the loop closed (systematic, no
 * mismatch); gain_db of the OTA from vn - vd2 to vcg, from a +/-1 mV step of vn with vd2 held by
 * a source (Mo's source then fixed); iamp_nA = the cell's own supply current.
 Vdd vdd 0 {vdd}
@@ -11,7 +11,8 @@ I1 vdd vn 20n
 XM1 vn vn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * closed loop: vd2 sinks 20 nA, out from a diode pfet
 I2 vd2 0 20n
-XM4 vgp vgp vddm vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4  vgp vgp vddm vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4b vgp vgp vddm vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 Vm4 vdd vddm 0
 Vamp vdd vdda 0
 xamp vdda 0 vd2 vn vgp vn fast ptat_amp
@@ -19,7 +20,8 @@ xamp vdda 0 vd2 vn vgp vn fast ptat_amp
 Vdd2 vdd vddb 0
 Vhold vd2o 0 {vhold}
 .param vhold=0.41
-XM4o vgpo vgpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4o  vgpo vgpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4ob vgpo vgpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 Vnb vnb 0 0.41
 xampo vddb 0 vd2o vnb vgpo vn fast ptat_amp
 .control

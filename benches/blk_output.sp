@@ -1,7 +1,7 @@
 * blk_output: block bench of ptat_output (ripple filter Rf-Cf, its bypass, cascoded output mirror)
 *
-* The core is emulated: a diode-connected pfet_01v8 W=2 L=20 (the core's mirror unit) at vdd, fed
-* by a 20 nA sink, gives the mirror gate voltage; an ideal vdd-referred copy of it drives vgp
+* The core is emulated: two diode-connected pfet_01v8 W=2 L=20 in parallel (the core's M4) at vdd,
+* fed by a 20 nA sink, gives the mirror gate voltage; an ideal vdd-referred copy of it drives vgp
 * through the series test source Vt, so that the filter is measured on its own and not in series
 * with the diode's 1/gm (about 3 Mohm). Each output loads a diode-connected pfet_01v8 W=4 L=2 (the
 * filter's bias mirror) on its own bench supply, metered by a 0 V source (current into the pin).
@@ -25,6 +25,7 @@ Rvdd vsrc vdd 10
 * --- emulated core --------------------------------------------------------------------------------
 Vmc  vdd vcs 0
 XMC  vgc vgc vcs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 vgc vgc vcs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ic   vgc 0 20n
 Ebuf vgb vdd vgc vdd 1
 * test source: -5 mV at 2 us (fast low); fast rises at 44 us; +5 mV at 50 us (fast high)

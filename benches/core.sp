@@ -3,7 +3,7 @@
 * ptat_core and ptat_amp as in the top cell (the amplifier holds vd2 = vn through its regulated
 * cascode, fast low), no bench element in their loop. The phases come from bench sources, 0 to the
 * supply with 5 ns edges and 5 ns non-overlap gaps, each through 1 kOhm. vgp carries the gate load
-* of its next stages: M5 of ptat_output (W=2 L=20) and the start-up's copy of vgp (four W=2 L=20 in
+* of its next stages: M5 of ptat_output (two W=2 L=20) and the start-up's copy of vgp (four W=2 L=20 in
 * series), as pfet gates with source, drain and bulk at vdd. The core and the amplifier have
 * supplies of their own: the branch current is half the core's. From design values (.ic, no uic),
 * 150 us settle-in, then 20 whole periods; benches/post.py core checks that vr's and the branch
@@ -26,7 +26,8 @@ Rtd3 vddc trim3 1k
 Rtd4 0 trim4 1k
 xcore vddc 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
 xamp  vdda 0 vd2 vn vgp vn 0 ptat_amp
-XL5  vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XL5a vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XL5b vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XLc1 vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XLc2 vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XLc3 vddc vgp vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

@@ -21,11 +21,17 @@ XM2e vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29}
 XM2f vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XM2g vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XM2h vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-* --- M3/M4: PMOS mirror W=2 L=20 (gm/ID ~ 16 V^-1 at 20 nA, VSG ~ 1.0 V); WL 40 um^2 gives
-*     sigma(Vth) 0.93 mV each; its ratio error enters Iref divided by ln 8. M4 is the diode: vgp
-*     is a low-impedance node (1/gm ~ 3 MOhm), which keeps the loop to one slow node per branch.
-XM3  vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XM4  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* --- M3/M4: PMOS mirror, each two units W=2 L=20 in parallel, drawn D A B B A D (A = M3, B = M4)
+*     in one n-well: a common centroid whose gradient terms cancel between the halves. 80 um^2 a
+*     device gives sigma(Vth) 0.66 mV (0.93 mV for one unit): M4's Vth enters Iref twice (the
+*     M3/M4 ratio, divided by ln 8, and as the vgp that M5 copies), so it is the largest mismatch
+*     term of the core. At 20 nA (10 nA a unit) gm/ID ~ 17 V^-1, VSG ~ 1.0 V. M4 is the diode:
+*     vgp is a low-impedance node (1/gm ~ 3 MOhm), one slow node per branch. Every copy of this
+*     unit (M5, the start-up's copy stack and reference) is a count of whole units.
+XM3a vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM3b vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4a vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XM4b vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * --- C1 base: four MIM units 4.98 x 4.98 um (~53 fF each at tt), bottom plate at vss. With the
 *     trim groups at code 14 (01110), the switches' share and the drawn wiring (c1t alone ~19 fF),
 *     C1 is ~329 fF in the extracted core, so that VR fclk C1 = 20 nA at tt, 27 C.

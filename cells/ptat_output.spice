@@ -28,7 +28,8 @@ XMBY vgp  fast vgpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0
 XCF  vgpf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cf
 *
 * --- M5 copy and M6 diode (cascoded alike, so M6 sees the outputs' VDS) ---------------------------
-XM5  vgn  vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as M3/M4: 1:1 copy, 20 nA (a 2x2 series-parallel stack of it gave +5.7 %)
+XM5a vgn  vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of M3/M4's geometry, as M4: 1:1 copy, 20 nA (a 2x2 series-parallel stack of the unit gave +5.7 %)
+XM5b vgn  vgpf vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ M5's second unit
 XMC6 vgn  vcn  x6   vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of M6, as the outputs'; diode taken at its drain
 XM6  x6   vgn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/10: sigma 0.53 mV, gm/ID ~23 /V; vgn gate load (5 x 40 um^2) sets the power-up lag
 *

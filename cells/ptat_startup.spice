@@ -20,13 +20,17 @@ XMwk vdd k   w1  vdd ptat_startup_stack8 w=0.42
 XMa  pa  vn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XMpa pa  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMpb k   pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- pull-down b*I3: a PMOS copy of vgp (four W=2 L=20 in series, M3's geometry, so the ratio
-*     stays near 1/4 from 1 to 170 nA, where a stack of narrow pfets drifts from 0.25 to 0.05, and
-*     its channel answers within ~2 us) into the nfet diode Mnd, copied into k by Mk1/Mk2: b ~ 0.5.
+* --- pull-down b*I3: a PMOS copy of vgp (four W=2 L=20 in series, the unit of M3/M4, so the ratio
+*     stays near 1/4 of a unit from 1 to 170 nA, where a stack of narrow pfets drifts from 0.25 to
+*     0.05, and its channel answers within ~2 us) into the nfet diode Mnd. M3 is two such units,
+*     so the stack carries about I3/8; Mk1..Mk4 copy it into k four times: b ~ 0.5. One stack and
+*     four nfet copies, rather than two stacks, keep vgp's gate load at four units.
 XMc  vdd cd  vgp vdd ptat_startup_stack4 w=2
 XMnd cd  cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMk1 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMk2 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMk3 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XMk4 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * --- Ck: 12 fF MIM (2.3 x 2.3 um) from k to vdd: k follows the supply up at power-up; small, so
 *     that k answers the nA of its comparison within microseconds.
 XCk  vdd k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -69,12 +73,13 @@ XKa vdd ke kb vdd ptat_startup_stack8 w=0.42
 XKb ke  vn kb vdd ptat_startup_stack8 w=0.42
 * --- vgp pull-down while kicking, steered so that it stops near target: a second, shorter stack
 *     (eight W=0.42 L=20, gates at kb: about 40 to 100 nA, Ib, ready within ~5 us) feeds the nfet
-*     diode Mbd. Mrd copies Ib into Mref, four units of M4's geometry in parallel: vref is the vgp
-*     at which M4 would carry Ib/4 (10 to 25 nA). The pair MbA (gate and drain at vgp) / MbB (gate
-*     vref, drain vdd) steers 3 Ib (Mbm1..3, through a switch on kick): it drains vgp while vgp is
-*     above vref and hands the current to vdd below it, so vgp stops where M4 carries about Ib/4
-*     instead of running on until M4 carries all of 3 Ib (a first cut without the pair peaked at
-*     340 nA at tt, 1.8 V). Set by the stack, not by the core's current: it cannot run away.
+*     diode Mbd. Mrd copies Ib into Mref, eight units of M4's geometry in parallel (four for each
+*     of M4's two units): vref is the vgp at which M4 would carry Ib/4 (10 to 25 nA). The pair MbA
+*     (gate and drain at vgp) / MbB (gate vref, drain vdd) steers 3 Ib (Mbm1..3, through a switch
+*     on kick): it drains vgp while vgp is above vref and hands the current to vdd below it, so vgp
+*     stops where M4 carries about Ib/4 instead of running on until M4 carries all of 3 Ib (a first
+*     cut without the pair peaked at 340 nA at tt, 1.8 V). Set by the stack, not by the core's
+*     current: it cannot run away.
 XKbst vdd bd kb vdd ptat_startup_stack8 w=0.42
 XMbd bd  bd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMrd vref bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -82,6 +87,10 @@ XMf1 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0
 XMf2 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMf3 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMf4 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf5 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf6 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf7 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMf8 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMbA vgp vgp  tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMbB vdd vref tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XMbs tb  kick bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}

@@ -137,34 +137,46 @@ foreach u $units {
 }
 
 # =================================================================================================
-# M3/M4: pfet W=2 L=20 stacked along their width above the array, dummy / M3 / M4 / dummy, all
-# sources on the left, in one n-well with an n+ ring at vdd.
+# M3/M4: two units each of pfet W=2 L=20, stacked along their width above the array as
+# D A B B A D (A = M3, B = M4, D = dummy): a common centroid in one n-well with an n+ ring at vdd.
+# All sources on the left; every active gate contact is joined to its neighbour's on metal 1 (vgp).
 set XP [expr {$AX + 9.4}] ;  set PY 54.4 ;  set pp 3.6
-set names {xpd0 xm3 xm4 xpd1}
-for {set k 0} {$k < 4} {incr k} {
+set names {xpd0 xm3a xm4a xm4b xm3b xpd1}
+set NP [llength $names]
+for {set k 0} {$k < $NP} {incr k} {
     set y [expr {$PY + $k * $pp}]
     dev [lindex $names $k] sky130_fd_pr__pfet_01v8 $XP $y 0 w 2 l 20 guard 0
     # source to the ring (vdd)
     rect m1 [expr {$XP - 11.6}] [expr {$y - 0.5}] [expr {$XP - 10.03}] [expr {$y + 0.5}]
-    if {$k == 0 || $k == 3} {
+    if {$k == 0 || $k == $NP - 1} {
+        # dummy: drain to the ring, gate to source and drain
         rect m1 [expr {$XP + 10.03}] [expr {$y - 0.5}] [expr {$XP + 11.6}] [expr {$y + 0.5}]
         rect m1 [expr {$XP - 10.26}] [expr {$y + 1.0}] [expr {$XP - 9.98}] [expr {$y + 1.435}]
         rect m1 [expr {$XP + 9.98}] [expr {$y + 1.0}] [expr {$XP + 10.26}] [expr {$y + 1.435}]
     }
 }
-set y1 [expr {$PY + $pp}] ;  set y2 [expr {$PY + 2 * $pp}]
-# M4 is the diode (drain to gate); M3's gate joins M4's
-rect m1 [expr {$XP + 9.98}] [expr {$y2 + 1.0}] [expr {$XP + 10.26}] [expr {$y2 + 1.435}]
-rect m1 [expr {$XP - 2.0}] [expr {$y1 + 1.205}] [expr {$XP + 2.0}] [expr {$y2 - 1.205}]
+# the active gates joined: the top gate contact of each unit to the bottom one of the next
+for {set k 1} {$k < $NP - 2} {incr k} {
+    set ya [expr {$PY + $k * $pp}] ;  set yb [expr {$ya + $pp}]
+    rect m1 [expr {$XP - 2.0}] [expr {$ya + 1.205}] [expr {$XP + 2.0}] [expr {$yb - 1.205}]
+}
+# the M4 units are diodes (drain to gate)
+set y2 [expr {$PY + 2 * $pp}] ;  set y3 [expr {$PY + 3 * $pp}]
+foreach y [list $y2 $y3] {
+    rect m1 [expr {$XP + 9.98}] [expr {$y + 1.0}] [expr {$XP + 10.26}] [expr {$y + 1.435}]
+}
 set px0 [expr {$XP - 11.59}] ;  set px1 [expr {$XP + 11.59}]
-set py0 [expr {$PY - 2.385}] ;  set py1 [expr {$PY + 3 * $pp + 2.385}]
+set py0 [expr {$PY - 2.385}] ;  set py1 [expr {$PY + ($NP - 1) * $pp + 2.385}]
 rect nwell [expr {$px0 - 0.3}] [expr {$py0 - 0.3}] [expr {$px1 + 0.3}] [expr {$py1 + 0.3}]
 ring $px0 $py0 $px1 $py1 nsd nsc 1
-# M3's drain (vn) down to the right comb of the array
+# the M3 units' drains (vn): a metal-2 spine right of the stack, down to the right comb of the array
 set xvn [expr {$AX + 19.6}]
-cut via1 [expr {$XP + 10.145}] $y1
-rect m2 [expr {$xvn - 0.2}] [expr {$AY + 3 * $py + 4.115}] [expr {$xvn + 0.2}] [expr {$y1 + 0.16}]
-rect m2 [expr {$XP + 9.985}] [expr {$y1 - 0.16}] [expr {$xvn + 0.2}] [expr {$y1 + 0.16}]
+set y1 [expr {$PY + $pp}] ;  set y4 [expr {$PY + 4 * $pp}]
+foreach y [list $y1 $y4] {
+    cut via1 [expr {$XP + 10.145}] $y
+    rect m2 [expr {$XP + 9.985}] [expr {$y - 0.16}] [expr {$xvn + 0.2}] [expr {$y + 0.16}]
+}
+rect m2 [expr {$xvn - 0.2}] [expr {$AY + 3 * $py + 4.115}] [expr {$xvn + 0.2}] [expr {$y4 + 0.16}]
 cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 
 # =================================================================================================
@@ -571,7 +583,7 @@ cut via1 31.0 5.0
 rect m2 30.8 4.8 31.2 5.9
 cut via2 31.0 5.7 0.4
 rect m3 30.8 5.5 32.5 5.9
-set yvd [expr {$TY + 2.8}] ;  set xvd $xp
+set yvd [expr {$py1 + 1.5}] ;  set xvd $xp
 rect m1 [expr {$px1 - 1.16}] $py1 [expr {$px1 - 0.84}] [expr {$py1 + 0.66}]
 cut via1 [expr {$px1 - 1.0}] [expr {$py1 + 0.5}]
 rect m2 [expr {$px1 - 1.2}] [expr {$py1 + 0.3}] [expr {$px1 - 0.8}] [expr {$yvd + 0.2}]

@@ -270,9 +270,38 @@ def settling_time(t, x, period, t_ref, final_window, tol=0.02):
         raise MeasureError(f"still moving: moving average changes by {drift:.6g} over the final "
                            f"window, limit {0.25 * tol * abs(final):.6g}")
 
-    outside = np.abs(m - final) > tol * abs(final)
+    return _last_exit(tk, m, t_ref, final, tol * abs(final))
+
+
+def settling_time_to(t, x, period, t_ref, target, band):
+    """Time for the one-period moving average to stay within band of a given target, from t_ref.
+
+    As settling_time, with the value to settle to given (e.g. a steady run's) instead of taken
+    from the data's end, and the band's half-width given in x's unit: m = moving_average(t, x,
+    period); returns ts - t_ref, where ts is the earliest grid time such that
+    |m(tk) - target| <= band for every grid point tk >= ts (the first grid point, t[0] + period,
+    if the band holds from there). Resolved to one grid step (period/20).
+
+    Raises MeasureError if target or band is not finite, if band is not positive, or if m is
+    outside the band at the last grid point (never enters it, or has left it again).
+    """
+    t, x = _series(t, x)
+    target = float(target)
+    band = float(band)
+    if not (math.isfinite(target) and math.isfinite(band)):
+        raise MeasureError(f"target {target} or band {band} is not finite")
+    if not band > 0:
+        raise MeasureError(f"band must be positive (got {band:.6g})")
+    tk, m = moving_average(t, x, period)
+    return _last_exit(tk, m, t_ref, target, band)
+
+
+def _last_exit(tk, m, t_ref, target, band):
+    """The grid time after m's last point outside target +/- band, less t_ref (settling_time)."""
+    outside = np.abs(m - target) > band
     if outside[-1]:
-        raise MeasureError("moving average never enters the settling band")
+        raise MeasureError(f"moving average never enters the settling band {target:.6g} +/- "
+                           f"{band:.6g} (last value {m[-1]:.6g})")
     if not np.any(outside):
         return float(tk[0] - t_ref)
     last_out = int(np.nonzero(outside)[0][-1])

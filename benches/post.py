@@ -22,8 +22,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, check_low, check_steady, mean_over, moving_average,  # noqa: E402
-                     overshoot_pct, read_wrdata, ripple_pct, settling_time, step_overshoot_pct,
-                     worst_of)
+                     overshoot_pct, read_wrdata, ripple_pct, settling_time, settling_time_to,
+                     step_overshoot_pct, worst_of)
 
 T = 1e-6                 # clock period (1 MHz)
 I_NOM = 20e-9            # the specification's output current at 300.15 K
@@ -199,23 +199,48 @@ def step_bench(run, _temp_c):
 
 
 TRIM_STEP_AT = 150e-6    # trim_step: the code changes here (benches/trim_step.sp)
+END_WINDOW = 20e-6       # trim_step: the stepped run's end value is its mean over its last 20 us
+FINE = 0.1               # trim_step: settle_fine_us's band, as a share of the step
+MIN_STEP = 0.005         # trim_step: the least step (of the steady value) that defines that band:
+                         # the steady-state checks hold each end only to 0.2 %
 
 
 def trim_step_bench(run, _temp_c):
-    """The trim code stepped at TRIM_STEP_AT: the state before it must be steady (kick and fast low,
-    vr and out0 steady); then the settling of out0's one-period average from the step to within 2 %
-    of its final value (mean over the last 20 us), how far it has moved toward that value 150 us
-    after the step, its overshoot beyond it, and the highest kick and fast after the step."""
+    """The trim code stepped at TRIM_STEP_AT (trim_step.dat), and a steady run at the destination
+    code from design values in the same session (trim_step_dest.dat, the same die under mismatch).
+
+    Both must be steady where they are read: the stepped run before the step and the steady run
+    over its last 20 periods (kick and fast low, vr and out0 steady, as main; printed as before_*
+    and dest_*). Then: the end of the stepped run (out0's mean over its last 20 us) against the
+    steady run's Iref (end_vs_dest_pct); the step's size against the value before it (step_pct,
+    signed); the settling of out0's one-period average from the step to within 2 % of the run's
+    own end (settle_us) and to within a tenth of the step of the steady run's Iref
+    (settle_fine_us); how far it has moved toward its end value 150 us after the step, its
+    overshoot beyond it, and the highest kick and fast after the step. A step under MIN_STEP of
+    the steady value leaves no band to settle into, and fails."""
     d = read(run / "trim_step.dat", OUTPUTS + STATE)
+    dest_run = read(run / "trim_step_dest.dat", OUTPUTS + STATE)
     t, i = d["time"], d["i(vm0)"]
-    t0, t1 = steady_state(d, TRIM_STEP_AT)
+    t0, t1 = steady_state(d, TRIM_STEP_AT, tag="before_")
     before = mean_over(t, i, t0, t1)
+    r0, r1 = steady_state(dest_run, whole_end(dest_run["time"]), tag="dest_")
+    dest = mean_over(dest_run["time"], dest_run["i(vm0)"], r0, r1)
+    if not dest > 0:
+        raise MeasureError(f"trim_step: the steady run's Iref {dest:.6g} is not positive")
     after = t >= TRIM_STEP_AT
-    final = mean_over(t, i, t[-1] - 20e-6, t[-1])
+    final = mean_over(t, i, t[-1] - END_WINDOW, t[-1])
     say("before_nA", 1e9 * before)
     say("final_nA", 1e9 * final)
+    say("dest_nA", 1e9 * dest)
+    say("end_vs_dest_pct", 100.0 * (final / dest - 1.0))
     say("step_pct", 100.0 * (final / before - 1.0))
-    say("settle_us", 1e6 * settling_time(t[after], i[after], T, TRIM_STEP_AT, final_window=20e-6, tol=0.02))
+    say("settle_us", 1e6 * settling_time(t[after], i[after], T, TRIM_STEP_AT, final_window=END_WINDOW, tol=0.02))
+    if not abs(dest - before) >= MIN_STEP * dest:
+        raise MeasureError(f"trim_step: the steady run at the new code ({dest * 1e9:.6g} nA) lies "
+                           f"{100.0 * (dest / before - 1.0):+.3g} % from the value before the step "
+                           f"({before * 1e9:.6g} nA), under {100 * MIN_STEP:g} %: no step to settle")
+    band = FINE * abs(dest - before)
+    say("settle_fine_us", 1e6 * settling_time_to(t[after], i[after], T, TRIM_STEP_AT, dest, band))
     tk, m = moving_average(t, i, T)
     at_150 = m[tk >= TRIM_STEP_AT + 150e-6]
     if at_150.size == 0:

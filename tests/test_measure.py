@@ -267,6 +267,49 @@ def test_settling_time_nonpositive_final_fails():
         measure.settling_time(t, x, T, 0.0, 50 * US)
 
 
+# --------------------------------------------------------------------------- settling_time_to
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_time_to_tenth_of_a_step_known_answer_up_and_down(sign):
+    # 20 nA, then from 10 us an exponential move by sign x 2 nA (tau 20 us): the moving average
+    # is within a tenth of the step (0.2 nA) of the new value from
+    # u_s = tau ln((tau/T)(exp(T/tau) - 1) / 0.1) = 46.5 us after the step.
+    t0, tau, step = 10 * US, 20 * US, sign * 2e-9
+    t = grid(300 * US)
+    x = 20e-9 + step * (1 - np.exp(-np.maximum(t - t0, 0.0) / tau)) + 1e-9 * np.sin(2 * math.pi * t / T)
+    u_s = tau * math.log((tau / T) * math.expm1(T / tau) / 0.1)
+    got = measure.settling_time_to(t, x, T, t0, 20e-9 + step, 0.1 * abs(step))
+    assert u_s - 1e-12 <= got <= u_s + T / 20 + 1e-12
+    # a target 0.05 nA toward the start: the band's edge on the start's side lies 0.25 nA from the
+    # new value, so the approach enters it earlier, at a remaining 0.125 of the step
+    nearer = 20e-9 + step - sign * 0.05e-9
+    u_n = tau * math.log((tau / T) * math.expm1(T / tau) / 0.125)
+    got_n = measure.settling_time_to(t, x, T, t0, nearer, 0.1 * abs(step))
+    assert u_n - 1e-12 <= got_n <= u_n + T / 20 + 1e-12
+
+
+def test_settling_time_to_fails_outside_the_band_at_the_end():
+    # settled on 20 nA, asked for 21 nA within 0.5 nA: never enters
+    t = grid(100 * US)
+    x = 20e-9 + 1e-9 * np.sin(2 * math.pi * t / T)
+    with pytest.raises(MeasureError, match="never enters"):
+        measure.settling_time_to(t, x, T, 0.0, 21e-9, 0.5e-9)
+    # in the band once, then out again at the end
+    x = np.interp(t, [0, 50 * US, 50.001 * US, 100 * US], [21e-9, 21e-9, 22e-9, 22e-9])
+    with pytest.raises(MeasureError, match="never enters"):
+        measure.settling_time_to(t, x, T, 0.0, 21e-9, 0.5e-9)
+
+
+@pytest.mark.parametrize("target, band", [(20e-9, 0.0), (20e-9, -1e-10), (20e-9, float("nan")),
+                                          (float("nan"), 1e-10)])
+def test_settling_time_to_refuses_a_missing_band_or_target(target, band):
+    t = grid(50 * US)
+    x = np.full_like(t, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_time_to(t, x, T, 0.0, target, band)
+
+
 # --------------------------------------------------------------------------- overshoot_pct and worst_of
 
 

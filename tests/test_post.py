@@ -316,34 +316,150 @@ def trim_step_columns(t, before, after, tau=10e-6, kick_after=0.0):
     return cols
 
 
-def test_trim_step_known_answer_both_ways(tmp_path, capsys):
-    t = grid(320e-6, dt=50e-9)
-    for before, after in ((15e-9, 27e-9), (27e-9, 15e-9)):
-        write(tmp_path / "trim_step.dat", trim_step_columns(t, before, after))
+def write_trim_step(folder, before, lands, dest, tau=10e-6, kick_after=0.0):
+    """The two files trim_step.sp writes: the stepped run (320 us, from `before` to `lands` at the
+    step) and the steady run at the destination code (170 us at `dest`), with the same ripple."""
+    write(folder / "trim_step.dat", trim_step_columns(grid(320e-6, dt=50e-9), before, lands, tau, kick_after))
+    write(folder / "trim_step_dest.dat", trim_step_columns(grid(170e-6, dt=50e-9), dest, dest))
+
+
+def fine_settling(tau, share=0.1):
+    """Analytic settle_fine_us of an exponential approach a + s exp(-u/tau) after the step: its
+    one-period average is a + s (tau/T)(exp(T/tau) - 1) exp(-u/tau) for u >= T, inside the band
+    once that last term is under share |s| (share = 0.1 when the run lands on the steady value)."""
+    return 1e6 * tau * math.log((tau / T) * math.expm1(T / tau) / share)
+
+
+def end_value(before, lands, tau):
+    """The mean of lands + (before - lands) exp(-u/tau) over the stepped run's last 20 us
+    (u = 150 to 170 us after the step)."""
+    return lands + (before - lands) * tau / 20e-6 * (math.exp(-150e-6 / tau) - math.exp(-170e-6 / tau))
+
+
+# (before, destination): full scale up and down, and one LSB (about 1.9 %) up and down
+STEPS = [(15e-9, 27e-9), (27e-9, 15e-9), (19.63e-9, 20e-9), (20e-9, 19.63e-9)]
+
+
+@pytest.mark.parametrize("before, dest", STEPS)
+def test_trim_step_known_answer_up_and_down(tmp_path, capsys, before, dest):
+    for tau in (10e-6, 25e-6):
+        write_trim_step(tmp_path, before, dest, dest, tau=tau)
         post.trim_step_bench(tmp_path, 27.0)
         got = figures(capsys.readouterr().out)
         assert got["before_nA"] == pytest.approx(1e9 * before, rel=1e-3)
-        assert got["final_nA"] == pytest.approx(1e9 * after, rel=1e-3)
-        assert got["step_pct"] == pytest.approx(100 * (after / before - 1), rel=1e-3)
-        # within 2 % of the final value: tau ln(|step| / (0.02 after)), plus about half a period
-        expected = 1e6 * (10e-6 * math.log(abs(after - before) / (0.02 * after)) + T / 2)
-        assert got["settle_us"] == pytest.approx(expected, abs=0.6)
-        assert got["overshoot_pct"] <= 0.01 and got["kick_max_v"] == 0.0
+        end = end_value(before, dest, tau)          # still 0.07 % short of dest at tau = 25 us
+        assert got["final_nA"] == pytest.approx(1e9 * end, rel=1e-4)
+        assert got["dest_nA"] == pytest.approx(1e9 * dest, rel=1e-4)
+        assert got["end_vs_dest_pct"] == pytest.approx(100 * (end / dest - 1), abs=0.005)
+        assert got["step_pct"] == pytest.approx(100 * (end / before - 1), abs=0.005)   # signed
+        # to a tenth of the step: the analytic time, within one grid step (T/20) of the measurement
+        assert got["settle_fine_us"] == pytest.approx(fine_settling(tau), abs=0.06)
+        # to 2 % of the run's own end, which the approach has not quite reached; one LSB is
+        # inside that band from the first period on, which is why settle_us cannot judge it
+        if abs(dest / before - 1) > 0.02:
+            share = (0.02 * end + abs(end - dest)) / abs(dest - before)
+            assert got["settle_us"] == pytest.approx(fine_settling(tau, share), abs=0.06)
+        else:
+            assert got["settle_us"] == pytest.approx(1.0, abs=0.06)
+        # overshoot against the run's own end: none, but for the approach still going on inside
+        # the last 20 us at tau = 25 us (under 0.05 %)
+        assert got["overshoot_pct"] <= 0.05 and got["kick_max_v"] == 0.0
         assert got["moved_pct"] == pytest.approx(100.0, abs=0.1)
 
 
-def test_trim_step_reports_a_kick_after_the_step(tmp_path, capsys):
-    t = grid(320e-6, dt=50e-9)
-    write(tmp_path / "trim_step.dat", trim_step_columns(t, 15e-9, 27e-9, kick_after=1.8))
+@pytest.mark.parametrize("before, dest", STEPS[:2])
+def test_trim_step_fine_band_is_measured_against_the_steady_run(tmp_path, capsys, before, dest):
+    # The run lands 4 % of the step short of the steady value: the band (a tenth of the step
+    # around the steady value) is entered later than one around its own end would be.
+    lands = dest - 0.04 * (dest - before)
+    write_trim_step(tmp_path, before, lands, dest)
     post.trim_step_bench(tmp_path, 27.0)
     got = figures(capsys.readouterr().out)
-    assert got["kick_max_v"] == 1.8
+    assert got["end_vs_dest_pct"] == pytest.approx(100 * (lands / dest - 1), abs=0.01)
+    assert got["settle_fine_us"] == pytest.approx(fine_settling(10e-6, 0.06 / 0.96), abs=0.06)
+    assert got["settle_fine_us"] > fine_settling(10e-6) + 4.0
+
+
+@pytest.mark.parametrize("off", [1.03, 0.97])
+def test_trim_step_landing_off_the_steady_run_breaks_trim_step_end(tmp_path, capsys, off):
+    # The stepped run lands 3 % off the steady run at the new code (a bit that did not follow
+    # the step): end_vs_dest_pct reads that 3 %, with its sign, beyond the row's 0.5 %.
+    write_trim_step(tmp_path, 15e-9, 27e-9 * off, 27e-9)
+    post.trim_step_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["end_vs_dest_pct"] == pytest.approx(100 * (off - 1), abs=0.01)
+    assert abs(got["end_vs_dest_pct"]) > 0.5
+
+
+def test_trim_step_that_never_moves_fails(tmp_path, capsys):
+    # The code steps one LSB but out0 stays where it was, while the steady run at the new code
+    # sits 1.9 % higher. post raises (out0 never enters the band around the steady value), so
+    # the run fails; the figures printed before that break trim_step_end (end_vs_dest_pct
+    # -1.85 %) and trim_step_lsb_size (step_pct 0 against its 0.9 %) too.
+    write_trim_step(tmp_path, 19.63e-9, 19.63e-9, 20e-9)
+    with pytest.raises(MeasureError, match="never enters"):
+        post.trim_step_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["end_vs_dest_pct"] == pytest.approx(100 * (19.63 / 20 - 1), abs=0.01)
+    assert got["step_pct"] == pytest.approx(0.0, abs=0.01)
+    assert "settle_fine_us" not in got
+
+
+@pytest.mark.parametrize("dest", [20e-9, 20.02e-9, 19.98e-9])
+def test_trim_step_with_no_step_to_settle_fails(tmp_path, capsys, dest):
+    # Neither run moved (a dead code in both), or they are 0.1 % apart: a tenth of that step is
+    # no band, and post raises rather than print a settling time.
+    write_trim_step(tmp_path, 20e-9, dest, dest)
+    with pytest.raises(MeasureError, match="no step to settle"):
+        post.trim_step_bench(tmp_path, 27.0)
+    assert "settle_fine_us" not in figures(capsys.readouterr().out)
+
+
+def test_trim_step_kick_and_fast_are_printed_for_after_the_step_alone(tmp_path, capsys):
+    write_trim_step(tmp_path, 15e-9, 27e-9, 27e-9, kick_after=0.15)
+    post.trim_step_bench(tmp_path, 27.0)
+    text = capsys.readouterr().out
+    got = figures(text)
+    assert got["kick_max_v"] == 0.15 and got["fast_max_v"] == 0.0
+    # the steady-state checks print theirs under their own names, which no row reads
+    assert [line.split(" = ")[0] for line in text.splitlines()].count("kick_max_v") == 1
+    assert got["before_kick_max_v"] == 0.0 and got["dest_kick_max_v"] == 0.0
 
 
 def test_trim_step_missing_column_fails(tmp_path):
+    write_trim_step(tmp_path, 15e-9, 27e-9, 27e-9)
     t = grid(320e-6, dt=50e-9)
     cols = trim_step_columns(t, 15e-9, 27e-9)
     del cols["v(xdut.fast)"]
     write(tmp_path / "trim_step.dat", cols)
     with pytest.raises(MeasureError):
+        post.trim_step_bench(tmp_path, 27.0)
+
+
+def test_trim_step_missing_or_garbled_steady_run_fails(tmp_path):
+    write_trim_step(tmp_path, 15e-9, 27e-9, 27e-9)
+    dest = tmp_path / "trim_step_dest.dat"
+    dest.unlink()
+    with pytest.raises(MeasureError, match="trim_step_dest.dat"):
+        post.trim_step_bench(tmp_path, 27.0)
+    cols = steady_columns(grid(170e-6, dt=50e-9), (27e-9,) * 4)
+    del cols["i(vm0)"]
+    write(dest, cols)
+    with pytest.raises(MeasureError, match="i\\(vm0\\)"):
+        post.trim_step_bench(tmp_path, 27.0)
+    dest.write_text("time i(vm0)\n0 1e-9\n1e-6 x\n")
+    with pytest.raises(MeasureError):
+        post.trim_step_bench(tmp_path, 27.0)
+
+
+def test_trim_step_steady_run_still_moving_or_kicking_fails(tmp_path):
+    write_trim_step(tmp_path, 15e-9, 27e-9, 27e-9)
+    t = grid(170e-6, dt=50e-9)
+    cols = steady_columns(t, (27e-9,) * 4)
+    cols["i(vm0)"] = 27e-9 * (1 + 0.2 * t / t[-1])
+    write(tmp_path / "trim_step_dest.dat", cols)
+    with pytest.raises(MeasureError, match="not steady"):
+        post.trim_step_bench(tmp_path, 27.0)
+    write(tmp_path / "trim_step_dest.dat", steady_columns(t, (27e-9,) * 4, fast=1.8))
+    with pytest.raises(MeasureError, match="not low"):
         post.trim_step_bench(tmp_path, 27.0)

@@ -391,4 +391,43 @@ the CI time of the mismatch row.
   fast_max_v over the 20 periods before the step, then prints them again over the run after the
   step. The sign-off takes both values under the row (six values a corner in the CI run of
   b733cef, all under 1e-4 V), so the rows trim_step_kick and trim_step_fast judge the windows
-  before and after the step alike. Not changed after that CI run.
+  before and after the step alike. Fix (with the steady run below): the steady-state checks
+  print theirs as before_kick_max_v, dest_kick_max_v and so on, which no row reads; kick_max_v
+  and fast_max_v are the run after the step alone.
+
+## Trim steps while running
+
+- **The trim_step rows could not tell a working step from a dead one.** settle_us is judged
+  against the stepped run's own end, so an output that never followed the code settled at once;
+  and the one-LSB step (15 to 16, 1.94 % at tt) lies inside that 2 % band, so trim_step_lsb read
+  one period, 1 us (CI run of b733cef), and could not fail. Fix: benches/trim_step.sp runs the
+  whole circuit again in the same session, from design values at the destination code for
+  170 us as main (at_dest = 1 by alterparam, then reset); post.py trim_step checks that run's
+  steady state as main does and prints end_vs_dest_pct (the stepped run's last 20 us against
+  it) and settle_fine_us (to a tenth of the step around it; a step under 0.5 % raises). Rows:
+  trim_step_end (within 0.5 %, three cases), trim_step_lsb on settle_fine_us (at most 150 us),
+  trim_step_lsb_size (step_pct at least 0.9 %), the LSB case at every corner. Figures
+  (`signoff sim signoff/ptat_bias.toml trim_step --corner C --at trim_case=N`, core and
+  amplifier extracted):
+
+  | corner, case | end_vs_dest_pct | step_pct | settle_fine_us | settle_us |
+  |---|---|---|---|---|
+  | tt, 1 (15 to 16) | -0.0004 | 1.94 | 43.4 | 1 |
+  | tt, 2 (0 to 31) | -0.0004 | 82.49 | 46.9 | 58.2 |
+  | tt, 3 (31 to 0) | +0.0077 | -45.21 | 46.1 | 72.4 |
+  | ss_cold, 1 | +0.0053 | 2.52 | 21.5 | 5.65 |
+  | ff_hot, 1 | -0.0164 | 1.21 | 57.1 | 1 |
+
+  The second run adds about half to a run's time: 78 to 93 s a run (wall, extraction included,
+  two runs at a time on a shared machine), where the stepped part took about 60 s. That the
+  second run is the same die under mismatch was checked with a scratch configuration (a row of
+  2 samples on end_vs_dest_pct, tt, case 1): Iref before the step 20.79 and 20.84 nA against
+  20.36 nA nominal, end_vs_dest_pct +0.0003 and +0.0005 % (two dies differ by about 4 % rms:
+  mc's sigma/mean of 2.84 % times the root of 2).
+- **The one-LSB step at the major carry moves with the cap corner.** 15 to 16 (every bit
+  switching) moves out0 by 1.94 % at tt, 2.52 % at ss_cold (cap high) and 1.21 % at ff_hot (cap
+  low) (trim_step, case 1, table above), where the tt sweep's steps are 1.91 to 1.98 %. Likely
+  cause, not checked by a run: the group units were sized at tt to balance each group's wiring and switch
+  share (Layout (ptat_core), the trim redrawn), and those shares do not follow the MIM corner.
+  Not changed here (no cell was touched); trim_step_lsb_size (at least 0.9 %) passes at every
+  corner, and trim_err judges the trim's result at each corner.

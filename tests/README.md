@@ -22,6 +22,10 @@ jittered) time grids:
   settling time of its moving average, within one grid step; t_ref subtracted; the last exit from
   the band counts, not the first entry; already settled returns the first grid point; a still
   rising ramp, a value that never enters the band and a negative final value fail.
+- `settling_time_to`: the same exponential approach against a given target and band (a tenth of
+  the step, analytic time within one grid step), up and down; a target off the data's end moves
+  the answer by the analytic amount; a band that the average leaves again at the end, a zero,
+  negative or nan band, and a nan target fail.
 - `overshoot_pct`: exponential overshoot and undershoot after a step, against the analytic mean of
   the first full period after the step, with a pre-step level that would show if any window
   reached before the step; a settled window beyond the data fails.
@@ -35,6 +39,29 @@ jittered) time grids:
   n = 5 and fails at n = 25 (by its definition, n = 5 does not see drifts below 2e-3 per 5
   periods); too-short data fails.
 - `check_low`: a kick outside and inside the window; the interpolated window end counts.
+
+`test_post.py` tests the post step of the whole-circuit benches (`benches/post.py`) on files
+written as the decks write them, one test group a bench (main, line, ptat, settle and startup,
+clock stop, core). The trim_step group writes both of the deck's files, the stepped run
+(`trim_step.dat`, 320 us, the step at 150 us) and the steady run at the destination code
+(`trim_step_dest.dat`, 170 us):
+
+- known answer, full scale up and down and one LSB (1.9 %) up and down, each at tau 10 us and
+  25 us: `end_vs_dest_pct` and `step_pct` against the analytic mean of the approach over the last
+  20 us (signed), `settle_fine_us` against the analytic time of the one-period average to a tenth
+  of the step within one grid step, `settle_us` against its analytic 2 % time (the LSB reads one
+  period: inside the 2 % band from the start, which is why it no longer judges that case);
+- a run that lands 4 % of the step short of the steady run: `settle_fine_us` counts to the band
+  around the steady value, not the run's own end;
+- a run that lands 3 % above or below the steady run: `end_vs_dest_pct` reads +3 or -3 %, beyond
+  trim_step_end's 0.5 %;
+- must fail: a step that never moves (post raises "never enters", and the figures printed before
+  that break trim_step_end and trim_step_lsb_size); no step between the two runs, or one of 0.1 %
+  (raises "no step to settle", no settling time printed); the steady run missing, without out0's
+  column or garbled; the steady run still rising or with fast high; the stepped run without a
+  column;
+- kick and fast after the step are printed once under the rows' names (the steady-state checks
+  print theirs as `before_*` and `dest_*`).
 
 `test_model.py` tests the model (`model/ptat_model.py`), its netlist reader
 (`model/core_netlist.py`) and the command bench's own readings (`model/model_bench.py`):

@@ -98,6 +98,13 @@ M2 see the same drain voltage at every supply. C1 is switched at fclk between vr
 (phi2), so vr sees Req = 1/(fclk C1) and Iref = VR fclk C1 (plus what the switches inject). CA
 holds vr between transfers.
 
+M3 and M4 are two units each (pfet W=2 L=20), drawn along their width as D A B B A D (A = M3,
+B = M4, D = a dummy with every terminal at vdd) in one n-well with an n+ ring: both devices share
+one centroid, so a linear gradient across the stack cancels in their ratio. M4's threshold enters
+Iref twice, through the M3/M4 ratio into VR (divided by ln 8) and as the gate voltage that M5
+copies, so it was the core's largest mismatch term with one unit each; every copy of the unit
+(M5: two units; the start-up's copy stack and its reference) is a whole count of it.
+
 ### Runs
 
 blk_core measured VR/(UT ln 8) = 1.180 (tt), 1.189 (ss_cold), 1.170 (ff_hot); C1 is sized from
@@ -224,11 +231,13 @@ device's size stand beside it in the cell.
 
 - Kick detector, node k: pulled up by a·I1 (an NMOS copy of vn, I1/7, through a PMOS mirror) plus
   a small default, a part of Iw (two stacked diode-connected long pfets), pulled down by b·I3 (a
-  PMOS copy of vgp, I3/4, doubled through an NMOS mirror). With b ≈ 3.5a, k is low whenever the
+  PMOS copy of vgp, a stack of four of the mirror's units in series, about I3/8 since M3 is two
+  units, read four times through an NMOS mirror). With b ≈ 3.5a, k is low whenever the
   mirror carries the diode's current (I3 = I1, the operating point, at any current above the tiny
   default). At zero current the default wins and Ck lifts k with the supply: the kick stack (16
   long pfets in series) feeds a limited current into vn, and a pull-down set by a second stack
-  drains vgp. Since I1 = I3 + kick, the kick holds until b·I3 > a·(I3 + kick), i.e. until the
+  drains vgp; it is steered off where M4 (two units) would carry a quarter of that stack's
+  current, against a reference of eight units of M4's geometry (four for each of M4's units). Since I1 = I3 + kick, the kick holds until b·I3 > a·(I3 + kick), i.e. until the
   mirror itself carries about 40 % of the kick current; then a·I1 falls by the kick's share and k
   drops cleanly.
 - Release of fast from the loop itself (not from an absolute current): five long nfet units with
@@ -260,12 +269,12 @@ estimated wire loads: they no longer hold for the cell as it is; doc/blocks.md (
 
 ```
 What it does
-  vgp, the gate of the core's PMOS mirror (M3/M4: one pfet_01v8 W=2 L=20 each, 20 nA, VSG about
+  vgp, the gate of the core's PMOS mirror (M3/M4: then one pfet_01v8 W=2 L=20 each, now two; 20 nA, VSG about
   1.0 V), carries a 1 MHz ripple of a few mV from the switched C1. Rf (a series stack of
   long-channel nfets, gates at vdd) and Cf (MIM, vgpf to vdd) low-pass it into vgpf. Rf's VGS is
   vdd - vgp = VSG of the mirror, so Rf tracks the mirror at every supply and corner. While fast is
   high an nfet bypasses Rf, so the loop powers up without waiting for tau_f.
-  M5, a copy of the core's mirror unit on vgpf, feeds the diode M6; M6 and the four output
+  M5, a copy of the core's mirror unit on vgpf (now two units, as M4), feeds the diode M6; M6 and the four output
   devices run at the same VDS, set by cascodes whose gate vcn comes from a small bias branch, so
   out0..out3 each sink 20 nA from 0.4 V up to vdd.
 

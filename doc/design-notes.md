@@ -431,3 +431,48 @@ the CI time of the mismatch row.
   share (Layout (ptat_core), the trim redrawn), and those shares do not follow the MIM corner.
   Not changed here (no cell was touched); trim_step_lsb_size (at least 0.9 %) passes at every
   corner, and trim_err judges the trim's result at each corner.
+
+## Drawn core, second pass: the PMOS mirror in common centroid
+
+Runs: `signoff sim signoff/ptat_bias.toml BENCH --corner CORNER` on the circuit with ptat_core and
+ptat_amp drawn and extracted, the C1 trim as drawn before its one-unit redraw, unless named
+otherwise. Baseline: CI's run of commit b733cef (README then).
+
+- **One unit a device was neither a common centroid nor small enough for the stretch row.** The
+  mirror was drawn dummy / M3 / M4 / dummy, so a gradient across the pair entered Iref whole, and
+  M4's threshold (0.93 mV sigma for W=2 L=20) entered twice, through the M3/M4 ratio and as the
+  gate voltage that M5 copies: the largest term of the core's share of sigma(Iref) (Mismatch,
+  above). Attempt 1 at the core (the fourth at the stretch row, after three on ptat_output alone):
+  M3 and M4 two units each, drawn D A B B A D in one n-well (layout/ptat_core.tcl; DRC and LVS
+  clean at the first try, `signoff run signoff/ptat_core.toml`), M5 two units, the start-up's
+  copies kept as whole counts of the unit. **mc (50 samples, tt): sigma/mean 0.02636** against
+  0.0284 (stretch 0.02666: met, by 1.1 %); Iref 18.95 to 21.14 nA, 9.5 minutes on 2 cores.
+  What else moved, new against b733cef: settle at 1.62 V 121.25 / 125.0 / 121.45 us (tt /
+  ss_cold / ff_hot) against 111.0 / 111.2 / 108.8, out0's power-up peak 120.4 / 84.6 / 131.0 nA;
+  ripple 1.78 / 2.19 / 1.76 % against 0.28 / 0.42 / 0.23 (main); iq 192.7 nA at tt against
+  197.5; iref_tt 19.99 nA; overshoot 5.18 / 5.83 / 4.62 % against 5.34 / 6.04 / 4.83 (step);
+  line 1.47 %/V at ss_cold against 1.21 (line). Every locked row run holds; the ripple's stretch
+  (2 %) is missed at ss_cold (below). Kept.
+- **The gate load grew, and the start-up's copies with it (design review R25).** Two units a
+  device double M3/M4's gate area on vgp and M5's on vgpf. To keep that load down, the start-up's
+  copy of vgp stays one stack of four units in series (now about I3/8) and its nfet mirror reads
+  it four times instead of twice (b unchanged); only the steering reference, which sits on its
+  own node vref, grows to eight units (four for each of M4's units), so that vgp still stops
+  where M4 carries a quarter of the pull-down stack's current. blk_startup now powers the
+  start-up up against a stand-in mirror (two units of M4 as the diode, M3's two units into an M1
+  diode, M5's units and Cf on vgp): from the supply ramp's start to the kick's release, when the
+  mirror carries its share, 44.0 / 71.2 / 32.5 us (tt / ss_cold / ff_hot) against 36.3 / 60.6 /
+  27.0 us with one unit each and the earlier cell (the same deck run by hand on a copy with the
+  second units taken out and the cell of commit 0c2f2cf); mirror current at release 39.3 / 20.3 /
+  60.4 nA. The settle figures above carry that delay (about 10 us).
+- **The instantaneous ripple rose with M5's area.** main at tt gave 1.78 % against 0.28 %.
+  Folded over a period, it is a burst of about 0.3 ns at each internal edge of the clock
+  generator, when the supply behind the bench's 10 Ohm dips by 0.6 mV: vgp and vgpf follow vdd,
+  vgn, vcn and x0 move by 1 to 3 uV, and out0's current jumps by up to 0.2 nA (C dv/dt of a
+  sub-uV move), alternating step to step. Runs by hand on copies of main's deck at tt: M5 as one
+  unit (10 nA out) 0.73 %, M5 as one W=4 device 3.02 %, the new circuit at `method=gear` 0.71 %,
+  with vntol 1e-8 1.95 %. Cause: the supply glitch couples through M5's drain and overlap
+  capacitance (doubled) into vgn and the cascode nodes, and the trapezoidal method's alternation
+  multiplies the burst about 2.5 times. Not fixed: the locked 5 % holds at every corner (2.19 %
+  worst, ss_cold); the stretch 2 % is missed at ss_cold and listed in signoff/pending. Untried
+  levers: a small MIM from vcn and vgn to vss (slower power-up), a pfet cascode on M5.

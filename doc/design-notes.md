@@ -474,5 +474,8 @@ otherwise. Baseline: CI's run of commit b733cef (README then).
   with vntol 1e-8 1.95 %. Cause: the supply glitch couples through M5's drain and overlap
   capacitance (doubled) into vgn and the cascode nodes, and the trapezoidal method's alternation
   multiplies the burst about 2.5 times. Not fixed: the locked 5 % holds at every corner (2.19 %
-  worst, ss_cold); the stretch 2 % is missed at ss_cold and listed in signoff/pending. Untried
-  levers: a small MIM from vcn and vgn to vss (slower power-up), a pfet cascode on M5.
+  worst, ss_cold); the stretch 2 % is missed at ss_cold and listed in signoff/pending. Tried by
+  hand on the same copy of main's deck at tt: a 7 x 7 um MIM (about 0.1 pF) from vcn to vss gave
+  3.49 %, a 22 x 22 um MIM (about 1 pF) from vgn to vss 0.89 %; the latter was not kept, since
+  vgn is charged by M5's 20 nA alone (about 23 us more at power-up). Not tried: a pfet cascode on
+  M5.

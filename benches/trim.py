@@ -1,7 +1,8 @@
 """Trim of C1: the search (command bench `trim`) and the sweep of every code (`trim_sweep`).
 
     python3 benches/trim.py search     one run at the nominal code, the code by calculation, one
-                                       confirming run; prints the trimmed error
+                                       confirming run; prints the trimmed error and the steps and
+                                       range of C1 from the block run c1_codes
     python3 benches/trim.py sweep      all 32 codes: Iref, each step, monotonicity and range
     python3 benches/trim.py table LOG OUT   the sweep's printed figures (LOG) as a table per code
 
@@ -51,6 +52,23 @@ def code_for(wanted, measured, c1, nominal=NOMINAL):
         raise ValueError("C1 must be given, positive, for every code 0..31")
     k = measured / c1[nominal]
     return min(CODES, key=lambda code: abs(iref_model(c1[code], k) - wanted))
+
+
+def c1_steps(c1, nominal=NOMINAL):
+    """The steps of C1 over the codes, as % of C1 at `nominal`: {step_max_pct, step_min_pct,
+    range_low_pct, range_high_pct}. c1 is {code: C1} for every code 0..31, each positive; the
+    largest and smallest of C1(code+1) - C1(code) over the 31 steps, and C1 at codes 0 and 31
+    against `nominal`. A negative step_min_pct is a code that lowers C1 (not monotonic)."""
+    if sorted(c1) != list(CODES):
+        raise ValueError(f"C1 must be given for every code 0..31, not {sorted(c1)}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+               for value in c1.values()):
+        raise ValueError("C1 must be finite and positive at every code")
+    ref = c1[nominal]
+    steps = [100.0 * (c1[code + 1] - c1[code]) / ref for code in CODES if code + 1 in c1]
+    return {"step_max_pct": max(steps), "step_min_pct": min(steps),
+            "range_low_pct": 100.0 * (c1[0] / ref - 1.0),
+            "range_high_pct": 100.0 * (c1[CODES[-1]] / ref - 1.0)}
 
 
 def c1_deck(header, netlist, vr):
@@ -125,6 +143,8 @@ def search():
     code = code_for(wanted, first, c1)
     say("c1_nominal_fF", 1e15 * c1[NOMINAL])
     say("lsb_pct", 100.0 * (c1[NOMINAL + 1] - c1[NOMINAL]) / c1[NOMINAL])
+    for name, value in c1_steps(c1).items():
+        say(f"c1_{name}", value)
     say("target_nA", 1e9 * wanted)
     say("iref_nominal_nA", 1e9 * first)
     say("untrimmed_err_pct", 100.0 * (first / wanted - 1.0))
@@ -200,7 +220,7 @@ def main(argv):
         raise SystemExit("usage: trim.py {search|sweep} | trim.py table LOG OUT")
     try:
         modes[argv[1]]()
-    except whole.RunError as error:
+    except (whole.RunError, ValueError) as error:
         print(f"trim.py {argv[1]}: {error}", file=sys.stderr)
         raise SystemExit(1)
 

@@ -26,61 +26,61 @@ XM2h vd2 vn vr  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29}
 *     is a low-impedance node (1/gm ~ 3 MOhm), which keeps the loop to one slow node per branch.
 XM3  vn  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XM4  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* --- C1 base: four MIM units 4.98 x 4.98 um (~53 fF each at tt), bottom plate at vss. With the
-*     trim groups at code 14 (01110), the switches' share and the drawn wiring (c1t alone ~19 fF),
-*     C1 is ~329 fF in the extracted core, so that VR fclk C1 = 20 nA at tt, 27 C.
-XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98
-XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98
-XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98
-XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98
-* --- Trim of C1: group k (top plate c1gk) is 2^k MIM units. An LSB is ~6.26 fF, ~1.90 % of C1:
-*     a unit, its share of its group's drawn wiring (extracted: 1.8, 1.4, 1.0, 1.65 and 0.86 fF a
-*     unit for groups 0 to 4; group 3's halves join along the array) and of its switches (~0.7 fF
-*     in the drawn core). So the units are sized group by group, w x l: 1.18 x 1.20 um (3.7 fF)
-*     in group 0, 1.26 x 1.26 (4.1 fF), 1.31 x 1.32 (4.5 fF), 1.21 x 1.21 (3.8 fF) and
-*     1.36 x 1.35 (4.7 fF) in group 4 (capm.1 allows 1 um, the generator is given wmin/lmin).
-*     31 LSBs span ~59 % of C1; code 14 leaves ~-27 % below and ~+32 % above (cap corners
-*     +-16 % plus 3 sigma). A group joins c1t through a series nfet gated by trimk
+* --- C1 base: four MIM units 5.01 x 5.01 um (~53 fF each at tt), bottom plate at vss. With the
+*     trim groups at code 14 (01110), the switches' share and the drawn wiring (c1t alone ~20 fF),
+*     C1 is ~330 fF in the extracted core, so that VR fclk C1 = 20 nA at tt, 27 C.
+XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XC1d c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+* --- Trim of C1: group k (top plate c1gk) is 2^k MIM units of one size, 1.16 x 1.16 um (3.4 fF at
+*     tt), as are the dummies around them, so that every group scales alike at every cap corner.
+*     An LSB is ~6.04 fF, ~1.85 % of C1 at tt: the unit, its share of the drawn wiring (~1.52 fF
+*     a unit in every group, the groups' wiring evened in the layout) and of its switches
+*     (~1.09 fF). The small unit keeps the fixed part of an LSB near that of C1 as a whole, so the
+*     step moves little with the cap corner (1.80 to 1.91 % over tt, ss_cold, ff_hot); 31 LSBs
+*     span ~57 % of C1, code 14 leaving ~-26 % below and ~+31 % above (cap corners +-16 % plus
+*     3 sigma). A group joins c1t through a series nfet gated by trimk
 *     (static: no charge per period); when off, its top plate is held at vss by a pull-down gated
 *     by trimkb, so that it stores no charge to dump into vr when the code changes. An on group
 *     also carries its series switch's channel and junction and its pull-down's junction and
-*     overlap (~1.2 fF per 0.42 um of W with these junction areas), so both are binary
+*     overlap (~1.1 fF per 0.42 um of W with these junction areas), so both are binary
 *     (W = 0.42 x 2^k): every LSB then carries the same share and the steps stay even (one L=0.5
 *     switch a group put 2.9 fF on each group and made code 16 lower than code 15; a minimum
 *     pull-down a group made the 15-to-16 step 0.66 of the others). Series L=0.15 keeps the
 *     channel small; pull-down L=0.5 keeps its leak low while its group is on (Vds <= VR). In the
 *     drawing, groups 1 to 4 have each switch as two parallel halves, which LVS merges.
-XC1t0  c1g0 vss sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.20
-XC1t1a c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-XC1t1b c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-XC1t2a c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.32
-XC1t2b c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.32
-XC1t2c c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.32
-XC1t2d c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.32
-XC1t3a c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3b c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3c c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3d c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3e c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3f c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3g c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t3h c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.21 l=1.21
-XC1t4a c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4b c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4c c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4d c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4e c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4f c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4g c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4h c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4i c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4j c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4k c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4l c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4m c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4n c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4o c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
-XC1t4p c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.35
+XC1t0  c1g0 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t1a c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t1b c1g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t2a c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t2b c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t2c c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t2d c1g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3a c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3b c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3c c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3d c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3e c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3f c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3g c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t3h c1g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4a c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4b c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4c c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4d c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4e c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4f c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4g c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4h c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4i c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4j c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4k c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4l c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4m c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4n c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4o c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+XC1t4p c1g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 * series switches (c1t to c1gk, gate trimk, W binary) and pull-downs (c1gk to vss, gate trimkb)
 XST0 c1t  trim0  c1g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XST1 c1t  trim1  c1g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}

@@ -175,7 +175,7 @@ cut via1 $xvn [expr {$AY + 3 * $py + 4.275}]
 # MIM layer as coupling to the bottom plate. cg widens the channel beyond the units' 1.2 um spacing.
 # The array's left edge stays at x = BL (clear of the trim bank) and its bottom at y = 35.89
 # whatever CW is.
-set CW 4.98 ;  set cg 3.0 ;  set BL 58.6
+set CW 5.01 ;  set cg 3.0 ;  set BL 58.6
 set hw [expr {($CW + 1.86) / 2.0}] ;  set hc [expr {$CW / 2.0}]
 set pxc [expr {$CW + 3.06}] ;  set pyc [expr {$CW + 1.6}]
 set CX [expr {$BL + $hw}] ;  set CY [expr {35.89 + $hc + 0.2}]
@@ -207,22 +207,26 @@ foreach r {1 2} {
 rect m4 [expr {$xc1 - 0.2}] 33.8 [expr {$xc1 + 0.2}] [expr {$CY + 2 * $pyc + 0.5}]
 
 # =================================================================================================
-# C1 trim (cells/ptat_core.spice): 31 cap_mim_m3_1 units in five binary groups c1g0..c1g4 on a 4 x 8
-# core (one spare unit) inside a ring of dummy units, 6 x 10 in all. The array is drawn in its own
-# frame (u along it, v across it) and turned a quarter clockwise into the cell: x = TX + v,
-# y = TY - u. Columns pair up as in C1's base: a mirrored column and a plain one face a channel
-# with no bottom plate under it, where the top plates join on metal-4 tracks; back-to-back columns
-# share their bottom-plate contacts (metal-4 strips at vss, which also part the channels). Each
-# unit keeps its far (bottom-contact) edge where the 1.5 um units had it whatever its side.
-# Placement (column 1..8, row 1..4): one group a channel, except the middle one.
-#   row 4:  3 4 4 1 0 4 4 3
-#   row 3:  3 4 4 1 D 4 4 3
-#   row 2:  3 4 4 2 2 4 4 3
-#   row 1:  3 4 4 2 2 4 4 3
-# Groups 3 (columns 1 and 8) and 4 (columns 2, 3, 6, 7) are centred on the array along it; group 2
-# holds rows 1 and 2 of the middle columns, group 1 the two units of column 4 nearest the bank,
-# group 0 the unit of column 5 nearest it (D: the spare, a dummy). No track of one group runs beside
-# a track of another: the middle channel's three tracks (1, 2, 0) are parted by vss shields.
+# C1 trim (cells/ptat_core.spice): 31 cap_mim_m3_1 units of one size in five binary groups c1g0..c1g4
+# on a 4 x 8 core (one spare unit) inside a ring of dummy units of the same size, 6 x 10 in all. The
+# array is drawn in its own frame (u along it, v across it) and turned a quarter clockwise into the
+# cell: x = TX + v, y = TY - u. Back-to-back columns share their bottom-plate contacts (metal-4
+# strips at vss); the columns between face each other across four channels K1..K4 with no bottom
+# plate under them, where the top plates join on metal-4 tracks. Placement (column 1..8, row 1..4,
+# row 4 next to the bank; D the spare, a dummy):
+#   row 4:  0 1 | 4 4 | 4 4 | 3 3
+#   row 3:  2 1 | 4 4 | 4 4 | 3 3
+#   row 2:  2 2 | 4 4 | 4 4 | 3 3
+#   row 1:  2 D | 4 4 | 4 4 | 3 3
+#          K1    K2    K3    K4
+# Every unit has the same jumper from its top contact to the line on its side of the channel, and
+# every channel the same five lines: track a, vss shield, middle line, vss shield, track b. In K2 to
+# K4 all three tracks are the group's and join where the channel leaves the array. In K1 group 0
+# (row 4) and group 1 (rows 3, 4) run on tracks a and b straight to the bank; group 2's units in
+# rows 1 to 3 jog onto the middle line, and the shields start beyond the jogs, each tied by a finger
+# between two rows to its column's bottom-contact strip. The lines' starts (VS, VM) and metal-4
+# stubs from a track into the row gaps of its own column over the bottom plate (STUB) set each
+# group's wiring so that every group weighs 2^k units with its wiring and switches (doc/cells.md).
 set TX 31.5 ;  set TY 67.6
 proc tr {layer u0 v0 u1 v1} {
     global TX TY
@@ -258,60 +262,127 @@ proc tunit {inst uf cv flip w l} {
     if {$dy >= 0} {move n ${dy}i} else {move s [expr {-$dy}]i}
     select clear
 }
-# unit of each group (as in cells/ptat_core.spice): w along u (its far end fixed), l along v
-# (centred), both on a 10 nm grid (Magic extracts MIM sides to 10 nm), l at most 1.38 so that
-# back-to-back units' bottom contacts have the same three via3 cuts; and the dummies
-array set UW {0 1.18 1 1.26 2 1.31 3 1.21 4 1.36}
-array set UL {0 1.20 1 1.26 2 1.32 3 1.21 4 1.35}
-set DW 1.30 ;  set DL 1.30
-set tp 2.34
-set uc {0 3.4 7.7 11.1 15.4 21.395 25.695 29.095 33.395 36.795}
-set TG {
-    {3 3 3 3} {4 4 4 4} {4 4 4 4} {2 2 1 1} {2 2 D 0} {4 4 4 4} {4 4 4 4} {3 3 3 3}
+# UA: the side of every unit, trim and dummy (w = l, 10 nm grid: Magic extracts MIM sides to 10 nm;
+# at most 1.38 um, where the generator's bottom contact changes from three via3 cuts to four). 1.16
+# um makes an LSB (unit, wiring, switches) 1.85 % of C1 at tt; cells/ptat_core.spice.
+# A unit's box is UA + 1.86 along u: bottom contact at its far end, top contact 0.395 to 0.725 um
+# from its near end. tp: row pitch; LW, LS: width and spacing of the channel's lines.
+set UA 1.16
+set tp 2.34 ;  set LW 0.3 ;  set LS 0.34
+# strips (u): SB(p) is the shared bottom contact of columns 2p and 2p+1; channel Kk lies between
+# SB(k-1) and SB(k); the array's top edge stays at u = -1.55 (y = 69.15)
+set PP [expr {2 * $UA + 2.41 + 6 * $LS + 5 * $LW}]
+for {set p 0} {$p < 5} {incr p} { set SB($p) [expr {$UA + 0.05 + $p * $PP}] }
+# the five lines of each channel (u of their centres)
+foreach k {1 2 3 4} {
+    set e [expr {$SB([expr {$k - 1}]) + $UA + 1.205}]
+    set i 0
+    foreach n {Ta S1 M S2 Tb} {
+        set LU($k,$n) [expr {$e + $LS + $LW / 2.0 + $i * ($LS + $LW)}]
+        incr i
+    }
 }
-# tracks (u): one a channel for groups 3 and 4 (A and E beside the dummy columns, B and D in the
-# middle of theirs), three in the middle channel with the shields S1 and S2 between them
-array set TU {A 0.945 B 9.4 G1 16.345 S1 17.37 G2 18.3975 S2 19.42 G0 20.45 D 27.395 E 35.85}
-proc chan {c g} {
-    if {$c == 1} {return A}
-    if {$c == 2 || $c == 3} {return B}
-    if {$c == 6 || $c == 7} {return D}
-    if {$c == 8} {return E}
-    return G$g
+proc rv {r} { global tp ;  return [expr {$r * $tp}] }
+proc ly {k n} { global TY LU ;  return [expr {$TY - $LU($k,$n)}] }
+# groups by channel and side (a: the mirrored column above the channel, b: the plain one), rows 1..4
+array set SLOT {
+    1,a {2 2 2 0}  1,b {D 2 1 1}
+    2,a {4 4 4 4}  2,b {4 4 4 4}
+    3,a {4 4 4 4}  3,b {4 4 4 4}
+    4,a {3 3 3 3}  4,b {3 3 3 3}
 }
-# lowest row (v) served by each track
-array set VLO {}
 for {set c 0} {$c < 10} {incr c} {
-    set u [lindex $uc $c] ;  set flip [expr {$c % 2 == 0}]
+    set p [expr {$c / 2}] ;  set s $SB($p) ;  set flip [expr {$c % 2}]
+    if {$flip} {set k [expr {$p + 1}] ;  set side a} else {set k $p ;  set side b}
     for {set r 0} {$r < 6} {incr r} {
-        set v [expr {$r * $tp}]
+        set v [rv $r]
         set grp D
-        if {$c >= 1 && $c <= 8 && $r >= 1 && $r <= 4} {set grp [lindex $TG [expr {$c - 1}] [expr {$r - 1}]]}
-        if {$grp eq "D"} {set a $DW ;  set l $DL} else {set a $UW($grp) ;  set l $UL($grp)}
-        tunit xt${c}${r} [expr {$flip ? $u - 2.41 : $u + 2.41}] $v $flip $a $l
+        if {$k >= 1 && $k <= 4 && $r >= 1 && $r <= 4} {set grp [lindex $SLOT($k,$side) [expr {$r - 1}]]}
+        tunit xt${c}${r} [expr {$flip ? $s - 0.26 : $s + 0.26}] $v $flip $UA $UA
         if {$grp eq "D"} {
             # dummy: top plate to its own bottom-plate contact
-            if {$flip} {tr m4 [expr {$u - 2.39}] [expr {$v - 0.15}] [expr {$u - 0.945 + $a}] [expr {$v + 0.15}]} \
-            else       {tr m4 [expr {$u + 0.945 - $a}] [expr {$v - 0.15}] [expr {$u + 2.39}] [expr {$v + 0.15}]}
+            if {$flip} {tr m4 [expr {$s - 0.24}] [expr {$v - 0.15}] [expr {$s + $UA + 1.205}] [expr {$v + 0.15}]} \
+            else       {tr m4 [expr {$s - $UA - 1.205}] [expr {$v - 0.15}] [expr {$s + 0.24}] [expr {$v + 0.15}]}
+        } elseif {$flip} {
+            # jumper from the top contact to the track on its side
+            tr m4 [expr {$s + $UA + 0.875}] [expr {$v - 0.15}] [expr {$LU($k,Ta) + 0.15}] [expr {$v + 0.15}]
         } else {
-            # jumper from the top contact to the group's track in the channel
-            set k [chan $c $grp] ;  set ut $TU($k)
-            if {![info exists VLO($k)] || $v < $VLO($k)} {set VLO($k) $v}
-            if {$flip} {tr m4 [expr {$u - 1.275 + $a}] [expr {$v - 0.15}] [expr {$ut + 0.15}] [expr {$v + 0.15}]} \
-            else       {tr m4 [expr {$ut - 0.15}] [expr {$v - 0.15}] [expr {$u + 1.275 - $a}] [expr {$v + 0.15}]}
+            tr m4 [expr {$LU($k,Tb) - 0.15}] [expr {$v - 0.15}] [expr {$s - $UA - 0.875}] [expr {$v + 0.15}]
         }
     }
-    # bottom plates: each column's metal 3 through the row gaps; bottom-contact strips on metal 4
-    # down to the vss bar at the far side
-    if {$flip} {
-        tr m3 [expr {$u - 2.41}] -0.95 [expr {$u + 0.95}] 12.65
-        tr m4 [expr {$u - 2.39}] -1.45 [expr {$u - 1.91}] 12.59
-    } else {
-        tr m3 [expr {$u - 0.95}] -0.95 [expr {$u + 2.41}] 12.65
-        tr m4 [expr {$u + 1.91}] -1.45 [expr {$u + 2.39}] 12.59
+    # bottom plates: each column's metal 3 through the row gaps
+    if {$flip} {tr m3 [expr {$s - 0.26}] -0.95 [expr {$s + $UA + 1.6}] 12.65} \
+    else       {tr m3 [expr {$s - $UA - 1.6}] -0.95 [expr {$s + 0.26}] 12.65}
+}
+# bottom-contact strips (vss) and the vss bar at the far side that joins them and the shields
+for {set p 0} {$p < 5} {incr p} { tr m4 [expr {$SB($p) - 0.24}] -1.45 [expr {$SB($p) + 0.24}] 12.59 }
+tr m4 [expr {$SB(0) - 0.24}] -1.45 [expr {$SB(4) + 0.24}] -1.15
+# the lines. VS: start of track a / b, VM: start of the middle line (v); XJ: where K2..K4 join
+# their three tracks; XB: the array's edge, where K1's lines go on into the bank
+set v1 [rv 1] ;  set v2 [rv 2] ;  set v3 [rv 3] ;  set v4 [rv 4]
+set XJ 12.2 ;  set XB 12.6
+set vja [expr {$v3 + 0.64}] ;  set vjb [expr {$v2 + 0.64}]
+# The balance (doc/cells.md): group 0's one unit, its track from row 4 and its pair at the array's
+# edge carry 1.52 fF of wiring (less twice its coupling to c1t, which counts while it is off), the
+# least one unit can have; every other group is brought to 2^k times that with its own lines:
+# groups 3 and 4 by their tracks' start (VS, 1.02: the first stub's gap), their middle line (VM,
+# 0.224 fF/um) and full stubs in every row gap; group 2 by its middle line and K1's shields run on
+# between its lines (SF1, SF2) and its segment on track b (TS2); group 1 by one stub. Tuned on the
+# extraction and set so that the block run c1_codes at tt fits every group within 0.1 % of 2^k times
+# group 0's weight.
+array set VS [list 1,a [expr {$v1 - 0.15}] 1,b [expr {$v3 - 0.15}] 2,a 1.02 2,b 1.02 3,a 1.02 \
+    3,b 1.02 4,a 1.02 4,b 1.02]
+array set VM [list 1 -0.81 2 1.04 3 1.04 4 0.93]
+# K1's shields also run from the vss bar to short of the jogs (between lines of group 2): SF1, SF2
+# are their ends (v)
+set SF1 [expr {$vja - 0.49}] ;  set SF2 [expr {$vjb - 0.49}]
+# TS2: start of group 2's segment on K1's track b
+set TS2 4.08
+# stubs: {gap length ...} for each channel side; gap g lies between rows g and g+1, length (um)
+# from the track's outer edge into the column over its bottom plate (at most UA + 1.265, short of
+# the strip), ~0.1 fF a um
+set LF [expr {$UA + 1.265}]
+array set STUB [list 1,a {} 1,b [list 3 2.1] \
+    2,a [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF] 2,b [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF] \
+    3,a [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF] 3,b [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF] \
+    4,a [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF] 4,b [list 0 $LF 1 $LF 2 $LF 3 $LF 4 $LF]]
+proc line {k n v0 v1} {
+    global LU
+    tr m4 [expr {$LU($k,$n) - 0.15}] $v0 [expr {$LU($k,$n) + 0.15}] $v1
+}
+foreach k {2 3 4} {
+    line $k Ta $VS($k,a) [expr {$XJ + 0.3}]
+    line $k Tb $VS($k,b) [expr {$XJ + 0.3}]
+    line $k M $VM($k) [expr {$XJ + 0.3}]
+    tr m4 [expr {$LU($k,Ta) - 0.15}] $XJ [expr {$LU($k,Tb) + 0.15}] [expr {$XJ + 0.3}]
+    line $k S1 -1.45 [expr {$XJ - $LS}]
+    line $k S2 -1.45 [expr {$XJ - $LS}]
+}
+# K1: group 0 on track a from row 4, group 1 on track b from row 3; group 2's segments on track a
+# (rows 1 to 3) and track b (row 2) jog onto the middle line; S1 and S2 begin beyond the jogs
+line 1 Ta [expr {$v4 - 0.15}] $XB
+line 1 Tb $VS(1,b) $XB
+line 1 Ta $VS(1,a) [expr {$vja + 0.15}]
+line 1 Tb $TS2 [expr {$vjb + 0.15}]
+tr m4 [expr {$LU(1,Ta) - 0.15}] [expr {$vja - 0.15}] [expr {$LU(1,M) + 0.15}] [expr {$vja + 0.15}]
+tr m4 [expr {$LU(1,M) - 0.15}] [expr {$vjb - 0.15}] [expr {$LU(1,Tb) + 0.15}] [expr {$vjb + 0.15}]
+line 1 M $VM(1) $XB
+line 1 S1 [expr {$vja + 0.49}] $XB
+line 1 S2 [expr {$vjb + 0.49}] $XB
+if {$SF1 > -0.5} { line 1 S1 -1.45 $SF1 }
+if {$SF2 > -0.5} { line 1 S2 -1.45 $SF2 }
+tr m4 [expr {$SB(0) - 0.24}] [expr {$vja + 0.49}] [expr {$LU(1,S1) + 0.15}] [expr {$vja + 0.79}]
+tr m4 [expr {$LU(1,S2) - 0.15}] [expr {$vjb + 0.49}] [expr {$SB(1) + 0.24}] [expr {$vjb + 0.79}]
+foreach k {1 2 3 4} {
+    foreach {g l} $STUB($k,a) {
+        set vg [expr {($g + 0.5) * $tp}] ;  set u1 [expr {$LU($k,Ta) + 0.15}]
+        tr m4 [expr {$u1 - $l}] [expr {$vg - 0.15}] $u1 [expr {$vg + 0.15}]
+    }
+    foreach {g l} $STUB($k,b) {
+        set vg [expr {($g + 0.5) * $tp}] ;  set u0 [expr {$LU($k,Tb) - 0.15}]
+        tr m4 $u0 [expr {$vg - 0.15}] [expr {$u0 + $l}] [expr {$vg + 0.15}]
     }
 }
-tr m4 -2.39 -1.45 39.185 -1.15
 # vss: the bar to the p+ ring of M1/M2 (metal 3 kept 1.34 um from the MIM layer)
 tr m4 29.8 -2.5 30.2 -1.15
 tv3 30.0 -2.3
@@ -321,46 +392,20 @@ tr m3 29.64 -2.5 30.36 -2.1
 rect m1 [expr {$TX - 2.5}] [expr {$TY - 30.2}] [expr {$nx1 + 0.115}] [expr {$TY - 29.8}]
 
 # =================================================================================================
-# The trim bank, right of the array (cell coordinates). Each group's tracks leave the array on
-# metal 4 and never cross or run beside another group's: groups 3 and 4 join on two lanes along
-# the array (G4 inside, G3 outside, a vss shield between), which enclose the zones of the switches:
-# zone M (groups 0 to 2, fed from the middle channel), zone U (group 4, above its upper track) and
-# zone L (group 3, above its lower track), with vss shields where a zone meets another group's
-# track. c1t runs on a metal-3 trunk from the zones down to S1/S2; the inverters stand in a strip
-# right of the lanes, each at its group's height. Only static nets (trimk, trimkb, vdd, vss) and
-# c1t cross the lanes.
+# The trim bank, right of the array (cell coordinates): one zone of switches in a p+ ring at each
+# channel's exit (zone K1: groups 0, 1, 2; zone K23: group 4, fed by a lane that joins K2 and K3;
+# zone K4: group 3), the c1t trunk (metal 3) right of the zones under a vss spine (metal 4) that
+# shields it, and the inverters in a strip right of the spine, each at its group's height. No group
+# wire comes near another group's or c1t; only static nets (trimk on metal 1, trimkb on metal 2) and
+# c1t pass under the spine.
 # Switches: group 0 is one pull-down and one series nfet sharing c1g0's diffusion; groups 1 to 4
 # are a double pair vss | PD | c1gk | ST | c1t | ST | c1gk | PD | vss of two halves W = 0.42 x 2^(k-1)
 # each (LVS merges the parallel halves into the schematic's W = 0.42 x 2^k).
-set xL4 49.85 ;  set xSm 50.65 ;  set xL3 51.45 ;  set xT 49.2 ;  set xSp 47.6
+set xL4 44.6 ;  set xcz 46.2 ;  set xgd [expr {$xcz + 0.44}]
+set xzl [expr {$xcz - 1.9}] ;  set xzr [expr {$xcz + 1.9}]
+set xT 48.9 ;  set xS0 48.5 ;  set xS1 49.3
 set xn 53.4 ;  set xp 56.4
-set yA [expr {$TY - $TU(A)}] ;  set yB [expr {$TY - $TU(B)}]
-set yD [expr {$TY - $TU(D)}] ;  set yE [expr {$TY - $TU(E)}]
-set yTS 65.75 ;  set yBS 39.605
-# the tracks, from their lowest unit to their lane, their zone or the spine
-array set XEND [list A [expr {$xL3 + 0.15}] E [expr {$xL3 + 0.15}] B [expr {$xL4 + 0.15}] \
-    D [expr {$xL4 + 0.15}] G1 46.79 G2 46.84 G0 46.84]
-foreach k {A B G1 G2 G0 D E} {
-    set ut $TU($k)
-    tr m4 [expr {$ut - 0.15}] [expr {$VLO($k) - 0.15}] [expr {$ut + 0.15}] [expr {$XEND($k) - $TX}]
-}
-foreach {k v0} {S1 6.3 S2 8.6} {
-    tr m4 [expr {$TU($k) - 0.15}] $v0 [expr {$TU($k) + 0.15}] [expr {$xSp + 0.15 - $TX}]
-}
-# lanes and shields
-rect m4 [expr {$xL4 - 0.15}] [expr {$yD - 0.15}] [expr {$xL4 + 0.15}] [expr {$yB + 0.15}]
-rect m4 [expr {$xL3 - 0.15}] [expr {$yE - 0.15}] [expr {$xL3 + 0.15}] [expr {$yA + 0.15}]
-rect m4 [expr {$xSm - 0.15}] [expr {$yBS - 0.15}] [expr {$xSm + 0.15}] [expr {$yTS + 0.15}]
-rect m4 44.4 [expr {$yTS - 0.15}] [expr {$xSm + 0.15}] [expr {$yTS + 0.15}]
-rect m4 44.4 [expr {$yBS - 0.15}] [expr {$xSm + 0.15}] [expr {$yBS + 0.15}]
-# vss: the bottom-contact strips between columns 1|2, 3|4, 5|6 and 7|8 run on into the zones
-rect m4 44.0 61.81 [expr {$xSm + 0.15}] 62.29
-rect m4 44.0 54.11 [expr {$xSp + 0.15}] 54.59
-rect m4 44.0 43.815 [expr {$xSp + 0.15}] 44.295
-rect m4 44.0 36.115 48.7 36.595
-rect m4 [expr {$xSp - 0.15}] 43.815 [expr {$xSp + 0.15}] 54.59
-# c1t trunk (metal 3) and its run to S1/S2 (drawn with them)
-rect m3 [expr {$xT - 0.2}] 33.4 [expr {$xT + 0.2}] 59.2
+set xA [expr {$TX + $XB}]
 
 # --- small stacks in cell coordinates
 proc v12 {x y} { rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -378,6 +423,9 @@ proc v34 {x y} { rect m3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] 
 proc vssdrop {x y} { v34 $x $y ;  v23 $x $y ;  v12 $x $y ;  ringtap $x $y }
 # c1t from metal 1 onto the trunk
 proc totrunk {y} { global xT ;  v12 $xT $y ;  v23 $xT $y }
+# a metal-4 wire in cell coordinates, 0.3 wide, along x or y
+proc wx {x0 x1 y} { rect m4 [expr {min($x0, $x1)}] [expr {$y - 0.15}] [expr {max($x0, $x1)}] [expr {$y + 0.15}] }
+proc wy {x y0 y1} { rect m4 [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}] }
 
 # trimk (metal 1, at yk) and trimkb (metal 2, at ybk) from the switches to the strip: the inverter
 # of group k (nfet in the p+ ring, pfet in the n-well), its gates on trimk (the pin), its drains
@@ -453,47 +501,74 @@ proc dpair {k xc yc W ybr xl xr} {
 }
 # the group's metal-4 arrival onto c1gk's metal 2
 proc gdrop {x y {along y}} { v34 $x $y ;  v23 $x $y $along }
-
-# --- zone M: groups 2 (on its track), 1 (above) and 0 (below), in one p+ ring
-ring 44.3 44.055 48.1 54.35 psd psc 0
-vssdrop 45.5 44.055
-vssdrop 45.5 54.35
-set xcm 46.2 ;  set xgd 46.64
+# a zone's vss: a stack onto its ring's right side at y, and a metal-4 stub to the spine
+proc zonevss {y} {
+    global xzr xS0
+    vssdrop $xzr $y
+    rect m4 $xzr [expr {$y - 0.32}] [expr {$xS0 + 0.1}] [expr {$y + 0.32}]
+}
 set trims {}
-set g [dpair 2 $xcm 49.12 0.84 49.12 44.3 48.1]
-gdrop $xgd 49.12 x
-lappend trims 2 $g
-set g [dpair 1 $xcm 52.2 0.42 52.2 44.3 48.1]
-rect m4 [expr {$xgd - 0.15}] 51.105 [expr {$xgd + 0.15}] 52.2
-gdrop $xgd 52.2 x
-lappend trims 1 $g
-set g [spair $xgd 46.6 0.42 44.3]
-gdrop $xgd 46.6 x
-rect m4 [expr {$xgd - 0.2}] 46.6 [expr {$xgd + 0.2}] [expr {$TY - $TU(G0) + 0.15}]
-lappend trims 0 $g
 
-# --- zone U: group 4 above its upper track
-ring 44.7 58.65 48.5 64.75 psd psc 0
-vssdrop 48.5 62.05
-rect m1 48.5 61.935 52.3 62.165
-ringtap 52.3 62.05
-set g [dpair 4 46.6 61.48 3.36 60.4 44.7 48.5]
-rect m4 46.89 [expr {$yB + 0.15}] 47.19 60.4
-gdrop 47.04 60.4 x
-lappend trims 4 $g
+# --- zone K1: group 0 (track a) straight into its pair at the array's edge; group 2 (middle line)
+# and group 1 (track b) turn down to their pairs below it, S2 going on between them; S1 ends
+# where group 0 drops
+set yc0 [ly 1 Ta] ;  set yc2 [expr {$yc0 - 2.92}] ;  set yc1 [expr {$yc2 - 2.92}]
+set xg0 45.7
+set xa $xL4 ;  set xs2 [expr {$xa + 0.64}] ;  set xb [expr {$xa + 1.28}]
+ring $xzl [expr {$yc1 - 1.51}] $xzr [expr {$yc0 + 1.55}] psd psc 0
+wx $xA [expr {$xg0 + 0.2}] $yc0
+gdrop $xg0 $yc0 x
+lappend trims 0 [spair $xg0 $yc0 0.42 $xzl]
+wx $xA $xb [ly 1 M]
+wy $xb [expr {$yc2 - 0.15}] [expr {[ly 1 M] + 0.15}]
+wx [expr {$xb - 0.15}] [expr {$xgd + 0.2}] $yc2
+gdrop $xgd $yc2 x
+lappend trims 2 [dpair 2 $xcz $yc2 0.84 $yc2 $xzl $xzr]
+wx $xA $xa [ly 1 Tb]
+wy $xa [expr {$yc1 - 0.15}] [expr {[ly 1 Tb] + 0.15}]
+wx [expr {$xa - 0.15}] [expr {$xgd + 0.2}] $yc1
+gdrop $xgd $yc1 x
+lappend trims 1 [dpair 1 $xcz $yc1 0.42 $yc1 $xzl $xzr]
+wx $xA [expr {$xg0 - 0.55}] [ly 1 S1]
+wx $xA [expr {$xs2 + 0.15}] [ly 1 S2]
+wy $xs2 [expr {$yc2 - 0.45}] [expr {[ly 1 S2] + 0.15}]
+zonevss [expr {$yc2 + 0.42 + 0.5}]
 
-# --- zone L: group 3 above its lower track
-ring 44.7 33.3 48.5 38.4 psd psc 0
-vssdrop 48.5 36.355
-set g [dpair 3 46.6 35.74 1.68 35.4 44.7 48.5]
-rect m4 46.89 [expr {$yE + 0.15}] 47.19 35.4
-gdrop 47.04 35.4 x
-lappend trims 3 $g
+# --- zone K23: group 4, its two channels' middle lines joined on a lane
+set yc4 [expr {([ly 2 M] + [ly 3 M]) / 2.0}]
+foreach k {2 3} { wx [expr {$TX + $XJ}] [expr {$xL4 + 0.15}] [ly $k M] }
+wy $xL4 [expr {[ly 3 M] - 0.15}] [expr {[ly 2 M] + 0.15}]
+wx [expr {$xL4 - 0.15}] [expr {$xgd + 0.2}] $yc4
+gdrop $xgd $yc4 x
+ring $xzl [expr {$yc4 - 2.83}] $xzr [expr {$yc4 + 3.27}] psd psc 0
+lappend trims 4 [dpair 4 $xcz $yc4 3.36 $yc4 $xzl $xzr]
+zonevss [expr {$yc4 + 1.68 + 0.5}]
 
-# --- the inverter strip: nfets in a p+ ring, pfets in an n-well with an n+ ring
+# --- zone K4: group 3, straight in on its middle line
+set yc3 [ly 4 M]
+wx [expr {$TX + $XJ}] [expr {$xgd + 0.2}] $yc3
+gdrop $xgd $yc3 x
+ring $xzl [expr {$yc3 - 2.44}] $xzr [expr {$yc3 + 2.66}] psd psc 0
+lappend trims 3 [dpair 3 $xcz $yc3 1.68 $yc3 $xzl $xzr]
+zonevss [expr {$yc3 + 0.84 + 0.5}]
+
+# --- c1t trunk (metal 3) from the highest pair down to S1/S2 (its run there is drawn with them),
+# under the vss spine (metal 4), which the strips SB(0), SB(3) and SB(4) feed from the array
+rect m3 [expr {$xT - 0.2}] 33.4 [expr {$xT + 0.2}] [expr {$yc0 - 0.21 - 0.85 + 0.32}]
+foreach p {0 3 4} {
+    set y [expr {$TY - $SB($p)}]
+    rect m4 [expr {$TX + 12.59}] [expr {$y - 0.24}] $xS1 [expr {$y + 0.24}]
+}
+rect m4 $xS0 [expr {$TY - $SB(4) - 0.24}] $xS1 [expr {$TY - $SB(0) + 0.24}]
+
+# --- the inverter strip: nfets in a p+ ring, pfets in an n-well with an n+ ring; the p+ ring to the
+# spine
 ring 52.3 35.9 54.5 65.3 psd psc 0
 ring 55.3 35.9 57.5 65.3 nsd nsc 0
 rect nwell 55.0 35.6 57.8 65.6
+set yv [expr {$TY - $SB(3) + 3.0}]
+vssdrop 52.3 $yv
+rect m4 [expr {$xS1 - 0.1}] [expr {$yv - 0.32}] 52.3 [expr {$yv + 0.32}]
 foreach {k g} $trims {
     lassign $g yk ybk x0k x0b
     inverter $k $x0k $x0b $yk $ybk

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from trim import code_for, iref_model  # noqa: E402
+from trim import c1_steps, code_for, iref_model  # noqa: E402
+
 
 def test_iref_law():
     assert iref_model(300e-15, 2.0) == pytest.approx(600e-15, rel=1e-12)
@@ -56,3 +57,54 @@ def test_sweep_table_fails_on_a_missing_code_or_figure():
         sweep_table(sweep_log([c for c in range(32) if c != 7]))
     with pytest.raises(ValueError, match="range_low_pct"):
         sweep_table(sweep_log().replace("range_low_pct = -27", "range_low_pct = n/a"))
+
+
+def c1_table(base=250e-15, lsb=6e-15):
+    return {code: base + code * lsb for code in range(32)}
+
+
+def test_c1_steps_known_answer():
+    # 250 fF + 6 fF a code: C1(14) = 334 fF, every step 6 fF = 1.796 % of it; code 0 is 84 fF
+    # (25.15 %) below, code 31 102 fF (30.54 %) above
+    got = c1_steps(c1_table())
+    assert got["step_max_pct"] == pytest.approx(100 * 6 / 334, rel=1e-9)
+    assert got["step_min_pct"] == pytest.approx(100 * 6 / 334, rel=1e-9)
+    assert got["range_low_pct"] == pytest.approx(-100 * 84 / 334, rel=1e-9)
+    assert got["range_high_pct"] == pytest.approx(100 * 102 / 334, rel=1e-9)
+
+
+def test_c1_steps_takes_the_worst_in_either_place():
+    # one step made larger (into 16) and one smaller (into 3); then the same two swapped in place
+    for big, small in ((16, 3), (3, 16)):
+        c1 = c1_table()
+        for code in range(big, 32):
+            c1[code] += 1e-15                                   # step into `big`: 7 fF
+        for code in range(small, 32):
+            c1[code] -= 2e-15                                   # step into `small`: 4 fF
+        got = c1_steps(c1)
+        ref = c1[14]
+        assert got["step_max_pct"] == pytest.approx(100 * 7e-15 / ref, rel=1e-9)
+        assert got["step_min_pct"] == pytest.approx(100 * 4e-15 / ref, rel=1e-9)
+
+
+def test_c1_steps_sees_a_code_that_lowers_c1():
+    c1 = c1_table()
+    for code in range(8, 32):
+        c1[code] -= 8e-15                                       # 7 to 8: 6 - 8 = -2 fF
+    got = c1_steps(c1)
+    assert got["step_min_pct"] == pytest.approx(-100 * 2e-15 / c1[14], rel=1e-9)
+    assert got["step_min_pct"] < 0
+
+
+def test_c1_steps_refuses_garbled_tables():
+    c1 = c1_table()
+    with pytest.raises(ValueError):
+        c1_steps({k: v for k, v in c1.items() if k != 31})
+    with pytest.raises(ValueError):
+        c1_steps({**c1, 9: 0.0})
+    with pytest.raises(ValueError):
+        c1_steps({**c1, 9: -3e-15})
+    with pytest.raises(ValueError):
+        c1_steps({**c1, 9: float("nan")})
+    with pytest.raises(ValueError):
+        c1_steps({**c1, 32: 450e-15})

@@ -106,100 +106,105 @@ the tt figure. These are the figures of the blk_core table of `doc/blocks.md` (V
 
 ### C1 and its trim, as drawn (layout/ptat_core.tcl)
 
-C1 is a base of four 4.98 um units (c1t) plus five binary groups c1g0..c1g4, each group switched
+C1 is a base of four 5.01 um units (c1t) plus five binary groups c1g0..c1g4, each group switched
 onto c1t by a series nfet (W = 0.42 x 2^k, L = 0.15) and held at vss by a pull-down (W = 0.42 x
 2^k, L = 0.5) when off. The base keeps its 4 x 4 array (the middle four are C1, the ring of twelve
 is dummies of the same size), right of the trim bank, with its left edge at x = 58.6 um; its c1t
 channel runs down to S1/S2. The trim array sits between the M1/M2 column and the bank, drawn in
 its own frame and turned a quarter clockwise: 6 x 10 units, the 31 trim units and one spare (D) on
-a 4 x 8 core inside a ring of 28 dummies (1.30 um, both plates at vss). Placement, column 1..8
-along the array, row 1..4 across it (row 4 next to the bank):
+a 4 x 8 core inside a ring of 28 dummies. Every unit, trim and dummy, is 1.16 x 1.16 um (design
+review R16): the groups then scale alike at every cap corner, and the steps no longer move with
+it. The array keeps to y <= 69.15 um and x >= 30 um. Placement, column 1..8 along the array, row
+1..4 across it (row 4 next to the bank), and the channel (K1..K4) that each pair of facing columns
+shares:
 
 | row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 3 | 4 | 4 | 1 | 0 | 4 | 4 | 3 |
-| 3 | 3 | 4 | 4 | 1 | D | 4 | 4 | 3 |
-| 2 | 3 | 4 | 4 | 2 | 2 | 4 | 4 | 3 |
-| 1 | 3 | 4 | 4 | 2 | 2 | 4 | 4 | 3 |
+| 4 | 0 | 1 | 4 | 4 | 4 | 4 | 3 | 3 |
+| 3 | 2 | 1 | 4 | 4 | 4 | 4 | 3 | 3 |
+| 2 | 2 | 2 | 4 | 4 | 4 | 4 | 3 | 3 |
+| 1 | 2 | D | 4 | 4 | 4 | 4 | 3 | 3 |
+| channel | K1 | K1 | K2 | K2 | K3 | K3 | K4 | K4 |
 
-- The units are sized group by group so that each group, with its own wiring and switches, weighs
-  2^k LSBs (w x l, w along the array): group 0 1.18 x 1.20 um, group 1 1.26 x 1.26, group 2
-  1.31 x 1.32, group 3 1.21 x 1.21, group 4 1.36 x 1.35. A unit keeps its far (bottom-contact)
-  edge where the 1.5 um units had it, so back-to-back columns still share their bottom-plate
-  contacts; every unit's l stays under 1.4 um, where the generator's bottom contact changes from
-  three via3 cuts to four.
-- One group a channel: group 3 holds columns 1 and 8, group 4 columns 2, 3, 6 and 7 (both centred
-  on the array along it), and the middle channel holds group 2 (rows 1 and 2 of both middle
-  columns), group 1 (the two units of column 4 nearest the bank) and group 0 (column 5, row 4).
-  The spare takes column 5, row 3. Group 2 is centred along the array but 2.3 um off across it;
-  groups 0 and 1 are off by 3.0 um along and 2.3 to 3.5 um across. Such offsets weigh far less
-  here than each group's wiring.
-- A channel carries one track per group, no two groups side by side: groups 3 and 4 one track a
-  channel (group 3's beside the dummy column); in the middle channel the tracks of groups 1, 2
-  and 0 are parted by two vss shields (metal 4). The back-to-back bottom-contact strips (vss)
-  part the channels from each other.
-- The bank, right of the array (x 44.3 to 57.8 um): group 4's tracks join on a metal-4 lane, group
-  3's on a lane outside it, with a vss shield lane between. Inside them are three zones in p+
-  rings: zone M (switches of groups 0 to 2, fed from the middle channel, the shields running on to
-  a vss spine), zone U (group 4's switches, above its upper track) and zone L (group 3's, above its
-  lower track), with vss shields where a zone meets another group's track. The vss comes from the
-  array's bottom-contact strips, run on into the bank. Group 0 is one pull-down and one series
-  nfet sharing c1g0's diffusion; groups 1 to 4 are each a double pair vss | PD | c1gk | ST | c1t |
-  ST | c1gk | PD | vss of two halves (LVS merges them into the schematic's devices). c1t runs on a
-  metal-3 trunk from the zones down to S1/S2. The inverters stand in a strip right of the lanes
-  (nfets in a p+ ring, pfets in an n-well with an n+ ring), each at its group's height; only static
-  nets (trimk on metal 1, trimkb on metal 2, vdd, vss) and c1t cross the lanes. vdd comes from the
-  mirror's ring over the top of the trim array to the strip's n+ ring and on to S1/S2's n-well.
-  Pins trim0..trim4 are on the inverters' gate contacts (metal 1).
-- Cell: 92.1 x 70.3 um, 6469 um^2 (ptat_core.area_um2, `signoff run signoff/ptat_core.toml`;
-  6078 um^2 for the first draw of the trim).
+- Columns 2|3, 4|5 and 6|7 (and the dummy columns 0|1, 8|9) stand back to back on a shared
+  bottom-contact strip (vss); each channel has no bottom plate under it and the same five metal-4
+  lines: track a, vss shield, middle line, vss shield, track b. Every unit has the same jumper
+  from its top contact to the track on its side. Group 4 holds K2 and K3 (centred on the array),
+  group 3 K4; in K2 to K4 the three tracks are the group's and join where the channel leaves the
+  array, K2's and K3's on a lane in the bank. In K1, group 0 (row 4) and group 1 (column 2, rows 3
+  and 4) run on tracks a and b straight to the bank, and group 2's units jog onto the middle
+  line; the shields there begin beyond the jogs, each tied to its column's strip by a metal-4
+  finger between two rows, and also run from the vss bar to short of the jogs.
+- The bank, right of the array: one zone of switches in a p+ ring at each channel's exit (zone K1:
+  group 0's pair at the array's edge, group 2's and group 1's pairs below it; zone K23: group 4,
+  fed from the lane; zone K4: group 3). c1t runs on a metal-3 trunk right of the zones (x = 48.9
+  um) under a vss spine on metal 4, which the strips of the array's edges and of columns 6|7 feed;
+  no group wire comes within 1 um of the trunk, and only static nets (trimk on metal 1, trimkb on
+  metal 2) and c1t pass under the spine. Group 0 is one pull-down and one series nfet sharing
+  c1g0's diffusion; groups 1 to 4 are each a double pair vss | PD | c1gk | ST | c1t | ST | c1gk |
+  PD | vss of two halves (LVS merges them into the schematic's devices). The inverters stand in a
+  strip right of the spine (nfets in a p+ ring, pfets in an n-well with an n+ ring), each at its
+  group's height. Pins trim0..trim4 are on the inverters' gate contacts (metal 1).
+- The wiring is evened group by group. A shielded metal-4 track carries about 0.22 fF a um, so
+  what a group weighs beyond its units is mostly its length of track. Group 0 has the least that
+  one unit can have (its track from row 4 to a pair at the array's edge); every other group is
+  brought to 2^k times that with lines of its own: the start of its tracks and middle line, and
+  metal-4 stubs from a track into the row gaps of its own column over the bottom plate (about
+  0.1 fF a um). The settings stand in layout/ptat_core.tcl (VS, VM, SF1, SF2, TS2, STUB).
+- Cell: 92.2 x 70.3 um, 6477.5 um^2 (ptat_core.area_um2, `signoff run signoff/ptat_core.toml`;
+  6469 um^2 for the trim of units sized group by group).
 
-Extracted C1 (`signoff extract signoff/ptat_core.toml ptat_core`, Magic capacitance only, summed
-by a few lines of Python that are not kept): MIM from w and l at 2 fF/um^2 and 0.19 fF/um, wiring
-as extracted (all wire capacitance on the net), of which the part to c1t and to the other groups.
+Extracted wiring (`signoff extract signoff/ptat_core.toml ptat_core`, Magic capacitance only,
+summed by a few lines of Python that are not kept): all wire capacitance on the net, of which the
+part to c1t, and what counts in the group's weight (the wiring less twice its coupling to c1t,
+which adds to C1 while the group is off), per unit.
 
-| net | units | MIM | wiring | wiring a unit | to c1t | to other groups |
+| net | units | wiring | wiring a unit | to c1t | counted a unit | to other groups |
 |---|---|---|---|---|---|---|
-| c1t | 4 | 213.54 fF | 18.84 fF | | | 3.37 fF (to the groups) |
-| c1g0 | 1 | 3.74 fF | 1.81 fF | 1.81 fF | 0.13 fF | 0.03 fF |
-| c1g1 | 2 | 8.27 fF | 2.81 fF | 1.40 fF | 0.23 fF | 0.06 fF |
-| c1g2 | 4 | 17.83 fF | 4.17 fF | 1.04 fF | 0.37 fF | 0.09 fF |
-| c1g3 | 8 | 30.78 fF | 13.22 fF | 1.65 fF | 0.82 fF | 0.002 fF |
-| c1g4 | 16 | 75.23 fF | 13.69 fF | 0.86 fF | 1.83 fF | 0.002 fF |
+| c1t | 4 | 20.06 fF | | | | 2.61 fF (to the groups) |
+| c1g0 | 1 | 1.70 fF | 1.70 fF | 0.090 fF | 1.524 fF | 0.060 fF |
+| c1g1 | 2 | 3.50 fF | 1.75 fF | 0.233 fF | 1.515 fF | 0.106 fF |
+| c1g2 | 4 | 6.84 fF | 1.71 fF | 0.380 fF | 1.521 fF | 0.121 fF |
+| c1g3 | 8 | 13.38 fF | 1.67 fF | 0.663 fF | 1.507 fF | 0 |
+| c1g4 | 16 | 26.72 fF | 1.67 fF | 1.240 fF | 1.515 fF | 0.044 fF |
 
-- Between groups the largest coupling is c1g1 to c1g2, 0.061 fF (the first draw: 3.4 fF, and
-  6.1 fF from c1g3 to c1g4). A coupling between two groups counts only while one is on and the
-  other off, so it is what makes the steps uneven beyond the group weights; the weights below fit
-  all 32 codes within 0.024 % of C1.
-- Group 3 carries the most wiring a unit (its two halves join on the outer lane, about 34 um), group
-  0 the most in all for one unit (its track and drop to zone M); the unit sizes take it up.
+- The largest couplings between groups are c1g1 to c1g2 (0.062 fF), c1g0 to c1g2 (0.060 fF) and
+  c1g1 to c1g4 (0.044 fF), in the bank. A coupling between two groups counts only while one is on
+  and the other off; with them the weights below fit all 32 codes within 0.11 fF (0.03 % of C1).
 
-The block run (`signoff sim signoff/ptat_bias.toml trim --corner tt --out build/runs/trim`: the
-whole circuit at code 14, then ptat_core alone at every code with vr held at 63.42 mV, the charge
-per period in build/runs/trim/spec/trim/tt/c1_codes.log, switches' channels, junctions and
-injection included; steps by a few lines of Python that are not kept):
+The block runs (`signoff sim signoff/ptat_bias.toml trim --corner CORNER --out build/runs/trim_CORNER`:
+the whole circuit at code 14, then ptat_core alone at every code with vr held at that run's VR,
+the charge per period in c1_codes.log, switches' channels, junctions and injection included; the
+figures c1_step_max_pct, c1_step_min_pct, c1_range_low_pct and c1_range_high_pct are printed by
+benches/trim.py, the group weights fitted to the 32 codes by a few lines of Python that are not
+kept):
 
-- C1 at code 14: 328.77 fF (c1_nominal_ff); lsb_pct (14 to 15) 1.897 %; Iref at code 14
-  19.959 nA, trimmed error -0.21 % at code 14.
-- Group weights fitted to the 32 codes, per LSB: 1.907, 1.905, 1.900, 1.902, 1.904 % of C1 at code
-  14 for groups 0 to 4 (6.25 to 6.27 fF); of an LSB, the unit and its wiring are given above and
-  the rest, 0.70 to 0.75 fF, is the switches' share.
-- Steps (Q[N+1] - Q[N]) / Q[14], %: all 31 between 1.878 % (27 to 28) and 1.934 % (15 to 16):
+| corner | C1 at code 14 | largest step | smallest step | code 0 | code 31 | weight a unit, groups 0..4 |
+|---|---|---|---|---|---|---|
+| tt | 329.61 fF | 1.866 % (23 to 24) | 1.804 % (4 to 5) | -25.71 % | +31.15 % | 6.037, 6.036, 6.039, 6.047, 6.048 fF |
+| ss_cold | 378.34 fF | 1.892 % (23 to 24) | 1.845 % (30 to 31) | -26.11 % | +31.65 % | 7.044, 7.042, 7.040, 7.050, 7.052 fF |
+| ff_hot | 286.39 fF | 1.856 % (5 to 6) | 1.753 % (6 to 7) | -25.41 % | +30.79 % | 5.189, 5.196, 5.189, 5.191, 5.192 fF |
+
+- Steps at tt, (Q[N+1] - Q[N]) / Q[14] in %:
 
 | from code | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.916 | 1.912 | 1.916 | 1.891 | 1.896 | 1.895 | 1.899 | 1.903 |
-| 8 | 1.916 | 1.914 | 1.916 | 1.881 | 1.898 | 1.895 | 1.897 | 1.934 |
-| 16 | 1.916 | 1.914 | 1.916 | 1.881 | 1.898 | 1.895 | 1.898 | 1.901 |
-| 24 | 1.915 | 1.912 | 1.915 | 1.878 | 1.896 | 1.893 | 1.895 | |
+| 0 | 1.851 | 1.844 | 1.850 | 1.837 | 1.804 | 1.844 | 1.815 | 1.840 |
+| 8 | 1.851 | 1.846 | 1.851 | 1.818 | 1.815 | 1.844 | 1.814 | 1.857 |
+| 16 | 1.851 | 1.819 | 1.851 | 1.845 | 1.814 | 1.818 | 1.815 | 1.866 |
+| 24 | 1.850 | 1.817 | 1.849 | 1.843 | 1.812 | 1.816 | 1.812 | |
 
-- Range against code 14: -26.65 % at code 0, +32.35 % at code 31 (asked: at least -25 % and
-  +30 %).
-- Base units 4.98 um (5.26 in the schematic's guess: 21.71 nA at code 14, C1 356.9 fF): main at tt
-  on the extracted core gives iref_na = 19.959 (`signoff sim signoff/ptat_bias.toml main --corner
-  tt`). The core bench (`signoff run signoff/ptat_core.toml`, row core_iref): +4.52 % tt
-  (20.90 nA), +20.82 % ss_cold, -10.12 % ff_hot; DRC and LVS clean; the planted fault (one M2
-  source on vss) caught by LVS.
+- Of an LSB at tt (6.04 fF), the unit is 3.43 fF, its wiring 1.52 fF and its switches' share
+  about 1.09 fF. Since only the unit moves with the cap corner, and C1 as a whole carries a
+  similar fixed part (c1t's 20 fF and the groups' wiring), the LSB stays between 1.81 % (ff_hot)
+  and 1.86 % (ss_cold) of C1 at code 14.
+- The same runs give Iref at code 14 of 20.011 nA at tt (trimmed error +0.05 %, code 14),
+  21.015 nA at ss_cold (code 7, trimmed error +0.01 %) and 19.798 nA at ff_hot (code 23, trimmed
+  error +0.95 %).
+- Base units 5.01 um: main at tt on the extracted core gives iref_na = 20.011 (`signoff sim
+  signoff/ptat_bias.toml main --corner tt`). The core bench (`signoff run
+  signoff/ptat_core.toml`, row core_iref): +4.79 % tt, +20.75 % ss_cold, -9.58 % ff_hot; DRC and
+  LVS clean; the planted fault (one M2 source on vss) caught by LVS.
 
 ## ptat_amp
 

@@ -392,3 +392,40 @@ the CI time of the mismatch row.
   step. The sign-off takes both values under the row (six values a corner in the CI run of
   b733cef, all under 1e-4 V), so the rows trim_step_kick and trim_step_fast judge the windows
   before and after the step alike. Not changed after that CI run.
+
+## Layout (ptat_core): the trim redrawn with one unit size (design review R16)
+
+- **Units sized group by group made the steps move with the cap corner.** The block run c1_codes
+  of the trim bench (units of 1.18 to 1.36 um, balanced against their wiring at tt) gave the
+  step into code 16 as 1.93 % of C1 at code 14 at tt, 2.49 % at ss_cold and 1.27 % at ff_hot, and
+  2.02 % into code 8 at ff_hot. Cause: the kit's MIM is ca (w + dw)(l + dw), with ca and dw both
+  moving with the cap corner, so units of different sides and groups with different wiring weigh
+  differently at each corner. Fix: one unit size for every group and for the dummies, and the
+  wiring evened group by group (doc/cells.md): steps 1.75 to 1.89 % over the three corners.
+- **Equal jumpers and even track lengths alone left groups 0 and 1 heavy.** First redraw (units
+  1.25 um, every unit's jumper alike, group 0's and group 1's pairs 3 to 4 um into the bank): the
+  wiring counted a unit came out 1.83, 1.61, 0.99, 1.05 and 1.06 fF for groups 0 to 4
+  (`signoff extract signoff/ptat_core.toml ptat_core`), and c1_codes at tt (ad-hoc run of the
+  bench's deck on that extraction) gave steps from 1.20 to 2.10 %. Cause: a metal-4 track between
+  vss shields carries about 0.22 fF a um (measured by lengthening the middle lines by 3 um), and
+  group 0's one unit had its whole route to its switch (7.5 um) and its via stack to itself.
+  Fix: group 0's pair at the array's edge and groups 0 and 1 on K1's outer tracks straight out
+  (group 0 down to 1.52 fF, the least one unit can carry), and every other group brought to
+  2^k times that with lines of its own (track and middle-line starts, K1's shields run on
+  between group 2's lines, stubs into the row gaps of its own column). The fit to c1_codes then
+  gives every group within 0.2 % of 2^k times group 0.
+- **With the wiring evened the LSB was 2.0 % of C1.** Evening up to group 0 adds about 0.5 fF to
+  every other unit; with 1.25 um units an LSB was 6.54 fF. Fix: units of 1.16 um (3.43 fF),
+  LSB 6.04 fF, 1.83 % of C1 at code 14 at tt (-25.7 % and +31.1 % at codes 0 and 31). The larger
+  fixed part of an LSB also keeps its share of C1 nearly the same at every cap corner.
+- **Stubs in the first row gap floated when a track started beyond them.** With the tracks of K2
+  to K4 started at v = 1.52 um the stubs of gap 0 (v 1.02 to 1.32 um) stood 0.2 um short of them:
+  DRC failed met4.2, and the extraction counted 0.09 fF a unit less for groups 3 and 4 than the
+  drawing meant. Fix: those tracks start at 1.02 um, and the middle lines tune instead.
+- **The first DRC of the redraw failed in three places**: a zone's vss stack met the spine through
+  a stub narrower than its 0.64 um metal-4 pad (met4.2 in the notch); group 0's pair placed
+  1.1 um from its ring's side (diff/tap.3, licon.2, li.3, met1.2, poly.7); group 2's turn-down
+  0.26 um from its via pad (met4.2). Fix: stubs as tall as the pad, group 0's pair 0.3 um further
+  from the ring (its track 1.8 um into the bank), the turn-downs 0.15 um nearer the array.
+- **The base retuned**: with the new trim at code 14 C1 was 327.1 fF (c1_codes, tt), about 0.6 %
+  under the 20 nA point. Fix: base units 5.01 um (4.98 before); main at tt gives 20.011 nA.

@@ -52,11 +52,12 @@ cases:
 	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out doc/cases.md \
 	  --benches $(CASES) --corners $(CORNERS)
 
-# Block benches and the main bench at the crossings outside CI; written to doc/crossings.md.
+# Block benches, the main bench and the trim search (C1's steps) at the crossings outside CI;
+# written to doc/crossings.md.
 crossings:
 	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
 	  --title "Crossings outside CI" --out doc/crossings.md \
-	  --benches $(BLOCKS) main --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
+	  --benches $(BLOCKS) main trim --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
 
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
 # the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there

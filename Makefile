@@ -92,11 +92,14 @@ trim-sweep: layout
 	  || { tail -20 build/trim_sweep.log; exit 1; }
 	$(PYTHON) benches/trim.py table build/trim_sweep/spec/trim_sweep/tt/command.log doc/trim_sweep.md
 
-# The trim search over 10 fixed-seed mismatch samples at ff_hot and ss_cold, so on the lowest and
-# highest of them too: each sample's untrimmed error, code and trimmed error, in doc/mismatch_trim.md.
+# The trim search over 10 fixed-seed mismatch samples at tt, ff_hot and ss_cold, so on the lowest
+# and highest of them too: each sample's untrimmed error, code and trimmed error, and C1's largest
+# and smallest step over all 32 codes from the sample's own block run (so every sample's major
+# carry, 15 to 16, is judged, whichever code it picks), in doc/mismatch_trim.md.
 trim-mc: layout
-	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench trim --corners ff_hot ss_cold \
-	  --samples 10 -j 4 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct \
+	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench trim --corners tt ff_hot ss_cold \
+	  --samples 10 -j 4 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct c1_step_max_pct c1_step_min_pct \
+	  --bound c1_step_max_pct tt 2 --bound c1_step_max_pct ff_hot 2 --bound c1_step_max_pct ss_cold 2 \
 	  --title "Trim search over mismatch" --out doc/mismatch_trim.md
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.

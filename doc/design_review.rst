@@ -1,10 +1,12 @@
 Design review table
 ===================
 
-The project's one review table: each finding R1 to R14 of the design review of the plan
+The project's one review table: each finding R1 to R27 of the design review of the plan
 (design-review.md: R1 to R7 from the review of the plan, R8 to R14 from the review of the first
-circuit and of the plan for the drawn core, trim and model), and each case of the second review of
-the plan, with the test or run that answers it and what that run gave.
+circuit and of the plan for the drawn core, trim and model, R15 to R22 from the review of the
+drawn core, the trim and the model, R23 to R27 from the review of the revised plan), and each case
+of the second review of the plan, with the test or run that answers it and what that run gave.
+Findings whose answer is not built yet are marked **open**, with what will answer them.
 
 Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` unless named otherwise.
 The figures of R1 to R7 and of the three cases were entered at commit 0f437e8, from the first
@@ -185,6 +187,23 @@ Findings R1 to R14
        ss_cold, -8.94 % ff_hot (limit +/-25 %), VR 63.5 / 58.2 / 72.0 mV; on the schematics at tt
        +3.32 %. The branch carries about 0.8 nA more than out0 in the whole circuit: the start-up's
        VR sensor takes that from vr there
+
+Findings R15 to R27
+-------------------
+
+Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` on the circuit with ptat_core
+and ptat_amp drawn and extracted, with the mirror split and the trim of one unit size, unless
+named otherwise; FIGURES_FROM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 37 38
+
+   * - id
+     - finding
+     - answered by
+     - what it gave
+R15_ROWS
 
 Second review of the plan: cases that held
 ------------------------------------------

@@ -4,15 +4,15 @@ ptat_bias is a clocked PTAT bias-current reference for SKY130 (sky130A: nfet_01v
 cap_mim_m3_1). It sinks four 20 nA currents for subthreshold gm-C filters, so that their corner
 frequency stays fixed over temperature. The tens-of-megaohm resistor of a weak-inversion
 beta-multiplier is replaced by a capacitor C1 switched at the 1 MHz clock, Iref = VR fclk C1 with
-VR = (n/m) UT ln 8. C1 is a base plus five binary groups of unit caps on static trim pins
-(trim4..trim0, code 14 nominal, about 1.9 % a step, -27 % to +33 %), so that the cap corners and
-mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. A current-sensed start-up kicks the loop through a limited current, holds it
+VR = (n/m) UT ln 8. C1 is a base plus five binary groups of one unit cap size on static trim pins
+(trim4..trim0, code 14 nominal, about 1.85 % a step at every corner, -26 % to +32 %), so that the
+cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. A current-sensed start-up kicks the loop through a limited current, holds it
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
 within 2 % of final in well under 150 us after a 10 us power-up ramp (settle row; figures in
 Results). A stopped clock is the IP's sleep state: the kick is enabled only while a clock-present
 flag is up, so the outputs stay at or below their steady value however long the clock is away,
 and settle again when it returns. The core and its error amplifier are drawn (Magic Tcl scripts
-from the kit's device generators) and every whole-circuit row is simulated on their extracted
+from the kit's device generators; the 1:8 pair and the PMOS mirror in common centroid) and every whole-circuit row is simulated on their extracted
 netlists. Supply 1.62 to 1.98 V, 0 to 70 C. The specification's figures are the locked limits that
 the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
 `signoff/ptat_core.limits.toml`). Datasheet: `doc/datasheet.md`.
@@ -23,10 +23,10 @@ the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
  clk ─> ptat_clkgen ─> phi1 phi1b phi2 phi2b
                             │
    ┌──────────── ptat_core ─┴──────────────────────┐            ptat_output
-   │ M3 ─┬─ M4 (diode, vgp)                         │   vgp ─[Rf: 7 long nfets, gates at vdd]─ vgpf ── M5 ─> M6
-   │ M1 diode (vn)    M2 x8 (drain vd2, source vr)  │   fast ─ bypass of Rf     Cf to vdd       │ cascoded
+   │ M3 x2 ─┬─ M4 x2 (diode, vgp), D A B B A D      │   vgp ─[Rf: 7 long nfets, gates at vdd]─ vgpf ── M5 x2 ─> M6
+   │ M1 diode (vn)    M2 x8 (drain vd2, source vr)  │   fast ─ bypass of Rf     Cf to vdd          │ cascoded
    │ vr: CA to vss; C1 via S1/S2: 4 base units and  │
-   │ five binary groups on trim0..trim4 (static)    │                                            └> out0..out3
+   │ five binary groups on trim0..trim4 (static)    │                                               └> out0..out3
    └──┬───────────┬──────────┬──────────┬──────────┘
       vn          vd2        vgp        vr
       │            │          ▲          │
@@ -115,8 +115,12 @@ corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make
 start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
 `make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
 `doc/mismatch_powerup.md`), `make trim-sweep` (the whole circuit at each of the 32 trim codes at
-tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 10 mismatch samples at ff_hot
-and ss_cold, `doc/mismatch_trim.md`). `.ci/run` installs what CI needs and runs `make test`.
+tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 10 mismatch samples at tt,
+ff_hot and ss_cold, with each sample's C1 steps, `doc/mismatch_trim.md`). `.ci/run` installs what
+CI needs and runs `make test`. Every one of these records is of the current design (the split
+mirror and the one-unit trim) except `doc/mismatch_powerup.md`, which is of the design at commit
+9379094 (before the C1 trim and the mirror split) and was not run again: its comparison with a
+reference copy that is another die is still to be replaced (signoff/pending, powerup_mc_margin).
 
 The IP holds no synthesisable logic: the trim code is static (each pin tied to 0 or vdd, or set
 once by the system), its switches and their inverters are transistors in ptat_core, and the clock

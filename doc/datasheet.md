@@ -30,54 +30,62 @@ and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR se
   0.054 % overshoot (of the step) at the three corners (CI run of b733cef).
 - **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main, CI run of
   b733cef, code 14: +15.5 % at ss_cold with cap high, -13.9 % at ff_hot with cap low, against
-  20 nA x T/300.15 K; crossings with the cap corner swapped: -12.5 % at ss, 0 C, 1.62 V, cap low and +15.6 % at ff,
-  70 C, 1.98 V, cap high, doc/crossings.md; these runs are of the drawn core before the trim, at
-  the same C1). The trim takes this out (Trim, below).
+  20 nA x T/300.15 K; crossings with the cap corner swapped: -12.1 % at ss, 0 C, 1.62 V, cap
+  low and +14.3 % at ff, 70 C, 1.98 V, cap high, `make crossings`, doc/crossings.md). The trim
+  takes this out (Trim, below).
 - **Sleep state (clock stopped) and wake:** with no switching, vr has no discharge path and the
   current collapses; the kick is enabled only while a clock-present flag, pumped by the two
   phases, is up, so it stays off however long the clock is away (the pump needs both phases to
   alternate, so a clock stopped high stops it too: by construction; only a clock held low was
   simulated). With the
   clock held low for 3 ms the outputs never rise above their value before the stop and fall to
-  0.06 to 0.08 nA; when the clock returns the flag's rise kicks the loop and out0 is back within
-  2 % 84 to 93 us later (case_clock_stop at tt, ss_cold, ff_hot, doc/cases.md). A clock that
-  starts 50 us after the supply holds the outputs at 0.001 to 0.004 nA until it comes, then they
-  settle 94 to 103 us after its first edge (case_clock_late, doc/cases.md). Both cases were run
-  on the drawn core before the trim (`make cases`, not run again since): the trim changes C1's
-  switches only, and the flag, the kick and the sensor are as they were.
+  0.06 to 0.12 nA, the kick never rising above 1.6e-8 V; when the clock returns the flag's rise
+  kicks the loop and out0 is back within 2 % 95.6 / 96.5 / 108.6 us later (case_clock_stop at
+  tt / ss_cold / ff_hot, doc/cases.md). A clock that starts 50 us after the supply holds the
+  outputs at 0.001 to 0.004 nA until it comes, then they settle 104.9 / 116.7 / 111.7 us after
+  its first edge (case_clock_late, doc/cases.md). Both cases are runs of the current design
+  (`make cases`: the split mirror and the one-unit trim).
 - **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
   mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
   boosted) holds until VR reaches about 77 % of its own target, and everything but the start-up's
-  copies, sensor and flag (17.5 nA at tt, blk_startup) turns off. The VR sensor is a slow
+  copies, sensor and flag (14.9 nA at tt, blk_startup) turns off. The VR sensor is a slow
   comparator (its trip lags a moving vr by about 45 us, blk_flag), so fast re-arms only on a dip of
-  vr that lasts longer than that. Over 50 mismatch samples its release stays 8 sigma below the
-  core's VR at tt and ff_hot (doc/mismatch_startup.md).
+  vr that lasts longer than that. Over 50 mismatch samples its release stays 6.8 sigma (tt) and 7.1 sigma
+  (ff_hot) below the core's VR (`make startup-mc`, doc/mismatch_startup.md).
 
 ## Trim
 
-C1 is a base of four MIM units plus five binary groups (group k: 2^k units, each on its own series
-switch and pull-down, both W = 0.42 x 2^k, so that every LSB carries the same switch share).
-A group that is off has its top plate held at vss; the code is static and may be changed while
-running.
+C1 is a base of four MIM units plus five binary groups (group k: 2^k units of one size, 1.16 um,
+each group on its own series switch and pull-down, both W = 0.42 x 2^k, with its wiring evened to
+2^k times group 0's), so that every LSB carries the same share of MIM, wiring and switch at every
+cap corner. A group that is off has its top plate held at vss; the code is static and may be
+changed while running.
 
 - **Transfer at tt** (the whole circuit at each code, drawn core; `make trim-sweep`,
-  doc/trim_sweep.md): monotonic, steps 1.91 to 1.98 % of Iref at code 14, Iref from -27.1 %
-  (code 0) to +33.2 % (code 31) of its value at code 14. The block run of ptat_core alone gives
-  C1's steps as 1.88 to 1.94 % of C1 at code 14 and -26.7 % / +32.4 % (`signoff sim
-  signoff/ptat_bias.toml trim --corner tt`, its c1_codes run).
+  doc/trim_sweep.md): monotonic, steps 1.84 to 1.91 % of Iref at code 14, Iref from -26.1 %
+  (code 0) to +31.9 % (code 31) of its value at code 14.
+- **C1's steps at every corner** (the block run of ptat_core alone, c1_codes, inside the trim
+  search; rows trim_c1_step_max and trim_c1_step_min): 1.80 to 1.87 % of C1 at code 14 at tt,
+  1.84 to 1.89 % at ss_cold (cap high), 1.76 to 1.85 % at ff_hot (cap low); C1 from -25.7 % to
+  +31.1 % of code 14 at tt (`signoff sim signoff/ptat_bias.toml trim --corner CORNER`). At the
+  crossings that pair a process with the other cap setting: 1.79 to 1.84 % at ff, 70 C, 1.62 V, cap low; 1.83 to 1.88 % at ff, 70 C,
+  1.98 V, cap high; 1.80 to 1.86 % at ss, 0 C, 1.62 V, cap low, the trim search landing within
+  -0.82 to +1.01 % of 20 nA x T/300.15 K there (`make crossings`,
+  doc/crossings.md).
 - **How to trim** (the trim search, `benches/trim.py search`, the row trim_err): measure Iref at
   code 14; Iref is linear in C1, so the code is the one whose C1 (the block run of ptat_core at
-  each code, or, without it, 14 + round((Itarget / I14 - 1) / 0.0193)) gives 20 nA x T/300.15 K;
+  each code, or, without it, 14 + round((Itarget / I14 - 1) / 0.0187)) gives 20 nA x T/300.15 K;
   a second run confirms it. Trimmed and untrimmed errors at the three corners are the rows
   trim_err and iout in Rows below.
-- **Over mismatch** (the search on each of 10 fixed-seed samples at ff_hot and ss_cold, so on the
-  lowest and highest of them; `make trim-mc`, doc/mismatch_trim.md): untrimmed -15.6 to -11.1 %
-  at ff_hot and +12.8 to +20.1 % at ss_cold against 20 nA x T/300.15 K; codes 21 to 24 and 5 to
-  8; trimmed -0.18 to +0.93 % (ff_hot) and -1.22 to +0.30 % (ss_cold). The lowest and highest
-  samples trim to +0.13 % and +0.19 % (ff_hot), -0.84 % and -1.20 % (ss_cold).
-- **Code steps while running** (trim_step, rows trim_step and trim_step_lsb): 0 to 31 and 31 to 0
-  at every corner, 15 to 16 (one LSB, every bit switching) at tt; out0 settles to within 2 % of
-  its new value, kick and fast stay low (figures in Rows).
+- **Over mismatch** (the search on each of 10 fixed-seed samples at tt, ff_hot and ss_cold, so on
+  the lowest and highest of them, each sample's C1 steps from its own block run; `make trim-mc`,
+  doc/mismatch_trim.md): untrimmed -7.2 to +2.3 % (tt), -18.8 to -11.5 % (ff_hot), +6.3 to +18.2 % (ss_cold) against 20 nA x T/300.15 K; codes 13 to 18, 21 to 27 and 6 to 11 (at tt codes 15, 16 and 18 among them, across the major carry); trimmed -0.80 to +0.82 %, -0.50 to +0.77 % and -1.23 to +0.59 %; every sample's C1 steps 1.73 to 1.92 % of C1 at code 14, none above 2 %.
+- **Code steps while running** (trim_step: 15 to 16, one LSB with every bit switching, and 0 to
+  31 and 31 to 0, at every corner; rows trim_step, trim_step_end, trim_step_lsb,
+  trim_step_lsb_size and their kick and fast rows): out0 ends within 0.5 % of a steady run at the
+  new code in the same session, a one-LSB step moves it by at least 0.9 % and settles to a tenth
+  of its step, a full-scale step settles to within 2 %, and kick and fast stay low (figures in
+  Rows).
 
 ## Model, noise and filter-corner drift
 

@@ -193,7 +193,8 @@ Findings R15 to R27
 
 Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` on the circuit with ptat_core
 and ptat_amp drawn and extracted, with the mirror split and the trim of one unit size, unless
-named otherwise; FIGURES_FROM.
+named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone of commit
+4e5ced8 (1145 s, README Results).
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +204,115 @@ named otherwise; FIGURES_FROM.
      - finding
      - answered by
      - what it gave
-R15_ROWS
+   * - R15
+     - the PMOS mirror is not in common centroid
+     - M3 and M4 each two units W=2 L=20, drawn D A B B A D along their width in one n-well with an
+       n+ ring (layout/ptat_core.tcl), the schematic with the same four instances
+       (cells/ptat_core.spice); M5 two units; the start-up's copy stack read four times and its
+       steering reference eight units, so that every copy is a whole count of the unit; DRC and LVS
+       (``signoff run signoff/ptat_core.toml``); the layout plot (doc/img/ptat_core_layout.png); the
+       mc row and its stretch; the attempt recorded (doc/design-notes.md, Drawn core, second pass)
+     - ptat_core SIGNOFF PASS (DRC, LVS, core_iref, the layout fault caught); mc sigma/mean 0.0304
+       over 50 samples at tt (CI, seed 1) and 0.0261 with another draw (seed 2, signoff sim), 0.0284
+       over the 100, against 0.0284 with one unit each (CI run of b733cef): no clear gain, and the
+       stretch (0.02666) stays missed in CI (signoff/pending, mismatch_stretch; 0.0264 with seed 1
+       before the trim's redraw: each netlist change reorders the draws). What else moved (CI):
+       settle at 1.62 V 121.2 / 125.0 / 121.15 us against 111.0 / 111.2 / 108.8; ripple 1.78 /
+       2.28 / 1.26 % against 0.28 / 0.42 / 0.23 (its stretch 2 % missed at ss_cold,
+       signoff/pending ripple_stretch); iq 194.0 nA against 197.5; overshoot 5.18 / 5.83 /
+       4.61 %
+   * - R16
+     - the trim's binary weights come from five unit sizes, balanced at tt only
+     - one unit size (1.16 um) for every group and every dummy; each group's wiring evened to 2^k
+       times group 0's (1.51 to 1.52 fF a unit counted as it weighs in C1, from the extracted core),
+       the c1t trunk under a vss spine (layout/ptat_core.tcl, doc/cells.md); the trim bench prints
+       C1's largest and smallest step from its block run c1_codes, rows ``trim_c1_step_max`` (at
+       most 2 %) and ``trim_c1_step_min`` (> 0) at every corner; the trim search at the crossings
+       (``make crossings``); ``make trim-sweep`` at tt; ``make trim-mc``
+     - C1's steps 1.80 to 1.87 % of C1 at code 14 at tt, 1.84 to 1.89 % at ss_cold, 1.76 to 1.85 %
+       at ff_hot (trim, signoff sim), against 1.27 to 2.49 % before; range -25.7 % / +31.1 % at tt;
+       at the crossings 1.79 to 1.84 % (ff, 70 C, 1.62 V, cap low), 1.83 to 1.88 % (ff, 70 C, 1.98
+       V, cap high), 1.80 to 1.86 % (ss, 0 C, 1.62 V, cap low) (``make crossings``,
+       doc/crossings.md); the whole circuit at each code at tt: Iref steps 1.84 to 1.91 % of its
+       value at code 14, monotonic, -26.1 % / +31.9 % (``make trim-sweep``, doc/trim_sweep.md); over
+       10 mismatch samples at each of tt, ff_hot and ss_cold (``make trim-mc``,
+       doc/mismatch_trim.md) untrimmed -7.2 to +2.3 % (tt), -18.8 to -11.5 % (ff_hot), +6.3 to +18.2
+       % (ss_cold) against 20 nA x T/300.15 K; codes 13 to 18, 21 to 27 and 6 to 11 (at tt codes 15,
+       16 and 18 among them, across the major carry); trimmed -0.80 to +0.82 %, -0.50 to +0.77 % and
+       -1.23 to +0.59 %; every sample's C1 steps 1.73 to 1.92 % of C1 at code 14, none above 2 %
+   * - R17
+     - the model's loop block is the assembled circuit
+     - **open**: the model's parameters from single-block runs are not built; listed in
+       signoff/pending (model_blocks)
+     - the row model still compares the circuit with itself through blk3_loop.sp
+   * - R18
+     - no run shows the amplifier's loop stable
+     - **open**: the loop-gain bench (AC with C1 as 1/(fclk C1), probes on the local and the main
+       loop, margins and crossover at every corner, fast low and high) and the 1 nA pulse are not
+       built; signoff/pending (loop_gain)
+     - only the clock-step rows stability and stability_fast (README, Results)
+   * - R19
+     - the trim_step rows cannot tell a working step from a dead one
+     - benches/trim_step.sp runs, after the stepped run, a steady run at the destination code in the
+       same ngspice session (the same die under mismatch); benches/post.py prints end_vs_dest_pct,
+       step_pct and settle_fine_us (to a tenth of the step, against the steady run); rows
+       ``trim_step_end`` (within 0.5 %, every case and corner), ``trim_step_lsb`` on settle_fine_us,
+       ``trim_step_lsb_size`` (at least 0.9 %, half an LSB), the LSB case at every corner; tests in
+       tests/test_post.py with a step that never moves (post fails) and a step that lands 3 % off
+       (end_vs_dest_pct beyond 0.5)
+     - one-LSB step (signoff sim, trim_case 1): end_vs_dest_pct +0.005 / -0.080 %, step 1.93 / 1.59
+       %, settle to a tenth of it 15.9 / 75.4 us at ss_cold / ff_hot; every case at every corner in
+       CI (README, Results)
+   * - R20
+     - the power-up-over-mismatch record is stale and mostly failed
+     - **open**: each sample's own steady state (a second run in the same session) is not built in
+       the settle deck; doc/mismatch_powerup.md stays the record of the design before the C1 trim
+       and the mirror split (commit 9379094), not run again; signoff/pending (powerup_mc_margin)
+     - as recorded there: 34 of 40 samples failed the comparison with a reference copy that is
+       another die
+   * - R21
+     - power-up still over-charges and waits
+     - **open**: the start-up's second design is not built
+     - settle at 1.62 V 121.2 / 125.0 / 121.15 us (CI), out0 peaking at 120 / 85 / 131 nA
+       (settle, signoff sim, after the mirror split, before the trim's redraw)
+   * - R22
+     - the clock-present flag races the kick detector after the clock stops
+     - **open**: no bounded-time flag or clocked kick yet, no margin row; signoff/pending
+       (sleep_margin)
+     - case_clock_stop at the three CI corners (``make cases``, doc/cases.md): no kick during a 3 ms
+       stop (at most 1.6e-8 V), out0 at most its value before the stop, back within 2 % 95.6 / 96.5
+       / 108.6 us after the clock returns (tt / ss_cold / ff_hot); the crossings with typical MIM
+       and the margin row are not run
+   * - R23
+     - stopping the phases leaves the clock generator's input stage switching
+     - **open**: the enable pin is not built (the plan's next step)
+     - no run yet
+   * - R24
+     - a kick within about 10 us and a kick of at most Iref pull against each other in a pfet stack
+     - **open**: the clocked kick is not built; signoff/pending (kick_limit)
+     - kick current 33.3 / 18.9 / 51.8 nA (blk_startup, doc/blocks.md), first kick 6.2 / 7.4 / 5.1
+       us after the ramp's start (blk_startup's power-up against a stand-in mirror)
+   * - R25
+     - splitting M3/M4 loads vgp and slows the start-up through its copies
+     - the gate load budgeted before the units were chosen: two units a device, the start-up's copy
+       of vgp kept one stack of four units (read four times by its nfet mirror rather than a second
+       stack on vgp), only the steering reference on its own node vref grown to eight units;
+       blk_startup powers the start-up up against a stand-in mirror (M4's and M3's two units, M5's,
+       Cf) and prints the time from the ramp's start to the mirror carrying its share (the kick's
+       release); settle at every corner. Steering without a large replica stays **open** (the
+       start-up's second design)
+     - t_share_us 44.0 / 71.2 / 32.5 us (tt / ss_cold / ff_hot; doc/blocks.md) against 36.3 / 60.6 /
+       27.0 us with one unit each (the same deck by hand on the earlier cell); mirror current at
+       release 39.3 / 20.3 / 60.4 nA; settle 121.2 / 125.0 / 121.15 us (CI; R21)
+   * - R26
+     - raising en is not a power-up while vr keeps its charge
+     - **open**: the enable pin is not built
+     - no run yet
+   * - R27
+     - a loop-gain bench with C1 as a resistor loses accuracy as crossover nears the clock
+     - **open**, with R18: crossover and the margin row 45 deg + 180 deg fc/fclk come with the
+       loop-gain bench
+     - no run yet
 
 Second review of the plan: cases that held
 ------------------------------------------

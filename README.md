@@ -8,7 +8,7 @@ VR = (n/m) UT ln 8. C1 is a base plus five binary groups of one unit cap size on
 (trim4..trim0, code 14 nominal, about 1.85 % a step at every corner, -26 % to +32 %), so that the
 cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. A current-sensed start-up kicks the loop through a limited current, holds it
 in a fast mode while it is far from target, and turns itself off, so that the outputs are back
-within 2 % of final in well under 150 us after a 10 us power-up ramp (settle row; figures in
+within 2 % of final within 150 us after a 10 us power-up ramp (121 to 125 us, settle row; figures in
 Results). A stopped clock is the IP's sleep state: the kick is enabled only while a clock-present
 flag is up, so the outputs stay at or below their steady value however long the clock is away,
 and settle again when it returns. The core and its error amplifier are drawn (Magic Tcl scripts
@@ -45,58 +45,63 @@ the devices.
 ## Results
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit b733cef (wall time 1401 s, 8 cores, empty HOME) (2026-12-24). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 4e5ced8 (wall time 1145 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
 `signoff/ptat_bias.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 19.96 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iout | main.iout_dev_pct | >= -25 and <= 25 % | -0.205 | 15.5 | -13.93 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ptat | ptat.ptat_dev_pct | <= 3 % | 0.2792 | 0.2763 | 0.2749 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle | settle.settle_us | <= 150 us | 111 (vdd=1.62) | 111.2 (vdd=1.62) | 108.8 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| overshoot | step.overshoot_pct | <= 10 % | 5.343 | 6.037 | 4.828 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple | main.ripple_pct | <= 5 % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: met |
-| line | line.line_pct_per_V | <= 3 %/V | 1.055 | 1.209 | 0.9518 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iq | main.iq_nA | <= 500 nA | 197.5 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| stability | stab.overshoot_pct | <= 20 % | 0.01972 | 0.0539 | 0.01745 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup | startup.settle_us | <= 150 us | 3.45 | 14.2 | 5.65 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| model | model.iref_err_pct | <= 3 % | 0.252 | 0.06827 | 0.001304 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004118 (vdd=1.62) | -4.032e-05 (vdd=1.62) | -0.0004799 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.00025 | -0.0001188 | -0.0002454 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 94.55 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01515 | 0.06461 | 0.024 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.205 | -0.5123 | 0.2459 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step | trim_step.settle_us | <= 150 us | 58.2 (trim_case=2), 72.4 (trim_case=3) | 53 (trim_case=2), 66.85 (trim_case=3) | 65.65 (trim_case=2), 81.15 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.937e-05 (trim_case=2), 1.96e-05 (trim_case=2), 1.942e-05 (trim_case=3), 2.42e-05 (trim_case=3) | 5.73e-06 (trim_case=2), 8.695e-06 (trim_case=2), 5.766e-06 (trim_case=3), 7.137e-06 (trim_case=3) | 3.035e-05 (trim_case=2), 3.808e-05 (trim_case=2), 3.095e-05 (trim_case=3), 3.552e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.138e-05 (trim_case=2), 5.152e-05 (trim_case=2), 5.147e-05 (trim_case=3), 5.142e-05 (trim_case=3) | 2.46e-05 (trim_case=2), 2.847e-05 (trim_case=2), 2.47e-05 (trim_case=3), 2.463e-05 (trim_case=3) | 7.246e-05 (trim_case=2), 8.05e-05 (trim_case=2), 7.461e-05 (trim_case=3), 7.318e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb | trim_step.settle_us | <= 150 us | 1 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 1.941e-05 (trim_case=1), 2.449e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.144e-05 (trim_case=1), 5.142e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 20.04 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | 0.2146 | 15.54 | -13.14 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.243 | 0.2489 | 0.2388 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 121.2 (vdd=1.62) | 125 (vdd=1.62) | 121.2 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.18 | 5.829 | 4.61 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| line | line.line_pct_per_V | <= 3 %/V | 1.095 | 1.487 | 0.7178 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 194 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.02048 | 0.03094 | 0.02292 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 5.1 | -8 | 8.3 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.1565 | 0.2536 | 0.2003 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004335 (vdd=1.62) | -0.00027 (vdd=1.62) | -0.0004963 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002538 | -0.00021 | -0.0002572 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 105.8 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01678 | 0.05891 | 0.01862 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | 0.2146 | 0.08061 | -0.3683 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_max | trim.c1_step_max_pct | <= 2 % | 1.867 | 1.892 | 1.847 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_min | trim.c1_step_min_pct | >= 0.001 % | 1.796 | 1.845 | 1.763 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step | trim_step.settle_us | <= 150 us | 63.8 (trim_case=2), 79.55 (trim_case=3) | 56.9 (trim_case=2), 72 (trim_case=3) | 74.8 (trim_case=2), 92.35 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.01002 (trim_case=1), -0.004676 (trim_case=2), -0.02212 (trim_case=3) | 0.005145 (trim_case=1), 0.003616 (trim_case=2), 0.03443 (trim_case=3) | -0.07998 (trim_case=1), -0.0414 (trim_case=2), -0.1966 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.955e-05 (trim_case=2), 2.42e-05 (trim_case=3) | 8.685e-06 (trim_case=2), 7.705e-06 (trim_case=3) | 3.676e-05 (trim_case=2), 3.616e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.151e-05 (trim_case=2), 5.141e-05 (trim_case=3) | 2.812e-05 (trim_case=2), 2.464e-05 (trim_case=3) | 8.042e-05 (trim_case=2), 7.245e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 48.5 (trim_case=1) | 15.85 (trim_case=1) | 75.35 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.833 (trim_case=1) | 1.927 (trim_case=1) | 1.588 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 2.449e-05 (trim_case=1) | 6.555e-06 (trim_case=1) | 3.647e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.141e-05 (trim_case=1) | 2.888e-05 (trim_case=1) | 7.246e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 
 `signoff/ptat_core.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.521 | 20.82 | -10.12 | extracted ptat_core, ptat_amp | met |
+| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 17.5 nA at tt after start (blk_startup, istart_na: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw), over the plan's 5 nA budget; iq as a whole is 197.6 nA of its 500 nA (main, tt, drawn core extracted; CI run of commit b733cef); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0284 over 50 samples at tt with the drawn core extracted, C1 trim at code 14 (CI run of commit b733cef; 0.0350 before the trim's redraw, 0.0333 in the first circuit's; limit 0.02666, the locked row's 0.05 is met). Split by simulation on the first circuit: core 2.13 % (most of it M4, counted twice), output chain 1.79 %, amplifier and start-up 0.03 % each. Best figure 0.0246 (attempt 3 of three recorded, ptat_output only, tt, schematic), not kept: it tripled the ripple (1.34 % against 0.40 %), added 59 nA of iq and was run at tt only; the rest needs M3/M4 and M1/M2 changed in the drawn core (doc/design-notes.md, Mismatch); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); over 20 samples at 1.62 V the worst is 114.3 us at tt and 118.2 us at ss_cold (make powerup-mc, doc/mismatch_powerup.md), within the locked 150 us with 21 % margin; settle is the kick's dead time plus vr's decay through C1 (tau = CA/(fclk C1), about 8 us) and the filter's lag, and no attempt to shorten it has been made yet.
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 14.9 nA at tt after start (blk_startup, istart_na, doc/blocks.md: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw; 17.5 nA before the mirror split, whose copy now carries about I3/8), over the plan's 5 nA budget; iq as a whole is 194.0 nA of its 500 nA (main at tt, CI run of commit 4e5ced8, drawn core extracted); the start-up's second design is not built yet; `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0304 over 50 samples at tt (mc, seed 1, CI run of commit 4e5ced8, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); the record (doc/mismatch_powerup.md, make powerup-mc) is of the design before the C1 trim and the mirror split and compares each sample with a reference copy that is another die (design review R20): worst 114.3 us at tt and 118.2 us at ss_cold there; on the current design settle at 1.62 V is 121.2 / 125.0 / 121.15 us nominal (settle, CI run of commit 4e5ced8; tt / ss_cold / ff_hot), within the locked 150 us, so the 112 us would be missed; the per-sample steady state and the start-up's second design are not built yet; `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.28 % at ss_cold against 2 % (main; 1.78 % tt, 1.26 % ff_hot; CI run of commit 4e5ced8; 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `loop_gain`: the specification asks that each feedback amplifier's stability be shown; only the clock-step rows (stability, stability_fast) exist: the loop-gain bench (AC with C1 as 1/(fclk C1), Tian or Middlebrook probes on the amplifier's local loop and on the main loop, phase margin >= 45 deg + 180 deg fc/fclk, gain margin >= 10 dB, fc <= fclk/20, each corner, fast low and high) and its 1 nA pulse cross-check are not built (design review R18, R27); `model_blocks`: the model's loop block (model/decks/blk3_loop.sp) is the assembled circuit, so the row model compares the circuit with itself; the parameters from single-block runs (VR from the core alone, the amplifier's offset from ptat_amp alone, the output's ratio from ptat_output alone, the start-up's current into vr from ptat_startup alone) are not built (design review R17); `sleep_margin`: the clock-present flag races the kick detector after the clock stops: at ff, 1.98 V, 70 C with typical MIM the kick fired 540 us into a stop (design review R22, a run of the circuit before the trim); no bounded-time flag or clocked kick yet, and no margin row; case_clock_stop at the crossings is not run.
 <!-- results:end -->
 
 ## Release
 
-`signoff run --release` was run once on each configuration, on a checkout of commit b733cef
-(the commit of the CI run above; its product files unchanged since): `signoff/ptat_bias.toml`
-gave SIGNOFF PASS (23 of 23 rows, both circuit faults caught, spec 1365 s) and
-`signoff/ptat_core.toml` SIGNOFF PASS (DRC, LVS, core_iref, the layout fault caught). The sign-off
-command puts nothing in the way of a release. What still stands open is the project's own list in
-`signoff/pending`, figures of the plan rather than locked rows: the start-up's 17.5 nA against
-its 5 nA budget, the kick current above Iref, the stretch mismatch row (sigma/mean 0.0284 against
-0.02666; a stretch row gates nothing) and the power-up margin over mismatch (worst 118.2 us
-against the plan's 112 us, within the locked 150 us).
+`signoff run --release` was last run on commit b733cef, before the mirror split and the one-unit
+trim (both configurations SIGNOFF PASS then); it has not been run on the current design. CI's run
+of commit 4e5ced8 (Results) gave SIGNOFF PASS on both configurations: 27 of 27 rows of
+`signoff/ptat_bias.toml` met, both circuit faults caught, and DRC, LVS, core_iref and the layout
+fault of `signoff/ptat_core.toml`. What stands open is the project's own list in
+`signoff/pending`: two stretch rows missed (ripple 2.28 % at ss_cold against 2 %, mismatch
+sigma/mean 0.0304 against 0.02666; a stretch row gates nothing), figures of the plan (the
+start-up's 14.9 nA against its 5 nA budget, the kick current above Iref, the power-up margin over
+mismatch) and parts not built yet (the loop-gain bench, the model from single-block runs, the
+sleep's margin against the flag's race).
 
 ## Use
 

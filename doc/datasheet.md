@@ -26,10 +26,10 @@ and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR se
 1 nA into vr). Iref is PTAT and linear in fclk and in C1:
 
 - **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
-  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.017 to
-  0.054 % overshoot (of the step) at the three corners (CI run of b733cef).
+  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.020 to
+  0.031 % overshoot (of the step) at the three corners (CI run of 4e5ced8).
 - **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main, CI run of
-  b733cef, code 14: +15.5 % at ss_cold with cap high, -13.9 % at ff_hot with cap low, against
+  4e5ced8, code 14: +15.5 % at ss_cold with cap high, -13.1 % at ff_hot with cap low, against
   20 nA x T/300.15 K; crossings with the cap corner swapped: -12.1 % at ss, 0 C, 1.62 V, cap
   low and +14.3 % at ff, 70 C, 1.98 V, cap high, `make crossings`, doc/crossings.md). The trim
   takes this out (Trim, below).
@@ -93,10 +93,10 @@ The model (doc/model.md) is held against the transistors at each corner by the r
 (`model.iref_err_pct`, at most 3 %). Its further figures, from the command bench `model` of the
 CI run (README, Results) at tt unless named: the noise of out0 is an **estimate from .noise**
 (ngspice has no periodic noise analysis and its devices are silent in transient; the loop with C1
-as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about 0.073 nA rms, 0.37 % of Iref (tt, drawn
-core, `signoff sim signoff/ptat_bias.toml model --corner tt`). The corner of a subthreshold gm-C
+as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about 0.072 nA rms, 0.36 % of Iref (tt, drawn
+core, CI run of 4e5ced8). The corner of a subthreshold gm-C
 filter biased by an output, fo = Iref / (2 pi n UT C), moves by about +10 % from 0 to 70 C (model
-in CI's run of b733cef: +10.7 % tt, +9.6 % ss_cold, +11.7 % ff_hot, doc/model.md): Iref/T holds within
+in CI's run of 4e5ced8: +10.7 % tt, +9.7 % ss_cold, +11.7 % ff_hot): Iref/T holds within
 0.3 %, but n of the filter's pfet (W=4 L=2 at 20 nA, the benches' load) falls from 2.28 to 2.04.
 
 ## Rows
@@ -107,45 +107,49 @@ row compares the model with the transistors). Written by scripts/results_table.p
 README's Results.
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit b733cef (wall time 1401 s, 8 cores, empty HOME) (2026-12-24). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 4e5ced8 (wall time 1145 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
 `signoff/ptat_bias.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 19.96 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iout | main.iout_dev_pct | >= -25 and <= 25 % | -0.205 | 15.5 | -13.93 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ptat | ptat.ptat_dev_pct | <= 3 % | 0.2792 | 0.2763 | 0.2749 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle | settle.settle_us | <= 150 us | 111 (vdd=1.62) | 111.2 (vdd=1.62) | 108.8 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| overshoot | step.overshoot_pct | <= 10 % | 5.343 | 6.037 | 4.828 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple | main.ripple_pct | <= 5 % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.2775 | 0.4239 | 0.226 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: met |
-| line | line.line_pct_per_V | <= 3 %/V | 1.055 | 1.209 | 0.9518 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iq | main.iq_nA | <= 500 nA | 197.5 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.02839 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| stability | stab.overshoot_pct | <= 20 % | 0.01972 | 0.0539 | 0.01745 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup | startup.settle_us | <= 150 us | 3.45 | 14.2 | 5.65 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| model | model.iref_err_pct | <= 3 % | 0.252 | 0.06827 | 0.001304 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004118 (vdd=1.62) | -4.032e-05 (vdd=1.62) | -0.0004799 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.00025 | -0.0001188 | -0.0002454 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 94.55 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01515 | 0.06461 | 0.024 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.205 | -0.5123 | 0.2459 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step | trim_step.settle_us | <= 150 us | 58.2 (trim_case=2), 72.4 (trim_case=3) | 53 (trim_case=2), 66.85 (trim_case=3) | 65.65 (trim_case=2), 81.15 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.937e-05 (trim_case=2), 1.96e-05 (trim_case=2), 1.942e-05 (trim_case=3), 2.42e-05 (trim_case=3) | 5.73e-06 (trim_case=2), 8.695e-06 (trim_case=2), 5.766e-06 (trim_case=3), 7.137e-06 (trim_case=3) | 3.035e-05 (trim_case=2), 3.808e-05 (trim_case=2), 3.095e-05 (trim_case=3), 3.552e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.138e-05 (trim_case=2), 5.152e-05 (trim_case=2), 5.147e-05 (trim_case=3), 5.142e-05 (trim_case=3) | 2.46e-05 (trim_case=2), 2.847e-05 (trim_case=2), 2.47e-05 (trim_case=3), 2.463e-05 (trim_case=3) | 7.246e-05 (trim_case=2), 8.05e-05 (trim_case=2), 7.461e-05 (trim_case=3), 7.318e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb | trim_step.settle_us | <= 150 us | 1 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 1.941e-05 (trim_case=1), 2.449e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.144e-05 (trim_case=1), 5.142e-05 (trim_case=1) | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 20.04 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | 0.2146 | 15.54 | -13.14 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.243 | 0.2489 | 0.2388 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 121.2 (vdd=1.62) | 125 (vdd=1.62) | 121.2 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.18 | 5.829 | 4.61 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| line | line.line_pct_per_V | <= 3 %/V | 1.095 | 1.487 | 0.7178 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 194 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.02048 | 0.03094 | 0.02292 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 5.1 | -8 | 8.3 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.1565 | 0.2536 | 0.2003 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004335 (vdd=1.62) | -0.00027 (vdd=1.62) | -0.0004963 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002538 | -0.00021 | -0.0002572 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 105.8 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01678 | 0.05891 | 0.01862 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | 0.2146 | 0.08061 | -0.3683 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_max | trim.c1_step_max_pct | <= 2 % | 1.867 | 1.892 | 1.847 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_min | trim.c1_step_min_pct | >= 0.001 % | 1.796 | 1.845 | 1.763 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step | trim_step.settle_us | <= 150 us | 63.8 (trim_case=2), 79.55 (trim_case=3) | 56.9 (trim_case=2), 72 (trim_case=3) | 74.8 (trim_case=2), 92.35 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.01002 (trim_case=1), -0.004676 (trim_case=2), -0.02212 (trim_case=3) | 0.005145 (trim_case=1), 0.003616 (trim_case=2), 0.03443 (trim_case=3) | -0.07998 (trim_case=1), -0.0414 (trim_case=2), -0.1966 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.955e-05 (trim_case=2), 2.42e-05 (trim_case=3) | 8.685e-06 (trim_case=2), 7.705e-06 (trim_case=3) | 3.676e-05 (trim_case=2), 3.616e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.151e-05 (trim_case=2), 5.141e-05 (trim_case=3) | 2.812e-05 (trim_case=2), 2.464e-05 (trim_case=3) | 8.042e-05 (trim_case=2), 7.245e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 48.5 (trim_case=1) | 15.85 (trim_case=1) | 75.35 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.833 (trim_case=1) | 1.927 (trim_case=1) | 1.588 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 2.449e-05 (trim_case=1) | 6.555e-06 (trim_case=1) | 3.647e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.141e-05 (trim_case=1) | 2.888e-05 (trim_case=1) | 7.246e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 
 `signoff/ptat_core.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.521 | 20.82 | -10.12 | extracted ptat_core, ptat_amp | met |
+| core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 17.5 nA at tt after start (blk_startup, istart_na: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw), over the plan's 5 nA budget; iq as a whole is 197.6 nA of its 500 nA (main, tt, drawn core extracted; CI run of commit b733cef); `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0284 over 50 samples at tt with the drawn core extracted, C1 trim at code 14 (CI run of commit b733cef; 0.0350 before the trim's redraw, 0.0333 in the first circuit's; limit 0.02666, the locked row's 0.05 is met). Split by simulation on the first circuit: core 2.13 % (most of it M4, counted twice), output chain 1.79 %, amplifier and start-up 0.03 % each. Best figure 0.0246 (attempt 3 of three recorded, ptat_output only, tt, schematic), not kept: it tripled the ripple (1.34 % against 0.40 %), added 59 nA of iq and was run at tt only; the rest needs M3/M4 and M1/M2 changed in the drawn core (doc/design-notes.md, Mismatch); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); over 20 samples at 1.62 V the worst is 114.3 us at tt and 118.2 us at ss_cold (make powerup-mc, doc/mismatch_powerup.md), within the locked 150 us with 21 % margin; settle is the kick's dead time plus vr's decay through C1 (tau = CA/(fclk C1), about 8 us) and the filter's lag, and no attempt to shorten it has been made yet.
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 14.9 nA at tt after start (blk_startup, istart_na, doc/blocks.md: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw; 17.5 nA before the mirror split, whose copy now carries about I3/8), over the plan's 5 nA budget; iq as a whole is 194.0 nA of its 500 nA (main at tt, CI run of commit 4e5ced8, drawn core extracted); the start-up's second design is not built yet; `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0304 over 50 samples at tt (mc, seed 1, CI run of commit 4e5ced8, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); the record (doc/mismatch_powerup.md, make powerup-mc) is of the design before the C1 trim and the mirror split and compares each sample with a reference copy that is another die (design review R20): worst 114.3 us at tt and 118.2 us at ss_cold there; on the current design settle at 1.62 V is 121.2 / 125.0 / 121.15 us nominal (settle, CI run of commit 4e5ced8; tt / ss_cold / ff_hot), within the locked 150 us, so the 112 us would be missed; the per-sample steady state and the start-up's second design are not built yet; `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.28 % at ss_cold against 2 % (main; 1.78 % tt, 1.26 % ff_hot; CI run of commit 4e5ced8; 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `loop_gain`: the specification asks that each feedback amplifier's stability be shown; only the clock-step rows (stability, stability_fast) exist: the loop-gain bench (AC with C1 as 1/(fclk C1), Tian or Middlebrook probes on the amplifier's local loop and on the main loop, phase margin >= 45 deg + 180 deg fc/fclk, gain margin >= 10 dB, fc <= fclk/20, each corner, fast low and high) and its 1 nA pulse cross-check are not built (design review R18, R27); `model_blocks`: the model's loop block (model/decks/blk3_loop.sp) is the assembled circuit, so the row model compares the circuit with itself; the parameters from single-block runs (VR from the core alone, the amplifier's offset from ptat_amp alone, the output's ratio from ptat_output alone, the start-up's current into vr from ptat_startup alone) are not built (design review R17); `sleep_margin`: the clock-present flag races the kick detector after the clock stops: at ff, 1.98 V, 70 C with typical MIM the kick fired 540 us into a stop (design review R22, a run of the circuit before the trim); no bounded-time flag or clocked kick yet, and no margin row; case_clock_stop at the crossings is not run.
 <!-- results:end -->
 
 ## Figures
@@ -154,23 +158,23 @@ Further figures:
 
 | figure | value | run |
 |---|---|---|
-| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.5 % (tt), +20.8 % (ss_cold), -10.1 % (ff_hot) | core (CI run of b733cef, signoff/ptat_core.toml) |
-| Iref at tt, 1.8 V, 27 C, code 14 | 19.96 nA | main, tt (CI run of b733cef) |
-| quiescent current at tt (clock generator included, outputs excluded) | 197.5 nA | main, tt (CI run of b733cef) |
-| trimmed accuracy (trim search) against untrimmed (code 14) | -0.21 / -0.51 / +0.25 % against -0.21 / +15.5 / -13.9 % (tt / ss_cold / ff_hot) | trim and main (CI run of b733cef) |
-| model against transistors (mean Iref) | 0.25 / 0.07 / 0.001 % (tt / ss_cold / ff_hot) | model (CI run of b733cef) |
-| start-up's own current after start | 17.5 nA (tt), 15.2 nA (ss_cold), 26.9 nA (ff_hot) | blk_startup (doc/blocks.md) |
+| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.9 % (tt), +20.8 % (ss_cold), -9.4 % (ff_hot) | core (CI run of 4e5ced8, signoff/ptat_core.toml) |
+| Iref at tt, 1.8 V, 27 C, code 14 | 20.04 nA | main, tt (CI run of 4e5ced8) |
+| quiescent current at tt (clock generator included, outputs excluded) | 194.0 nA | main, tt (CI run of 4e5ced8) |
+| trimmed accuracy (trim search) against untrimmed (code 14) | +0.21 / +0.08 / -0.37 % against +0.21 / +15.5 / -13.1 % (tt / ss_cold / ff_hot) | trim and main (CI run of 4e5ced8) |
+| model against transistors (mean Iref) | 0.16 / 0.25 / 0.20 % (tt / ss_cold / ff_hot) | model (CI run of 4e5ced8) |
+| start-up's own current after start | 14.9 nA (tt), 12.7 nA (ss_cold), 24.3 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
-| output filter tau_f | 6.0 us (tt), 5.3 us (ss_cold), 7.9 us (ff_hot) | blk_output (doc/blocks.md) |
-| output compliance, 0.4 V to vdd | 0.14 to 0.24 % change | blk_output (doc/blocks.md) |
-| settling after a 10 us ramp to 1.62 V | 111.0 us (tt), 111.2 us (ss_cold), 108.8 us (ff_hot) | settle (CI run of b733cef) |
-| layout area | ptat_core 6469 um^2 (92.1 x 70.3 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
-| noise of out0, estimate from .noise | about 0.073 nA rms, 0.37 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (`signoff sim signoff/ptat_bias.toml model --corner tt`) |
+| output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
+| output compliance, 0.4 V to vdd | 0.17 to 0.33 % change | blk_output (doc/blocks.md) |
+| settling after a 10 us ramp to 1.62 V | 121.2 us (tt), 125.0 us (ss_cold), 121.15 us (ff_hot) | settle (CI run of 4e5ced8) |
+| layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
+| noise of out0, estimate from .noise | about 0.072 nA rms, 0.36 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of 4e5ced8) |
 
 ## Curves
 
 The first three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of
-.ci/run on a clean clone of commit b733cef (README, Results): ptat_core and ptat_amp extracted,
+.ci/run on a clean clone of commit 4e5ced8 (README, Results): ptat_core and ptat_amp extracted,
 the other blocks schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
 layout plots from `layout/plot_layout.py CELL` after `make layout`.
 

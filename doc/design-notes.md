@@ -452,7 +452,16 @@ otherwise. Baseline: CI's run of commit b733cef (README then).
   ripple 1.78 / 2.19 / 1.76 % against 0.28 / 0.42 / 0.23 (main); iq 192.7 nA at tt against
   197.5; iref_tt 19.99 nA; overshoot 5.18 / 5.83 / 4.62 % against 5.34 / 6.04 / 4.83 (step);
   line 1.47 %/V at ss_cold against 1.21 (line). Every locked row run holds; the ripple's stretch
-  (2 %) is missed at ss_cold (below). Kept.
+  (2 %) is missed at ss_cold (below). Kept, since the specification asks for the mirror in common
+  centroid. **With the trim's one-unit redraw merged, the same mc gave 0.0304** (CI run of commit
+  4e5ced8, seed 1: missed) and 0.0261 with another draw (`signoff sim ... mc --corner tt --seed
+  2`, 50 samples, 2.9 minutes on 6 cores): 0.0284 over those 100 samples, no clear gain on one unit
+  a device (0.0284 in CI's run of b733cef). Cause: each change of a netlist reorders the mismatch
+  draws, so every run is another set of dies, and the sigma of 50 samples carries about 10 % of
+  its own spread; the split's expected gain (M4's term down by the square root of 2) is of that
+  size. The stretch row stays missed and listed in signoff/pending; the levers left are M1/M2 at
+  twice the area (the VR term) and four units a mirror device, which doubles M5 again (ripple)
+  and the gate load (settle).
 - **The gate load grew, and the start-up's copies with it (design review R25).** Two units a
   device double M3/M4's gate area on vgp and M5's on vgpf. To keep that load down, the start-up's
   copy of vgp stays one stack of four units in series (now about I3/8) and its nfet mirror reads

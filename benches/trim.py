@@ -54,21 +54,22 @@ def code_for(wanted, measured, c1, nominal=NOMINAL):
     return min(CODES, key=lambda code: abs(iref_model(c1[code], k) - wanted))
 
 
-def c1_steps(c1, nominal=NOMINAL):
-    """The steps of C1 over the codes, as % of C1 at `nominal`: {step_max_pct, step_min_pct,
-    range_low_pct, range_high_pct}. c1 is {code: C1} for every code 0..31, each positive; the
-    largest and smallest of C1(code+1) - C1(code) over the 31 steps, and C1 at codes 0 and 31
-    against `nominal`. A negative step_min_pct is a code that lowers C1 (not monotonic)."""
-    if sorted(c1) != list(CODES):
-        raise ValueError(f"C1 must be given for every code 0..31, not {sorted(c1)}")
+def code_steps(values, nominal=NOMINAL):
+    """The steps of a figure over the codes (C1 from c1_codes, or Iref from the sweep), as % of its
+    value at `nominal`: {step_max_pct, step_min_pct, range_low_pct, range_high_pct}. values is
+    {code: value} for every code 0..31, each positive; the largest and smallest of
+    value(code+1) - value(code) over the 31 steps, and the value at codes 0 and 31 against
+    `nominal`. A negative step_min_pct is a code that lowers the figure (not monotonic)."""
+    if sorted(values) != list(CODES):
+        raise ValueError(f"a value must be given for every code 0..31, not {sorted(values)}")
     if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
-               for value in c1.values()):
-        raise ValueError("C1 must be finite and positive at every code")
-    ref = c1[nominal]
-    steps = [100.0 * (c1[code + 1] - c1[code]) / ref for code in CODES if code + 1 in c1]
+               for value in values.values()):
+        raise ValueError("the value must be finite and positive at every code")
+    ref = values[nominal]
+    steps = [100.0 * (values[code + 1] - values[code]) / ref for code in CODES[:-1]]
     return {"step_max_pct": max(steps), "step_min_pct": min(steps),
-            "range_low_pct": 100.0 * (c1[0] / ref - 1.0),
-            "range_high_pct": 100.0 * (c1[CODES[-1]] / ref - 1.0)}
+            "range_low_pct": 100.0 * (values[0] / ref - 1.0),
+            "range_high_pct": 100.0 * (values[CODES[-1]] / ref - 1.0)}
 
 
 def c1_deck(header, netlist, vr):
@@ -143,7 +144,7 @@ def search():
     code = code_for(wanted, first, c1)
     say("c1_nominal_fF", 1e15 * c1[NOMINAL])
     say("lsb_pct", 100.0 * (c1[NOMINAL + 1] - c1[NOMINAL]) / c1[NOMINAL])
-    for name, value in c1_steps(c1).items():
+    for name, value in code_steps(c1).items():
         say(f"c1_{name}", value)
     say("target_nA", 1e9 * wanted)
     say("iref_nominal_nA", 1e9 * first)
@@ -159,16 +160,12 @@ def sweep(jobs=4):
     runs = whole.iref_at_codes(CODES, header, netlist, folder, jobs)
     irefs = {code: i for code, (i, _) in runs.items()}
     c1 = c1_by_code(header, netlist, folder, runs[NOMINAL][1])
-    nominal = irefs[NOMINAL]
     for code in CODES:
         say(f"iref_{code:02d}_nA", 1e9 * irefs[code])
         say(f"c1_{code:02d}_fF", 1e15 * c1[code])
-    steps = [100.0 * (irefs[c + 1] - irefs[c]) / nominal for c in CODES if c + 1 in irefs]
-    say("step_max_pct", max(steps))
-    say("step_min_pct", min(steps))
-    say("range_low_pct", 100.0 * (irefs[0] / nominal - 1.0))
-    say("range_high_pct", 100.0 * (irefs[31] / nominal - 1.0))
-    say("nonmonotonic_steps", sum(1 for step in steps if step <= 0))
+    for name, value in code_steps(irefs).items():
+        say(name, value)
+    say("nonmonotonic_steps", sum(1 for code in CODES[:-1] if irefs[code + 1] <= irefs[code]))
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

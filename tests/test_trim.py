@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from trim import c1_steps, code_for, iref_model  # noqa: E402
+from trim import code_for, code_steps, iref_model  # noqa: E402
 
 
 def test_iref_law():
@@ -66,7 +66,7 @@ def c1_table(base=250e-15, lsb=6e-15):
 def test_c1_steps_known_answer():
     # 250 fF + 6 fF a code: C1(14) = 334 fF, every step 6 fF = 1.796 % of it; code 0 is 84 fF
     # (25.15 %) below, code 31 102 fF (30.54 %) above
-    got = c1_steps(c1_table())
+    got = code_steps(c1_table())
     assert got["step_max_pct"] == pytest.approx(100 * 6 / 334, rel=1e-9)
     assert got["step_min_pct"] == pytest.approx(100 * 6 / 334, rel=1e-9)
     assert got["range_low_pct"] == pytest.approx(-100 * 84 / 334, rel=1e-9)
@@ -81,7 +81,7 @@ def test_c1_steps_takes_the_worst_in_either_place():
             c1[code] += 1e-15                                   # step into `big`: 7 fF
         for code in range(small, 32):
             c1[code] -= 2e-15                                   # step into `small`: 4 fF
-        got = c1_steps(c1)
+        got = code_steps(c1)
         ref = c1[14]
         assert got["step_max_pct"] == pytest.approx(100 * 7e-15 / ref, rel=1e-9)
         assert got["step_min_pct"] == pytest.approx(100 * 4e-15 / ref, rel=1e-9)
@@ -91,7 +91,7 @@ def test_c1_steps_sees_a_code_that_lowers_c1():
     c1 = c1_table()
     for code in range(8, 32):
         c1[code] -= 8e-15                                       # 7 to 8: 6 - 8 = -2 fF
-    got = c1_steps(c1)
+    got = code_steps(c1)
     assert got["step_min_pct"] == pytest.approx(-100 * 2e-15 / c1[14], rel=1e-9)
     assert got["step_min_pct"] < 0
 
@@ -99,12 +99,12 @@ def test_c1_steps_sees_a_code_that_lowers_c1():
 def test_c1_steps_refuses_garbled_tables():
     c1 = c1_table()
     with pytest.raises(ValueError):
-        c1_steps({k: v for k, v in c1.items() if k != 31})
+        code_steps({k: v for k, v in c1.items() if k != 31})
     with pytest.raises(ValueError):
-        c1_steps({**c1, 9: 0.0})
+        code_steps({**c1, 9: 0.0})
     with pytest.raises(ValueError):
-        c1_steps({**c1, 9: -3e-15})
+        code_steps({**c1, 9: -3e-15})
     with pytest.raises(ValueError):
-        c1_steps({**c1, 9: float("nan")})
+        code_steps({**c1, 9: float("nan")})
     with pytest.raises(ValueError):
-        c1_steps({**c1, 32: 450e-15})
+        code_steps({**c1, 32: 450e-15})

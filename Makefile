@@ -8,7 +8,7 @@ BLOCKS   := blk_core blk_amp blk_startup blk_flag blk_clkgen blk_output
 CASES    := case_clock_late case_clock_stop
 PYTHON   ?= python3
 
-.PHONY: sim test unit layout signoff pending blocks cases crossings startup-mc powerup-mc trim-sweep trim-mc results clean
+.PHONY: sim test unit layout signoff pending blocks cases crossings loops startup-mc powerup-mc trim-sweep trim-mc results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
@@ -58,6 +58,13 @@ crossings:
 	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
 	  --title "Crossings outside CI" --out doc/crossings.md \
 	  --benches $(BLOCKS) main trim --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
+
+# The loop-gain bench and the clocked pulse cross-check at the crossings outside CI (CI runs them at
+# tt, ss_cold and ff_hot); written to doc/loops.md.
+loops: layout
+	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
+	  --title "Loop gain and pulse at the crossings outside CI" --out doc/loops.md \
+	  --benches loop pulse --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low -j 3
 
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
 # the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there

@@ -72,8 +72,8 @@ def code_steps(values, nominal=NOMINAL):
             "range_high_pct": 100.0 * (values[CODES[-1]] / ref - 1.0)}
 
 
-def c1_deck(header, netlist, vr):
-    """ptat_core alone, each code in turn: the charge per period that vr's source gives."""
+def c1_deck(header, netlist, vr, codes=CODES):
+    """ptat_core alone, each code of `codes` in turn: the charge per period that vr's source gives."""
     lines = [
         "* ptat_core alone: C1 at each trim code from the charge per period at vr (benches/trim.py)",
         f".include {header}",
@@ -100,7 +100,7 @@ def c1_deck(header, netlist, vr):
         "xcore vdd 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core",
         ".control",
         "set num_threads=1",
-        "foreach code " + " ".join(str(code) for code in CODES),
+        "foreach code " + " ".join(str(code) for code in codes),
         "  alterparam trim_code = $code",
         "  reset",
         "  tran 1n 12u 0",
@@ -114,19 +114,21 @@ def c1_deck(header, netlist, vr):
     return "\n".join(lines)
 
 
-def c1_by_code(header, netlist, folder, vr):
-    """{code: C1} at the corner, from the block run c1_codes (charge per period over vr)."""
+def c1_by_code(header, netlist, folder, vr, codes=CODES, name="c1_codes"):
+    """{code: C1} at the corner for each code of `codes` (every code by default), from the block
+    run `name` (charge per period over vr)."""
     if not vr > 0:
         raise whole.RunError(f"VR {vr} is not positive")
-    log = whole.run_deck(c1_deck(header, netlist, vr), folder, "c1_codes")
+    codes = list(codes)
+    log = whole.run_deck(c1_deck(header, netlist, vr, codes), folder, name)
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = re.fullmatch(r"charge_(\d+) = (\S+)", line.strip())
         if match:
             found[int(match[1])] = float(match[2]) / vr
-    if sorted(found) != list(CODES) or not all(math.isfinite(c) and c > 0 for c in found.values()):
-        raise whole.RunError(f"c1_codes gave C1 for codes {sorted(found)}, not every code 0..31 "
-                             f"positive; see {log}")
+    if sorted(found) != sorted(codes) or not all(math.isfinite(c) and c > 0 for c in found.values()):
+        raise whole.RunError(f"{name} gave C1 for codes {sorted(found)}, not {sorted(codes)} "
+                             f"each positive; see {log}")
     return found
 
 

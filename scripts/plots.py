@@ -4,8 +4,8 @@
         [--trim-log build/trim_sweep/spec/trim_sweep/tt/command.log]
 
 Reads the waveform files that the decks wrote in the run folders of `signoff run` (or of
-`signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat and
-spec/main/tt/main.dat; and the figures that `make trim-sweep` printed (Iref at each code, tt).
+`signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat,
+spec/main/tt/main.dat and the loop bench's probe files spec/loop/<corner>/local_*.dat; and the figures that `make trim-sweep` printed (Iref at each code, tt).
 Writes small PNGs; each names the run folder it came from. A missing file
 stops the script with its name.
 """
@@ -16,6 +16,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -101,6 +102,28 @@ def trim_transfer(log, out):
            "Trim transfer at tt (trim_sweep); dashed: nominal code 14", out / "trim_transfer.png", legend=False)
 
 
+def loop_gain(run, out):
+    """The amplifier's local loop, |T| and phase, at each corner, fast low and high (loop bench)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop  # noqa: E402
+    from loopgain import phase_deg  # noqa: E402
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
+    for corner in CORNERS:
+        folder = one(run, f"spec/loop/{corner}/local_v_lo.dat").parent
+        for tag, style in (("lo", "-"), ("hi", "--")):
+            f, t = loop.probe_gain(folder, "local", tag)
+            keep = f <= 1e8
+            top.semilogx(f[keep], 20 * np.log10(np.abs(t[keep])), style, lw=1, label=f"{corner}, fast {tag}")
+            bottom.semilogx(f[keep], phase_deg(t)[keep], style, lw=1)
+    top.axhline(0, color="k", lw=0.8)
+    bottom.axhline(-180, color="k", lw=0.8)
+    top.set_ylabel("|T| (dB)")
+    top.set_title("Amplifier's local loop (loop bench, cut at Mo's gate)", fontsize=9)
+    top.legend(fontsize=6, ncol=2)
+    top.grid(alpha=0.3)
+    finish(fig, bottom, "frequency (Hz)", "phase of T (deg)", "", out / "loop_gain_local.png", legend=False)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ptat_bias")
@@ -113,6 +136,7 @@ def main(argv):
     power_up(args.run, out)
     ripple(args.run, out)
     trim_transfer(args.trim_log, out)
+    loop_gain(args.run, out)
     return 0
 
 

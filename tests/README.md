@@ -82,4 +82,24 @@ clock stop, core). The trim_step group writes both of the deck's files, the step
   and phi1's high time on a synthetic waveform (a waveform with no phase fails), the whole-circuit
   deck made from benches/main.sp, the template filler and the trim pins.
 
+`test_loopgain.py` tests the loop bench's probe and margins (`benches/loopgain.py`) and its cut of
+the cells (`benches/loop.py`):
+
+- the probe, on a real ngspice run (`cases/loop_probe.sp`, its output `cases/loop_probe_v.txt` and
+  `cases/loop_probe_i.txt`): a loop of known return ratio T = 666.67 / (1 + j f / 100 kHz), loaded
+  on both sides of the cut (Ro/Rin = 0.5), is read back within 1e-4 at every frequency, where the
+  voltage injection alone reads 1.5 T + 0.5; fc and the 90 deg margin of one pole, no gain margin;
+  on synthetic probe vectors, loading on either side (Zout/Zin 0.5 and 3) is undone to 1e-9;
+- margins against exact answers: two-pole loops (fc and phase margin by bisection on the exact
+  magnitude, 66 and 84 deg), three-pole loops (the phase passes -180 deg at p tan 60 deg, where
+  |T| = a/8: 6.02 and 12.04 dB); the worst of two unity crossings (phase margins 30 and 60 deg)
+  and of two phase crossings (gain margins 6 and 12 dB), each in both orders; a positive-feedback
+  loop below 1 (no crossover; |T| at DC, its phase 180 deg, least |1 + T| = 1 - |T|) and its
+  negative-feedback twin (least |1 + T| near 1). Must fail: a positive-feedback loop that passes
+  1, nan, decreasing frequencies, unequal lengths, fewer than 3 points, T = 0, v(y) = 0, a
+  non-numeric or short vector, a missing probe file;
+- the cut: M3's two units (drain or source on vn) take their gate from m3g, M4's diode and the
+  wiring capacitors keep vgp; Mo takes its gate from mog and vcg becomes a port. Must fail: no M3,
+  one M3, no Mo, no ptat_core, a cell defined twice, a cell without .ends.
+
 Known misses: none (no test is marked xfail).

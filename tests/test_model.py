@@ -19,22 +19,37 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ptat_model as pm                                       # noqa: E402
 from core_netlist import NetlistError, read_caps, read_caps_file, spice_number  # noqa: E402
 import model_bench as mb                                      # noqa: E402
+from measure import MeasureError                              # noqa: E402
 
 FCLK = 1e6
 T = 1.0 / FCLK
 I_GRID = np.linspace(5e-9, 40e-9, 36)
+# a core whose vgp falls linearly with I, and an output stage whose out0 is g times that I: then
+# Iref = g I exactly (both tables linear)
+VGP0, VGP_SLOPE = 0.9, 5e6          # V, V/A: vgp = 0.9 V - 5 mV/nA I (0.7 V at 40 nA)
+VGP_GRID = np.linspace(0.6, 0.89, 30)
 
 
 def flat(name, value):
     return pm.Curve(name, I_GRID, np.full(I_GRID.shape, value))
 
 
+def vgp_curve():
+    return pm.Curve("vgp", I_GRID, VGP0 - VGP_SLOPE * I_GRID)
+
+
+def out0_curve(g):
+    return pm.Curve("out0", VGP_GRID, g * (VGP0 - VGP_GRID) / VGP_SLOPE, x_name="vgp", x_unit="V")
+
+
 def params(c1=0.3e-12, ca=1.2e-12, t1=0.5 * T, eps=0.0, vr=0.060, g=1.0, vr_loop=None,
-           exp_slope=0.0, vr_core=None, gain=None):
+           exp_slope=0.0, vr_core=None, out0=None, i_m4=None, vgp=None):
     return pm.Params(temp_c=27.0, fclk=FCLK, c1=c1, ca=ca, t1=t1, eps_inj=eps,
                      vr_core=vr_core if vr_core is not None else flat("VR", vr),
                      vr_loop=vr_loop if vr_loop is not None else flat("VR_loop", vr),
-                     gain=gain if gain is not None else flat("g", g), exp_slope=exp_slope)
+                     vgp=vgp if vgp is not None else vgp_curve(),
+                     out0=out0 if out0 is not None else out0_curve(g),
+                     i_m4=i_m4, exp_slope=exp_slope)
 
 
 # --------------------------------------------------------------------------- the model
@@ -101,7 +116,7 @@ def test_unequal_phases_in_both_orders():
 @pytest.mark.parametrize("change", [
     {"c1": float("nan")}, {"c1": -1e-12}, {"c1": 0.0}, {"c1": None}, {"c1": "0.3p"},
     {"ca": float("inf")}, {"t1": T}, {"t1": 0.0}, {"eps": 0.7}, {"eps": float("nan")},
-    {"vr_core": "VR"}, {"gain": [1.0, 1.0]}, {"exp_slope": -1.0}])
+    {"vr_core": "VR"}, {"vgp": [0.8, 0.8]}, {"out0": "x"}, {"i_m4": 20e-9}, {"exp_slope": -1.0}])
 def test_garbled_parameters_raise(change):
     with pytest.raises(pm.ModelError):
         params(**change)
@@ -111,6 +126,13 @@ def test_missing_parameter_raises():
     with pytest.raises(TypeError):
         pm.Params(temp_c=27.0, fclk=FCLK, c1=0.3e-12, ca=1.2e-12, t1=0.5 * T, eps_inj=0.0,
                   vr_core=flat("VR", 0.06), vr_loop=flat("VR_loop", 0.06))
+    # no output table: the balance is found, Iref is refused
+    p = pm.Params(temp_c=27.0, fclk=FCLK, c1=0.3e-12, ca=1e-3, t1=0.5 * T, eps_inj=0.0,
+                  vr_core=flat("VR", 0.06), vr_loop=flat("VR_loop", 0.06), vgp=vgp_curve(),
+                  exp_slope=0.0)
+    assert pm.balance_current(p) == pytest.approx(18e-9, rel=1e-8)
+    with pytest.raises(pm.ModelError):
+        pm.solve(p)
 
 
 @pytest.mark.parametrize("i, y", [
@@ -165,6 +187,105 @@ def test_corner_frequency():
     assert pm.corner_frequency(20e-9, 1.5, 27.0, 1e-12) == pytest.approx(82045, rel=1e-4)
     with pytest.raises(pm.ModelError):
         pm.corner_frequency(20e-9, 0.0, 27.0, 1e-12)
+
+
+def test_iref_is_out0_at_the_loops_vgp():
+    # out0(vgp(I)) = g I: Iref and g follow the output table, in both directions
+    for g in (0.95, 1.05):
+        sol = pm.solve(params(ca=1e-3, g=g))
+        assert sol.iref == pytest.approx(g * sol.i_vr, rel=1e-9)
+        assert sol.g == pytest.approx(g, rel=1e-9)
+        assert sol.vgp == pytest.approx(VGP0 - VGP_SLOPE * sol.i_vr, rel=1e-12)
+        assert sol.i_m4 is None and sol.eps_m4 is None and sol.eps_out is None
+
+
+def test_eps_split_between_m4_and_the_output():
+    # M4 carries 0.95 I (the start-up's share of vr), the output gives 1.05 I: eps_m4 = -5 %,
+    # eps_out = 1.05 / 0.95 - 1; swapped, the signs swap
+    for m4, g in ((0.95, 1.05), (1.05, 0.95)):
+        i_m4 = pm.Curve("I_M4", I_GRID, m4 * I_GRID)
+        sol = pm.solve(params(ca=1e-3, g=g, i_m4=i_m4))
+        assert sol.eps_m4 == pytest.approx(m4 - 1, rel=1e-9)
+        assert sol.eps_out == pytest.approx(g / m4 - 1, rel=1e-9)
+        assert sol.eps_off == pytest.approx(g - 1, rel=1e-9)      # VR_loop = VR
+
+
+def test_vgp_outside_the_output_table_raises():
+    narrow = pm.Curve("out0", [0.85, 0.89], [1e-9, 2e-9], x_name="vgp", x_unit="V")
+    with pytest.raises(pm.ModelError):
+        pm.solve(params(ca=1e-3, out0=narrow))            # vgp = 0.81 V at 18 nA
+
+
+def test_relative_move():
+    assert pm.relative_move(20e-9, 20.02e-9) == pytest.approx(1e-3, rel=1e-9)
+    assert pm.relative_move(20.02e-9, 20e-9) == pytest.approx(0.02 / 20.02, rel=1e-9)
+    for before, after in ((0.0, 1.0), (float("nan"), 1.0), (1.0, None)):
+        with pytest.raises(pm.ModelError):
+            pm.relative_move(before, after)
+
+
+def one(y):
+    """A block's Y at one frequency, as loop_transfer takes it (frequencies first)."""
+    return np.asarray(y, dtype=complex)[None, :, :]
+
+
+def test_loop_transfer_divider():
+    # R = 1 kOhm from a to b, R1 = 1 kOhm from a to ground, R2 = 3 kOhm from b to ground:
+    # driven at a, vb / va = R2 / (R + R2) = 0.75; driven at b, va / vb = R1 / (R + R1) = 0.5
+    g, g1, g2 = 1e-3, 1e-3, 1 / 3e3
+    blocks = [(["a", "b"], one([[g, -g], [-g, g]])), (["a"], one([[g1]])), (["b"], one([[g2]]))]
+    assert pm.loop_transfer(blocks, ["a", "b"], "a", "b")[0] == pytest.approx(0.75, rel=1e-12)
+    assert pm.loop_transfer(blocks, ["a", "b"], "b", "a")[0] == pytest.approx(0.5, rel=1e-12)
+
+
+def test_loop_transfer_transconductor_and_load():
+    # a block drawing gm va from b (Y[b, a] = gm), R2 at b, a load Y at b: vb / va = -gm R2 / (1 + Y R2);
+    # the block does not look back (va / vb = 0 driven at b)
+    gm, r2, y = 2e-6, 1e6, 1e-6 + 2e-6j
+    blocks = [(["a", "b"], one([[0, 0], [gm, 0]])), (["b"], one([[1 / r2]])), (["a"], one([[1e-3]])),
+              (["b"], one([[y]]))]
+    got = pm.loop_transfer(blocks, ["a", "b"], "a", "b")[0]
+    assert got == pytest.approx(-gm * r2 / (1 + y * r2), rel=1e-12)
+    assert pm.loop_transfer(blocks, ["a", "b"], "b", "a")[0] == pytest.approx(0, abs=1e-15)
+    # a block's pins in either order give the same answer
+    swapped = [(["b", "a"], one([[0, gm], [0, 0]]))] + blocks[1:]
+    assert pm.loop_transfer(swapped, ["a", "b"], "a", "b")[0] == pytest.approx(got, rel=1e-12)
+
+
+@pytest.mark.parametrize("blocks, nodes, drive, probe", [
+    ([(["a"], one([[1.0]]))], ["a", "b"], "a", "c"),                       # probe not a node
+    ([(["a", "c"], one([[1, 0], [0, 1]]))], ["a", "b"], "a", "b"),          # pin not a node
+    ([(["a"], np.ones((1, 2, 2)))], ["a", "b"], "a", "b"),                  # Y of the wrong shape
+    ([(["a"], one([[float("nan")]])), (["b"], one([[1.0]]))], ["a", "b"], "a", "b"),
+    ([(["a"], one([[1.0]]))], ["a", "b"], "a", "b"),                        # b floats: singular
+    ([(["a"], one([[1.0]])), (["b"], np.ones((2, 1, 1)))], ["a", "b"], "a", "b"),   # counts differ
+    ([], ["a", "b"], "a", "b"),
+    ([(["a", "a"], one([[1, 0], [0, 1]]))], ["a", "b"], "a", "b")])
+def test_loop_transfer_refuses_garbled_blocks(blocks, nodes, drive, probe):
+    with pytest.raises(pm.ModelError):
+        pm.loop_transfer(blocks, nodes, drive, probe)
+
+
+def test_filter_device_figures():
+    ut = pm.ut(27.0)
+    # n_eff = ID / (gm UT): 20 nA at gm = 20 nA / (1.5 UT) gives 1.5
+    assert pm.n_eff(20e-9, 20e-9 / (1.5 * ut), 27.0) == pytest.approx(1.5, rel=1e-12)
+    assert pm.slope_factor(3e-7, 0.9e-7) == pytest.approx(1.3, rel=1e-12)
+    # EKV: x = gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)): IC = 2 gives x = 0.5, IC = 0 gives x = 1
+    for ic in (0.0, 0.19, 2.0, 10.0):
+        x = 2 / (1 + math.sqrt(1 + 4 * ic))
+        gm = x * 20e-9 / (1.3 * ut)
+        assert pm.inversion_coefficient(gm, 20e-9, 1.3, 27.0) == pytest.approx(ic, abs=1e-12)
+    # a higher gm/ID is a lower IC; beyond weak inversion's limit (x > 1) is refused
+    assert (pm.inversion_coefficient(5e-7, 20e-9, 1.3, 27.0)
+            < pm.inversion_coefficient(4e-7, 20e-9, 1.3, 27.0))
+    with pytest.raises(pm.ModelError):
+        pm.inversion_coefficient(1.1 * 20e-9 / (1.3 * ut), 20e-9, 1.3, 27.0)
+    for bad in ((0.0, 1e-8), (3e-7, -1e-8), (float("nan"), 1e-8)):
+        with pytest.raises(pm.ModelError):
+            pm.slope_factor(*bad)
+    with pytest.raises(pm.ModelError):
+        pm.n_eff(20e-9, 0.0, 27.0)
 
 
 # --------------------------------------------------------------------------- netlist reader
@@ -260,9 +381,9 @@ def test_pole_fit():
         mb.pole_hz(1.0, 1.0, 1e6)
 
 
-def write_blk2(path, i_draw, t_high, edge=2e-9):
-    """A block-2 waveform: phi1 high for t_high each period (linear edges), and a current drawn
-    from vr of i_draw on average: a spike of charge i_draw T at each phi1 rise."""
+def write_blk2(path, i_draw, t_high, edge=2e-9, cint=1e-12):
+    """A block-2 waveform: phi1 high for t_high each period (linear edges), and the charge drawn
+    from vr as Cint's voltage: i_draw T more in each period, drawn over 4 ns after each rise."""
     rows = []
     for k in range(8):
         t0 = k * T
@@ -272,16 +393,16 @@ def write_blk2(path, i_draw, t_high, edge=2e-9):
     rows.append((8 * T, 0.0))
     times = sorted({t for t, _ in rows} | {k * T + s for k in range(8) for s in (1e-9, 3e-9, 5e-9)})
     phi = np.interp(times, [t for t, _ in rows], [v for _, v in rows])
-    # triangle of current 4 ns wide after each rise: area i_draw * T
-    cur = []
+    charge = []
     for t in times:
-        u = t - math.floor(t / T + 1e-9) * T
-        peak = i_draw * T / 2e-9
-        cur.append(-(peak * (1 - abs(u - 3e-9) / 2e-9)) if 1e-9 <= u <= 5e-9 else 0.0)
+        k = math.floor(t / T + 1e-9)
+        u = t - k * T
+        share = min(max((u - 1e-9) / 4e-9, 0.0), 1.0)
+        charge.append((k + share) * i_draw * T / cint)
     with open(path, "w") as out:
-        out.write("time i(vvr) v(phi1)\n")
-        for t, i, v in zip(times, cur, phi):
-            out.write(f"{t:.12e} {i:.12e} {v:.12e}\n")
+        out.write("time v(qvr) v(phi1)\n")
+        for t, q, v in zip(times, charge, phi):
+            out.write(f"{t:.12e} {q:.12e} {v:.12e}\n")
 
 
 def test_blk2_reading(tmp_path):
@@ -291,16 +412,108 @@ def test_blk2_reading(tmp_path):
     assert i_avg == pytest.approx(20.7e-9, rel=1e-6)
     assert eps == pytest.approx(20.7e-9 / (1e6 * 0.33e-12 * 0.060) - 1, rel=1e-5)
     assert t_share == pytest.approx(497e-9, rel=1e-6)
+    # the meter's capacitance comes from the deck (1 pF); another meter scales the current
+    assert mb.deck_cap("blk2_inj.sp", "Cint") == pytest.approx(1e-12)
+    write_blk2(tmp_path / "blk2.dat", 20.7e-9, 497e-9, cint=2e-12)
+    i_avg, _, _ = mb.blk2_figures(env, 0.060, 0.33e-12, cint=2e-12)
+    assert i_avg == pytest.approx(20.7e-9, rel=1e-6)
 
 
 def test_blk2_reading_fails_without_phases(tmp_path):
     path = tmp_path / "blk2.dat"
     with open(path, "w") as out:
+        out.write("time v(qvr) v(phi1)\n")
+        for t in np.linspace(0, 8 * T, 50):
+            out.write(f"{t:.12e} {t * 2e-8 / 1e-12:.12e} 0\n")
+    with pytest.raises(mb.BenchError):
+        mb.blk2_figures({"dir": tmp_path, "vdd": 1.8}, 0.060, 0.33e-12)
+
+
+def test_blk2_reading_fails_on_the_old_columns(tmp_path):
+    path = tmp_path / "blk2.dat"
+    with open(path, "w") as out:
         out.write("time i(vvr) v(phi1)\n")
         for t in np.linspace(0, 8 * T, 50):
             out.write(f"{t:.12e} -2e-8 0\n")
-    with pytest.raises(mb.BenchError):
+    with pytest.raises(MeasureError):
         mb.blk2_figures({"dir": tmp_path, "vdd": 1.8}, 0.060, 0.33e-12)
+
+
+def test_charge_rate():
+    t = np.linspace(0.0, 8e-6, 801)
+    q = 3e-8 * t + 1e-15 * np.sin(2 * np.pi * 1e6 * t)      # a ripple of whole periods
+    assert mb.charge_rate(t, q, 3e-6, 8e-6) == pytest.approx(3e-8, rel=1e-9)
+    assert mb.charge_rate(t, -q, 3e-6, 8e-6) == pytest.approx(-3e-8, rel=1e-9)
+    for t0, t1 in ((-1e-6, 2e-6), (3e-6, 9e-6), (5e-6, 4e-6)):
+        with pytest.raises(mb.BenchError):
+            mb.charge_rate(t, q, t0, t1)
+
+
+def test_deck_cap_refuses_a_missing_or_repeated_line():
+    with pytest.raises(mb.BenchError):
+        mb.deck_cap("blk2_inj.sp", "Cnone")
+    with pytest.raises(mb.BenchError):
+        mb.deck_cap("core_ports.sp", "Cint")
+
+
+def test_stand_from_shares_of_m2():
+    op = mb.Op(i_vr=21e-9, vr=0.063, vn=0.41, vgp=0.8, i_m2=20e-9)
+    s = mb.stand_from(op, 6.5e-4, 1e-9, 2e-12, -1e-12, -13e-12)
+    assert (s.voff, s.k_vr, s.k_vn) == (6.5e-4, pytest.approx(0.05), pytest.approx(1e-4))
+    assert s.k_vgp == pytest.approx(-14e-12 / 20e-9)
+    # a fault that sinks from vr gives a negative share
+    assert mb.stand_from(op, 0.0, -4e-9, 0.0, 0.0, 0.0).k_vr == pytest.approx(-0.2)
+    with pytest.raises(mb.BenchError):
+        mb.stand_from(mb.Op(21e-9, 0.063, 0.41, 0.8, 0.0), 0.0, 1e-9, 0.0, 0.0, 0.0)
+
+
+def write_core(path, voff=6.5e-4, vd2_error=0.0):
+    i = np.arange(10e-9, 36.01e-9, 0.5e-9)
+    vn = 0.41 + 0.034 * np.log(i / 20e-9)
+    with open(path, "w") as out:
+        out.write("i-sweep v(vr) v(vn) v(vgp) v(vd2) i(vmo)\n")
+        for k in range(i.size):
+            out.write(f"{i[k]:.10e} {0.063:.10e} {vn[k]:.10e} {0.8 - 0.01 * k:.10e} "
+                      f"{vn[k] + voff + vd2_error:.10e} {0.95 * i[k]:.10e}\n")
+
+
+def test_core_table(tmp_path):
+    write_core(tmp_path / "core.dat")
+    stand = mb.Stand(voff=6.5e-4, k_vr=0.05, k_vgp=-1e-3)
+    core = mb.CoreTable(tmp_path / "core.dat", 27.0, stand)
+    assert core.i_m2(20e-9) == pytest.approx(19e-9, rel=1e-9)
+    assert core.i_m4(20e-9) == pytest.approx(19e-9 * 1.001, rel=1e-9)
+    op = core.op(20.25e-9)
+    assert op.vgp == pytest.approx(0.8 - 0.01 * 20.5, rel=1e-9)
+    # vd2 not at vn + Voff: the controlled source did not hold, the table is refused
+    write_core(tmp_path / "bad.dat", vd2_error=1e-4)
+    with pytest.raises(mb.BenchError):
+        mb.CoreTable(tmp_path / "bad.dat", 27.0, stand)
+    with pytest.raises(mb.BenchError):
+        mb.CoreTable(tmp_path / "core.dat", 27.0, mb.Stand(voff=0.0))
+
+
+def test_out0_curve_takes_either_order():
+    up = mb.out0_curve("o", [0.7, 0.8, 0.9], [30e-9, 20e-9, 10e-9])
+    down = mb.out0_curve("o", [0.9, 0.8, 0.7], [10e-9, 20e-9, 30e-9])
+    assert up(0.75) == down(0.75) == pytest.approx(25e-9)
+    with pytest.raises(pm.ModelError):
+        up(0.95)
+    with pytest.raises(mb.BenchError):
+        mb.out0_curve("o", [0.7, 0.8], [1e-9])
+
+
+def test_read_complex(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text("frequency y_re y_im\n1e6 1.5e-6 -2e-7\n2e6 1e-6 3e-7\n3e6 0 1e-7\n")
+    freqs, got = mb.read_complex(path, ["y"])
+    assert list(freqs) == [1e6, 2e6, 3e6]
+    assert got["y"][0] == pytest.approx(1.5e-6 - 2e-7j) and got["y"][1] == pytest.approx(1e-6 + 3e-7j)
+    with pytest.raises(MeasureError):
+        mb.read_complex(path, ["z"])
+    lines = mb.complex_parts([("y", "-i(vgp)")], "ac.dat")
+    assert lines == ["let y = -i(vgp)", "let y_re = real(y)", "let y_im = imag(y)",
+                     "wrdata ac.dat y_re y_im"]
 
 
 def test_whole_deck_is_main_with_absolute_includes():

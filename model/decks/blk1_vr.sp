@@ -19,8 +19,11 @@ Vs1 n1 vn 0
 F2  vr 0 Vs1 1
 Ed  vd2 0 vn 0 1
 .nodeset v(vr)=0.064 v(vn)=0.41
+* Tolerances tightened over the header's (reltol 1e-4 lets vgp rest anywhere within 80 uV of
+* its solution, 0.2 % of out0 through the mirror's exponential; the passes moved by that much)
 .control
 set num_threads=1
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 set wr_singlescale
 set wr_vecnames
 @SWEEPS@

@@ -2,9 +2,14 @@
 *
 * ptat_core with its switches driven by ptat_clkgen (clock 0 to the supply, 5 ns edges, through
 * 1 kOhm) and the phases loaded by ptat_startup's pump as in the top cell; vr held by a source at
-* VR, M1 to M4 held off (vn at 0, vgp at the supply, vd2 at vr). The mean current drawn from vr
-* over whole periods, against fclk C1 VR, is the switches' charge injection (and every device
-* capacitance on C1's nodes that the netlist reading leaves out). phi1 is written for T1.
+* VR, M1 to M4 held off (vn at 0, vgp at the supply, vd2 at vr). The charge drawn from vr over
+* whole periods, against C1 VR a period, is the switches' charge injection (and every device
+* capacitance on C1's nodes that the netlist reading leaves out). The charge is read from Cint,
+* which Fint charges with Vvr's current, rather than by summing that current's samples: the
+* simulator integrates Cint by the same rule and steps as every charge in the deck, so its
+* charge per period holds within 0.02 % at 0.5 and 0.1 ns steps, trapezoidal or gear, where the
+* samples' mean moved by 0.25 % between runs and by 0.4 % between the methods. phi1 is written for
+* T1.
 .include @HEADER@
 .include @NETLIST@
 Vdd vdd 0 {vdd}
@@ -18,12 +23,16 @@ Vvr  vr  0 @VR@
 Vvd2 vd2 0 @VR@
 Vvn  vn  0 0
 Vvgp vgp 0 {vdd}
+Fint qvr 0 Vvr 1
+Cint qvr 0 1p
+Rint qvr 0 1e15
+.ic v(qvr)=0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save time i(vvr) v(phi1)
+save time v(qvr) v(phi1)
 tran 0.5n @TSTOP@ 0 2n
-wrdata blk2.dat i(vvr) v(phi1)
+wrdata blk2.dat v(qvr) v(phi1)
 .endc
 .end

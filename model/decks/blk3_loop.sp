@@ -1,10 +1,12 @@
-* model block 3: the core loop at DC, C1's switched resistor replaced by a current sink at vr
+* cross-check outside the row: the assembled core loop at DC, C1's switched resistor replaced by a
+* current sink at vr
 *
-* ptat_core with its phases static (phi1 and phi2 low: C1 off vr), ptat_amp, ptat_startup and
-* ptat_output wired as in the top cell, each output into its diode-connected pfet load on a
-* supply of its own (as benches/inc/harness.spice). A sink of I at vr stands where C1's charge
-* leaves: the loop sets vr (VR_loop, with the mirror's and amplifier's offset and the start-up's
-* VR sensor) and out0 (g = out0 / I). Swept in I at each temperature of the model.
+* NOT a model block: ptat_core with its phases static (phi1 and phi2 low: C1 off vr), ptat_amp,
+* ptat_startup and ptat_output wired as in the top cell, each output into its diode-connected pfet
+* load on a supply of its own (as benches/inc/harness.spice). A sink of I at vr stands where C1's
+* charge leaves. model/model_bench.py solves the model's equations on this loop's own tables and
+* prints the result under xcheck_* names only, beside the model fed from single-block runs; none
+* of its figures feeds the row. Also the loop of the noise estimate (C1 as 1/(fclk C1)).
 .include @HEADER@
 .include @NETLIST@
 Vdd vdd 0 {vdd}
@@ -31,11 +33,13 @@ Vm2 ld2 out2 0
 Vm3 ld3 out3 0
 @VRLOAD@
 .nodeset v(vr)=@VR0@ v(vn)=@VN0@ v(vd2)=@VN0@ v(vgp)=@VGP0@ v(xout.vgpf)=@VGP0@
+* Tolerances tightened over the header's (reltol 1e-4 lets vgp rest anywhere within 80 uV of
+* its solution, 0.2 % of out0 through the mirror's exponential; the passes moved by that much)
 .control
 set num_threads=1
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 set wr_singlescale
 set wr_vecnames
-save all @m.xl0.msky130_fd_pr__pfet_01v8[gm]
 @ANALYSES@
 .endc
 .end

@@ -2,9 +2,10 @@
 
 `model/ptat_model.py` (numpy, scipy) is the model; `model/core_netlist.py` reads C1 and CA out of
 the core's netlist; `model/model_bench.py` is the command bench `model` of
-`signoff/ptat_bias.toml`, which runs the block simulations at the corner, feeds the model, runs
-the whole circuit at the same corner and prints the locked row's figure `model.iref_err_pct`. Its
-decks are `model/decks/*.sp` (blocks) and a copy of `benches/main.sp` (the whole circuit). Tests:
+`signoff/ptat_bias.toml`. It runs one block at a time at the corner, each with its neighbours
+only as bench sources and loads, feeds the model, closes the loop in the model, runs the whole
+circuit at the same corner and prints the locked row's figure `model.iref_err_pct`. Its decks are
+`model/decks/*.sp` and a copy of `benches/main.sp` (the whole circuit). Tests:
 `tests/test_model.py`.
 
 ## Equations
@@ -14,168 +15,259 @@ decks are `model/decks/*.sp` (blocks) and a copy of `benches/main.sp` (the whole
 The model solves the exact form below; the line above is its first-order reading, and both are
 printed (`iref_model_na`, `iref_first_order_na`).
 
-I is the current into vr (M2's and the start-up's VR sensor's), T = 1/fclk, T1 the time per
-period that phi1 holds C1 on vr, T2 = T - T1. In steady state, with C1 empty at phi1's start:
+I is the current into vr (M2's and the start-up's), T = 1/fclk, T1 the time per period that phi1
+holds C1 on vr, T2 = T - T1. In steady state, with C1 empty at phi1's start:
 
     charge per period          C1 v_s (1 + eps_inj) = I T
     phi1 (C1 and CA together)  v_s  = v0 + I T1 / (CA + C1)
     phi2 (CA alone)            v_pk = v_s + I T2 / CA
     the share at phi1's start  vr falls by C1 v_pk / (CA + C1), the sawtooth's peak-to-peak
 
-M2's current follows exp(-a vr), a = ln 8 / VR (the law that gives VR), so the DC value of vr that
-the loop holds in the sawtooth is V_eff = -(1/a) ln <exp(-a vr)>, about a var(vr)/2 under the
-period average <vr> (`exp_corr_uv`, 80 to 86 uV: 0.13 %). scipy's brentq finds the I at which
+M2's current follows exp(-a vr), a = ln 8 / VR, so the DC value of vr that the loop holds in the
+sawtooth is V_eff = -(1/a) ln <exp(-a vr)>, about a var(vr)/2 under the period average <vr>
+(`exp_corr_uv`, 72 to 82 uV). The core alone in its loop gives VR_loop(I) and vgp(I), the output
+stage alone gives out0(vgp), and scipy's brentq finds the I at which
 
-    V_eff(I) = VR_loop(I)          and then      Iref = g(I) I
+    V_eff(I) = VR_loop(I)          and then      Iref = out0(vgp(I)),   g = Iref / I
 
-with VR_loop and g from block 3. The first-order terms are VR_s = VR v_s / V_eff,
-eps_off = (VR_loop - VR)/VR + (g - 1), and eps_inj as measured by block 2.
+The first-order terms, each printed:
 
-For T1 = T2 the sawtooth puts <vr> above v_s by the factor 1 + C1^2/(8 CA (CA + C1)), 0.2 % with
-C1 = 0.12 CA, and M2's exponential puts V_eff 0.13 % under <vr>: C1 samples 0.09 % under the
-loop's DC value (tt). The sawtooth does not explain why Iref sits about 5 % under <vr> fclk C1.
-That is g (block 3): at tt the start-up's VR sensor (Mr, five W=2 L=16
-units with their sources on vr) carries 0.98 nA of the 20.55 nA that C1 removes, M2 19.57 nA
-(4.8 %, one operating-point run of the block-3 deck at I = 20.55 nA, schematic), and the output
-mirror gives back 0.35 % (out0 19.64 nA against M2's 19.57 nA).
+    VR_s    = VR v_s / V_eff
+    eps_vr  = (VR_loop - VR) / VR    the mirror's ratio, the amplifier's offset Voff and the
+                                     start-up's current into vn beside M1's (`eps_vr_pct`)
+    eps_m4  = I_M4 / I - 1           the start-up's current into vr beside M2's, the loads on
+                                     vgp beside M4's (`eps_m4_pct`)
+    eps_out = Iref / I_M4 - 1        the output mirror's ratio (`eps_out_pct`)
+    eps_off = eps_vr + (g - 1)       (g - 1 ~ eps_m4 + eps_out; `eps_off_pct`)
+    eps_inj = I_avg / (fclk C1 VR) - 1, block 2
 
-Ripple, an estimate (`ripple_est_pct`): the model's sawtooth of vr is taken harmonic by harmonic
-(to 8 fclk) through the small-signal transfer out0/vr of the block-3 loop (M2's gm into vd2 and
-vgp, the Rf Cf pole, the vgn pole) and rebuilt over one period; its peak-to-peak over Iref.
-`ripple_vgp_per_vr` is |vgp/vr| at fclk; `rfcf_pole_khz` and `vgn_pole_khz` are one-pole fits of
-vgpf/vgp and out0/vgpf at fclk against 10 Hz.
+For T1 = T2 the sawtooth puts <vr> above v_s by the factor 1 + C1^2/(8 CA (CA + C1)), 1.0014
+with C1 = 0.11 CA, and M2's exponential puts V_eff 0.12 % under <vr>. Iref sits about 4.3 % under
+VR_s fclk C1 (1 + eps_inj): the start-up's VR sensor (Mr, five W=2 L=16 units with their sources
+on vr) carries 1.0 nA of the 20.9 nA that C1 removes at tt, which M2's mirror does not copy
+(eps_m4 -4.7 %), and the output mirror gives back 0.36 %.
 
-Noise, an estimate from .noise (`noise_est_rms_na`, `noise_est_rms_pct`): ngspice has no periodic
-noise analysis and its devices are silent in transient, so the block-3 loop is run with C1 as its
-equivalent resistor 1/(fclk C1) from vr to vss (whose 4kT/R stands in for C1's kT/C) and .noise
-gives out0's current noise, integrated from 10 Hz to 500 kHz (fclk/2), rms.
-
-Filter corner drift (`fo_drift_pct`): fo = Iref / (2 pi n UT C) of a subthreshold gm-C stage, n
-that of the filter's bias transistor as the benches load each output (pfet_01v8 W=4 L=2,
-diode-connected, benches/inc/harness.spice), n = out0 / (gm UT) from the same block-3 sweep.
-The model is solved at 0, 27, 50 and 70 C; the figure is 100 (fo(70 C) - fo(0 C)) / fo(27 C).
-`ptat_dev_model_pct` is the model's own reading of the ptat row (worst Iref/T against 27 C).
-
-## Parameters and the runs that give them
+## The runs, and the order in which they close the loop
 
 Every run is written into the bench's run folder and includes $SIGNOFF_HEADER (the corner's
-models, temperature and supply) and $SIGNOFF_NETLIST (the cells; the drawn ones as extracted). The
-trim code is the one benches/inc/harness.spice ties (`.param trim_code`, 14).
+models, temperature and supply) and $SIGNOFF_NETLIST (the cells; the drawn ones as extracted).
+The trim code is the one benches/inc/harness.spice ties (`.param trim_code`, 14). Each deck holds
+one cell of the IP; its neighbours are voltage and current sources, controlled sources standing
+for a neighbour's function, and real loads.
 
-| parameter | run | what it is |
+1. `mim`: one MIM unit of each size at the corner (C1, CA with the netlist reader).
+2. `blk1` (`blk1_vr.sp`, ptat_core): VR(I) with M1 and M2 at equal currents, mirror off, at each
+   temperature.
+3. `core0` (`core_loop.sp`, ptat_core in its loop, no neighbour terms): a first balance of C1's
+   charge at each temperature (no injection, T1 = T/2). At that balance:
+4. `blk2` (`blk2_inj.sp`): eps_inj and T1 at the corner's temperature; `outdc`
+   (`output_alone.sp`): out0(vgp) and the stage's current into vgp, swept 20 mV each side of the
+   balance's vgp at each temperature.
+5. Pass k = 1, 2, ...: `ampk` (`amp_alone.sp`) and `stk` (`startup_alone.sp`) at each
+   temperature's operating point of the pass before; `corek` (`core_loop.sp`) with their Voff and
+   currents as sources; the model solved at each temperature. The passes stop when one moves Iref
+   by less than 0.1 % at every temperature (`iter_passes`, `iter_move_pct`, the last pass's
+   move); six passes without that fail the bench. The start-up's currents enter the core as
+   shares of M2's current (its VR sensor is a copy of M2 on vn and vr), so the second pass has
+   moved Iref by 0.0003 to 0.001 % at the three corners and by 0.06 % under the planted fault.
+6. At the solution (corner temperature): `coreac` (`core_ports.sp`), `ampac`, `stac`, `outac`,
+   each block with its loop pins held at the operating point; `filter` (`filter_devices.sp`) at
+   the model's Iref at each temperature.
+7. Outside the row: `xcheck_loop`, `xcheck_ac`, `noise` (`blk3_loop.sp`, the assembled loop).
+
+The whole circuit (`benches/main.sp` with its includes made absolute, 170 us from design values,
+Iref from out0 over the last 20 whole periods after benches/post.py's checks that kick and fast
+are low and that vr and out0 are steady) runs in one ngspice process, the blocks in turn in the
+other, one thread each. The row is `iref_err_pct = 100 |iref_model_na - iref_sim_na| /
+iref_sim_na`.
+
+## Parameters and the one block run that gives each
+
+| parameter (printed) | block and run | bench around the block |
 |---|---|---|
-| C1 (`c1_ff`) | netlist reader + `mim` | the MIM units on C1's top plate and on the groups whose trim bit is 1, each size's value from an AC run of one unit at the corner (the cap corner moves it), plus every wire capacitor with one end on those nodes (`c1_wire_ff`; none in the schematic) |
-| CA (`ca_pf`) | netlist reader + `mim` | the MIM units from vr to vss plus the wire capacitors on vr |
-| VR(I), n/m (`vr_mv`, `n_over_m`) | block 1, `blk1_vr.sp` | the core alone, switches open, mirror off: I into M1, the same I out of M2's sources, M2's drain at vn; DC sweep of I at each temperature |
-| VR_loop(I), g(I), n of the load | block 3, `blk3_loop.sp` | ptat_core with static phases (C1 off vr), ptat_amp, ptat_startup and ptat_output as in the top cell, real loads, a sink of I at vr; DC sweep of I at each temperature; kick and fast must be low at the solution |
-| eps_inj, T1 (`eps_inj_pct`, `t1_ns`) | block 2, `blk2_inj.sp` | the core's switches driven by ptat_clkgen (clock 0 to the supply, 5 ns edges, 1 kOhm), phases loaded by ptat_startup's pump, vr held at the VR of a first solve, M1 to M4 off: mean current drawn from vr over periods 3 to 8, against fclk C1 VR; phi1's high time at half the supply. Device capacitances on C1's nodes (switch junctions) fall here |
-| transfer out0/vr | `ac` (blk3_loop.sp) | the block-3 loop at the solved I with an AC current at vr, at fclk to 8 fclk and at 10 Hz |
-| noise | `noise` (blk3_loop.sp) | the loop with C1 as 1/(fclk C1); its operating point must be within 10 % of the model's Iref |
+| C1, CA (`c1_ff`, `ca_pf`) | netlist reader + `mim` | the MIM units on C1's top plate and on the groups whose trim bit is 1, each size's value from an AC run of one unit at the corner, plus every wire capacitor on those nodes (`c1_wire_ff`); CA the units and wiring on vr |
+| VR(I), n/m (`vr_mv`, `n_over_m`) | ptat_core, `blk1` | switches open, mirror off (vgp at the supply); I into M1, the same I out of M2's sources (a CCCS), M2's drain at vn; DC sweep of I at each temperature |
+| eps_inj, T1 (`eps_inj_pct`, `t1_ns`) | ptat_core, `blk2` | switches driven by ptat_clkgen (clock 0 to the supply, 5 ns edges, 1 kOhm), phases loaded by ptat_startup's pump; vr held at the first balance's VR, M1 to M4 off; the charge drawn from vr over periods 3 to 8 (read from a 1 pF meter charged by vr's source current) against C1 VR a period; phi1's high time at half the supply |
+| VR_loop(I), vgp(I), vn(I), M2's and M4's current (`vr_loop_mv`, `vgp_mv`, `vn_mv`, `i_m2_na`, `i_m4_na`) | ptat_core, `corek` | switches open, mirror active; a sink of I at vr (C1's charge); a VCVS holding vd2 at vn + Voff (the amplifier); a CCCS drawing M2's drain current out of vgp (the amplifier's Mo); CCCSs in proportion to M2's current for the start-up's currents into vr and vn and the start-up's and output's into vgp; DC sweep of I at each temperature |
+| Voff, the amplifier's gain (`voff_mv`, `amp_gain_db`) | ptat_amp, `ampk` | inn and vbn at the core's vn, out held at the core's vgp, a sink of M2's current at inp; Voff = v(inp) - v(inn) from the amplifier's own loop; the OTA's gain v(vcg)/v(inn - inp) at 10 Hz |
+| the start-up's currents (`startup_into_vr_na`, `startup_into_vn_na`, `startup_into_vgp_pa`) | ptat_startup, `stk` | vn, vr and vgp held at the operating point, phi1b = phi2b = vdd; each source's current; kick and fast must be low |
+| out0(vgp), the output's ratio and its draw on vgp (`out_ratio` = out0 / I_M4, `output_into_vgp_pa`) | ptat_output, `outdc` | vgp from a source swept about the core's vgp, fast low, each output into a diode-connected pfet_01v8 W=4 L=2 on its own supply (as benches/inc/harness.spice) |
+| the poles (`rfcf_pole_khz`, `vgn_pole_khz`) and out0 / vgp at k fclk | ptat_output, `outac` | one-pole fits of vgpf/vgp and out0/vgpf at fclk against 10 Hz |
+| admittance matrices at the loop pins (ripple) | each block: `coreac` (vr, vn, vgp, vd2), `ampac` (vd2, vn, vgp), `stac` (vr, vn, vgp), `outac` (vgp) | the pins held at the solution's operating point, an AC volt on one pin at a time; the DC currents at the held pins are printed as a check (below) |
+| n, IC and the corner's drift of the filter's transconductor | bench devices only, `filter` | below |
 
-C1's top plate is found by its switches (the node that phi1 joins to vr and phi2 to vss) and
-each trim group by its series switch (the node that trimk joins to the top plate), so the reader
-takes the schematic and Magic's extracted form alike; it fails on anything it does not follow
-(a resistor in the cell, a MIM unit whose size is not a number, a trim pin that switches nothing).
+## The blocks held at the solution
 
-The whole circuit: `benches/main.sp` with its includes made absolute, 170 us from design values;
-Iref is out0 over the last 20 whole periods, after benches/post.py's checks that kick and fast are
-low and that vr and out0 are steady (printed as `sim_kick_max_v`, `sim_fast_max_v`, `sim_vr_mv`).
-The row is `iref_err_pct = 100 |iref_model_na - iref_sim_na| / iref_sim_na`.
+Each block's DC currents at its held pins, summed node by node, must balance (into vr: the
+current that C1 takes): `ports_kcl_worst_pct`, the worst node against M2's current, is 0.004 to
+0.016 % at the three corners and 0.17 % under the fault; more than 1 % fails the bench. The
+small-signal transfer vgp / vr is solved from the four matrices summed into the nodes' matrix
+(`loop_transfer`); nothing else joins the nodes.
 
-The runs share two ngspice processes (the whole circuit in one, the blocks in turn in the other),
-one thread each.
+## Ripple, noise and the filter corner
+
+Ripple, an estimate (`ripple_est_pct`): the model's sawtooth of vr, harmonic by harmonic to
+8 fclk, through vgp / vr (the blocks' matrices) and out0 / vgp (the output stage alone), rebuilt
+over one period; its peak-to-peak over Iref. `ripple_vgp_per_vr` is |vgp / vr| at fclk. It covers
+the sawtooth's path only; the transistors' ripple figure (main's `ripple_pct`, the instantaneous
+out0, 1.3 to 2.3 %) is the clock edges' feedthrough into the output and the trapezoidal method's
+step-to-step alternation.
+
+Noise, an estimate outside the row (`noise_est_rms_na`, `noise_est_rms_pct`), on the assembled
+loop: ngspice has no periodic noise analysis and its devices are silent in transient, so
+`blk3_loop.sp` runs with C1 as its equivalent resistor 1/(fclk C1) from vr to vss (whose 4kT/R
+stands in for C1's kT/C) and .noise gives out0's current noise from 10 Hz to 500 kHz (fclk/2),
+rms. Its operating point must be within 10 % of the model's Iref.
+
+Filter corner: fo = I / (2 pi n UT C) = gm / (2 pi C), with n = n_eff = ID / (gm UT) of the
+stage's transconductor at its current; the model is solved at 0, 27, 50 and 70 C and
+`fo_drift_pct` is 100 (fo(70 C) - fo(0 C)) / fo(27 C) (eps_inj, T1, C1 and CA held at the
+corner's values). `filter_devices.sp` runs two transconductors alone at the model's Iref at each
+temperature (bench devices, whose gm, gmbs and ID ngspice gives):
+
+- (a) the filter's bias pfet as the benches load each output: pfet_01v8 W=4 L=2, diode-connected,
+  ID = Iref (`pfet_*`, `fo_drift_pct`);
+- (b) a weak-inversion nfet_01v8 differential pair, W=10 L=2 each side, bulks at vss, tail = Iref
+  from a source, gates together at 0.9 V (the tail at 0.41 to 0.48 V from 0 to 70 C at tt, at
+  an output's 0.4 V compliance or above), drains held at vdd - 0.5 V: ID = Iref / 2 a side (`nfet_pair_*`,
+  `fo_drift_nfet_pair_pct`).
+
+For each: n_eff = ID / (gm UT); the slope factor n = 1 + gmbs / gm; the inversion coefficient
+from gm/ID by EKV, gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)).
+
+| device (tt) | n_eff 0 / 27 / 70 C | n 0 / 70 C | IC 0 / 27 / 70 C | fo drift 0 to 70 C |
+|---|---|---|---|---|
+| pfet W=4 L=2 diode, ID = Iref | 2.276 / 2.203 / 2.048 | 1.274 / 1.281 | 1.41 / 1.25 / 0.96 | +10.4 % |
+| nfet pair W=10 L=2, ID = Iref/2 | 1.416 / 1.411 / 1.406 | 1.211 / 1.214 | 0.20 / 0.19 / 0.18 | +0.35 % |
+
+The pfet load sits in moderate inversion (IC 1.4 at 0 C to 0.96 at 70 C): as Ispec rises with
+temperature its IC falls, n_eff falls from 2.28 to 2.05 while the slope factor stays near 1.28,
+and gm = ID / (n_eff UT) rises with temperature: its corner moves by about +10 % although Iref/T
+holds within 0.3 %. The pair, at IC 0.18 to 0.20, keeps n_eff within 0.7 % and its corner within
+0.4 % from 0 to 70 C (+0.33 % ss_cold, +0.36 % ff_hot). A filter's corner drift is that of its
+own transconductor's n_eff.
 
 ## Figures
 
-`signoff sim signoff/ptat_bias.toml model --corner CORNER --schematic --out build/runs/model_CORNER`,
-all five cells as schematics (the drawn core of this branch has no trim pins yet, so the default,
-extracted run was not made). Wall time 80 s (tt), 70 s (ss_cold), 123 s (ff_hot).
+`signoff sim signoff/ptat_bias.toml model --corner CORNER --out build/h_model_CORNER`, ptat_core
+and ptat_amp extracted (the default; `make layout` had built build/gds), the other cells as
+schematics. Wall time 77 s (tt), 79 s (ss_cold), 81 s (ff_hot), on 8 cores shared with other
+runs; the whole-circuit run takes 73 to 77 s of it, the block runs 45 to 63 s beside it.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| iref_model_na (model) | 19.636 | 21.205 | 19.021 |
-| iref_sim_na (schematic, whole circuit) | 19.718 | 21.190 | 18.977 |
-| **iref_err_pct** (row, at most 3) | **0.41** | **0.07** | **0.24** |
-| iref_first_order_na | 19.667 | 21.238 | 19.060 |
-| c1_ff | 313.9 | 369.3 | 264.4 |
-| ca_pf | 2.530 | 2.842 | 2.235 |
-| vr_mv (block 1) | 63.37 | 58.21 | 71.75 |
-| n_over_m | 1.1782 | 1.1893 | 1.1669 |
-| vr_loop_mv (block 3) | 63.37 | 58.15 | 71.86 |
-| vr_avg_model_mv / vr_avg_sim_mv | 63.45 / 63.40 | 58.23 / 58.17 | 71.95 / 71.89 |
-| vr_step_mv (sawtooth peak-to-peak) | 7.68 | 7.36 | 8.43 |
-| vr_s_mv | 63.31 | 58.14 | 71.71 |
-| eps_inj_pct | +3.42 | +3.45 | +4.69 |
-| gain_out0 | 0.9554 | 0.9557 | 0.9568 |
-| eps_off_pct | -4.45 | -4.54 | -4.17 |
-| ripple_est_pct (estimate) | 0.0018 | 0.0031 | 0.0008 |
-| ripple_sim_pct (schematic, main's measure) | 0.28 | 0.45 | 0.34 |
-| rfcf_pole_khz / vgn_pole_khz (fits) | 15.9 / 152 | 20.6 / 164 | 8.7 / 141 |
-| noise_est_rms_na (estimate from .noise, 10 Hz to 500 kHz) | 0.075 | 0.079 | 0.073 |
-| noise_est_rms_pct | 0.38 | 0.37 | 0.38 |
-| n of the filter's pfet at 0 C / 70 C | 2.28 / 2.04 | 2.28 / 2.06 | 2.27 / 2.02 |
-| fo_drift_pct (0 to 70 C) | +10.8 | +9.6 | +11.9 |
-| ptat_dev_model_pct | 0.26 | 0.29 | 0.24 |
+| iref_model_na (model) | 20.009 | 21.004 | 19.808 |
+| iref_sim_na (whole circuit) | 20.043 | 21.030 | 19.860 |
+| **iref_err_pct** (row, at most 3) | **0.169** | **0.120** | **0.261** |
+| iref_first_order_na | 20.086 | 21.079 | 19.887 |
+| i_vr_na (current into vr) | 20.922 | 21.970 | 20.671 |
+| c1_ff / ca_pf | 302.16 / 2.680 | 349.06 / 2.993 | 260.55 / 2.385 |
+| vr_mv (blk1), n_over_m | 63.403, 1.1788 | 58.196, 1.1890 | 71.833, 1.1682 |
+| vr_loop_mv (core in its loop) | 63.425 | 58.145 | 71.968 |
+| vn_mv / vgp_mv | 411.28 / 803.23 | 459.11 / 561.05 | 346.72 / 1072.18 |
+| voff_mv (ptat_amp alone) | +0.652 | -1.957 | +3.718 |
+| amp_gain_db (OTA, 10 Hz) | 35.58 | 35.75 | 35.56 |
+| startup_into_vr_na (ptat_startup alone) | +1.000 | +0.995 | +1.025 |
+| startup_into_vn_na | 0.0014 | 0.0012 | 0.0018 |
+| startup_into_vgp_pa / output_into_vgp_pa | -0.81 / -12.9 | -0.56 / -9.0 | -1.31 / -18.4 |
+| i_m2_na / i_m4_na | 19.924 / 19.938 | 20.977 / 20.986 | 19.659 / 19.679 |
+| out_ratio (ptat_output alone, out0 / I_M4) | 1.00358 | 1.00086 | 1.00658 |
+| eps_vr_pct / eps_m4_pct / eps_out_pct | +0.035 / -4.706 / +0.358 | -0.089 / -4.477 / +0.086 | +0.188 / -4.797 / +0.658 |
+| eps_off_pct, gain_out0 | -4.33, 0.9564 | -4.48, 0.9561 | -3.98, 0.9583 |
+| eps_inj_pct (blk2), t1_ns | +9.25, 496.95 | +8.37, 494.14 | +10.30, 498.21 |
+| vr_avg_model_mv / vr_avg_sim_mv | 63.500 / 63.453 | 58.217 / 58.167 | 72.050 / 72.015 |
+| vr_step_mv (sawtooth peak-to-peak), exp_corr_uv | 7.41, 75.0 | 6.96, 72.1 | 8.24, 81.8 |
+| iter_passes, iter_move_pct | 2, 0.0011 | 2, 0.0007 | 2, 0.0003 |
+| ports_kcl_worst_pct | 0.004 | 0.007 | 0.016 |
+| ripple_est_pct (estimate) / ripple_vgp_per_vr | 0.0011 / 0.0624 | 0.0019 / 0.0703 | 0.0004 / 0.0564 |
+| ripple_sim_pct (whole circuit, main's measure) | 1.78 | 2.28 | 1.26 |
+| rfcf_pole_khz / vgn_pole_khz (ptat_output alone) | 11.1 / 206 | 15.5 / 221 | 5.2 / 192 |
+| noise_est_rms_na, noise_est_rms_pct (assembled loop, estimate) | 0.072, 0.36 | 0.075, 0.36 | 0.070, 0.36 |
+| fo_drift_pct (pfet W=4 L=2) | +10.4 | +9.4 | +11.4 |
+| fo_drift_nfet_pair_pct (nfet pair W=10 L=2) | +0.35 | +0.33 | +0.36 |
+| ptat_dev_model_pct | 0.24 | 0.26 | 0.23 |
 
-The filter's corner moves by about 10 % from 0 to 70 C although Iref/UT holds within 0.3 %: the
-kit's pfet_01v8 W=4 L=2 at 20 nA has n = I/(gm UT) of 2.28 at 0 C and 2.04 at 70 C (the same
-figure from the slope of VSG against ln I in a one-device run), so gm = I/(n UT) rises with
-temperature. A filter whose transconductor has another n(T) has another drift; the model takes n
-from the load the benches give each output.
+The whole circuit's Iref is converged in the simulator's tolerance: the same deck at tt with
+reltol 1e-5 instead of the configuration's 1e-4 gave 20.0425 nA against 20.0429 nA (0.002 %).
 
-The transistors' ripple figure (main's `ripple_pct`, the instantaneous out0) is not what the
-ripple estimate models. At ff_hot the same deck with `.options method=gear` gave 0.18 % against
-0.34 % (trapezoidal, the configuration's default): half of the figure is the integration's
-step-to-step alternation of i(vm0); the rest lies within 40 ns of the clock edges (0.03 % away
-from them, at the level of reltol). The sawtooth through M2, vgp, Rf Cf and vgn leaves about
-0.002 % (`ripple_est_pct`).
+## The cross-check against the assembled loop
+
+`blk3_loop.sp` is ptat_core, ptat_amp, ptat_startup and ptat_output wired as in the top cell with
+C1 replaced by a DC sink at vr, swept 15 % each side of the model's I at the corner's
+temperature. It is no model block: the bench solves the same equations on its own tables and
+prints the result under `xcheck_*` only; nothing of it feeds the row.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| xcheck_iref_na (the equations on the assembled loop) | 20.012 | 21.006 | 19.813 |
+| xcheck_err_pct (against the whole circuit) | 0.157 | 0.112 | 0.238 |
+| xcheck_model_vs_loop_pct (the block model against it) | -0.012 | -0.008 | -0.023 |
+| xcheck_vr_loop_mv / xcheck_gain_out0 | 63.427 / 0.95644 | 58.146 / 0.95611 | 71.972 / 0.95845 |
+| xcheck_ripple_vgp_per_vr (against ripple_vgp_per_vr) | 0.06243 (0.06243) | 0.07028 (0.07028) | 0.05643 (0.05643) |
+
+The blocks run alone and joined by the model give the assembled loop's Iref within 0.023 % and
+its vgp / vr at fclk within 0.01 %; the row's remaining 0.12 to 0.26 % lies between the loop at
+DC with a sink at vr and the switched circuit (the model's <vr> is 0.05 to 0.09 % above the
+circuit's).
+
+## Two block figures that moved with the simulator's numerics
+
+- Block 2 first read the injection as the mean of vr's source current over periods 3 to 8. At
+  tt that mean moved by 0.25 % of Iref from one run to the next at the deck's 0.5 ns step (eps_inj
+  9.09 % at 63.33 mV against 9.33 % at 63.27 mV, where the 55 uV between them accounts for
+  0.08 %), and trapezoidal and gear gave 9.1 to 9.3 % and 3.8 % (0.5 ns), 9.2 % and 8.7 %
+  (0.02 ns). The deck now charges a 1 pF meter with that current and reads its charge at whole
+  periods: 20.906, 20.903, 20.907 and 20.907 nA (trapezoidal 0.5 and 0.1 ns, gear 0.5 and
+  0.1 ns), and between the two holding voltages it moves by C1 fclk dV within 0.002 nA.
+- The DC block runs under the header's reltol of 1e-4 left vgp anywhere within about 80 uV of
+  its solution, 0.2 % of out0 through the mirror's exponential: two passes with the same inputs
+  differed by 59 uV on vgp and 0.09 % on Iref. The DC and AC block decks now set reltol 1e-6,
+  abstol 1e-15 and vntol 1e-9, and the passes agree within 0.001 %.
+
+## The planted fault that the model now carries
+
+`tests/faults/startup_flag_leak_on_vr.patch` (the [[fault]] startup_flag_leak_on_vr of
+signoff/ptat_bias.toml, which must fail spec:iref_tt) types the drain of ptat_startup's flag leak
+Mlk as vr instead of cp. Applied to a copy of the repository (build/h_model_fault, `make layout`
+there), `signoff sim signoff/ptat_bias.toml model --corner tt --out build/h_model_fault_run`
+from that copy, ptat_core and ptat_amp extracted:
+
+| figure (tt) | without the fault | with the fault |
+|---|---|---|
+| startup_into_vr_na (ptat_startup alone at the operating point) | +1.000 | **-3.315** |
+| eps_m4_pct | -4.71 | +15.83 |
+| gain_out0 | 0.9564 | 1.1620 |
+| **iref_model_na** (model) | 20.009 | **24.445** |
+| **iref_sim_na** (whole circuit) | 20.043 | **24.490** |
+| iref_err_pct | 0.169 | 0.181 |
+| xcheck_iref_na | 20.012 | 24.447 |
+| iter_passes, iter_move_pct | 2, 0.0011 | 2, 0.062 |
+| ptat_dev_model_pct | 0.24 | 0.90 |
+
+The start-up alone, held at the operating point, now takes a net 3.3 nA from vr (Mlk, a quarter
+of M1, sinks more there than its sensor puts in); the core's run takes that as a share of M2's current
+and the model puts Iref 22 % higher, as the circuit does. Both sides move because the fault
+moves the start-up block's own current, which the start-up's single-block run measures.
 
 ## What the model leaves out
 
 - The block runs are at nominal mismatch: the row has no samples, and a mismatch sample of the
   command would draw the blocks and the whole circuit apart.
-- eps_inj, T1, C1 and CA are taken at the corner's temperature for the drift and
-  ptat_dev_model figures; only blocks 1 and 3 are run at 0, 27, 50 and 70 C.
+- eps_inj, T1, C1 and CA are taken at the corner's temperature for the drift and ptat_dev_model
+  figures; the other blocks are run at 0, 27, 50 and 70 C and the corner's.
+- The neighbours enter the core's DC run as sources: the amplifier as a VCVS (vd2 = vn + Voff,
+  Voff from the amplifier alone at the last operating point) and a CCCS (all of M2's drain
+  current drawn from vgp), the start-up and the output stage as currents in proportion to M2's.
+  Away from the operating point these stand-ins are only as good as that proportion; at it, the
+  blocks held at the solution balance within 0.02 % (0.17 % under the fault).
+- The start-up is run with its phases static (phi1b = phi2b = vdd: the flag's pump off, cp low,
+  kick held off), as the loop decks always were; its pump's charge per period is not in the model.
 - The sawtooth is drawn with a constant current into vr; M2's exponential enters only through
   V_eff. Device capacitances on vr (M2's and the sensor's sources, the switches) are not in CA
   (about 1 % of it; the sawtooth term is 0.2 %).
-- The ripple estimate covers the sawtooth's path only, not the clock edges' feedthrough into the
-  output nor the integration's alternation, which set the transistors' figure.
-- The noise estimate is a DC .noise of the loop with a resistor for C1: no sampled-noise folding,
-  no switch noise, no clock jitter.
+- The small-signal runs (ripple) are at the corner's temperature only and cover the sawtooth's
+  path, not the clock edges' feedthrough into the output nor the integration's alternation, which
+  set the transistors' ripple figure.
+- The noise estimate is a DC .noise of the assembled loop with a resistor for C1: no block-by-block
+  form, no sampled-noise folding, no switch noise, no clock jitter.
 - fclk is the benches' 1 MHz; the trim code is the harness's.
-- Not run: the model on the extracted core with trim pins (the redrawn layout is not on this
-  branch). Its blocks were run once, outside the bench, on the extracted netlists of the previous
-  drawn core (no trim pins, C1 of four 6.22 um units, 6.98 fF of wiring on c1t) at tt: Iref
-  20.17 nA from the model, eps_inj +0.46 %, C1 331.6 fF; no whole-circuit run was made with that
-  netlist here.
-
-## The planted fault that moves the model
-
-`tests/faults/startup_flag_leak_on_vr.patch` (the [[fault]] startup_flag_leak_on_vr of
-signoff/ptat_bias.toml, which must fail spec:iref_tt) types the drain of ptat_startup's flag leak
-Mlk as vr instead of cp. Run once by hand on a copy with the patch applied, all cells as
-schematics, tt (`signoff sim signoff/ptat_bias.toml main --corner tt --schematic` and the same
-with `model`): out0 24.90 nA (iref_tt fails); the model's loop gain gain_out0 went from 0.955 to
-1.161, eps_off_pct from -4.46 to +16.61, iref_model_na from 20.29 to 24.82, and the model still
-agreed with the whole circuit (0.31 %), since block 3 carries the start-up as drawn in the
-schematic.
-
-## The model on the drawn core with the trim
-
-`signoff sim signoff/ptat_bias.toml model --corner tt` (ptat_core and ptat_amp extracted, trim
-drawn, code 14): iref_model_na 19.909, c1_ff 301.3 (265.3 fF of MIM and 36.1 fF of wire),
-eps_inj_pct +9.16 (the trim switches' channels and junctions fall here), gain_out0 0.955,
-iref_err_pct 0.25. In CI's run of commit b733cef (the command bench `model`, drawn core
-extracted, trim at code 14):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| iref_model_na (model) | 19.909 | 21.008 | 19.681 |
-| iref_sim_na (whole circuit) | 19.959 | 21.022 | 19.681 |
-| **iref_err_pct** (row, at most 3) | **0.25** | **0.068** | **0.0013** |
-| c1_ff | 301.3 | 349.2 | 258.9 |
-| eps_inj_pct | +9.16 | +8.41 | +10.54 |
-| eps_off_pct | -4.46 | -4.54 | -4.19 |
-| noise_est_rms_pct (estimate from .noise) | 0.37 | 0.36 | 0.36 |
-| fo_drift_pct (0 to 70 C) | +10.7 | +9.6 | +11.7 |

@@ -26,6 +26,12 @@ runs, each written into the run folder ($SIGNOFF_DIR) and simulated by ngspice, 
          amplifier and the output stage from a bench source; the start-up's own fast output
          drives nothing.
 
+  eq_*   the loop of ac_lo without its probes' AC, in transient from its DC operating point, with
+         the clocked pulse bench's two pulses (1 nA for 1 us into vd2, into vr; benches/pulse.sp),
+         read as post.py reads that bench (peak, undershoot, settling; on the local loop's own
+         error vd2 - vn and on vcg the damping and margin of a two-pole loop): the ringing that
+         the circuit of the AC margins gives, beside which the clocked circuit's is recorded.
+
 The cuts need two nodes that are one net in the cells: the bench copies ptat_core and ptat_amp
 out of $SIGNOFF_NETLIST (schematic or extracted alike) into ptat_core_cut (M3's units, the pfets
 gated by vgp with a terminal on vn, take their gate from a new port m3g) and ptat_amp_cut (Mo,
@@ -43,7 +49,7 @@ Printed (`name = number`), for each setting s in lo, hi:
   main_t0_s_db (T at DC, dB; its phase main_t0_s_phase_deg), main_tmax_s (largest |T|),
   main_min_one_plus_t_s (least |1 + T|), main_ncross_s (times |T| passes 1)
 and c1_ff, req_mohm, iref_tran_na, vr_tran_mv, iref_op_s_na, vr_op_s_mv, op_vs_tran_s_pct,
-kick_op_s_v, fast_st_op_s_v. The main loop is positive feedback with |T| < 1 (design review
+kick_op_s_v, fast_st_op_s_v; and eq_<pulse>_<signal>_* (below). The main loop is positive feedback with |T| < 1 (design review
 R41): where it passes 1, main_fc_s_khz and main_pm_s_deg are printed and the bench also prints
 main_pm_need_s_deg = 45 + 180 fc/fclk (R27), since that loop runs through vr and C1's sampling.
 """
@@ -57,6 +63,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
+import post  # noqa: E402
 import trim  # noqa: E402
 import whole  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
@@ -70,6 +77,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 PROBES = {"local": ("vcg", "mog"), "main": ("vgp", "m3g")}   # probe: (x, y)
 SETTINGS = {"lo": 0, "hi": 1}
+PULSES = {"vd2pulse": "vd2", "vrpulse": "vr"}    # the clocked pulse bench's two pulses
+PULSE_AFTER = 100e-6             # the equivalent circuit's pulse runs end this long after it
 
 
 class BenchError(RuntimeError):
@@ -166,8 +175,28 @@ def probe_runs(tag):
 
 
 def ac_deck(header, netlist, cut, code, req, vr0, fast):
+    """The loop with C1 as Req and both probes: an operating point, then each probe's AC runs."""
+    return equivalent_deck(header, netlist, cut, code, req, vr0, fast,
+                           f"* loop gain of ptat_bias, fast held {'high' if fast else 'low'} "
+                           "(benches/loop.py)", [], probe_runs("hi" if fast else "lo"))
+
+
+def pulse_deck(header, netlist, cut, code, req, vr0, node, data):
+    """The same loop (C1 as Req, fast low), 1 nA for 1 us into `node` at post.PULSE_AT, as the
+    clocked pulse bench (benches/pulse.sp) gives it; waveforms to `data`."""
+    at = f"{post.PULSE_AT:.6g}"
+    return equivalent_deck(
+        header, netlist, cut, code, req, vr0, 0,
+        f"* ptat_bias with C1 as its resistor, fast low: 1 nA for 1 us into {node} (benches/loop.py)",
+        [f"Ipulse 0 {node} dc 0 pulse(0 1n {at} 5n 5n 995n 1)"],
+        ["save time v(vd2) v(vn) v(vcg) i(vm0)",
+         f"tran 20n {post.PULSE_AT + PULSE_AFTER:.6g} 0 20n",
+         f"wrdata {data} v(vd2) v(vn) v(vcg) i(vm0)"])
+
+
+def equivalent_deck(header, netlist, cut, code, req, vr0, fast, title, extra, control):
     return "\n".join([
-        f"* loop gain of ptat_bias, fast held {'high' if fast else 'low'} (benches/loop.py)",
+        title,
         "* C1 and its switches as their equivalent resistor 1/(fclk C1): an AC analysis cannot",
         "* switch. Phases static (phi1, phi2 low: S1, S2 open; the start-up's pump stops, its flag",
         "* falls and kick stays low). Probes: Vp_x/Ip_x at each cut, idle unless altered.",
@@ -188,6 +217,7 @@ def ac_deck(header, netlist, cut, code, req, vr0, fast):
         "Ip_local 0 vcg dc 0 ac 0",
         "Vp_main m3g vgp dc 0 ac 0",
         "Ip_main 0 vgp dc 0 ac 0",
+        *extra,
         *[f"Vl{k} vl{k} 0 {{vdd}}\nXL{k} ld{k} ld{k} vl{k} vl{k} {PFET} w=4 l=2 nf=1 "
           f"ad={{4*0.29}} as={{4*0.29}} pd={{2*(4+0.29)}} ps={{2*(4+0.29)}}\nVm{k} ld{k} out{k} 0"
           for k in range(4)],
@@ -198,7 +228,7 @@ def ac_deck(header, netlist, cut, code, req, vr0, fast):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        *probe_runs("hi" if fast else "lo"),
+        *control,
         ".endc",
         ".end",
         ""])
@@ -274,6 +304,29 @@ def run_setting(header, netlist, cut, folder, code, req, vr0, iref_tran, tag, fa
         say(f"main_pm_need_{tag}_deg", 45.0 + 180.0 * m["fc_hz"] / FCLK)
 
 
+def equivalent_pulses(header, netlist, cut, folder, code, req, vr0):
+    """The clocked pulse bench's two pulses on the circuit whose loop gain the AC runs read (C1 as
+    Req, fast low), each from its DC operating point: its ringing is the one the AC margins
+    imply, for benches/pulse.sp's clocked answer to be held against. Read by post.py's own
+    pulse_response, the DC operating point standing as the twin; printed as eq_<pulse>_<signal>_*."""
+    for pulse, node in PULSES.items():
+        data = folder / f"eq_{pulse}.dat"
+        whole.run_deck(pulse_deck(header, netlist, cut, code, req, vr0, node, data.name), folder,
+                       f"eq_{pulse}")
+        try:
+            d = read_wrdata(data, ["time", "v(vd2)", "v(vn)", "v(vcg)", "i(vm0)"])
+        except MeasureError as error:
+            raise BenchError(f"eq_{pulse}: {error}") from error
+        t = d["time"]
+        signals = {"vd2": d["v(vd2)"], "vd2vn": d["v(vd2)"] - d["v(vn)"], "vcg": d["v(vcg)"],
+                   "out0": d["i(vm0)"]}
+        for signal, scale, unit in post.PULSE_SIGNALS:
+            x = signals[signal]
+            twin = np.full_like(x, float(np.interp(post.PULSE_AT, t, x)))
+            post.pulse_response(t, x, twin, f"eq_{pulse}_{signal}", scale, unit,
+                                margin=(pulse, signal) in post.PULSE_MARGIN)
+
+
 def main():
     header, netlist, folder, _ = whole.environment()
     code = trim.NOMINAL
@@ -292,6 +345,7 @@ def main():
     say("req_mohm", 1e-6 * req)
     for tag, fast in SETTINGS.items():
         run_setting(header, netlist, cut, folder, code, req, vr_tran, iref_tran, tag, fast)
+    equivalent_pulses(header, netlist, cut, folder, code, req, vr_tran)
 
 
 if __name__ == "__main__":

@@ -399,3 +399,133 @@ def check_low(t, v, t0, t1, level):
     if peak > level:
         raise MeasureError(f"not low: max {peak:.6g} over [{t0:.6g}, {t1:.6g}] exceeds {level:.6g}")
     return peak
+
+
+# --------------------------------------------------------------------------- pulse response
+
+
+def difference(t, x, t_twin, twin):
+    """x - twin, point by point, for two waveforms on one common time grid.
+
+    The pulsed copy and its twin run in one deck, so their samples fall at the same times and the
+    difference is exact at every sample (no interpolation). Returns (t, x - twin).
+    Raises MeasureError if either waveform is not a valid series, or if the two grids are not the
+    same times (another length or any time that differs): the difference would not be exact.
+    """
+    t, x = _series(t, x)
+    t_twin, twin = _series(t_twin, twin)
+    if t.size != t_twin.size or not np.array_equal(t, t_twin):
+        raise MeasureError(f"the two waveforms are not on one time grid ({t.size} and "
+                           f"{t_twin.size} samples)")
+    return t, x - twin
+
+
+def max_abs_over(t, x, t0, t1):
+    """Largest |x| over [t0, t1], interpolated window ends included.
+
+    Raises MeasureError if the window is empty or not inside the data.
+    """
+    t, x = _series(t, x)
+    t0, t1 = _window(t, t0, t1)
+    _, xw = _cut(t, x, t0, t1)
+    return float(np.max(np.abs(xw)))
+
+
+def peak_and_undershoot(t, y, t0, t1, floor=0.0):
+    """The peak of a response y (e.g. a pulse response, zero before t0) and the first opposite-sign
+    extreme after it, over [t0, t1].
+
+    The peak is the sample of largest |y| in the window (interpolated ends included), with its
+    sign s; for a decaying response that is its first peak. The undershoot is the sample of
+    largest -s*y after the peak, with its sign: for a decaying response (each lobe smaller than
+    the one before) that is the first opposite-sign extreme, and taking the largest rather than
+    the first local one keeps a residue of the clock near a zero crossing from being read as a
+    lobe of its own (a growing ring gives its largest, and a ratio above 1). It counts only if
+    -s*y exceeds floor (>= 0, in y's unit), which keeps the residue of the clock or of the
+    simulator's tolerance from counting as an undershoot.
+
+    Returns (t_peak, peak, t_under, under), with t_under and under None when y never passes
+    floor on the other side after the peak (no undershoot: a monotone return).
+    Raises MeasureError if the window is not valid, floor is negative or not finite, or the peak
+    is zero or not above floor (no response to read).
+    """
+    t, y = _series(t, y)
+    floor = float(floor)
+    if not (math.isfinite(floor) and floor >= 0):
+        raise MeasureError(f"floor must be finite and >= 0 (got {floor})")
+    t0, t1 = _window(t, t0, t1)
+    tw, yw = _cut(t, y, t0, t1)
+    k = int(np.argmax(np.abs(yw)))
+    peak = float(yw[k])
+    if not abs(peak) > floor:
+        raise MeasureError(f"no response: the largest |y| over [{t0:.6g}, {t1:.6g}] is "
+                           f"{abs(peak):.6g}, not above the floor {floor:.6g}")
+    s = 1.0 if peak > 0 else -1.0
+    after = -s * yw[k + 1:]
+    if after.size == 0 or not np.max(after) > floor:
+        return float(tw[k]), peak, None, None
+    j = k + 1 + int(np.argmax(after))
+    return float(tw[k]), peak, float(tw[j]), float(yw[j])
+
+
+def settle_within(t, y, t_ref, band):
+    """Time from t_ref until |y| stays within band (y returning to 0, e.g. a pulse response).
+
+    The last sample with |y| > band and the next one bound the last exit; the time is where the
+    linear segment between them crosses |y| = band. Returns that time less t_ref (0 if |y| is
+    within band at every sample from t_ref on).
+    Raises MeasureError if band is not positive and finite, t_ref is not inside the data, or
+    |y| > band at the last sample (it never settles in the data).
+    """
+    t, y = _series(t, y)
+    band = float(band)
+    if not (math.isfinite(band) and band > 0):
+        raise MeasureError(f"band must be positive (got {band})")
+    t_ref = float(t_ref)
+    if not (math.isfinite(t_ref) and t[0] <= t_ref < t[-1]):
+        raise MeasureError(f"t_ref {t_ref:.6g} is not inside the data [{t[0]:.6g}, {t[-1]:.6g}]")
+    outside = np.abs(y) > band
+    if outside[-1]:
+        raise MeasureError(f"never settles: |y| = {abs(y[-1]):.6g} at the data's end, band "
+                           f"{band:.6g}")
+    idx = np.nonzero(outside & (t >= t_ref))[0]
+    if idx.size == 0:
+        return 0.0
+    k = int(idx[-1])
+    a, b = abs(y[k]), abs(y[k + 1])
+    # |y| is linear on the segment unless y changes sign inside it; then the crossing of the
+    # outside sample's side is the one that counts.
+    if y[k] * y[k + 1] < 0:
+        b = -b
+    t_cross = t[k] + (t[k + 1] - t[k]) * (a - band) / (a - b)
+    return float(t_cross - t_ref)
+
+
+def zeta_from_ratio(r):
+    """Damping ratio of a second-order response whose successive opposite-sign extremes have the
+    magnitude ratio r: r = exp(-pi zeta / sqrt(1 - zeta^2)), so zeta = L / sqrt(pi^2 + L^2) with
+    L = -ln r (exact for the impulse response exp(-a t) sin(w t), whose extremes are pi/w apart).
+    r > 1 (a growing ring) gives a negative zeta.
+    Raises MeasureError unless r is finite and > 0 (r = 0 is no undershoot: over-damped, no zeta
+    to read).
+    """
+    r = float(r)
+    if not (math.isfinite(r) and r > 0):
+        raise MeasureError(f"undershoot ratio must be finite and > 0 (got {r})")
+    big_l = -math.log(r)
+    return big_l / math.sqrt(math.pi ** 2 + big_l ** 2)
+
+
+def phase_margin_deg(zeta):
+    """Phase margin of the two-pole unity-feedback loop whose closed loop has damping zeta:
+    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), in degrees (51.8 at 0.5, 76.3 at 1).
+    Raises MeasureError unless zeta is finite.
+    """
+    zeta = float(zeta)
+    if not math.isfinite(zeta):
+        raise MeasureError(f"damping must be finite (got {zeta})")
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+# The phase margin at zeta = 1 (critical damping): a response with no undershoot has at least this.
+OVERDAMPED_PM_DEG = phase_margin_deg(1.0)

@@ -21,9 +21,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, check_low, check_steady, mean_over, moving_average,  # noqa: E402
-                     overshoot_pct, read_wrdata, ripple_pct, settling_time, settling_time_to,
-                     step_overshoot_pct, worst_of)
+from measure import (OVERDAMPED_PM_DEG, MeasureError, check_low, check_steady,  # noqa: E402
+                     difference, max_abs_over, mean_over, moving_average, overshoot_pct,
+                     peak_and_undershoot, phase_margin_deg, read_wrdata, ripple_pct,
+                     settle_within, settling_time, settling_time_to, step_overshoot_pct, worst_of,
+                     zeta_from_ratio)
 
 T = 1e-6                 # clock period (1 MHz)
 I_NOM = 20e-9            # the specification's output current at 300.15 K
@@ -305,6 +307,103 @@ def core_bench(run, temp_c):
     say("iref_dev_pct", 100.0 * (branch / target(temp_c) - 1.0))
 
 
+PULSE_AT = 150e-6     # pulse: both pulses start here, a period boundary (benches/pulse.sp)
+TWIN_WINDOW = 10e-6   # pulse: the twins are compared over this long before the pulse and must
+TWIN_SHARE = 1e-3     # agree to within this share of each response's peak
+FLOOR_TWIN = 10.0     # pulse: an undershoot counts only beyond 10 times the twins' gap and beyond
+FLOOR_SHARE = 1e-3    # 1e-3 of the peak (a ratio under 1e-3 means zeta > 0.91, PM > 73.8 deg: no
+                      # different from the over-damped bound)
+SETTLE_SHARE = 0.1    # pulse: settled once within 10 % of the peak for good
+# copy of the deck -> name of its pulse; the unpulsed twin is copy a
+PULSES = {"b": "vd2pulse", "c": "vrpulse"}
+# the (pulse, signal) pairs that are one loop's own error, whose ratio reads as a margin: the local
+# loop's (vd2 - vn and the amplifier's output after the pulse into vd2); the main loop, through vr,
+# has no crossover (the loop bench), so no margin is read off the vr pulse
+PULSE_MARGIN = {("vd2pulse", "vd2vn"), ("vd2pulse", "vcg")}
+# name, scale and unit of the printed figures of each signal read (pulse_signals)
+PULSE_SIGNALS = (("vd2", 1e3, "mv"), ("vd2vn", 1e3, "mv"), ("vcg", 1e3, "mv"), ("out0", 1e12, "pa"))
+
+
+def pulse_columns(copy):
+    return [f"v(vd2{copy})", f"v(x{copy}.vn)", f"v(x{copy}.xamp.vcg)", f"i(vm0{copy})",
+            f"v(vr{copy})", f"v(x{copy}.kick)", f"v(x{copy}.fast)"]
+
+
+def pulse_signals(d, copy):
+    """The signals read on one copy: vd2; vd2 - vn, the local loop's own error (vd2 also follows
+    vn, which the main loop moves); the amplifier's output vcg; out0's current."""
+    return {"vd2": d[f"v(vd2{copy})"], "vd2vn": d[f"v(vd2{copy})"] - d[f"v(x{copy}.vn)"],
+            "vcg": d[f"v(x{copy}.xamp.vcg)"], "out0": d[f"i(vm0{copy})"]}
+
+
+def pulse_response(t, pulsed, twin, name, scale, unit, margin=False):
+    """One signal's answer to one pulse, read as the pulsed copy less its twin.
+
+    The difference is read unaveraged: the twin carries the same clock ripple on the same time
+    grid, so the difference holds only what the pulse changed, its modulation of the ripple
+    included (at tt the extremes differ from those of the one-period average by up to 2.5 % on
+    vd2 and 0.3 % on out0), while a one-period moving average would spread the 1 us pulse over
+    the response itself (vd2's peak comes at the pulse's end, about 1 us wide, and averaged it
+    loses 15 %). zeta and the margin are those of a two-pole loop with the same ratio; they are
+    printed only where `margin` is set, the signals that are one loop's own error (PULSE_MARGIN):
+    elsewhere two lobes of opposite sign come from two paths (vd2 follows vn, which the main loop
+    moves, and after the vr pulse vd2 first rises against vr, then follows vn's fall), and their
+    ratio is a shape, not a margin.
+    Prints the twins' largest gap over the TWIN_WINDOW before the pulse; the peak (signed) and
+    its time after the pulse; the undershoot as the ratio |undershoot| / |peak| and its time;
+    the time after the pulse to stay within SETTLE_SHARE of the peak; and, with `margin`, the
+    damping and phase margin of the equivalent two-pole loop. With no undershoot the ratio prints
+    as 0 and, with `margin`, zeta as 1 and the margin as the over-damped bound OVERDAMPED_PM_DEG
+    (at least that much), with NAME_overdamped = 1. Fails if the twins disagree before the pulse by more than TWIN_SHARE
+    of the peak, or if the response does not settle within the data.
+    """
+    _, y = difference(t, pulsed, t, twin)
+    gap = max_abs_over(t, y, PULSE_AT - TWIN_WINDOW, PULSE_AT)
+    largest = max_abs_over(t, y, PULSE_AT, t[-1])
+    say(f"{name}_twin_gap_{unit}", scale * gap)
+    if not gap <= TWIN_SHARE * largest:
+        raise MeasureError(f"{name}: the twins differ by {gap:.3g} before the pulse, over "
+                           f"{TWIN_SHARE:g} of the response's peak {largest:.3g}")
+    floor = max(FLOOR_TWIN * gap, FLOOR_SHARE * largest)
+    t_peak, peak, t_under, under = peak_and_undershoot(t, y, PULSE_AT, t[-1], floor=floor)
+    say(f"{name}_peak_{unit}", scale * peak)
+    say(f"{name}_peak_us", 1e6 * (t_peak - PULSE_AT))
+    if under is None:
+        ratio, zeta, pm = 0.0, 1.0, OVERDAMPED_PM_DEG
+    else:
+        ratio = -under / peak
+        say(f"{name}_undershoot_us", 1e6 * (t_under - PULSE_AT))
+    say(f"{name}_undershoot", ratio)
+    say(f"{name}_settle_us", 1e6 * settle_within(t, y, PULSE_AT, SETTLE_SHARE * abs(peak)))
+    if not margin:
+        return
+    if under is not None:
+        zeta = zeta_from_ratio(ratio)
+        pm = phase_margin_deg(zeta)
+    say(f"{name}_zeta", zeta)
+    say(f"{name}_pm_deg", pm)
+    say(f"{name}_overdamped", 1.0 if under is None else 0.0)
+
+
+def pulse_bench(run, _temp_c):
+    """Three copies in one deck (benches/pulse.sp): a, the twin; b, 1 nA for 1 us into vd2 at
+    PULSE_AT; c, the same into vr. Each copy must be steady before the pulse (kick and fast low,
+    vr and out0 steady, as main; printed as a_*, b_*, c_*); then for each pulse, on each signal of
+    pulse_signals, the figures of pulse_response (names vd2pulse_vd2_*, vrpulse_out0_*, ...)."""
+    d = read(run / "pulse.dat", [name for copy in "abc" for name in pulse_columns(copy)])
+    t = d["time"]
+    for copy in "abc":
+        view = {"time": t, "v(xdut.kick)": d[f"v(x{copy}.kick)"], "v(xdut.fast)": d[f"v(x{copy}.fast)"],
+                "v(xdut.vr)": d[f"v(vr{copy})"], "i(vm0)": d[f"i(vm0{copy})"]}
+        steady_state(view, PULSE_AT, tag=f"{copy}_")
+    twin = pulse_signals(d, "a")
+    for copy, pulse in PULSES.items():
+        pulsed = pulse_signals(d, copy)
+        for signal, scale, unit in PULSE_SIGNALS:
+            pulse_response(t, pulsed[signal], twin[signal], f"{pulse}_{signal}", scale, unit,
+                           margin=(pulse, signal) in PULSE_MARGIN)
+
+
 def read(path, columns):
     return read_wrdata(path, ["time"] + columns)
 
@@ -312,7 +411,7 @@ def read(path, columns):
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
            "step": step_bench, "line": line_bench, "stab": stab_bench, "stab_fast": stab_fast_bench, "mc": mc_bench,
            "late": late_case, "stop": stop_case, "core": core_bench,
-           "trim_step": trim_step_bench}
+           "trim_step": trim_step_bench, "pulse": pulse_bench}
 
 
 def run(argv):

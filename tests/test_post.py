@@ -463,3 +463,143 @@ def test_trim_step_steady_run_still_moving_or_kicking_fails(tmp_path):
     write(tmp_path / "trim_step_dest.dat", steady_columns(t, (27e-9,) * 4, fast=1.8))
     with pytest.raises(MeasureError, match="not low"):
         post.trim_step_bench(tmp_path, 27.0)
+
+
+# --------------------------------------------------------------------------- pulse
+
+
+def ring(t, zeta, amp, f_ring=45e3):
+    """amp * exp(-a u) sin(w u) from the pulse (u = t - PULSE_AT): the impulse response of a
+    two-pole loop of damping zeta. Returns it with its first extreme (time after the pulse, value)."""
+    u = np.maximum(t - post.PULSE_AT, 0.0)
+    w = 2 * math.pi * f_ring
+    a = zeta * w / math.sqrt(1 - zeta * zeta)
+    t1 = math.atan(w / a) / w
+    return amp * np.exp(-a * u) * np.sin(w * u), (t1, amp * math.exp(-a * t1) * math.sin(w * t1))
+
+
+def hump(t, tau, amp):
+    """amp (u/tau) exp(1 - u/tau) from the pulse: a monotone return, peak amp at tau, within 10 %
+    of it from tau * 4.8897 (where x exp(1 - x) = 0.1 on the falling side)."""
+    u = np.maximum(t - post.PULSE_AT, 0.0)
+    return amp * (u / tau) * np.exp(1 - u / tau)
+
+
+HUMP_TENTH = 4.889720169867429   # x exp(1 - x) = 0.1, x > 1
+
+
+def pulse_file_columns(t, responses):
+    """Three steady copies with the same clock ripple; responses[(copy, column)] is added to the
+    copy's column (a column name with {} for the copy)."""
+    cols = {"time": t}
+    base = {"v(vd2{})": 0.41 + ripple(t, 6e-3), "v(x{}.vn)": 0.41 + ripple(t, 0.5e-3),
+            "v(x{}.xamp.vcg)": 0.92 + ripple(t, 1.3e-3),
+            "i(vm0{})": 20e-9 + ripple(t, 0.4e-9), "v(vr{})": 0.0634 + ripple(t, 5e-3),
+            "v(x{}.kick)": np.zeros_like(t), "v(x{}.fast)": np.zeros_like(t)}
+    for copy in "abc":
+        for column, value in base.items():
+            cols[column.format(copy)] = value + responses.get((copy, column), 0.0)
+    return cols
+
+
+def test_pulse_known_answers_per_copy_and_signal(tmp_path, capsys):
+    # b (into vd2): vn takes a slow negative hump and vd2 the same hump plus a ring of zeta 0.4,
+    # so that vd2 - vn is the ring alone; a monotone negative hump on vcg, a sign-swapped ring
+    # of zeta 0.6 on out0. c (into vr): other shapes on each (vn unmoved), so a swapped copy or
+    # signal shows.
+    t = grid(250e-6)
+    vd2_b, (vd2_t1, vd2_p1) = ring(t, 0.4, 1.5e-3)
+    vn_b = hump(t, 4e-6, -0.18e-3)
+    out0_b, (out0_t1, out0_p1) = ring(t, 0.6, -50e-12)
+    vcg_c, (vcg_t1, vcg_p1) = ring(t, 0.25, 0.2e-3)
+    responses = {("b", "v(vd2{})"): vd2_b + vn_b, ("b", "v(x{}.vn)"): vn_b,
+                 ("b", "v(x{}.xamp.vcg)"): hump(t, 3e-6, -0.5e-3), ("b", "i(vm0{})"): out0_b,
+                 ("c", "v(vd2{})"): hump(t, 2e-6, 0.19e-3), ("c", "v(x{}.xamp.vcg)"): vcg_c,
+                 ("c", "i(vm0{})"): hump(t, 16e-6, -34e-12)}
+    write(tmp_path / "pulse.dat", pulse_file_columns(t, responses))
+    post.pulse_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    for copy in "abc":
+        assert got[f"{copy}_vr_mv"] == pytest.approx(63.4, abs=0.1)   # the sampled sawtooth lowers it by 0.05
+    # vd2 itself carries vn's hump too: its peak is that of the sum, and its undershoot is deeper
+    both = vd2_b + vn_b
+    assert got["vd2pulse_vd2_peak_mv"] == pytest.approx(1e3 * both[np.argmax(np.abs(both))], rel=1e-3)
+    assert got["vd2pulse_vd2_undershoot"] > got["vd2pulse_vd2vn_undershoot"] + 0.05
+    for name, zeta, t1, p1, scale in (("vd2pulse_vd2vn", 0.4, vd2_t1, vd2_p1, 1e3),
+                                      ("vd2pulse_out0", 0.6, out0_t1, out0_p1, 1e12),
+                                      ("vrpulse_vcg", 0.25, vcg_t1, vcg_p1, 1e3)):
+        ratio = math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+        assert got[f"{name}_twin_gap_{'pa' if 'out0' in name else 'mv'}"] == pytest.approx(0.0, abs=1e-9)
+        assert got[f"{name}_peak_{'pa' if 'out0' in name else 'mv'}"] == pytest.approx(scale * p1, rel=1e-3)
+        assert got[f"{name}_peak_us"] == pytest.approx(1e6 * t1, abs=0.03)
+        assert got[f"{name}_undershoot_us"] - got[f"{name}_peak_us"] == pytest.approx(1e6 / 90e3, abs=0.03)
+        assert got[f"{name}_undershoot"] == pytest.approx(ratio, rel=3e-3)
+        if tuple(name.split("_")) in post.PULSE_MARGIN:
+            assert got[f"{name}_zeta"] == pytest.approx(zeta, abs=2e-3)
+            assert got[f"{name}_pm_deg"] == pytest.approx(post.phase_margin_deg(zeta), abs=0.2)
+            assert got[f"{name}_overdamped"] == 0
+        else:   # not one loop's own error: no margin is read off its ratio
+            assert f"{name}_zeta" not in got and f"{name}_pm_deg" not in got
+    assert got["vd2pulse_vd2vn_pm_deg"] == pytest.approx(43.1, abs=0.2)
+    for name, tau, amp, scale in (("vd2pulse_vcg", 3e-6, -0.5e-3, 1e3), ("vrpulse_vd2", 2e-6, 0.19e-3, 1e3),
+                                  ("vrpulse_vd2vn", 2e-6, 0.19e-3, 1e3), ("vrpulse_out0", 16e-6, -34e-12, 1e12)):
+        unit = "pa" if "out0" in name else "mv"
+        assert got[f"{name}_peak_{unit}"] == pytest.approx(scale * amp, rel=1e-4)
+        assert got[f"{name}_peak_us"] == pytest.approx(1e6 * tau, abs=0.03)
+        assert got[f"{name}_settle_us"] == pytest.approx(1e6 * tau * HUMP_TENTH, abs=0.03)
+        assert got[f"{name}_undershoot"] == 0
+        assert f"{name}_undershoot_us" not in got
+        if tuple(name.split("_")) in post.PULSE_MARGIN:
+            assert got[f"{name}_zeta"] == 1
+            assert got[f"{name}_pm_deg"] == pytest.approx(76.35, abs=0.01)
+            assert got[f"{name}_overdamped"] == 1
+        else:
+            assert f"{name}_zeta" not in got and f"{name}_pm_deg" not in got
+
+
+def test_pulse_twins_that_differ_before_the_pulse_fail(tmp_path):
+    t = grid(250e-6)
+    vd2_b, _ = ring(t, 0.4, 1.5e-3)
+    responses = {("b", "v(vd2{})"): vd2_b + 10e-6,      # 10 uV apart from the start
+                 ("b", "v(x{}.xamp.vcg)"): hump(t, 3e-6, -0.5e-3), ("b", "i(vm0{})"): hump(t, 10e-6, -50e-12),
+                 ("c", "v(vd2{})"): hump(t, 2e-6, 0.19e-3), ("c", "v(x{}.xamp.vcg)"): hump(t, 10e-6, -0.2e-3),
+                 ("c", "i(vm0{})"): hump(t, 16e-6, -34e-12)}
+    write(tmp_path / "pulse.dat", pulse_file_columns(t, responses))
+    with pytest.raises(MeasureError, match="twins differ"):
+        post.pulse_bench(tmp_path, 27.0)
+
+
+def test_pulse_without_a_response_or_without_settling_fails(tmp_path):
+    t = grid(250e-6)
+    write(tmp_path / "pulse.dat", pulse_file_columns(t, {}))    # no pulse reached any copy
+    with pytest.raises(MeasureError, match="no response"):
+        post.pulse_bench(tmp_path, 27.0)
+    step = np.interp(t, [0, post.PULSE_AT, post.PULSE_AT + 1e-6, 1], [0, 0, 1e-3, 1e-3])  # stays moved
+    write(tmp_path / "pulse.dat", pulse_file_columns(t, {("b", "v(vd2{})"): step}))
+    with pytest.raises(MeasureError, match="never settles"):
+        post.pulse_bench(tmp_path, 27.0)
+
+
+def test_pulse_copy_not_steady_before_the_pulse_fails(tmp_path):
+    t = grid(250e-6)
+    kick = np.where(t > 140e-6, 1.8, 0.0)
+    write(tmp_path / "pulse.dat", pulse_file_columns(t, {("c", "v(x{}.kick)"): kick}))
+    with pytest.raises(MeasureError, match="not low"):
+        post.pulse_bench(tmp_path, 27.0)
+
+
+def test_pulse_missing_column_or_garbled_file_fails(tmp_path):
+    t = grid(250e-6)
+    cols = pulse_file_columns(t, {("b", "v(vd2{})"): ring(t, 0.4, 1.5e-3)[0]})
+    del cols["v(xc.xamp.vcg)"]
+    write(tmp_path / "pulse.dat", cols)
+    with pytest.raises(MeasureError, match="not in header"):
+        post.pulse_bench(tmp_path, 27.0)
+    text = (tmp_path / "pulse.dat").read_text().splitlines()
+    text[500] = text[500].replace(text[500].split()[2], "nan", 1)
+    (tmp_path / "pulse.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        post.pulse_bench(tmp_path, 27.0)
+    (tmp_path / "pulse.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.pulse_bench(tmp_path, 27.0)

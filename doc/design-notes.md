@@ -525,3 +525,25 @@ otherwise. Baseline: CI's run of commit b733cef (README then).
   from the ring (its track 1.8 um into the bank), the turn-downs 0.15 um nearer the array.
 - **The base retuned**: with the new trim at code 14 C1 was 327.1 fF (c1_codes, tt), about 0.6 %
   under the 20 nA point. Fix: base units 5.01 um (4.98 before); main at tt gives 20.011 nA.
+
+## Model from single-block runs (design review R17)
+
+- **Block 2's injection moved with the integration.** Read as the mean of vr's source current
+  over periods 3 to 8, eps_inj at tt moved by 0.25 % of Iref from one run to the next at the
+  deck's 0.5 ns step, and read 9.1 to 9.3 % under the trapezoidal method against 3.8 % under gear
+  at that step (9.2 and 8.7 % at 0.02 ns). Cause: the current's mean was taken over a waveform of
+  sub-ns spikes at the switch edges, which each method integrated differently. Fix: the deck
+  charges a 1 pF meter with that current and reads its charge at whole periods: 20.903 to
+  20.907 nA under both methods at 0.5 and 0.1 ns (doc/model.md).
+- **Two passes of the model with the same inputs differed by 0.09 %.** Cause: the header's
+  reltol of 1e-4 let the DC block runs rest vgp anywhere within about 80 uV of its solution, 0.2 %
+  of out0 through the mirror's exponential. Fix: the DC and AC block decks set reltol 1e-6,
+  abstol 1e-15 and vntol 1e-9; the passes then agree within 0.001 % (model, signoff sim at tt,
+  ss_cold and ff_hot).
+
+## Loop stability (design review R18, R41 to R44)
+
+- No failure met: the loop bench's first runs held every margin at the three corners and at the
+  crossings (doc/loops.md). The main loop, cut at M3's gate with the kick off, is positive
+  feedback of -9.4 dB at DC with no crossover, as the review's AC deck found (R41); its rows are
+  therefore |T| < 1 and |1 + T| >= 0.5, not a phase margin.

@@ -82,6 +82,27 @@ clock stop, core). The trim_step group writes both of the deck's files, the step
   and phi1's high time on a synthetic waveform (a waveform with no phase fails), the whole-circuit
   deck made from benches/main.sp, the template filler and the trim pins.
 
+`test_pulse.py` tests the pulse-response measurements of `benches/measure.py` (the clocked pulse
+bench and the loop bench's equivalent-circuit pulses), on non-uniform jittered grids:
+
+- `difference`: exact point by point on one grid; two grids, unequal lengths or garbled input fail;
+- `max_abs_over`: both signs, interpolated window ends;
+- `peak_and_undershoot`: damped sinusoids (the impulse response of a two-pole loop) of known zeta,
+  both signs, give back the ratio, zeta and the margin; a monotone decay has no undershoot; a floor
+  hides a clock residue but not a lobe; the larger lobe is the peak in either order; no response,
+  a negative or nan floor or a window outside the data fail;
+- `settle_within`: exponential known answer (both signs); the last exit of a ring counts; a
+  response that never settles and a bad band fail;
+- `zeta_from_ratio` and `phase_margin_deg`: known values (51.8 deg at zeta 0.5, 76.3 at 1), the
+  inverse of the ratio, larger ratio -> smaller margin; no, zero, negative or nan ratio and
+  non-finite damping fail.
+
+`test_post.py`'s pulse group writes the deck's three copies (a twin and two pulsed, with the same
+clock ripple): known rings and humps per copy and signal (a swapped copy or signal shows), the
+margin printed only on the local loop's own signals (vd2 - vn, vcg), vd2's undershoot deeper than
+vd2 - vn's when vn moves; must fail: twins that differ before the pulse, no response, no
+settling, a copy not steady before the pulse, a missing column, a garbled file.
+
 `test_loopgain.py` tests the loop bench's probe and margins (`benches/loopgain.py`) and its cut of
 the cells (`benches/loop.py`):
 

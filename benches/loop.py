@@ -25,7 +25,6 @@ runs, each written into the run folder ($SIGNOFF_DIR) and simulated by ngspice, 
          and its NAND holds kick low (checked at the operating point). fast reaches the
          amplifier and the output stage from a bench source; the start-up's own fast output
          drives nothing.
-
   eq_*   the loop of ac_lo without its probes' AC, in transient from its DC operating point, with
          the clocked pulse bench's two pulses (1 nA for 1 us into vd2, into vr; benches/pulse.sp),
          read as post.py reads that bench (peak, undershoot, settling; on the local loop's own
@@ -49,9 +48,11 @@ Printed (`name = number`), for each setting s in lo, hi:
   main_t0_s_db (T at DC, dB; its phase main_t0_s_phase_deg), main_tmax_s (largest |T|),
   main_min_one_plus_t_s (least |1 + T|), main_ncross_s (times |T| passes 1)
 and c1_ff, req_mohm, iref_tran_na, vr_tran_mv, iref_op_s_na, vr_op_s_mv, op_vs_tran_s_pct,
-kick_op_s_v, fast_st_op_s_v; and eq_<pulse>_<signal>_* (below). The main loop is positive feedback with |T| < 1 (design review
-R41): where it passes 1, main_fc_s_khz and main_pm_s_deg are printed and the bench also prints
-main_pm_need_s_deg = 45 + 180 fc/fclk (R27), since that loop runs through vr and C1's sampling.
+kick_op_s_v, fast_st_op_s_v; and eq_<pulse>_<signal>_* (above). The main loop is positive
+feedback with |T| < 1 (design review R41). Were it to pass 1 with T(0) positive feedback, the
+bench fails (loopgain.margins refuses a phase margin there); were its T(0) negative feedback and
+passing 1, main_fc_s_khz, main_pm_s_deg and main_pm_need_s_deg = 45 + 180 fc/fclk (R27: that loop
+runs through vr and C1's sampling) are printed.
 """
 
 import math

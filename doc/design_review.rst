@@ -1,10 +1,11 @@
 Design review table
 ===================
 
-The project's one review table: each finding R1 to R27 of the design review of the plan
+The project's one review table: each finding R1 to R48 of the design review of the plan
 (design-review.md: R1 to R7 from the review of the plan, R8 to R14 from the review of the first
 circuit and of the plan for the drawn core, trim and model, R15 to R22 from the review of the
-drawn core, the trim and the model, R23 to R27 from the review of the revised plan), and each case
+drawn core, the trim and the model, R23 to R27 from the review of the revised plan, R28 to R48 from
+the later reviews), and each case
 of the second review of the plan, with the test or run that answers it and what that run gave.
 Findings whose answer is not built yet are marked **open**, with what will answer them.
 
@@ -242,15 +243,36 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        -1.23 to +0.59 %; every sample's C1 steps 1.73 to 1.92 % of C1 at code 14, none above 2 %
    * - R17
      - the model's loop block is the assembled circuit
-     - **open**: the model's parameters from single-block runs are not built; listed in
-       signoff/pending (model_blocks)
-     - the row model still compares the circuit with itself through blk3_loop.sp
+     - every parameter from a run of one block at the corner, its neighbours only as bench sources
+       and loads (model/model_bench.py, model/decks/, doc/model.md): VR_loop from the core alone in
+       its loop (the amplifier as vd2 = vn + Voff and Mo's current drawn from vgp, the start-up's
+       and output's currents as sources), Voff and the gain from ptat_amp alone, the start-up's
+       currents into vr and vn from ptat_startup alone, the output ratio and filter from ptat_output
+       alone, injection from block 2; the model closes the loop in passes until Iref moves
+       < 0.1 %; the blocks held at the solution must balance within 1 %; the assembled loop
+       (blk3_loop.sp) only as a cross-check outside the row (xcheck_*); the planted start-up fault
+       run on a patched copy
+     - row model 0.169 / 0.120 / 0.261 % (tt / ss_cold / ff_hot; ``signoff sim ... model``,
+       doc/model.md); two passes at every corner, the last moving Iref by 0.0003 to 0.001 %;
+       cross-check against the assembled loop within 0.023 %. Under the fault the start-up alone
+       takes a net 3.3 nA from vr (+1.0 nA without), and the model gives 24.445 nA against the
+       circuit's 24.490 nA (0.18 %; before, both sides moved alike through the assembled loop)
    * - R18
      - no run shows the amplifier's loop stable
-     - **open**: the loop-gain bench (AC with C1 as 1/(fclk C1), probes on the local and the main
-       loop, margins and crossover at every corner, fast low and high) and the 1 nA pulse are not
-       built; signoff/pending (loop_gain)
-     - only the clock-step rows stability and stability_fast (README, Results)
+     - the loop bench (benches/loop.py, benches/loopgain.py with its tests): AC at the running
+       operating point with C1 and its switches as 1/(fclk C1), C1 measured at the corner (charge
+       per period, ptat_core alone); the operating point held to the clocked transient's Iref
+       within 5 % (rows loop_op, loop_op_fast); Middlebrook's double injection at Mo's gate (the
+       local loop) and at M3's gate (the main loop), fast low and high; rows loop_local_pm (>= 45
+       deg) and loop_local_gm (>= 10 dB), each also with fast high; the clocked pulse bench
+       (benches/pulse.sp) beside it (R43); ``make loops`` at the crossings (doc/loops.md)
+     - local loop, fast low / high: fc 44.0 / 135.8 kHz, phase margin 70.4 / 60.4 deg, gain margin
+       17.8 / 14.7 dB (tt); 41.2 / 130.9 kHz, 71.6 / 63.4 deg, 19.0 / 15.8 dB (ss_cold); 46.4 /
+       138.6 kHz, 69.9 / 58.1 deg, 16.7 / 13.7 dB (ff_hot) (``signoff sim ... loop``); at the
+       crossings 58.2 to 72.6 deg and 13.8 to 18.1 dB (doc/loops.md); operating point -0.24 /
+       +0.02 / -0.53 % off the clocked transient (fast low). The bench took 114 s at tt: the
+       clocked transient 76 s, C1's block run 4 s, each AC deck under 2 s, each equivalent
+       pulse run 13 to 16 s
    * - R19
      - the trim_step rows cannot tell a working step from a dead one
      - benches/trim_step.sp runs, after the stepped run, a steady run at the destination code in the
@@ -310,8 +332,119 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
      - no run yet
    * - R27
      - a loop-gain bench with C1 as a resistor loses accuracy as crossover nears the clock
-     - **open**, with R18: crossover and the margin row 45 deg + 180 deg fc/fclk come with the
-       loop-gain bench
+     - the loop bench prints each loop's crossover; the only loop through vr (the main loop) is
+       held to |T| < 1 at every frequency (row loop_main_t), so it has no crossover for the
+       fc <= fclk/20 and 45 deg + 180 deg fc/fclk rows to read (R41); the bench prints
+       main_fc/main_pm/main_pm_need should it ever cross; C1's resistor from a measurement at
+       each corner; the vr pulse run both clocked (benches/pulse.sp) and on the resistor
+       equivalent (the loop bench's eq_vrpulse) to show what the resistor leaves out
+     - main loop max |T| 0.337 / 0.338 / 0.336 (tt / ss_cold / ff_hot), no crossover at any
+       corner, fast low or high, nor at the crossings; after 1 nA for 1 us into vr, out0 dips
+       -34.1 pA at 16.0 us and settles within 10 % in 60.0 us clocked, against -34.0 pA at
+       15.8 us and 60.3 us on the resistor equivalent (tt); vd2's first lobe 0.190 against
+       0.201 mV (the hold and vr's per-period step, about 5 % on that lobe)
+
+Findings R28 to R48
+-------------------
+
+R28 to R36 come from the review of the revised plan (enable, supply disturbances, trim repairs),
+R37 to R40 and R46 to R48 from the reviews of the start-up's second design, R41 to R44 from the
+review of the loop-stability plan and R45 from the supply-rejection review (design-review.md).
+Runs are ``signoff sim signoff/ptat_bias.toml BENCH --corner CORNER`` on the circuit with
+ptat_core and ptat_amp drawn and extracted, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 37 38
+
+   * - id
+     - finding
+     - answered by
+     - what it gave
+   * - R28
+     - the trim's even steps rest on metal tuned to one extraction
+     - **open**: the core's layout repairs (each group from one unit cell with its own wiring, the
+       groups about the array's centre) are not built
+     - no run yet
+   * - R29
+     - M5 is outside the mirror's common centroid
+     - **open**: with the output stage's drawing
+     - no run yet
+   * - R30
+     - the ripple figure is not converged
+     - **open**: the converged integration settings and the ripple's source (the clock generator's
+       rail, M5's shared drain) are not built; signoff/pending ripple_stretch
+     - no run yet
+   * - R31
+     - two couplings onto C1's top plate and vr
+     - **open**: the core's layout repairs
+     - no run yet
+   * - R32
+     - the switches' comments do not match their runs
+     - **open**: the core's layout repairs
+     - no run yet
+   * - R33
+     - supply rejection falls with frequency
+     - **open**: the supply-rejection bench is not built
+     - no run yet
+   * - R34 to R36
+     - the enable's three faults (a discharged vr latches the core, outputs forced off from above,
+       Iw's switch on the vdd side)
+     - **open**: the enable pin is not built
+     - no run yet
+   * - R37 to R40
+     - the start-up's second design (vn's charge, the core's sprint, the pull-down and fast without
+       a clock, a release that locks the start-up out)
+     - **open**: the second design is not built; signoff/pending startup_budget, kick_limit,
+       powerup_mc_margin, sleep_margin
+     - no run yet
+   * - R41
+     - the main loop is positive feedback with no crossover, so margin rows misread it
+     - the loop bench cuts the main loop at M3's gate and holds it to |T| < 1 at every frequency
+       from 1 Hz to 1 GHz (rows loop_main_t, loop_main_t_fast) and |1 + T| >= 0.5 (loop_main_sep,
+       loop_main_sep_fast), T at DC printed (main_t0_lo_db); no phase-margin row on it
+     - T(0) -9.45 / -9.41 / -9.48 dB at 180 deg (tt / ss_cold / ff_hot), the same with fast high;
+       max |T| 0.337 / 0.338 / 0.336, least |1 + T| 0.663 / 0.662 / 0.664, no crossover; at the
+       crossings max |T| 0.336 to 0.337 (doc/loops.md)
+   * - R42
+     - the fclk-related limits were put on a loop with no sampled node
+     - the local loop's rows are phase margin >= 45 deg and gain margin >= 10 dB, fast low and
+       high, with no fclk term; its crossover is printed (local_fc_*_khz)
+     - fast high crosses at 130.9 to 138.6 kHz with 58.1 to 63.4 deg and 13.7 to 15.8 dB at the
+       three corners (R18's figures), above both rows
+   * - R43
+     - the pulse cross-check, read unaveraged, is buried under the clock's ripple
+     - benches/pulse.sp runs three copies of the clocked circuit in one deck, on one time grid:
+       the twin and two pulsed copies (1 nA for 1 us into vd2, into vr at 150 us); post.py reads
+       each as the difference from the twin (which agrees before the pulse to under 1e-6 of the
+       response) on vd2, vd2 - vn (the local loop's own error), vcg and out0; the loop bench runs
+       the same pulses on the circuit of its AC margins (C1 as its resistor, eq_*)
+     - tt, pulse into vd2: vd2 - vn +1.521 mV at 1.0 us, one undershoot of 0.094 of it, within 10 %
+       in 1.5 us (clocked), against +1.546 mV, 0.095 and 1.5 us on the resistor equivalent whose
+       AC margin is 70.4 deg: the clocked loop rings as its AC margin predicts; vcg -0.477 mV, no
+       undershoot in either; out0 -56.8 against -56.4 pA. The ratio 0.094 reads 59 deg on a
+       two-pole loop's scale, the same on both circuits, under the AC's 70.4 deg: the pulse
+       enters at vd2, so the response is the closed loop's impedance there, whose numerator
+       carries the loop's second pole as a zero (an analysis, not a run), not a two-pole step. ss_cold / ff_hot: 0.060 / 0.124
+       clocked against 0.055 / 0.123 on the resistor equivalent (63.4 / 55.9 deg on that scale),
+       AC margins 71.6 / 69.9 deg; after the vr pulse out0 dips -37.4 / -29.4 pA clocked against
+       -37.4 / -29.3 pA equivalent. Twin gap
+       1 to 2e-7 mV (``signoff sim ... pulse``; the loop bench for eq_*)
+   * - R44
+     - "vn -> M2" is not a single cut of the main loop
+     - the main loop is cut at M3's gate, the kick held low (phases static: the flag's pump stops
+       and its NAND holds kick low, checked at the operating point, kick_op_*_v); C1's resistor
+       from the corner's measured C1
+     - kick at the operating point 1.1e-8 to 1.5e-8 V at every corner and crossing; C1 329.6 /
+       378.3 / 286.4 fF (tt / ss_cold / ff_hot), Req 3.03 / 2.64 / 3.49 MOhm
+   * - R45
+     - the supply enters at vgp through Rf's channel-to-substrate capacitance
+     - **open**: the supply-rejection bench is not built
+     - no run yet
+   * - R46 to R48
+     - the second mock of the start-up (vgp with Cf and vgn slow, a vr pre-charge on a timer, the
+       tail's time constant)
+     - **open**: the start-up's second design is not built
      - no run yet
 
 Second review of the plan: cases that held

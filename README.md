@@ -13,7 +13,10 @@ Results). A stopped clock is the IP's sleep state: the kick is enabled only whil
 flag is up, so the outputs stay at or below their steady value however long the clock is away,
 and settle again when it returns. The core and its error amplifier are drawn (Magic Tcl scripts
 from the kit's device generators; the 1:8 pair and the PMOS mirror in common centroid) and every whole-circuit row is simulated on their extracted
-netlists. Supply 1.62 to 1.98 V, 0 to 70 C. The specification's figures are the locked limits that
+netlists. The amplifier's local loop keeps at least 58 deg of phase margin and 13.7 dB of gain
+margin at every corner with fast low or high, and the core's main loop, positive feedback, stays
+below 0.34 in magnitude at every frequency (the loop bench, an AC analysis with C1 as its resistor;
+the clocked circuit answers a current pulse as those margins predict). Supply 1.62 to 1.98 V, 0 to 70 C. The specification's figures are the locked limits that
 the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
 `signoff/ptat_core.limits.toml`). Datasheet: `doc/datasheet.md`.
 
@@ -114,7 +117,8 @@ make test
 ```
 
 Other targets: `make sim` (the main bench at tt: Iref, the four outputs, ripple and iq),
-`make layout` (the drawn cells into `build/gds`), `make blocks` (block benches at every corner,
+`make layout` (the drawn cells into `build/gds`), `make loops` (the loop-gain bench and the pulse
+cross-check at the crossings outside CI, `doc/loops.md`), `make blocks` (block benches at every corner,
 written to `doc/blocks.md`), `make cases` (the clock-late run and the 3 ms clock-stop run at every
 corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make startup-mc` (the
 start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
@@ -147,7 +151,9 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   conditions and the power-up reference copy; `benches/measure.py` and `benches/post.py` are the
   measurements (period average, ripple, settling, overshoot, steadiness), tested in `tests/`;
   `benches/whole.py` runs the whole circuit from a command bench, and `benches/trim.py` is the trim
-  search (the row `trim_err`) and the 32-code sweep.
+  search (the row `trim_err`) and the 32-code sweep; `benches/loop.py` is the loop-gain bench (AC at
+  the running operating point, C1 as 1/(fclk C1), Middlebrook's double injection at Mo's gate and at
+  M3's gate; margins in `benches/loopgain.py`) and `benches/pulse.sp` the clocked pulse cross-check.
 - `layout/`: Magic Tcl scripts of the drawn cells ptat_core and ptat_amp, from the kit's device
   generators, built by `make layout` into `build/gds` (git-ignored: no GDS is committed);
   `layout/plot_layout.py` draws their PNGs in `doc/img`.
@@ -155,7 +161,8 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   core with its amplifier), their locked limits (copies, not edited here) and `pending`.
 - `model/`: the Python model (`ptat_model.py`, numpy and scipy), its reader of C1 and CA in the
   core's netlist (`core_netlist.py`) and its command bench (`model_bench.py`, the row `model`, with
-  its block decks in `model/decks/`); `doc/model.md` gives its equations and figures.
+  its block decks in `model/decks/`: each parameter from a run of one block, the assembled loop
+  only as a cross-check); `doc/model.md` gives its equations and figures.
 - `crossings/`: the corners outside CI that `make crossings` runs.
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
   `make powerup-mc`, `make trim-mc`).

@@ -87,17 +87,63 @@ changed while running.
   of its step, a full-scale step settles to within 2 %, and kick and fast stay low (figures in
   Rows).
 
+## Loop stability
+
+The IP has two feedback loops. The loop bench (`benches/loop.py`, rows `loop_*`) breaks each one
+at one cut with Middlebrook's double injection, in an AC analysis at the running operating point
+with C1 and its switches as their resistor 1/(fclk C1) (C1 measured at the corner; the operating
+point held to the clocked circuit's Iref within 5 %), fast low (running) and high (power-up):
+
+- **the amplifier's local loop** (vd2 -> OTA -> vcg -> Mo -> vd2, cut at Mo's gate): one
+  integrating node, vcg with Ccg; no sampled node, so the clock does not bound its crossover;
+- **the core's main loop** (cut at M3's gate, the kick off): positive feedback of about -9.4 dB
+  (|T| 0.34) at DC, falling with frequency, with no crossover: it cannot oscillate, and the
+  distance from oscillation |1 + T| stays at 0.66 or more.
+
+| corner | fast | local fc | local phase margin | local gain margin | main T(0) | main max abs(T) | main min abs(1 + T) |
+|---|---|---|---|---|---|---|---|
+| tt | low / high | 44.0 / 135.8 kHz | 70.4 / 60.4 deg | 17.8 / 14.7 dB | -9.45 dB | 0.337 | 0.663 |
+| ss_cold | low / high | 41.2 / 130.9 kHz | 71.6 / 63.4 deg | 19.0 / 15.8 dB | -9.41 dB | 0.338 | 0.662 |
+| ff_hot | low / high | 46.4 / 138.6 kHz | 69.9 / 58.1 deg | 16.7 / 13.7 dB | -9.48 dB | 0.336 | 0.664 |
+
+Rows: local phase margin at least 45 deg and gain margin at least 10 dB, fast low and high; main
+loop max abs(T) at most 1 and min abs(1 + T) at least 0.5. Figures from `signoff sim
+signoff/ptat_bias.toml loop --corner CORNER`, ptat_core and ptat_amp extracted (the CI run's are
+in Rows); at the three crossings outside CI (ff 70 C 1.62 V; ff 70 C 1.98 V cap high; ss 0 C
+1.62 V cap low) the local loop keeps 58.2 to 72.6 deg and 13.8 to 18.1 dB and the main loop's
+max abs(T) is 0.336 to 0.337 (`make loops`, doc/loops.md). The local loop's gain and phase:
+doc/img/loop_gain_local.png (Curves).
+
+The clocked circuit answers a 1 nA, 1 us current pulse as the AC margins predict
+(`benches/pulse.sp`, read against an unpulsed twin copy; the loop bench runs the same pulse on
+its resistor equivalent): into vd2 at tt, vd2 - vn peaks at +1.52 mV and swings back once by
+0.094 of that, within 10 % after 1.5 us (resistor equivalent: +1.55 mV, 0.095, 1.5 us); out0
+dips 57 pA and recovers without ringing. Into vr, out0 dips 34 pA at 16 us and recovers without
+ringing in 60 us, clocked and equivalent alike.
+
 ## Model, noise and filter-corner drift
 
 The model (doc/model.md) is held against the transistors at each corner by the row model
-(`model.iref_err_pct`, at most 3 %). Its further figures, from the command bench `model` of the
-CI run (README, Results) at tt unless named: the noise of out0 is an **estimate from .noise**
-(ngspice has no periodic noise analysis and its devices are silent in transient; the loop with C1
-as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about 0.072 nA rms, 0.36 % of Iref (tt, drawn
-core, CI run of 4e5ced8). The corner of a subthreshold gm-C
-filter biased by an output, fo = Iref / (2 pi n UT C), moves by about +10 % from 0 to 70 C (model
-in CI's run of 4e5ced8: +10.7 % tt, +9.7 % ss_cold, +11.7 % ff_hot): Iref/T holds within
-0.3 %, but n of the filter's pfet (W=4 L=2 at 20 nA, the benches' load) falls from 2.28 to 2.04.
+(`model.iref_err_pct`, at most 3 %). It takes every parameter from a run of one block at the
+corner (the core alone in its loop, ptat_amp, ptat_startup and ptat_output alone, the switches'
+injection) and solves the loop itself: 0.17 / 0.12 / 0.26 % from the whole circuit at tt /
+ss_cold / ff_hot (`signoff sim ... model`, drawn core; doc/model.md). The noise of out0 is an
+**estimate from .noise** (ngspice has no periodic noise analysis and its devices are silent in
+transient; the assembled loop with C1 as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about
+0.072 nA rms, 0.36 % of Iref at tt.
+
+The corner of a subthreshold gm-C filter biased by an output, fo = Iref / (2 pi n_eff UT C),
+moves with its own transconductor's n_eff = ID / (gm UT), since Iref/T holds within 0.3 %. The
+model runs two transconductors alone at Iref over 0 to 70 C (model, `signoff sim ... model` at
+each corner):
+
+| transconductor at Iref | inversion coefficient, 0 / 70 C | n_eff, 0 / 70 C | fo drift, 0 to 70 C |
+|---|---|---|---|
+| pfet_01v8 W=4 L=2, diode (the benches' load) | 1.41 / 0.96 (moderate) | 2.28 / 2.05 | +10.4 % tt, +9.4 % ss_cold, +11.4 % ff_hot |
+| nfet_01v8 pair W=10 L=2 each side, Iref/2 a side | 0.20 / 0.18 (weak) | 1.42 / 1.41 | +0.35 % tt, +0.33 % ss_cold, +0.36 % ff_hot |
+
+A weak-inversion transconductor keeps the corner within 0.4 % over temperature; one in moderate
+inversion drifts with its falling n_eff.
 
 ## Rows
 
@@ -185,6 +231,8 @@ layout plots from `layout/plot_layout.py CELL` after `make layout`.
 ![Output current over five periods](img/ripple_tt.png)
 
 ![Trim transfer at tt](img/trim_transfer.png)
+
+![Local loop gain and phase](img/loop_gain_local.png)
 
 ![Layout of ptat_core](img/ptat_core_layout.png)
 

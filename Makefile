@@ -59,9 +59,12 @@ crossings:
 	  --title "Crossings outside CI" --out doc/crossings.md \
 	  --benches $(BLOCKS) main trim --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low
 
-# The loop-gain bench and the clocked pulse cross-check at the crossings outside CI (CI runs them at
-# tt, ss_cold and ff_hot); written to doc/loops.md.
+# The clocked pulse cross-check at the three corners (it has no row, so CI does not run it; CI runs
+# the loop bench, whose equivalent-circuit pulses it is held against), written to doc/pulse.md;
+# then the loop-gain bench and the pulse at the crossings outside CI, written to doc/loops.md.
 loops: layout
+	$(PYTHON) scripts/record.py --title "Pulse cross-check at the three corners" --out doc/pulse.md \
+	  --benches pulse --corners $(CORNERS) -j 3
 	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
 	  --title "Loop gain and pulse at the crossings outside CI" --out doc/loops.md \
 	  --benches loop pulse --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low -j 3

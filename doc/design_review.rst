@@ -270,9 +270,10 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        17.8 / 14.7 dB (tt); 41.2 / 130.9 kHz, 71.6 / 63.4 deg, 19.0 / 15.8 dB (ss_cold); 46.4 /
        138.6 kHz, 69.9 / 58.1 deg, 16.7 / 13.7 dB (ff_hot) (``signoff sim ... loop``); at the
        crossings 58.2 to 72.6 deg and 13.8 to 18.1 dB (doc/loops.md); operating point -0.24 /
-       +0.02 / -0.53 % off the clocked transient (fast low). The bench took 114 s at tt: the
-       clocked transient 76 s, C1's block run 4 s, each AC deck under 2 s, each equivalent
-       pulse run 13 to 16 s
+       +0.02 / -0.53 % off the clocked transient (fast low). The bench took 114 s at tt alone
+       on the machine (the clocked transient 76 s, C1's block run 4 s, each AC deck under 2 s,
+       each equivalent pulse run 13 to 16 s) and 131 to 145 s a corner in CI's run of 1eda893
+       (1508 s in all, both configurations SIGNOFF PASS, the same figures)
    * - R19
      - the trim_step rows cannot tell a working step from a dead one
      - benches/trim_step.sp runs, after the stepped run, a steady run at the destination code in the
@@ -429,7 +430,8 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        clocked against 0.055 / 0.123 on the resistor equivalent (63.4 / 55.9 deg on that scale),
        AC margins 71.6 / 69.9 deg; after the vr pulse out0 dips -37.4 / -29.4 pA clocked against
        -37.4 / -29.3 pA equivalent. Twin gap
-       1 to 2e-7 mV (``signoff sim ... pulse``; the loop bench for eq_*)
+       1 to 2e-7 mV (``make loops``: doc/pulse.md at the three corners, doc/loops.md at the
+       crossings; the loop bench for eq_*)
    * - R44
      - "vn -> M2" is not a single cut of the main loop
      - the main loop is cut at M3's gate, the kick held low (phases static: the flag's pump stops

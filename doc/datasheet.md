@@ -107,16 +107,16 @@ point held to the clocked circuit's Iref within 5 %), fast low (running) and hig
 | ff_hot | low / high | 46.4 / 138.6 kHz | 69.9 / 58.1 deg | 16.7 / 13.7 dB | -9.48 dB | 0.336 | 0.664 |
 
 Rows: local phase margin at least 45 deg and gain margin at least 10 dB, fast low and high; main
-loop max abs(T) at most 1 and min abs(1 + T) at least 0.5. Figures from `signoff sim
-signoff/ptat_bias.toml loop --corner CORNER`, ptat_core and ptat_amp extracted (the CI run's are
-in Rows); at the three crossings outside CI (ff 70 C 1.62 V; ff 70 C 1.98 V cap high; ss 0 C
+loop max abs(T) at most 1 and min abs(1 + T) at least 0.5. Figures from the loop bench of CI's run
+of 1eda893 (Rows; `signoff sim signoff/ptat_bias.toml loop --corner CORNER` gave the same),
+ptat_core and ptat_amp extracted; at the three crossings outside CI (ff 70 C 1.62 V; ff 70 C 1.98 V cap high; ss 0 C
 1.62 V cap low) the local loop keeps 58.2 to 72.6 deg and 13.8 to 18.1 dB and the main loop's
 max abs(T) is 0.336 to 0.337 (`make loops`, doc/loops.md). The local loop's gain and phase:
 doc/img/loop_gain_local.png (Curves).
 
 The clocked circuit answers a 1 nA, 1 us current pulse as the AC margins predict
-(`benches/pulse.sp`, read against an unpulsed twin copy; the loop bench runs the same pulse on
-its resistor equivalent): into vd2 at tt, vd2 - vn peaks at +1.52 mV and swings back once by
+(`benches/pulse.sp`, read against an unpulsed twin copy, `make loops`, doc/pulse.md; the loop
+bench runs the same pulse on its resistor equivalent): into vd2 at tt, vd2 - vn peaks at +1.52 mV and swings back once by
 0.094 of that, within 10 % after 1.5 us (resistor equivalent: +1.55 mV, 0.095, 1.5 us); out0
 dips 57 pA and recovers without ringing. Into vr, out0 dips 34 pA at 16 us and recovers without
 ringing in 60 us, clocked and equivalent alike.
@@ -153,7 +153,7 @@ row compares the model with the transistors). Written by scripts/results_table.p
 README's Results.
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 4e5ced8 (wall time 1145 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 1eda893 (wall time 1508 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
 `signoff/ptat_bias.toml`, verdict PASS:
 
@@ -172,7 +172,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 | mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
 | stability | stab.overshoot_pct | <= 20 % | 0.02048 | 0.03094 | 0.02292 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | startup | startup.settle_us | <= 150 us | 5.1 | -8 | 8.3 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| model | model.iref_err_pct | <= 3 % | 0.1565 | 0.2536 | 0.2003 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.1688 | 0.1204 | 0.2607 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004335 (vdd=1.62) | -0.00027 (vdd=1.62) | -0.0004963 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002538 | -0.00021 | -0.0002572 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 105.8 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
@@ -188,6 +188,16 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 | trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.833 (trim_case=1) | 1.927 (trim_case=1) | 1.588 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 2.449e-05 (trim_case=1) | 6.555e-06 (trim_case=1) | 3.647e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.141e-05 (trim_case=1) | 2.888e-05 (trim_case=1) | 7.246e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op | loop.op_vs_tran_lo_pct | >= -5 and <= 5 % | -0.2405 | 0.02118 | -0.5272 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op_fast | loop.op_vs_tran_hi_pct | >= -5 and <= 5 % | -0.2919 | -0.01031 | -0.6288 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_pm | loop.local_pm_lo_deg | >= 45 deg | 70.44 | 71.61 | 69.92 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_pm_fast | loop.local_pm_hi_deg | >= 45 deg | 60.44 | 63.41 | 58.12 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_gm | loop.local_gm_lo_db | >= 10 dB | 17.8 | 18.96 | 16.71 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_gm_fast | loop.local_gm_hi_db | >= 10 dB | 14.69 | 15.85 | 13.72 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_t | loop.main_tmax_lo | <= 1  | 0.337 | 0.3384 | 0.3358 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_t_fast | loop.main_tmax_hi | <= 1  | 0.337 | 0.3384 | 0.3358 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_sep | loop.main_min_one_plus_t_lo | >= 0.5  | 0.663 | 0.6616 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_sep_fast | loop.main_min_one_plus_t_hi | >= 0.5  | 0.663 | 0.6616 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 
 `signoff/ptat_core.toml`, verdict PASS:
 
@@ -195,7 +205,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 |---|---|---|---|---|---|---|---|
 | core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 14.9 nA at tt after start (blk_startup, istart_na, doc/blocks.md: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw; 17.5 nA before the mirror split, whose copy now carries about I3/8), over the plan's 5 nA budget; iq as a whole is 194.0 nA of its 500 nA (main at tt, CI run of commit 4e5ced8, drawn core extracted); the start-up's second design is not built yet; `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0304 over 50 samples at tt (mc, seed 1, CI run of commit 4e5ced8, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); the record (doc/mismatch_powerup.md, make powerup-mc) is of the design before the C1 trim and the mirror split and compares each sample with a reference copy that is another die (design review R20): worst 114.3 us at tt and 118.2 us at ss_cold there; on the current design settle at 1.62 V is 121.2 / 125.0 / 121.15 us nominal (settle, CI run of commit 4e5ced8; tt / ss_cold / ff_hot), within the locked 150 us, so the 112 us would be missed; the per-sample steady state and the start-up's second design are not built yet; `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.28 % at ss_cold against 2 % (main; 1.78 % tt, 1.26 % ff_hot; CI run of commit 4e5ced8; 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `loop_gain`: the specification asks that each feedback amplifier's stability be shown; only the clock-step rows (stability, stability_fast) exist: the loop-gain bench (AC with C1 as 1/(fclk C1), Tian or Middlebrook probes on the amplifier's local loop and on the main loop, phase margin >= 45 deg + 180 deg fc/fclk, gain margin >= 10 dB, fc <= fclk/20, each corner, fast low and high) and its 1 nA pulse cross-check are not built (design review R18, R27); `model_blocks`: the model's loop block (model/decks/blk3_loop.sp) is the assembled circuit, so the row model compares the circuit with itself; the parameters from single-block runs (VR from the core alone, the amplifier's offset from ptat_amp alone, the output's ratio from ptat_output alone, the start-up's current into vr from ptat_startup alone) are not built (design review R17); `sleep_margin`: the clock-present flag races the kick detector after the clock stops: at ff, 1.98 V, 70 C with typical MIM the kick fired 540 us into a stop (design review R22, a run of the circuit before the trim); no bounded-time flag or clocked kick yet, and no margin row; case_clock_stop at the crossings is not run.
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 14.9 nA at tt after start (blk_startup, istart_na, doc/blocks.md: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw; 17.5 nA before the mirror split, whose copy now carries about I3/8), over the plan's 5 nA budget; iq as a whole is 194.0 nA of its 500 nA (main at tt, CI run of commit 4e5ced8, drawn core extracted); the start-up's second design is not built yet; `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0304 over 50 samples at tt (mc, seed 1, CI run of commit 4e5ced8, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); the record (doc/mismatch_powerup.md, make powerup-mc) is of the design before the C1 trim and the mirror split and compares each sample with a reference copy that is another die (design review R20): worst 114.3 us at tt and 118.2 us at ss_cold there; on the current design settle at 1.62 V is 121.2 / 125.0 / 121.15 us nominal (settle, CI run of commit 4e5ced8; tt / ss_cold / ff_hot), within the locked 150 us, so the 112 us would be missed; the per-sample steady state and the start-up's second design are not built yet; `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.28 % at ss_cold against 2 % (main; 1.78 % tt, 1.26 % ff_hot; CI run of commit 4e5ced8; 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `sleep_margin`: the clock-present flag races the kick detector after the clock stops: at ff, 1.98 V, 70 C with typical MIM the kick fired 540 us into a stop (design review R22, a run of the circuit before the trim); no bounded-time flag or clocked kick yet, and no margin row; case_clock_stop at the crossings is not run.
 <!-- results:end -->
 
 ## Figures
@@ -208,7 +218,9 @@ Further figures:
 | Iref at tt, 1.8 V, 27 C, code 14 | 20.04 nA | main, tt (CI run of 4e5ced8) |
 | quiescent current at tt (clock generator included, outputs excluded) | 194.0 nA | main, tt (CI run of 4e5ced8) |
 | trimmed accuracy (trim search) against untrimmed (code 14) | +0.21 / +0.08 / -0.37 % against +0.21 / +15.5 / -13.1 % (tt / ss_cold / ff_hot) | trim and main (CI run of 4e5ced8) |
-| model against transistors (mean Iref) | 0.16 / 0.25 / 0.20 % (tt / ss_cold / ff_hot) | model (CI run of 4e5ced8) |
+| model against transistors (mean Iref), every parameter from a single-block run | 0.17 / 0.12 / 0.26 % (tt / ss_cold / ff_hot) | model (CI run of 1eda893) |
+| local loop: crossover, phase margin, gain margin, fast low / high | 41.2 to 46.4 / 130.9 to 138.6 kHz, 69.9 to 71.6 / 58.1 to 63.4 deg, 16.7 to 19.0 / 13.7 to 15.8 dB over the three corners | loop (CI run of 1eda893) |
+| main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.338, 0.662 to 0.664 (no crossover) | loop (CI run of 1eda893) |
 | start-up's own current after start | 14.9 nA (tt), 12.7 nA (ss_cold), 24.3 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |

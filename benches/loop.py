@@ -238,18 +238,6 @@ def equivalent_deck(header, netlist, cut, code, req, vr0, fast, title, extra, co
 # --------------------------------------------------------------------------- reading
 
 
-def printed(log, names, deck):
-    values = {}
-    for name in names:
-        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, flags=re.M)
-        if len(hits) != 1:
-            raise BenchError(f"{deck}: {name} printed {len(hits)} times (need once)")
-        values[name] = float(hits[0])
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{deck}: {name} is not finite")
-    return values
-
-
 def probe_gain(folder, probe, tag):
     """(frequency, T) of one probe at one fast setting, from its two runs' files."""
     cols = ["frequency", "xr", "xi", "yr", "yi", "ir", "ii"]
@@ -267,7 +255,7 @@ def probe_gain(folder, probe, tag):
 def run_setting(header, netlist, cut, folder, code, req, vr0, iref_tran, tag, fast):
     log = whole.run_deck(ac_deck(header, netlist, cut, code, req, vr0, fast), folder,
                          f"ac_{tag}").read_text(errors="replace")
-    op = printed(log, ["op_vr", "op_out0", "op_kick", "op_fast_st"], f"ac_{tag}")
+    op = whole.printed(log, ["op_vr", "op_out0", "op_kick", "op_fast_st"], f"ac_{tag}")
     say(f"iref_op_{tag}_na", 1e9 * op["op_out0"])
     say(f"vr_op_{tag}_mv", 1e3 * op["op_vr"])
     say(f"kick_op_{tag}_v", op["op_kick"])

@@ -8,6 +8,7 @@ and the bench harness, as main.sp does. Iref is read by benches/post.py's own fu
 refuse a run whose kick or fast is high or whose vr or out0 is still moving.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -84,6 +85,24 @@ def run_deck(deck_text, folder, name):
     if bad:
         raise RunError(f"{name}: {bad[0].strip()} (see {log})")
     return log
+
+
+def printed(log, names, deck):
+    """Values that an ngspice print wrote as `name = number` in log text, each exactly once;
+    raises RunError for a name printed never or twice, or a value that is not finite."""
+    values = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, flags=re.M)
+        if len(hits) != 1:
+            raise RunError(f"{deck}: {name} printed {len(hits)} times (need once)")
+        try:
+            value = float(hits[0])
+        except ValueError as error:
+            raise RunError(f"{deck}: {name} = {hits[0]} is not a number") from error
+        if not math.isfinite(value):
+            raise RunError(f"{deck}: {name} = {hits[0]} is not finite")
+        values[name] = value
+    return values
 
 
 def iref_at(code, header, netlist, folder):

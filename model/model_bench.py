@@ -214,17 +214,12 @@ def run_deck(env, name, text):
 
 
 def printed(log, names, deck):
-    """Values that an ngspice print wrote as `name = number`, each exactly once."""
-    values = {}
-    for name in names:
-        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, flags=re.M)
-        if len(hits) != 1:
-            raise BenchError(f"{deck}: {name} printed {len(hits)} times (need once)")
-        value = float(hits[0])
-        if not math.isfinite(value):
-            raise BenchError(f"{deck}: {name} = {hits[0]} is not finite")
-        values[name] = value
-    return values
+    """Values that an ngspice print wrote as `name = number`, each exactly once
+    (benches/whole.py's reading, its failures as BenchError)."""
+    try:
+        return whole.printed(log, names, deck)
+    except whole.RunError as error:
+        raise BenchError(str(error)) from error
 
 
 # --------------------------------------------------------------------------- reading the runs

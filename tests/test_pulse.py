@@ -18,19 +18,14 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import grid as measure_grid  # noqa: E402
 
 US = 1e-6
 
 
 def grid(t_end, per_us=200, seed=3):
-    """Non-uniform time grid on [0, t_end]: about per_us samples per microsecond, jittered +/-40 %."""
-    n = int(round(t_end / US * per_us))
-    h = t_end / n
-    rng = np.random.default_rng(seed)
-    t = h * (np.arange(n + 1) + rng.uniform(-0.4, 0.4, n + 1))
-    t[0] = 0.0
-    t[-1] = t_end
-    return t
+    """Non-uniform time grid on [0, t_end] (test_measure.grid), another seed."""
+    return measure_grid(t_end, per_us, seed)
 
 
 def ring(t, t0, zeta, f_ring=45e3, amp=1e-3):

@@ -388,16 +388,37 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - supply rejection falls with frequency
      - **open**: the supply-rejection bench is not built
      - no run yet
-   * - R34 to R36
-     - the enable's three faults (a discharged vr latches the core, outputs forced off from above,
-       Iw's switch on the vdd side)
-     - **open**: the enable pin is not built
+   * - R34
+     - a discharged vr latches the core at microamps
+     - **open**: the enable pin (architecture.md, Modes) is not built
      - no run yet
-   * - R37 to R40
-     - the start-up's second design (vn's charge, the core's sprint, the pull-down and fast without
-       a clock, a release that locks the start-up out)
-     - **open**: the second design is not built; signoff/pending startup_budget, kick_limit,
-       powerup_mc_margin, sleep_margin
+   * - R35
+     - outputs forced off from above turn off too slowly
+     - **open**: the enable pin (architecture.md, Modes) is not built
+     - no run yet
+   * - R36
+     - where Iw's switch sits decides whether 1 nA holds
+     - **open**: the enable pin (architecture.md, Modes) is not built
+     - no run yet
+   * - R37
+     - a kick of 0.4 to 1.0 Iref cannot end the dead time (vn's charge)
+     - **open**: the start-up's second design (architecture.md) is not built;
+       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
+     - no run yet
+   * - R38
+     - the overshoot is the core's own sprint, which a release keyed on VR cannot catch
+     - **open**: the start-up's second design (architecture.md) is not built;
+       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
+     - no run yet
+   * - R39
+     - without the flag, the vgp pull-down and fast still fire with no clock
+     - **open**: the start-up's second design (architecture.md) is not built;
+       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
+     - no run yet
+   * - R40
+     - a release keyed on the existing VR sensor locks the start-up out
+     - **open**: the start-up's second design (architecture.md) is not built;
+       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
      - no run yet
    * - R41
      - the main loop is positive feedback with no crossover, so margin rows misread it
@@ -426,8 +447,8 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        undershoot in either; out0 -56.8 against -56.4 pA. The ratio 0.094 reads 59 deg on a
        two-pole loop's scale, the same on both circuits, under the AC's 70.4 deg: the pulse
        enters at vd2, so the response is the closed loop's impedance there, whose numerator
-       carries the loop's second pole as a zero (an analysis, not a run), not a two-pole step. ss_cold / ff_hot: 0.060 / 0.124
-       clocked against 0.055 / 0.123 on the resistor equivalent (63.4 / 55.9 deg on that scale),
+       carries the loop's second pole as a zero (an analysis, not a run), not a two-pole step.
+       ss_cold / ff_hot: 0.060 / 0.124 clocked against 0.055 / 0.123 on the resistor equivalent (63.4 / 55.9 deg on that scale),
        AC margins 71.6 / 69.9 deg; after the vr pulse out0 dips -37.4 / -29.4 pA clocked against
        -37.4 / -29.3 pA equivalent. Twin gap
        1 to 2e-7 mV (``make loops``: doc/pulse.md at the three corners, doc/loops.md at the
@@ -443,10 +464,17 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the supply enters at vgp through Rf's channel-to-substrate capacitance
      - **open**: the supply-rejection bench is not built
      - no run yet
-   * - R46 to R48
-     - the second mock of the start-up (vgp with Cf and vgn slow, a vr pre-charge on a timer, the
-       tail's time constant)
-     - **open**: the start-up's second design is not built
+   * - R46
+     - with vn pre-charged the dead time moves to vgp with Cf, then to vgn
+     - **open**: the start-up's second design (architecture.md) is not built
+     - no run yet
+   * - R47
+     - a vr pre-charge on a timer is lost, and the release comes late
+     - **open**: the start-up's second design (architecture.md) is not built
+     - no run yet
+   * - R48
+     - the tail's time constant sets the cost of any overshoot
+     - **open**: the start-up's second design (architecture.md) is not built
      - no run yet
 
 Second review of the plan: cases that held

@@ -334,12 +334,12 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
    * - R27
      - a loop-gain bench with C1 as a resistor loses accuracy as crossover nears the clock
      - the loop bench prints each loop's crossover; the only loop through vr (the main loop) is
-       held to |T| < 1 at every frequency (row loop_main_t), so it has no crossover for the
+       held to abs(T) < 1 at every frequency (row loop_main_t), so it has no crossover for the
        fc <= fclk/20 and 45 deg + 180 deg fc/fclk rows to read (R41); the bench prints
        main_fc/main_pm/main_pm_need should it ever cross; C1's resistor from a measurement at
        each corner; the vr pulse run both clocked (benches/pulse.sp) and on the resistor
        equivalent (the loop bench's eq_vrpulse) to show what the resistor leaves out
-     - main loop max |T| 0.337 / 0.338 / 0.336 (tt / ss_cold / ff_hot), no crossover at any
+     - main loop max abs(T) 0.337 / 0.338 / 0.336 (tt / ss_cold / ff_hot), no crossover at any
        corner, fast low or high, nor at the crossings; after 1 nA for 1 us into vr, out0 dips
        -34.1 pA at 16.0 us and settles within 10 % in 60.0 us clocked, against -34.0 pA at
        15.8 us and 60.3 us on the resistor equivalent (tt); vd2's first lobe 0.190 against
@@ -422,12 +422,12 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - no run yet
    * - R41
      - the main loop is positive feedback with no crossover, so margin rows misread it
-     - the loop bench cuts the main loop at M3's gate and holds it to |T| < 1 at every frequency
-       from 1 Hz to 1 GHz (rows loop_main_t, loop_main_t_fast) and |1 + T| >= 0.5 (loop_main_sep,
+     - the loop bench cuts the main loop at M3's gate and holds it to abs(T) < 1 at every frequency
+       from 1 Hz to 1 GHz (rows loop_main_t, loop_main_t_fast) and abs(1 + T) >= 0.5 (loop_main_sep,
        loop_main_sep_fast), T at DC printed (main_t0_lo_db); no phase-margin row on it
      - T(0) -9.45 / -9.41 / -9.48 dB at 180 deg (tt / ss_cold / ff_hot), the same with fast high;
-       max |T| 0.337 / 0.338 / 0.336, least |1 + T| 0.663 / 0.662 / 0.664, no crossover; at the
-       crossings max |T| 0.336 to 0.337 (doc/loops.md)
+       max abs(T) 0.337 / 0.338 / 0.336, least abs(1 + T) 0.663 / 0.662 / 0.664, no crossover; at the
+       crossings max abs(T) 0.336 to 0.337 (doc/loops.md)
    * - R42
      - the fclk-related limits were put on a loop with no sampled node
      - the local loop's rows are phase margin >= 45 deg and gain margin >= 10 dB, fast low and

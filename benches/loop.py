@@ -56,7 +56,6 @@ runs through vr and C1's sampling) are printed.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -69,7 +68,6 @@ import trim  # noqa: E402
 import whole  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 FCLK = 1e6                       # the benches' clock (benches/main.sp)
 OP_TOL_PCT = 5.0                 # the operating point against the clocked transient
 AC_SWEEP = "ac dec 20 1 1g"      # T from 1 Hz (DC) to 1 GHz
@@ -318,11 +316,7 @@ def equivalent_pulses(header, netlist, cut, folder, code, req, vr0):
 
 def main():
     header, netlist, folder, _ = whole.environment()
-    code = trim.NOMINAL
-    harness = (ROOT / "benches" / "inc" / "harness.spice").read_text()
-    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", harness, flags=re.M)
-    if found != [str(code)]:
-        raise BenchError(f"benches/inc/harness.spice ties trim code {found}, not {code}")
+    code = whole.harness_trim_code()
     cut = folder / "cut_cells.spice"
     cut.write_text(cut_cells(netlist.read_text()))
     iref_tran, vr_tran = whole.iref_at(code, header, netlist, folder)

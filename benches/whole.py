@@ -87,6 +87,16 @@ def run_deck(deck_text, folder, name):
     return log
 
 
+def harness_trim_code():
+    """The trim code that the whole-circuit decks tie (benches/inc/harness.spice); raises RunError
+    unless the harness has exactly one `.param trim_code = N` line."""
+    text = (ROOT / "benches" / "inc" / "harness.spice").read_text()
+    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise RunError("benches/inc/harness.spice: no single `.param trim_code = N` line")
+    return int(found[0])
+
+
 def printed(log, names, deck):
     """Values that an ngspice print wrote as `name = number` in log text, each exactly once;
     raises RunError for a name printed never or twice, or a value that is not finite."""

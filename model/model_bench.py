@@ -107,15 +107,6 @@ def environment():
     return env
 
 
-def harness_trim_code():
-    """The trim code that the whole-circuit decks tie (benches/inc/harness.spice)."""
-    text = (ROOT / "benches" / "inc" / "harness.spice").read_text()
-    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, flags=re.M)
-    if len(found) != 1:
-        raise BenchError("benches/inc/harness.spice: no single `.param trim_code = N` line")
-    return int(found[0])
-
-
 # --------------------------------------------------------------------------- decks
 
 
@@ -378,7 +369,7 @@ class Bench:
         self.env = env
         self.temp = env["temp"]
         self.temps = tuple(sorted(set(TEMPS) | {self.temp}))
-        self.code = harness_trim_code()
+        self.code = whole.harness_trim_code()
         text = Path(env["SIGNOFF_NETLIST"]).read_text()
         self.ports, _ = read_subckt(text, "ptat_core")
         self.caps = read_caps_file(env["SIGNOFF_NETLIST"], self.code)
@@ -807,6 +798,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, NetlistError, MeasureError, pm.ModelError, OSError) as error:
+    except (BenchError, whole.RunError, NetlistError, MeasureError, pm.ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,11 +4,11 @@
 
 CONFIG   := signoff/ptat_bias.toml
 CORNERS  := tt ss_cold ff_hot
-BLOCKS   := blk_core blk_amp blk_startup blk_flag blk_clkgen blk_output
-CASES    := case_clock_late case_clock_stop
+BLOCKS   := blk_core blk_amp blk_startup blk_clkgen blk_output
+CASES    := case_clock_late
 PYTHON   ?= python3
 
-.PHONY: sim test unit layout signoff pending blocks cases crossings loops startup-mc powerup-mc trim-sweep trim-mc results clean
+.PHONY: sim test unit layout signoff pending blocks cases crossings loops sleep startup-mc powerup-mc trim-sweep trim-mc results clean
 
 # The main bench at tt: Iref, the four outputs, ripple and iq.
 sim:
@@ -47,9 +47,10 @@ blocks:
 	$(PYTHON) scripts/record.py --title "Block benches" --out doc/blocks.md \
 	  --benches $(BLOCKS) --corners $(CORNERS)
 
-# Clock-late and clock-stop runs at every corner; the table is written to doc/cases.md.
+# Clock-late runs at every corner; the table is written to doc/cases.md (the clock-stop case has
+# rows in CI and its own target, sleep).
 cases:
-	$(PYTHON) scripts/record.py --title "Clock-late and clock-stop runs" --out doc/cases.md \
+	$(PYTHON) scripts/record.py --title "Clock-late runs" --out doc/cases.md \
 	  --benches $(CASES) --corners $(CORNERS)
 
 # Block benches, the main bench and the trim search (C1's steps) at the crossings outside CI;
@@ -69,30 +70,44 @@ loops: layout
 	  --title "Loop gain and pulse at the crossings outside CI" --out doc/loops.md \
 	  --benches loop pulse --corners ff_hot_1v62 ff_hot_cap_high ss_cold_cap_low -j 3
 
+# The sleep state: the clock stopped for 1 ms low and high (case_clock_stop, stop_level 0 and 1),
+# then the wake, at the three corners and at the crossings of the extremes with typical and with
+# their own cap corners; written to doc/sleep.md.
+SLEEP_J ?= 4
+SLEEP_CROSSINGS := ff_hot_cap_typ ff_hot_cap_high ss_cold_cap_typ ss_cold_cap_low
+
+sleep: layout
+	$(PYTHON) scripts/record.py --title "Sleep (clock stopped low and high) and wake" --out doc/sleep.md \
+	  --benches case_clock_stop --corners $(CORNERS) \
+	  --also crossings/ptat_bias_crossings.toml $(SLEEP_CROSSINGS) --at stop_level=0,1 -j $(SLEEP_J)
+
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
-# the VR sensor's release over 50 samples at tt and ff_hot, counted against the core's VR there
-# (vr_mv on the extracted core: main at tt 63.44 mV, the core bench at ff_hot 72.03 mV; signoff
-# sim), and power-up at 1.62 V over 20
-# samples at tt and ss_cold with vr's and out0's peaks. The settle deck's reference copy is a
-# second instance, so under mismatch it is another die: its end-state comparison then measures the
-# mismatch between two dies, and a sample that it fails is listed with that reason.
-# SAMPLES_FLAGS=--no-run tabulates the last run again without simulating.
+# the start-up in place over 50 samples at tt and ff_hot (blk_startup: its release, the level at
+# which it lets vgp go, its charges, its kick and its current once started), and power-up at 1.62 V over 20 samples at tt and ss_cold: the settling, the time to the
+# first tenth of the current, vr's and out0's peaks and their ratios to the final values, and the
+# end state against the same sample's own steady run (the settle deck's second run, in the same
+# ngspice session, so on the same die). SAMPLES_FLAGS come last, so that they override:
+# SAMPLES_FLAGS=--no-run tabulates the last run again without simulating, and e.g.
+# SAMPLES_FLAGS="--samples 2 --corners tt -j 2 --runs DIR --out FILE" is a short trial.
 MISMATCH := mismatch/ptat_bias_mismatch.toml
-VR_CORE_TT := 63.4
-VR_CORE_FF := 72.0
+# The release comparator may let vgp pass its final level by at most nUT ln 1.5, about 14 mV (M4
+# at 1.5 times its final current, the out0 peak row's bound).
+VGP_OVER_MAX := 14
 
 startup-mc: layout
-	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench blk_startup --corners tt ff_hot \
-	  --samples 50 --figures vr_release_mv irelease_pct kick_nA istart_nA \
-	  --bound vr_release_mv tt $(VR_CORE_TT) --bound vr_release_mv ff_hot $(VR_CORE_FF) \
-	  --title "Start-up sensors over mismatch" --out doc/mismatch_startup.md
+	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench blk_startup --corners tt ff_hot \
+	  --samples 50 --figures t_release_us t_kick_end_us vgp_over_mv kick_over_iref q_vn_pc q_vgp_pc \
+	  istart_na \
+	  --bound vgp_over_mv tt $(VGP_OVER_MAX) --bound vgp_over_mv ff_hot $(VGP_OVER_MAX) \
+	  --title "Start-up over mismatch" --out doc/mismatch_startup.md $(SAMPLES_FLAGS)
 
 powerup-mc: layout
-	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench settle --corners tt ss_cold \
+	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench settle --corners tt ss_cold \
 	  --samples 20 --at vdd=1.62 -j 5 \
-	  --figures settle_us vr_peak_mv out0_peak_nA kick_max_v fast_max_v final_nA final_vs_steady_pct \
+	  --figures settle_us first_current_us vr_peak_mv vr_peak_ratio out0_peak_nA out0_peak_ratio \
+	  kick_max_v fast_max_v final_nA steady_nA final_vs_steady_pct \
 	  --bound settle_us tt 112 --bound settle_us ss_cold 112 \
-	  --title "Power-up over mismatch (1.62 V)" --out doc/mismatch_powerup.md
+	  --title "Power-up over mismatch (1.62 V)" --out doc/mismatch_powerup.md $(SAMPLES_FLAGS)
 
 # The trim of C1 at each of the 32 codes at tt (whole circuit, four runs at a time): Iref, each
 # step, monotonicity and range, written to doc/trim_sweep.md.
@@ -107,10 +122,10 @@ trim-sweep: layout
 # and smallest step over all 32 codes from the sample's own block run (so every sample's major
 # carry, 15 to 16, is judged, whichever code it picks), in doc/mismatch_trim.md.
 trim-mc: layout
-	$(PYTHON) scripts/samples.py $(SAMPLES_FLAGS) --config $(MISMATCH) --bench trim --corners tt ff_hot ss_cold \
+	$(PYTHON) scripts/samples.py --config $(MISMATCH) --bench trim --corners tt ff_hot ss_cold \
 	  --samples 10 -j 4 --figures untrimmed_err_pct code iref_trimmed_nA trim_err_pct c1_step_max_pct c1_step_min_pct \
 	  --bound c1_step_max_pct tt 2 --bound c1_step_max_pct ff_hot 2 --bound c1_step_max_pct ss_cold 2 \
-	  --title "Trim search over mismatch" --out doc/mismatch_trim.md
+	  --title "Trim search over mismatch" --out doc/mismatch_trim.md $(SAMPLES_FLAGS)
 
 # The README's table of results and the datasheet's curves, from the last `make signoff`.
 results:

@@ -33,7 +33,7 @@ Vt   vgp vgb dc 0 ac 1 pwl(0 0 2u 0 2.01u -5m 50u -5m 50.01u 0)
 Vfast fast 0 pwl(0 0 44u 0 44.01u {vdd})
 *
 * --- block under test -----------------------------------------------------------------------------
-X1 vdd 0 vgp fast out0 out1 out2 out3 ptat_output
+X1 vdd 0 vgp fast vgn vcn out0 out1 out2 out3 ptat_output
 *
 * --- loads: diode pfets on their own supplies; Vm0 also sweeps out0's pin for compliance -----------
 Vl0 vl0 0 {vdd}
@@ -78,8 +78,8 @@ echo "iout3_nA = $&iout3"
 echo "iout_dev_pct = $&dw"
 echo "iblock_nA = $&iblk"
 let vsg  = v(vdd) - v(vgp)
-let vgn  = v(x1.vgn)
-let vcn  = v(x1.vcn)
+let vgn  = v(vgn)
+let vcn  = v(vcn)
 let vx0  = v(x1.x0)
 echo "info: vsg(mirror) $&vsg V, vgn $&vgn V, vcn $&vcn V, x0 $&vx0 V"
 * Rf at the operating point: the channel conductances of its seven units in series, the bypass

@@ -1,96 +1,84 @@
-* blk_startup: ptat_startup alone: kick current, where the kick and fast release, residual kick,
-* quiescent current
+* blk_startup: ptat_startup in place, metered: the charge that it puts on each slow node, the nodes'
+* levels at its release, its kick against Iref, and its supply current once started
 *
-* Bench stand-ins: vn, vr and vgp from sources; a reference pfet pair (two W=2 L=20, as the core's M3)
-* on vgp tells the core current that a vgp stands for. DC sweeps only (the cell has no timing).
-* - kick_nA: current into vn at the zero-current state (vgp = vdd), vn held at 0.3 V.
-* - irelease_nA: the core current (reference pfet) at which kick falls through vdd/2 as vgp is
-*   swept down from vdd, vn held at 0.3 V (the detector compares a copy of vgp with a copy of vn
-*   and a small default); irelease_pct: the same as a share of 20 nA.
-* - vr_release_mv: vr at which fast falls through vdd/2 as vr rises, with vn and vgp at their
-*   operating levels (kick off); compare with VR of blk_core at the same corner.
-* - ikick_res_nA: current into vn at the operating point (vn_op, vgp_op, vr 66 mV); istart_nA: the
-*   cell's supply current there.
-* - The clock-present flag is held high by both phases' complements at 0 V (both pump switches
-*   on), which stands for a running clock; benches/blk_flag.sp runs the clock itself.
-* - Power-up of the start-up with the mirror that it drives (design review R25): a second
-*   instance on its own supply, ramped 0 to {vdd} in 10 us, kicks a stand-in of the core's mirror:
-*   M4 as two diode-connected units W=2 L=20 on vgp (metered), M3 as two units from vgp into an
-*   nfet diode as M1 on vn (the kick's target), and vgp's other gate loads: M5's two units and Cf
-*   (1 pF MIM to vdd, as through the bypass while fast is high). M2 and C1 are absent, so the
-*   kick is the mirror's only source. t_kick_us: from the ramp's start until kick rises through
-*   half the supply; t_share_us: until it falls again, when the mirror's copy in the detector
-*   outweighs the copy of vn (the mirror carries its share of the kick current);
-*   imirror_share_nA: the M4 pair's current then; imirror_peak_nA: its highest current before
-*   then (the steered vgp pull-down stops near Ib/4).
-Vdd vdd 0 {vdd}
-Vst vdd vdds 0
-Vvn vn 0 0.3
-Vvr vr 0 0
-Vgp vgp 0 {vdd}
-xst vdds 0 vn vr vgp phi1b phi2b kick fast ptat_startup
-Vp1b phi1b 0 0
-Vp2b phi2b 0 0
-* the power-up instance and its stand-in mirror
-Vsu vsu 0 pwl(0 0 10u {vdd})
-Vm4 vsu vs4 0
-xsu vsu 0 vnu 0 vgpu 0 0 kicku fastu ptat_startup
-XU4a vgpu vgpu vs4 vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XU4b vgpu vgpu vs4 vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XU3a vnu  vgpu vsu vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XU3b vnu  vgpu vsu vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XU1  vnu  vnu 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-XU5a vsu vgpu vsu vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XU5b vsu vgpu vsu vsu sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XUcf vgpu vsu sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-.include inc/startup_refs.spice
+* Power-up as the settle bench (supply 0 to {vdd} in 10 us, clock running, benches/inc/harness.spice),
+* on a copy of the top cell ptat_bias (cells/ptat_bias.spice) that meters every start-up port with a
+* 0 V source and gives the start-up its own metered supply. The copy must wire the blocks as the top
+* cell does; only the meters differ.
+* - t_release_us: kick (the start state, buffered) falls after the power-up; t_kick_end_us: kq falls.
+* - q_<node>_pC: the charge that the start-up moved into vn, vgp, vgn, vcn and vr from 0 to the
+*   release (negative: taken out), and v_<node>_rel: the node's level at the release, beside
+*   v_<node>_end, its mean over the last 10 us of the run; vgp_over_mv = v_vgp_end - v_vgp_rel: how
+*   far the release comparator let vgp pass its final level (positive: M4 above its final current).
+* - kick_nA: the mean current into vn while the kick runs (from kick's rise through half the supply
+*   until the kick-stop comparator kq falls through it); kick_over_iref: that over out0's
+*   final one-period average (iref_nA, mean over the last 10 us).
+* - istart_nA: the start-up's supply current, mean over the last 20 us (after start).
+.subckt ptat_bias vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3
+xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
+xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
+xamp  vdd vss vd2 vn vgp vbn fast                    ptat_amp
+xst   vdds vss sn sr sgp sgn scn vbn phi1b phi2 phi2b kick fast ptat_startup
+xout  vdd vss vgp fast vgn vcn out0 out1 out2 out3   ptat_output
+Vmsup vdd vdds 0
+Vmvn  sn  vn  0
+Vmvr  sr  vr  0
+Vmvgp sgp vgp 0
+Vmvgn sgn vgn 0
+Vmvcn scn vcn 0
+.ends ptat_bias
+.include inc/harness.spice
+Vsup vsrc 0 pwl(0 0 10u {vdd})
+Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)
 .control
-op
-let kick_nA = i(Vvn) * 1e9
-print kick_nA
-let vsup = v(vdd)
-let vhalf = v(vdd) / 2
-set vsup = $&vsup
-set vhalf = $&vhalf
-dc Vgp $vsup 0.3 -2m
-meas dc vgp_rel when v(kick)=$vhalf fall=1
-meas dc vgp_op when i(Vref)=20n
-let vgpr = vgp_rel
-let vgpo = vgp_op
-set vgpr = $&vgpr
-set vgpo = $&vgpo
-alter vgp = $vgpr
-op
-let irelease_nA = i(Vref) * 1e9
-let irelease_pct = irelease_nA / 20 * 100
-print irelease_nA irelease_pct
-* operating point: vgp where the reference pfet carries 20 nA, vn where the reference nfet does
-dc Vvn 0.2 0.8 1m
-meas dc vn_op when i(Vrn)=-20n
-let vno = vn_op
-set vno = $&vno
-print vn_op
-alter vgp = $vgpo
-alter vvn = $vno
-dc Vvr 0 0.1 0.2m
-meas dc vr_rel when v(fast)=$vhalf fall=1
-let vr_release_mv = vr_rel * 1000
-print vr_release_mv
-alter vvr = 0.066
-op
-let ikick_res_nA = i(Vvn) * 1e9
-let istart_nA = i(Vst) * 1e9
-print ikick_res_nA istart_nA
-* power-up with the stand-in mirror
-tran 10n 150u 0 50n
-meas tran t_kick when v(kicku)=$vhalf rise=1
-meas tran t_rel when v(kicku)=$vhalf fall=1
-meas tran imir_rel find i(Vm4) when v(kicku)=$vhalf fall=1
-meas tran imir_pk max i(Vm4) from=0 to=t_rel
-let t_kick_us = t_kick * 1e6
-let t_share_us = t_rel * 1e6
-let imirror_share_nA = imir_rel * 1e9
-let imirror_peak_nA = imir_pk * 1e9
-print t_kick_us t_share_us imirror_share_nA imirror_peak_nA
+set num_threads=1
+save time v(vsrc) i(vm0) v(xdut.kick) v(xdut.xst.kq) v(xdut.vn) v(xdut.vgp) v(xdut.vgn) v(xdut.vcn) v(xdut.vr) i(v.xdut.vmsup) i(v.xdut.vmvn) i(v.xdut.vmvr) i(v.xdut.vmvgp) i(v.xdut.vmvgn) i(v.xdut.vmvcn)
+tran 2n 120u 0 20n
+meas tran vfin find v(vsrc) at=100u
+let half = vfin / 2
+set half = $&half
+meas tran t_rel when v(xdut.kick)=$half fall=1
+meas tran t_set when v(xdut.kick)=$half rise=1
+let ts = t_set
+set ts = $&ts
+meas tran t_kq when v(xdut.xst.kq)=$half fall=1 td=$ts
+let t_release_us = t_rel * 1e6
+let t_kick_end_us = t_kq * 1e6
+print t_release_us t_kick_end_us
+let tr = t_rel
+set tr = $&tr
+let tk = t_kq
+set tk = $&tk
+meas tran qn integ i(v.xdut.vmvn) from=0 to=$tr
+meas tran qr integ i(v.xdut.vmvr) from=0 to=$tr
+meas tran qg integ i(v.xdut.vmvgp) from=0 to=$tr
+meas tran qgn integ i(v.xdut.vmvgn) from=0 to=$tr
+meas tran qcn integ i(v.xdut.vmvcn) from=0 to=$tr
+let q_vn_pC = qn * 1e12
+let q_vr_pC = qr * 1e12
+let q_vgp_pC = qg * 1e12
+let q_vgn_pC = qgn * 1e12
+let q_vcn_pC = qcn * 1e12
+print q_vn_pC q_vgp_pC q_vgn_pC q_vcn_pC q_vr_pC
+meas tran v_vn_rel find v(xdut.vn) at=$tr
+meas tran v_vgp_rel find v(xdut.vgp) at=$tr
+meas tran v_vgn_rel find v(xdut.vgn) at=$tr
+meas tran v_vcn_rel find v(xdut.vcn) at=$tr
+meas tran v_vr_rel find v(xdut.vr) at=$tr
+meas tran v_vn_end avg v(xdut.vn) from=110u to=120u
+meas tran v_vgp_end avg v(xdut.vgp) from=110u to=120u
+meas tran v_vgn_end avg v(xdut.vgn) from=110u to=120u
+meas tran v_vcn_end avg v(xdut.vcn) from=110u to=120u
+meas tran v_vr_end avg v(xdut.vr) from=110u to=120u
+meas tran kick_avg avg i(v.xdut.vmvn) from=$ts to=$tk
+meas tran iref avg i(vm0) from=110u to=120u
+meas tran ist avg i(v.xdut.vmsup) from=100u to=120u
+let kick_nA = kick_avg * 1e9
+let iref_nA = iref * 1e9
+let kick_over_iref = kick_avg / iref
+let istart_nA = ist * 1e9
+print kick_nA iref_nA kick_over_iref istart_nA
+let vgp_over_mv = (v_vgp_end - v_vgp_rel) * 1000
+print vgp_over_mv
 .endc
 .end

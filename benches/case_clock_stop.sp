@@ -1,25 +1,38 @@
-* case_clock_stop: steady state, then the clock stops (held low) for 3 ms from 150 us; not a locked
-* row, a recorded case (make cases)
+* case_clock_stop: steady state, the clock stopped for 1 ms at stop_level (the sleep state), then wake
 *
-* A stopped clock is the IP's sleep state: vr charges, the current collapses, and the clock-present
-* flag holds the kick off. When the clock returns at 3150 us the circuit should settle as at
-* power-up. benches/post.py stop prints out0's highest and lowest one-period average during the
-* stop against the target and against the steady value before it, the highest kick and the lowest
-* clock-present flag while stopped, the settling time from the clock's return, and fails unless
-* the run ends in the state it started from (kick and fast low, vr and out0 steady, Iref within 2 %
-* of its value before the stop). The step ceiling is 50 ns (20 ns elsewhere): most of the run has
-* no clock edge, and the ripple is judged only against its 5 % limit.
+* The whole circuit as in main (benches/inc/harness.spice), from design values (.ic, no uic), with
+* the clock running to 150 us; then the clock is held at stop_level (0: low from 150 us; 1: high
+* from 150.25 us, mid high phase, so neither hold cuts a phase short) for 1 ms, and runs again for
+* 200 us (wake). stop_level is a parameter for the configuration's `at`. benches/post.py stop
+* finds the stop from the clock's own edges (v(ck01)) and prints out0's highest and lowest
+* one-period average while stopped against the value before, the highest kick and fast while
+* stopped, iq running and asleep, and the power-up figures from the clock's return; it fails
+* unless the run ends in the state it started from (kick and fast low, vr and out0 steady, Iref
+* within 2 % of its value before the stop). The deck runs at reltol 1e-3 (the configuration's is
+* 1e-4), as trim_step.sp does, with a step ceiling of 50 ns (20 ns elsewhere): it judges period
+* averages only, and the ripple is judged by main. At tt against reltol 1e-4 (signoff sim, clock
+* stopped high): Iref before +0.09 %, iq running -1.4 %, iq asleep, the lowest average while
+* stopped and the wake within 0.1 %, in 70 s instead of 146 s.
+.options reltol=1e-3
 .include ../cells/ptat_bias.spice
 .include inc/harness.spice
 .include inc/ic.spice
+.param stop_level = 0
+.param stop_at = {150u + 0.25u * stop_level}
+.param stop_end = {stop_at + 1m}
 Vsup vsrc 0 {vdd}
-Vp p 0 pulse(0 1 0 5n 5n 495n 1u)
-Bck ck01 0 v = (time < 150u || time > 3150u) ? v(p) : 0
+* the clock before the stop (151 periods, the last from 150 us) and from 1150 us; neither has
+* edges, so sets no breakpoints, inside the stop
+Vp1 p1 0 pulse(0 1 0 5n 5n 495n 1u 151)
+Vp2 p2 0 pulse(0 1 1150u 5n 5n 495n 1u)
+* the clock's level is the held one at both ends of the stop, so the hold adds no edge of its own
+Bck ck01 0 v = time < {stop_at} ? v(p1) : (time < {stop_end} ? {stop_level} : v(p2))
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast) v(xdut.xst.cp)
-tran 2n 3550u 0 50n
-wrdata stop.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast) v(xdut.xst.cp)
+save time i(vm0) i(vsup) v(xdut.vr) v(xdut.kick) v(xdut.fast) v(ck01)
+tran 2n 1350u 0 50n
+wrdata stop.dat i(vm0) i(vsup) v(xdut.vr) v(xdut.kick) v(xdut.fast) v(ck01)
 .endc
 .end

@@ -21,8 +21,8 @@ runs, each written into the run folder ($SIGNOFF_DIR) and simulated by ngspice, 
                   y = M3's gates. With the kick off, M3's gate is the only way back to vn
                   (vn also feeds the amplifier, its tail and the start-up's sensors, so a cut at
                   M2's gates would leave paths around it).
-         Kick is held low: the phases are static, so the start-up's clock-present flag is down
-         and its NAND holds kick low (checked at the operating point). fast reaches the
+         Kick is held low: the phases are static, so the start-up's clocked packets and its
+         clocked bias stop and its start state stays low (checked at the operating point). fast reaches the
          amplifier and the output stage from a bench source; the start-up's own fast output
          drives nothing.
   eq_*   the loop of ac_lo without its probes' AC, in transient from its DC operating point, with
@@ -197,8 +197,8 @@ def equivalent_deck(header, netlist, cut, code, req, vr0, fast, title, extra, co
     return "\n".join([
         title,
         "* C1 and its switches as their equivalent resistor 1/(fclk C1): an AC analysis cannot",
-        "* switch. Phases static (phi1, phi2 low: S1, S2 open; the start-up's pump stops, its flag",
-        "* falls and kick stays low). Probes: Vp_x/Ip_x at each cut, idle unless altered.",
+        "* switch. Phases static (phi1, phi2 low: S1, S2 open; the start-up's clocked packets stop",
+        "* and its start state stays low). Probes: Vp_x/Ip_x at each cut, idle unless altered.",
         f".include {header}",
         f".include {netlist}",
         f".include {cut}",
@@ -209,9 +209,9 @@ def equivalent_deck(header, netlist, cut, code, req, vr0, fast, title, extra, co
         f"Req vr 0 {req:.6g}",
         f"Vfast fastin 0 {'{vdd}' if fast else '0'}",
         "xcore vdd 0 phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 m3g ptat_core_cut",
-        "xamp  vdd 0 vd2 vn vgp vn fastin mog vcg ptat_amp_cut",
-        "xst   vdd 0 vn vr vgp phi1b phi2b kick fast_st ptat_startup",
-        "xout  vdd 0 vgp fastin out0 out1 out2 out3 ptat_output",
+        "xamp  vdd 0 vd2 vn vgp vbn fastin mog vcg ptat_amp_cut",
+        "xst   vdd 0 vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast_st ptat_startup",
+        "xout  vdd 0 vgp fastin vgn vcn out0 out1 out2 out3 ptat_output",
         "Vp_local mog vcg dc 0 ac 0",
         "Ip_local 0 vcg dc 0 ac 0",
         "Vp_main m3g vgp dc 0 ac 0",
@@ -220,9 +220,10 @@ def equivalent_deck(header, netlist, cut, code, req, vr0, fast, title, extra, co
         *[f"Vl{k} vl{k} 0 {{vdd}}\nXL{k} ld{k} ld{k} vl{k} vl{k} {PFET} w=4 l=2 nf=1 "
           f"ad={{4*0.29}} as={{4*0.29}} pd={{2*(4+0.29)}} ps={{2*(4+0.29)}}\nVm{k} ld{k} out{k} 0"
           for k in range(4)],
-        "* design values of the slow nodes (benches/inc/ic.spice), vr from the clocked run",
+        "* design values of the slow nodes (benches/inc/ic.spice), vr from the clocked run; the",
+        "* start-up's latch at rest (with static phases it has two DC solutions)",
         f".nodeset v(vr)={vr0:.6g} v(vn)=0.41 v(vd2)=0.41 v(vcg)=0.92 v(mog)=0.92 "
-        "v(vgp)={vdd-1.04} v(m3g)={vdd-1.04} v(xout.vgpf)={vdd-1.04}",
+        "v(vgp)={vdd-1.04} v(m3g)={vdd-1.04} v(xout.vgpf)={vdd-1.04} v(xst.st)=0 v(xst.stb)={vdd} v(xst.sq)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -308,6 +308,31 @@ def _last_exit(tk, m, t_ref, target, band):
     return float(tk[last_out + 1] - t_ref)
 
 
+def first_above(t, x, period, t_ref, level):
+    """Time from t_ref until the one-period moving average first exceeds level.
+
+    m = moving_average(t, x, period); returns tk - t_ref for the first grid point tk at or after
+    t_ref + period (a window wholly after t_ref) where m(tk) > level: one period if m is above
+    level from there on. Resolved to one grid step (period/20).
+    Raises MeasureError if level is not finite, if no grid point lies at or after t_ref + period,
+    or if m stays at or under level at every such point.
+    """
+    t, x = _series(t, x)
+    level = float(level)
+    t_ref = float(t_ref)
+    if not (math.isfinite(level) and math.isfinite(t_ref)):
+        raise MeasureError(f"level {level} or reference time {t_ref} is not finite")
+    tk, m = moving_average(t, x, period)
+    after = tk >= t_ref + period - 1e-6 * (tk[1] - tk[0])
+    if not np.any(after):
+        raise MeasureError(f"no moving-average point a period after {t_ref:.6g}")
+    above = np.nonzero(m[after] > level)[0]
+    if above.size == 0:
+        raise MeasureError(f"moving average never exceeds {level:.6g} after {t_ref:.6g} "
+                           f"(highest {float(np.max(m[after])):.6g})")
+    return float(tk[after][above[0]] - t_ref)
+
+
 def overshoot_pct(t, x, period, t_step, t_settled0, t_settled1):
     """Largest deviation of the moving average from the settled value after a step, in percent.
 

@@ -22,8 +22,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (OVERDAMPED_PM_DEG, MeasureError, check_low, check_steady,  # noqa: E402
-                     difference, max_abs_over, mean_over, moving_average, overshoot_pct,
-                     peak_and_undershoot, phase_margin_deg, read_wrdata, ripple_pct,
+                     difference, first_above, max_abs_over, mean_over, moving_average,
+                     overshoot_pct, peak_and_undershoot, phase_margin_deg, read_wrdata, ripple_pct,
                      settle_within, settling_time, settling_time_to, step_overshoot_pct, worst_of,
                      zeta_from_ratio)
 
@@ -32,7 +32,8 @@ I_NOM = 20e-9            # the specification's output current at 300.15 K
 LOGIC_LOW = 0.2          # kick and fast count as low below this (V)
 OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
 STATE = ["v(xdut.vr)", "v(xdut.kick)", "v(xdut.fast)"]
-# The reference copy of the power-up decks (benches/inc/reference.spice).
+# The reference copy of case_clock_late.sp (benches/inc/reference.spice): a second instance on a
+# fixed supply, started from design values, in the same transient.
 REF_OUTPUTS = ["i(vm0r)", "i(vm1r)", "i(vm2r)", "i(vm3r)"]
 REF_STATE = ["v(xref.vr)", "v(xref.kick)", "v(xref.fast)"]
 
@@ -99,29 +100,58 @@ def ptat_bench(run, _temp_c):
     say("ptat_dev_pct", worst_of([100.0 * (per_kelvin[temp] / per_kelvin[27] - 1.0) for temp in (0, 50, 70)]))
 
 
-POWER_UP = OUTPUTS + STATE + REF_OUTPUTS + REF_STATE
+POWER_UP = OUTPUTS + STATE
+FIRST_SHARE = 0.1        # first_current_us: the share of out0's final value it first exceeds
 
 
-def power_up(d, name, t_ref, judge_ripple=True, steady=None):
-    """Settling of the one-period average of out0 from t_ref, final over the last 20 us, and the
-    peaks of vr and of out0's one-period average after t_ref; then the
-    circuit must be in the state that main measures: kick and fast low, vr and out0 steady, Iref
-    within 2 % of the steady state (by default that of the reference copy that the same deck started
-    from design values), and (where the deck resolves it, judge_ripple) the ripple within its 5 %
-    limit. d holds the POWER_UP columns, or the reference's are not needed when steady is given."""
-    t = d["time"]
+def steady_run(path):
+    """Iref of a deck's steady run (path): the same circuit in the same ngspice session, so the
+    same die under mismatch, from design values on a fixed supply, read as main reads it: kick
+    and fast low, vr and out0 steady (steady_state, printed as ref_*), then out0's mean over the
+    last 20 periods."""
+    d = read(path, OUTPUTS + STATE)
+    t0, t1 = steady_state(d, whole_end(d["time"]), tag="ref_")
+    iref = mean_over(d["time"], d["i(vm0)"], t0, t1)
+    if not iref > 0:
+        raise MeasureError(f"{path.name}: the steady run's Iref {iref:.6g} is not positive")
+    return iref
+
+
+def power_up(d, name, t_ref, judge_ripple=True, steady=None, steady_file=None):
+    """Power-up figures from t_ref, then the checks that the run ends in the steady state.
+
+    out0's final value is the mean over the last 20 periods, vr's likewise. Figures: settle_us,
+    from t_ref until out0's one-period average stays within 2 % of its final value;
+    first_current_us, until that average first exceeds FIRST_SHARE of it (first_above);
+    vr_peak_mv, vr's highest value after t_ref, and vr_peak_ratio, that over vr's final value;
+    out0_peak_nA, the average's highest value after t_ref, and out0_peak_ratio, that over out0's
+    final value. Then the circuit must be in the state that main measures (kick and fast low, vr
+    and out0 steady), its Iref within 2 % of the steady state's and (where the deck resolves it,
+    judge_ripple) its ripple within the 5 % limit. The steady state's Iref is that of the deck's
+    steady run in steady_file (steady_run, read once the figures above are printed), or steady.
+    d holds the POWER_UP columns."""
+    if (steady is None) == (steady_file is None):
+        raise TypeError("power_up: give steady or steady_file")
+    t, i, vr = d["time"], d["i(vm0)"], d["v(xdut.vr)"]
     t_end = whole_end(t)
-    say("settle_us", 1e6 * settling_time(t, d["i(vm0)"], T, t_ref, final_window=20e-6, tol=0.02))
-    after = t >= t_ref
-    tk, m = moving_average(t, d["i(vm0)"], T)
-    say("vr_peak_mv", 1e3 * float(d["v(xdut.vr)"][after].max()))
-    say("out0_peak_nA", 1e9 * float(m[tk >= t_ref + T].max()))
+    say("settle_us", 1e6 * settling_time(t, i, T, t_ref, final_window=20e-6, tol=0.02))
+    final = mean_over(t, i, t_end - 20 * T, t_end)
+    vr_final = mean_over(t, vr, t_end - 20 * T, t_end)
+    if not (final > 0 and vr_final > 0):
+        raise MeasureError(f"{name}: out0 ({final * 1e9:.4g} nA) or vr ({vr_final * 1e3:.4g} mV) "
+                           f"over the last 20 periods is not positive")
+    say("first_current_us", 1e6 * first_above(t, i, T, t_ref, FIRST_SHARE * final))
+    vr_peak = float(vr[t >= t_ref].max())
+    say("vr_peak_mv", 1e3 * vr_peak)
+    say("vr_peak_ratio", vr_peak / vr_final)
+    tk, m = moving_average(t, i, T)
+    out0_peak = float(m[tk >= t_ref + T].max())
+    say("out0_peak_nA", 1e9 * out0_peak)
+    say("out0_peak_ratio", out0_peak / final)
     t0, t1 = steady_state(d, t_end)
-    final = mean_over(t, d["i(vm0)"], t0, t1)
     say("final_nA", 1e9 * final)
-    if steady is None:
-        r0, r1 = steady_state(d, t_end, dut="xref", tag="ref_")
-        steady = mean_over(t, d["i(vm0r)"], r0, r1)
+    if steady_file is not None:
+        steady = steady_run(steady_file)
     say("steady_nA", 1e9 * steady)
     gap = 100.0 * (final / steady - 1.0)
     say("final_vs_steady_pct", gap)
@@ -129,60 +159,104 @@ def power_up(d, name, t_ref, judge_ripple=True, steady=None):
         raise MeasureError(f"{name}: the run ends at {final * 1e9:.4g} nA, {gap:+.2f} % from the "
                            f"steady state {steady * 1e9:.4g} nA: not the same state")
     if judge_ripple:
-        ripple = ripple_pct(t, d["i(vm0)"], t0, t1)
+        ripple = ripple_pct(t, i, t0, t1)
         say("final_ripple_pct", ripple)
         if ripple > 5.0:
             raise MeasureError(f"{name}: ripple after power-up {ripple:.3g} % exceeds 5 %")
 
 
 def settle_bench(run, _temp_c):
-    # Ramp 0 to vdd over 0..10 us; from the ramp's start.
-    power_up(read(run / "settle.dat", POWER_UP), "settle", 0.0)
+    # Ramp 0 to vdd over 0..10 us; from the ramp's start. The steady run follows in the session.
+    power_up(read(run / "settle.dat", POWER_UP), "settle", 0.0,
+             steady_file=run / "settle_steady.dat")
 
 
 def startup_bench(run, _temp_c):
     # Ramp 0 to vdd over 0..1 ms; from the ramp's end. The deck runs at reltol 1e-3, which keeps
     # period averages but not the ripple's shape, so the ripple is judged by settle and main only.
-    power_up(read(run / "startup.dat", POWER_UP), "startup", 1e-3, judge_ripple=False)
+    power_up(read(run / "startup.dat", POWER_UP), "startup", 1e-3, judge_ripple=False,
+             steady_file=run / "startup_steady.dat")
+
+
+LATE = POWER_UP + REF_OUTPUTS + REF_STATE
 
 
 def late_case(run, temp_c):
     """Clock's first edge at 60 us, 50 us after the ramp's end: out0's highest one-period average
-    between the ramp's end and the clock, against the target; then settling from the clock."""
-    d = read(run / "late.dat", POWER_UP)
+    between the ramp's end and the clock, against the target; then the power-up figures from the
+    clock, against the steady Iref of the deck's reference copy (steady_state, printed as ref_*)."""
+    d = read(run / "late.dat", LATE)
     tk, m = moving_average(d["time"], d["i(vm0)"], T)
     before = m[(tk >= 10e-6 + T) & (tk <= 60e-6)]
     if before.size == 0:
         raise MeasureError("late: no one-period average between the ramp's end and the clock")
     say("noclock_max_nA", 1e9 * float(before.max()))
     say("target_nA", 1e9 * target(temp_c))
-    power_up(d, "late", 60e-6)
+    r0, r1 = steady_state(d, whole_end(d["time"]), dut="xref", tag="ref_")
+    power_up(d, "late", 60e-6, steady=mean_over(d["time"], d["i(vm0r)"], r0, r1))
 
 
-STOP_AT, RESUME = 150e-6, 3150e-6   # case_clock_stop: the clock is held low between these
+CLOCK = "v(ck01)"        # case_clock_stop: the deck's clock shape, 0 to 1 V
+STOP_GAP = 2 * T         # case_clock_stop: a gap between clock edges longer than this is the stop
+SLEEP = ["i(vm0)", "i(vsup)"] + STATE + [CLOCK]
+
+
+def clock_stop(t, clock):
+    """(start, end) of the clock's one stop: its last edge (a crossing of 0.5, interpolated) before
+    a gap of more than STOP_GAP between edges, and its first edge after the gap. Fails unless the
+    clock runs from the start, stops exactly once and runs again to the data's end."""
+    t, clock = np.asarray(t, dtype=float), np.asarray(clock, dtype=float)
+    high = clock >= 0.5
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    if k.size < 2:
+        raise MeasureError(f"stop: the clock ({CLOCK}) has {k.size} edges")
+    edges = t[k] + (0.5 - clock[k]) * (t[k + 1] - t[k]) / (clock[k + 1] - clock[k])
+    if edges[0] - t[0] > STOP_GAP:
+        raise MeasureError(f"stop: the clock's first edge is at {edges[0] * 1e6:.4g} us, not at the start")
+    if t[-1] - edges[-1] > STOP_GAP:
+        raise MeasureError(f"stop: the clock has not returned by the end ({edges[-1] * 1e6:.4g} us)")
+    gaps = np.nonzero(np.diff(edges) > STOP_GAP)[0]
+    if gaps.size != 1:
+        raise MeasureError(f"stop: the clock stops {gaps.size} times, not once")
+    return float(edges[gaps[0]]), float(edges[gaps[0] + 1])
 
 
 def stop_case(run, temp_c):
-    """Clock held low from STOP_AT to RESUME (the sleep state): out0's highest and lowest one-period
-    average while stopped, against the target and the steady value before; the highest kick and
-    the lowest clock-present flag while stopped; then the power-up figures from the clock's return,
-    against the value before the stop (the run must end in the state it started from)."""
-    d = read(run / "stop.dat", OUTPUTS + STATE + ["v(xdut.xst.cp)"])
-    t = d["time"]
-    t0, t1 = steady_state(d, STOP_AT)
-    before = mean_over(t, d["i(vm0)"], t0, t1)
-    tk, m = moving_average(t, d["i(vm0)"], T)
-    during = m[(tk >= STOP_AT + T) & (tk <= RESUME)]
+    """The clock stopped once (the sleep state; benches/case_clock_stop.sp), found from its edges:
+    before the stop, the steady state (printed as run_*), out0 and iq over its last 20 periods;
+    while stopped, out0's highest and lowest one-period average (and the highest against the value
+    before), the highest kick and fast and the higher of the two (gate_max_v), iq over the stop's
+    second half; then the power-up figures from the clock's return, against the value before the
+    stop (the run must end in the state it started from), without the ripple."""
+    d = read(run / "stop.dat", SLEEP)
+    t, out0 = d["time"], d["i(vm0)"]
+    stop, back = clock_stop(t, d[CLOCK])
+    t0, t1 = steady_state(d, stop, tag="run_")
+    before = mean_over(t, out0, t0, t1)
+    iq_run = -mean_over(t, d["i(vsup)"], t0, t1)
+    if not before > 0 or not iq_run > 0:
+        raise MeasureError(f"stop: out0 {before * 1e9:.4g} nA or iq {iq_run * 1e9:.4g} nA before "
+                           f"the stop is not positive")
+    tk, m = moving_average(t, out0, T)
+    during = m[(tk >= stop + T) & (tk <= back)]
     if during.size == 0:
         raise MeasureError("stop: no one-period average while the clock is stopped")
-    stopped = (t >= STOP_AT + T) & (t <= RESUME)
+    # the highest level over the stop, interpolated ends included (check_low with no limit)
+    kick = check_low(t, d["v(xdut.kick)"], stop, back, math.inf)
+    fast = check_low(t, d["v(xdut.fast)"], stop, back, math.inf)
     say("before_nA", 1e9 * before)
     say("target_nA", 1e9 * target(temp_c))
     say("stopped_max_nA", 1e9 * float(during.max()))
     say("stopped_min_nA", 1e9 * float(during.min()))
-    say("stopped_kick_max_v", float(d["v(xdut.kick)"][stopped].max()))
-    say("stopped_cp_min_v", float(d["v(xdut.xst.cp)"][stopped].min()))
-    power_up(d, "stop", RESUME, steady=before)
+    say("sleep_peak_ratio", float(during.max()) / before)
+    say("kick_max_v", kick)
+    say("fast_max_v", fast)
+    say("gate_max_v", max(kick, fast))
+    say("iq_run_nA", 1e9 * iq_run)
+    say("iq_sleep_nA", -1e9 * mean_over(t, d["i(vsup)"], 0.5 * (stop + back), back))
+    # the deck runs at reltol 1e-3, which keeps period averages but not the ripple's shape, so the
+    # ripple is judged by main
+    power_up(d, "stop", back, judge_ripple=False, steady=before)
 
 
 def step_bench(run, _temp_c):

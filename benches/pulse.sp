@@ -21,9 +21,9 @@
 .subckt ptat_bias_probed vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 vd2 vr
 xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
 xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
-xamp  vdd vss vd2 vn vgp vn fast                     ptat_amp
-xst   vdd vss vn vr vgp phi1b phi2b kick fast        ptat_startup
-xout  vdd vss vgp fast out0 out1 out2 out3           ptat_output
+xamp  vdd vss vd2 vn vgp vbn fast                    ptat_amp
+xst   vdd vss vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast ptat_startup
+xout  vdd vss vgp fast vgn vcn out0 out1 out2 out3   ptat_output
 .ends ptat_bias_probed
 
 .param t_pulse = 150u

@@ -7,9 +7,9 @@
 .subckt ptat_bias_fast_forced vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fastin
 xclk  vdd vss clk phi1 phi1b phi2 phi2b              ptat_clkgen
 xcore vdd vss phi1 phi1b phi2 phi2b vgp vn vd2 vr trim0 trim1 trim2 trim3 trim4 ptat_core
-xamp  vdd vss vd2 vn vgp vn fastin                   ptat_amp
-xst   vdd vss vn vr vgp phi1b phi2b kick fast        ptat_startup
-xout  vdd vss vgp fastin out0 out1 out2 out3         ptat_output
+xamp  vdd vss vd2 vn vgp vbn fastin                  ptat_amp
+xst   vdd vss vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast ptat_startup
+xout  vdd vss vgp fastin vgn vcn out0 out1 out2 out3 ptat_output
 .ends ptat_bias_fast_forced
 Rsup vsrc vdd 10
 Bdrv clkd 0 v = v(vsrc) * v(ck01)

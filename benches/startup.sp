@@ -1,24 +1,34 @@
 * startup: slow power-up with the clock running: supply 0 to {vdd} in 1 ms
 *
 * Time from the ramp's end (1 ms) until the one-period average of out0 stays within 2 % of its final
-* value (mean over the last 20 us of 1.3 ms). A reference copy on a fixed supply, started from
-* design values, runs alongside (benches/inc/reference.spice): benches/post.py startup fails the run
-* unless the powered-up circuit ends with kick and fast low, vr and Iref steady, and Iref within
-* 2 % of the reference. The deck runs at ngspice's reltol of 1e-3 (the configuration's 1e-4 would
-* take over 30 minutes for 1.3 ms of two circuits): period averages agree with 1e-4 runs to 0.01 %
-* (main at tt), the ripple's shape does not, so the ripple is judged by settle and main, not here.
+* value (mean over the last 20 us of 1.3 ms), with its first rise and its peaks (startup.dat). The
+* power-up run has no initial condition: it starts from the operating point at 0 V. Then, in the
+* same session (so on the same die under mismatch), at_steady = 1 holds the supply at {vdd} and
+* the design values at the operating point (benches/inc/ic_hold.spice), and the circuit runs again
+* for 170 us as main does (startup_steady.dat). benches/post.py startup fails the run unless both
+* end with kick and fast low and vr and Iref steady, and the powered-up circuit's Iref is within
+* 2 % of the steady run's. Both runs use ngspice's reltol of 1e-3 (at the configuration's 1e-4,
+* 1.3 ms of two whole circuits took over 30 minutes): the steady run's Iref lies 0.08 % above
+* main's at 1e-4 (tt), the ripple's shape differs, so the ripple is judged by settle and main.
 .include ../cells/ptat_bias.spice
 .include inc/harness.spice
-.include inc/reference.spice
-Vsup vsrc 0 pwl(0 0 1m {vdd})
 .options reltol=1e-3
+.include inc/ic_hold.spice
+.param at_steady = 0
+* the ramp from 0 V, or (at_steady = 1) {vdd} throughout
+Vsup vsrc 0 pwl(0 {at_steady*vdd} 1m {vdd})
 Vck ck01 0 pulse(0 1 0 5n 5n 495n 1u)
-Vckr ck01r 0 pulse(0 1 0 5n 5n 495n 1u)
 .control
 set wr_singlescale
 set wr_vecnames
-save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast) i(vm0r) i(vm1r) i(vm2r) i(vm3r) v(xref.vr) v(xref.kick) v(xref.fast)
+save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
 tran 2n 1.3m 0 50n
-wrdata startup.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast) i(vm0r) i(vm1r) i(vm2r) i(vm3r) v(xref.vr) v(xref.kick) v(xref.fast)
+wrdata startup.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
+alterparam at_steady = 1
+reset
+* reset drops the save list
+save time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
+tran 2n 170u 0 20n
+wrdata startup_steady.dat i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)
 .endc
 .end

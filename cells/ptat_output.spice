@@ -7,9 +7,10 @@
 * from 0.4 V up to vdd. vgp and vgpf carry capacitance only to vdd, vgn and the cascodes only to vss.
 * How it works, its mismatch estimate and its first runs: doc/cells.md (ptat_output).
 *
-* Ports: vdd vss vgp fast out0 out1 out2 out3 (vgp in; fast in, high bypasses Rf; outN 20 nA sinks).
+* Ports: vdd vss vgp fast vgn vcn out0 out1 out2 out3 (vgp in; fast in, high bypasses Rf; vgn and vcn
+*   brought out for the start-up's packets; outN 20 nA sinks).
 * Budget: about 30 nA from vdd, the 80 nA delivered excluded (M5 branch 20 nA, vcn bias about 6 nA).
-.subckt ptat_output vdd vss vgp fast out0 out1 out2 out3
+.subckt ptat_output vdd vss vgp fast vgn vcn out0 out1 out2 out3
 *
 * --- ripple filter: Rf = 7 nfet 0.5/20 in series (0.44 to 0.80 Mohm each at the three corners),
 * gates at vdd so VGS = VSG(M3); W=0.5, not 0.42: an nfet 0.42/20 at ss made ngspice's operating
@@ -25,6 +26,9 @@ XMR7 rf6  vdd vgpf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145
 * its channel charge (about 0.1 fC) and overlap (about 0.1 fF) barely move vgpf when fast falls
 XMBY vgp  fast vgpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Rf bypass
 * Cf: 22x22 um MIM, about 1 pF (+/-12 % by corner); top plate on vgpf, bottom plate (m3) on vdd
+XMBP vgp  fastb vgpf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet half: conducts from VSG = 0, so Cf follows vgp from the start
+XFI1 fastb fast vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fastb = not fast
+XFI2 fastb fast vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XCF  vgpf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cf
 *
 * --- M5 copy and M6 diode (cascoded alike, so M6 sees the outputs' VDS) ---------------------------
@@ -67,6 +71,7 @@ Cw_rf5  rf5  vss 1f
 Cw_rf6  rf6  vss 1f
 Cw_vdd  vdd  vss 5f
 Cw_fast fast vss 2f
+Cw_fastb fastb vss 1f
 Cw_vgn  vgn  vss 5f
 Cw_vcn  vcn  vss 4f
 Cw_x6   x6   vss 1f

@@ -1,156 +1,138 @@
-* ptat_startup: current-sensed start-up of the beta-multiplier loop.
+* ptat_startup: clocked start-up of the beta-multiplier loop.
 *
-* A kick detector fires a limited kick into vn while the PMOS mirror carries little of the diode's
-* current, and only while a clock-present flag is up (a stopped clock is the sleep state); a
-* replica of M2 against one of M1 holds fast (Rf bypassed, amplifier tail boosted) while VR is below
-* about 77 % of the core's own target. Nothing stays on after start but the copies, the sensor, the
-* flag's pump and Iw. How each part works, and its runs: doc/cells.md (ptat_startup).
+* Every action that moves charge is a clocked packet or a mirror of the clocked bias q, so nothing
+* acts without clock edges. While st is high the core is forced to 4 Ib (M2 mirrored from M2r, vr held
+* by a flipped follower), vn, vgp, vgn and vcn are brought up, and the amplifier's tail runs from q;
+* st ends when M4's copy reaches the forced level. How it works and its runs: doc/cells.md.
 *
-* Ports: vdd vss vn vr vgp phi1b phi2b kick fast  (kick: logic flag, high while the kick current flows).
-* Budget: 5 nA after start at tt in the plan; not met (blk_startup; signoff/pending, startup_budget).
-.subckt ptat_startup vdd vss vn vr vgp phi1b phi2b kick fast
-* --- Iw: two diode-connected pfets W=0.42 L=20 in series from vdd to vss (tens of pA at ss,
-*     1.62 V, 0 C; 7 nA at ff, 1.98 V, 70 C, ad-hoc runs); Mwk, a stack of eight such pfets on the
-*     same gate, copies a small part of it into k: the default that makes k high at zero current.
-XMw1 w1  w1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMw2 vss vss w1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMwk vdd k   w1  vdd ptat_startup_stack8 w=0.42
-* --- pull-up a*I1: Ma (W=1 L=3.5, a seventh of M1's W/L) sinks ~I1/7 from the PMOS mirror
-*     Mpa/Mpb, whose copy feeds k.
-XMa  pa  vn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XMpa pa  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMpb k   pa  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- pull-down b*I3: a PMOS copy of vgp (four W=2 L=20 in series, the unit of M3/M4, so the ratio
-*     stays near 1/4 of a unit from 1 to 170 nA, where a stack of narrow pfets drifts from 0.25 to
-*     0.05, and its channel answers within ~2 us) into the nfet diode Mnd. M3 is two such units,
-*     so the stack carries about I3/8; Mk1..Mk4 copy it into k four times: b ~ 0.5. One stack and
-*     four nfet copies, rather than two stacks, keep vgp's gate load at four units.
-XMc  vdd cd  vgp vdd ptat_startup_stack4 w=2
-XMnd cd  cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMk1 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMk2 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMk3 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMk4 k   cd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- Ck: 12 fF MIM (2.3 x 2.3 um) from k to vdd: k follows the supply up at power-up; small, so
-*     that k answers the nA of its comparison within microseconds.
-XCk  vdd k sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-* --- clock-present pump: Mcs charges Cs to vdd while phi2 is high (phi2b low), Mct shares it with
-*     Cp while phi1 is high (phi1b low); the phases never overlap, so nothing static reaches cp from
-*     vdd, and a clock stopped at either level stops the pump. Cs = Cp = 7 x 7 um MIM (~100 fF):
-*     each period closes half of cp's gap to vdd, less the leak's charge (5 fC at target). L=1
-*     for a small off-state leak into cp once stopped (at L=0.15 it held cp near the NAND's
-*     threshold at ff_hot after the core's current had collapsed).
-XMcs cs  phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMct cp  phi1b cs  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XCs  cs  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp  cp  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* --- leak of cp: Mlk (W=2 L=4 on vn, a quarter of M1's W/L) sinks I1/4 ~ 5 nA. Tied to the core's
-*     own current, the leak follows the current's collapse when the clock stops: it has taken the
-*     ~90 fC that brings cp through the NAND's threshold (vdd/2) within a few of the collapse's
-*     time constants, long before the current is down at the detector's default; at zero current it
-*     leaks nothing, so the clock alone raises the flag at power-up.
-XMlk cp  vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* --- Mlf: a minimum nfet held off (gate at vss), whose off-state leak outweighs that of the long pump
-*     switches, so that cp stays down however far the core's current has collapsed.
-XMlf cp  vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- Ckc: ~55 fF MIM (5 x 5 um) from cp to k: when the clock returns after a stop, cp's rise
-*     lifts k as Ck does at power-up, so the kick fires even where the collapsed current (tens of
-*     pA at ss, 0 C) has left the default too weak to raise k, and holds it for the ~20 us the kick
-*     stack takes to deliver; once the kick flows, a*I1 holds k. (12 fF let k fall back before the
-*     kick arrived: 203 us to settle after a 3 ms stop at ss_cold, case_clock_stop.)
-XCkc cp  k sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* --- kb = NAND(k, cp), kick = not kb: the kick needs the detector and the clock-present flag
-*     (L=1 keeps the crowbar small while k and cp move slowly).
-XMi1 kb   k  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi5 kb   cp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi2 kb   k  ni  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi6 ni   cp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi3 kick kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMi4 kick kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- kick: 16 pfets W=0.42 L=20 in series (two stacks of eight), gates at kb: VSG = vdd while
-*     kicking gives about 19 nA (ss, 1.62 V) to 55 nA (ff, 1.98 V); off, only leakage.
-XKa vdd ke kb vdd ptat_startup_stack8 w=0.42
-XKb ke  vn kb vdd ptat_startup_stack8 w=0.42
-* --- vgp pull-down while kicking, steered so that it stops near target: a second, shorter stack
-*     (eight W=0.42 L=20, gates at kb: about 40 to 100 nA, Ib, ready within ~5 us) feeds the nfet
-*     diode Mbd. Mrd copies Ib into Mref, eight units of M4's geometry in parallel (four for each
-*     of M4's two units): vref is the vgp at which M4 would carry Ib/4 (10 to 25 nA). The pair MbA
-*     (gate and drain at vgp) / MbB (gate vref, drain vdd) steers 3 Ib (Mbm1..3, through a switch
-*     on kick): it drains vgp while vgp is above vref and hands the current to vdd below it, so vgp
-*     stops where M4 carries about Ib/4 instead of running on until M4 carries all of 3 Ib (a first
-*     cut without the pair peaked at 340 nA at tt, 1.8 V). Set by the stack, not by the core's
-*     current: it cannot run away.
-XKbst vdd bd kb vdd ptat_startup_stack8 w=0.42
-XMbd bd  bd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMrd vref bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMf1 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf2 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf3 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf4 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf5 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf6 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf7 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMf8 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMbA vgp vgp  tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMbB vdd vref tb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMbs tb  kick bst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XMbm1 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMbm2 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMbm3 bst bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- VR sensor: Mr (five units W=2 L=16, gate vn, source vr) into the PMOS mirror Mla/Mlb; Mq (one
-*     such unit, source vss) pulls d down. Both follow exp(vn / n UT): the replica wins while
-*     5 exp(-m VR / n UT) > 1, i.e. VR < (n/m) UT ln 5, about 77 % of the target (n/m) UT ln 8, at
-*     every corner. At target Mq carries I1/16 ~ 1.2 nA and Mr 0.8 nA: d is low. Mr's current
-*     flows into vr and is taken from M2's share of VR fclk C1, so it stays small (units of W=2
-*     L=4, four times faster, took 3 nA and cut Iref by 9 %: main, tt); the price is a trip that
-*     lags a moving vr by tens of us (doc/design-notes.md).
-XMr1 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMr2 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMr3 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMr4 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMr5 dl  vn  vr  vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMq  d   vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMla dl  dl  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XMlb d   dl  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* --- db = not d (L=1: small crowbar while d moves slowly).
-XMj1 db  d   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMj2 db  d   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* --- fast = NAND(db, kb) = kick OR (VR low); L=1 for a small crowbar while db moves slowly.
-XMn1 fast db  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMn2 fast kb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMn3 fast db  nn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XMn4 nn   kb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-* Estimated wire loads (removed when the block is drawn).
-Cw_k    k    vss 2f
-Cw_kb   kb   vss 2f
-Cw_kick kick vss 2f
-Cw_d    d    vss 2f
-Cw_fast fast vss 4f
-Cw_cd   cd   vss 1f
-Cw_db   db   vss 1f
-Cw_dl   dl   vss 1f
-Cw_ke   ke   vss 3f
-Cw_w1   w1   vss 1f
-Cw_pa   pa   vss 1f
-Cw_bst  bst  vss 2f
-Cw_bd   bd   vss 2f
-Cw_vref vref vss 2f
-Cw_tb   tb   vss 2f
-Cw_cp   cp   vss 2f
-Cw_cs   cs   vss 1f
-Cw_ni   ni   vss 1f
+* Ports: vdd vss vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast
+*   vbn: the amplifier's tail gate (vn while running, q while st); kick and fast: st, buffered.
+.subckt ptat_startup vdd vss vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast
+*
+* --- zero-current detector: s high while I1/2 is below the clocked pump pj (junctions, about 1 fF: ~1.6 nA, estimate)
+XMsd s vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I1/2: 10 nA running, 6x the pump
+XMj1 pj phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pj to vdd on phi2
+XMj2 pj phi1b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pj into s on phi1: junctions only, small standing charge
+XCsu s vdd sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF: s follows vdd up at power-up (reads zero current at once)
+XIs1p sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar, s moves slowly
+XIs1n sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb = not s
+*
+* --- clocked set: Cset charged on phi2, dumped into sq on phi1 only while s is high; sq cleared on phi2 ---
+XMc1 cset phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cset
+XCset cset vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against sq's 3 fF: sq rises past the latch's threshold
+XMd1 cset phi1b m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
+XMd2 m1 sb sq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only with zero current (sb low); blocked, Cset draws nothing
+XMsr sq phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set lasts one phi1 at most
+XMsk sq vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held off: its leak outweighs the dump pfets', so sq stays low in a stop
+*
+* --- clocked bias Iq: Cq charged on phi2, dumped into the diode q on phi1 while st ---------------------
+XMq1 cq phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cq
+XCq cq vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 26 fF: sets the forced level 4 Ib, near Iref at 1.62 V; tracks C1's MIM and fclk
+XMq2 cq phi1b q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
+XMq3 q1 stb q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only while st
+XMqd q q vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode: every bias below copies it
+XCqf q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF: smooths the packets; small, so q is up within a few us
+*
+* --- Ib = Iq/3 through the pfet mirror pd8 (W=1 L=2: small gate, so pd8 is up within about 4 us) -------
+XMcs pd8 q vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Iq/3
+XMpd pd8 pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
+XMpo pd8 st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off unless st
+*
+* --- vr hold: flipped follower. M2r (two units of M2) carries Ib, so while vr = b M2 mirrors 4 Ib -----
+XMpt x pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ib into x
+XMxo x st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x high (Msp off) unless st
+XM2r x vn b vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M2 unit: same density as M2 at 4 Ib
+XM2s x vn b vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second unit
+XMb b q vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes M2r's Ib back out of b: nothing net into vr
+XMl1 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limit of Msp, 6 Ib in six units:
+XMl2 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ above C1's demand at VR, and slow
+XMl3 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enough (12 mV/us on CA) that x
+XMl4 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows b (unlimited, b ran to vdd
+XMl5 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in a first cut)
+XMl6 sl pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sixth unit
+XMsp b x sl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the follower's source device
+XMhv vr st b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ b to vr while st only
+*
+* --- release comparator r: M4's copy (W=1 L=20 on vgp) against 0.18 Iq; rb high until vgp is near its forced level
+XMrr r vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zero current: r low (vgp reads "not up")
+XMrt r q vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=2.5 ps=2.5 $ threshold, set by a run at tt (vgp within ~10 mV)
+XIr1 rb r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rb = not r
+XIr2 rb r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar
+* r2: the same copy against 0.05 Iq: high once vgp is within ~30 mV; ends the strong pull and the vgn packets
+XMr2u r2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M4's copy
+XMr2d r2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold, set by a run at tt
+XIr3 r2b r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ r2b = not r2
+XIr4 r2b r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar
+*
+* --- vgp pull-down: 10 Iq (about 200 nA) until r2, then 0.5 Iq until r: vgp and Cf (2 pF) in ~10 us ----
+XMt1 tb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 Iq each; short, so
+XMt2 tb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ q's gate load stays small
+XMt3 tb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ (the ratio need not be exact)
+XMt4 tb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fourth unit
+XMt5 tb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fifth unit
+XMtg vgp r2b tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull until r2
+XMw1 tw q vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 Iq: M3 passes it to vn, so small
+XMwg vgp rb tw vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull until the release
+*
+* --- amplifier tail: vbn = vn while running; vbn = q while st, so that vcg is up with vn ---------------
+XMbn1 vbn stb vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to vn: an nfet alone (vn is low), so vbn gets no junction to vdd
+XMbn2 vbn st q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to q while st
+*
+* --- vn kick: Ck charged on phi2, dumped into vn on phi1 while kq (I1 below Ib) and st ------------------
+XMku kq pd8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ib up
+XMkd kq vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 down: the kick ends at a quarter of 4 Ib
+XCku kq vdd sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, twice the node's own: kq near vdd at power-up, before Ib exists
+XIk1 kqb kq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kqb = not kq
+XIk2 kqb kq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar
+XMk1 ck phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Ck
+XCk ck vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: the kick into vn's 1.4 pF (blk_startup kick_na)
+XMk2 ck phi1b k1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump on phi1
+XMk3 k1 kqb k2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ while kq
+XMk4 k2 st vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and st: an nfet, so vn gets no junction to vdd
+*
+* --- vgn packets until r2 (M6 takes them as a diode; out0 stays below its final value meanwhile) --------
+XMg1 cg phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cg
+XCg cg vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF: about Iref into M6's diode, while M5 still carries little
+XMg2 cg phi1b g1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
+XMg3 g1 r2 g2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ until M4 carries current
+XMg4 g2 st vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and while st: an nfet, no junction from vgn to vdd
+*
+* --- vcn packets while st (the cascode bias node is fed by 6 nA alone; a high vcn only adds sink VDS) ---
+XMv1 cv phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cv
+XCv cv vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 11 fF: about 10 nA into vcn (its own bias is 6 nA)
+XMv2 cv phi1b v1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
+XMv3 v1 st vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while st: an nfet, no junction from vcn to vdd
+*
+* --- the start state st: set by sq, reset by rst = NOR(rb, s) (vgp up and current present) -------------
+XRa1 ra1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
+XRa2 rst s ra1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: r, s move slowly
+XRa3 rst rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
+XRa4 rst s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
+XLa1 la1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ st = NOR(rst, stb)
+XLa2 st stb la1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XLa3 st rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XLa4 st stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XLb1 lb1 sq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stb = NOR(sq, st)
+XLb2 stb st lb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XLb3 stb sq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XLb4 stb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
+XKo1 kick stb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick = st, buffered
+XKo2 kick stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ for the benches' checks
+XFo1 fast stb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast = st, buffered
+XFo2 fast stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ (amplifier and output)
+*
+* Estimated wire loads (removed when the block is drawn); st low and stb high at power-up by their caps.
+Cw_s   s   vss 2f
+Cw_sq  sq  vss 2f
+Cw_r   r   vss 2f
+Cw_r2  r2  vss 2f
+Cw_kq  kq  vss 2f
+Cw_x   x   vss 2f
+Cw_b   b   vss 2f
+Cw_st  st  vss 2f
+Cw_stb stb vdd 2f
+Cw_pj  pj  vss 0.5f
+Cw_tb  tb  vss 2f
+Cw_tw  tw  vss 1f
+Cw_sl  sl  vss 1f
 .ends ptat_startup
-
-* Four pfets of width w, L=20 in series: one long-channel device (bulk b).
-.subckt ptat_startup_stack4 s d g b w=0.42
-XS1 n1 g s  b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS2 n2 g n1 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS3 n3 g n2 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XS4 d  g n3 b sky130_fd_pr__pfet_01v8 w={w} l=20 nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends ptat_startup_stack4
-
-* Eight pfets of width w, L=20 in series (two of the above).
-.subckt ptat_startup_stack8 s d g b w=0.42
-XA s m g b ptat_startup_stack4 w={w}
-XB m d g b ptat_startup_stack4 w={w}
-.ends ptat_startup_stack8

@@ -15,7 +15,11 @@ circuit on schematics (junction areas, estimated wire loads; README then: the CI
 2ecff21), and have not been updated from later runs; the README's Results hold the current
 figures of every locked row. The figures of R8, R9, R12, R13 and R14 are from the circuit with the
 start-up's clock-present flag and with ptat_core and ptat_amp drawn and simulated as extracted;
-where a corner is not listed, it was not run outside CI.
+where a corner is not listed, it was not run outside CI. R8, R9, R12 and R13 were answered on the
+first start-up design (kick stack, VR sensor, clock-present flag; its bench blk_flag is gone); the
+start-up's second design replaced that circuit, and R20 to R22, R24, R25, R37 to R40 and R46 to R48
+hold its runs (``signoff sim`` on the circuit of the commit that entered them, and the make
+targets named there).
 
 Findings R1 to R14
 ------------------
@@ -288,45 +292,62 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        CI (README, Results)
    * - R20
      - the power-up-over-mismatch record is stale and mostly failed
-     - **open**: each sample's own steady state (a second run in the same session) is not built in
-       the settle deck; doc/mismatch_powerup.md stays the record of the design before the C1 trim
-       and the mirror split (commit 9379094), not run again; signoff/pending (powerup_mc_margin)
-     - as recorded there: 34 of 40 samples failed the comparison with a reference copy that is
-       another die
+     - the settle deck compares each run with the same circuit's steady run in the same ngspice
+       session (alterparam and reset keep the sample's draws; benches/inc/ic_hold.spice holds the
+       design values at the second run's operating point); ``make powerup-mc``: 20 fixed-seed
+       samples at tt and at ss_cold, 1.62 V, bound 112 us (doc/mismatch_powerup.md)
+     - every sample ends within 0.016 % of its own steady run; settle 40.8 to 69.8 us (tt) and 44.4
+       to 72.3 us (ss_cold), none above 112 us (6.1 and 6.6 sigma under it); out0's peak at most
+       1.104 / 1.123 x and vr's at most 1.092 / 1.099 x final
    * - R21
      - power-up still over-charges and waits
-     - **open**: the start-up's second design is not built
-     - settle at 1.62 V 121.2 / 125.0 / 121.15 us (CI), out0 peaking at 120 / 85 / 131 nA
-       (settle, signoff sim, after the mirror split, before the trim's redraw)
+     - the start-up's second design (cells/ptat_startup.spice, doc/cells.md): a forced state near
+       the running one, every slow node brought up by a bounded clocked charge, one release; own rows
+       settle_plan (at most 75 us), settle_out0_peak (1.5) and settle_vr_peak (1.1) at every corner
+       at 1.62 V, first_current_us printed
+     - settle at 1.62 V 66.1 / 47.0 / 40.3 us, first current (10 % of final) 26.2 / 27.8 / 23.7 us,
+       out0 peak 1.071 / 1.003 / 1.019 x final, vr peak 1.082 / 1.061 / 1.065 x (tt / ss_cold /
+       ff_hot; settle, signoff sim on the circuit of this commit); at ff, 0 C, 1.98 V, cap low
+       79.4 us with out0 at 1.63 x
+       (settle_ff_cold; the forced level follows the supply, signoff/pending
+       startup_peak_high_supply)
    * - R22
      - the clock-present flag races the kick detector after the clock stops
-     - **open**: no bounded-time flag or clocked kick yet, no margin row; signoff/pending
-       (sleep_margin)
-     - case_clock_stop at the three CI corners (``make cases``, doc/cases.md): no kick during a 3 ms
-       stop (at most 1.6e-8 V), out0 at most its value before the stop, back within 2 % 95.6 / 96.5
-       / 108.6 us after the clock returns (tt / ss_cold / ff_hot); the crossings with typical MIM
-       and the margin row are not run
+     - the flag is gone: the start state can only be set by a clocked packet, and every start-up
+       current is a packet or a mirror of the clocked bias, so no race is left; own rows sleep_peak
+       (out0's highest one-period average while stopped over its running value, at most 1.01),
+       sleep_gate (kick's and fast's highest level while stopped, at most 0.2 V) and sleep_wake
+       (at most 150 us) at every corner with the clock stopped 1 ms low and high; the crossings ff
+       70 C 1.98 V typical and high MIM, ss 0 C 1.62 V typical and low MIM by ``make sleep``
+       (doc/sleep.md)
+     - at tt / ss_cold / ff_hot, clock low and high: sleep_peak 0.99999 and 0.99999 / 1.0003 and
+       1.0003 / 0.99947 and 0.99948; gate at most 2.1e-5 and 6.8e-5 / 1.7e-5 and 4.5e-5 / 4.1e-5
+       and 9.3e-5 V; wake 79.0 and 79.5 / 70.1 and 72.6 / 94.7 and 95.0 us (case_clock_stop, signoff
+       sim on the circuit of this commit); at the four crossings (ff 70 C 1.98 V typical and high
+       MIM, ss 0 C 1.62 V typical and low MIM, low and high) sleep_peak at most 1.0003, gate at
+       most 9.4e-5 V, wake 82.9 to 92.7 us, supply asleep 0.69 to 5.17 nA (``make sleep``,
+       doc/sleep.md)
    * - R23
      - stopping the phases leaves the clock generator's input stage switching
      - **open**: the enable pin is not built (the plan's next step)
      - no run yet
    * - R24
      - a kick within about 10 us and a kick of at most Iref pull against each other in a pfet stack
-     - **open**: the clocked kick is not built; signoff/pending (kick_limit)
-     - kick current 33.3 / 18.9 / 51.8 nA (blk_startup, doc/blocks.md), first kick 6.2 / 7.4 / 5.1
-       us after the ramp's start (blk_startup's power-up against a stand-in mirror)
+     - the kick is a train of packets (Ck, charged on phi2, dumped on phi1): about Iref from the first
+       periods, tracking C1's MIM and fclk, and it cannot fire without a clock; its charge is bounded
+       by the kick-stop comparator (it ends at a quarter of the forced current). blk_startup prints
+       the kick against Iref and its charge into vn at every corner
+     - kick 35.0 / 32.7 / 36.6 nA, 1.66 / 1.48 / 1.75 Iref, ended 15.6 / 19.2 / 12.3 us after the
+       ramp's start; charge into vn up to the release 0.37 / 0.40 / 0.31 pC (tt / ss_cold / ff_hot;
+       blk_startup, signoff sim on the circuit of this commit); the wake rows above
    * - R25
      - splitting M3/M4 loads vgp and slows the start-up through its copies
-     - the gate load budgeted before the units were chosen: two units a device, the start-up's copy
-       of vgp kept one stack of four units (read four times by its nfet mirror rather than a second
-       stack on vgp), only the steering reference on its own node vref grown to eight units;
-       blk_startup powers the start-up up against a stand-in mirror (M4's and M3's two units, M5's,
-       Cf) and prints the time from the ramp's start to the mirror carrying its share (the kick's
-       release); settle at every corner. Steering without a large replica stays **open** (the
-       start-up's second design)
-     - t_share_us 44.0 / 71.2 / 32.5 us (tt / ss_cold / ff_hot; doc/blocks.md) against 36.3 / 60.6 /
-       27.0 us with one unit each (the same deck by hand on the earlier cell); mirror current at
-       release 39.3 / 20.3 / 60.4 nA; settle 121.2 / 125.0 / 121.15 us (CI; R21)
+     - the pull-down is steered by comparators on one narrow copy of M4 (W=1 L=20 on vgp, r and r2)
+       against fractions of the clocked bias, with no replica of M4; vgp carries M3/M4's four units,
+       M5's two, Cf through the bypass and two such copies; blk_startup prints the release time and
+       the charge taken from vgp at every corner
+     - release 23.4 / 29.7 / 19.5 us after the ramp's start, charge taken from vgp and Cf 1.70 / 1.91
+       / 1.45 pC (tt / ss_cold / ff_hot; blk_startup, signoff sim on the circuit of this commit); settle above (R21)
    * - R26
      - raising en is not a power-up while vr keeps its charge
      - **open**: the enable pin is not built
@@ -402,24 +423,38 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - no run yet
    * - R37
      - a kick of 0.4 to 1.0 Iref cannot end the dead time (vn's charge)
-     - **open**: the start-up's second design (architecture.md) is not built;
-       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
-     - no run yet
+     - the kick (packets of Ck, about 25 nA) raises vn until I1 reaches a quarter of the forced
+       current; M3 completes it as vgp comes down; blk_startup prints the charge into vn and vn at the
+       release against its final level
+     - charge into vn 0.37 / 0.40 / 0.31 pC; vn at the release 0.388 / 0.423 / 0.343 V against
+       0.413 / 0.461 / 0.349 V final; first current 26.2 / 27.8 / 23.7 us at 1.62 V (blk_startup and
+       settle, signoff sim on the circuit of this commit)
    * - R38
      - the overshoot is the core's own sprint, which a release keyed on VR cannot catch
-     - **open**: the start-up's second design (architecture.md) is not built;
-       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
-     - no run yet
+     - while the start-up acts vr is held by a flipped follower at b, and M2 mirrors M2r (two units
+       at the clocked Ib): M2 carries 4 Ib whatever vn does, so the core cannot sprint
+     - vr peak 1.082 / 1.061 / 1.065 x its final mean at 1.62 V, its clock sawtooth (about 5 %)
+       included (settle_vr_peak, signoff sim on the circuit of this commit); at 1.98 V 1.11 (ss, 0 C),
+       1.14 (tt, 0 C) and 1.18 (ff, 0 C, cap low), where the forced level is about 1.2 Iref
    * - R39
      - without the flag, the vgp pull-down and fast still fire with no clock
-     - **open**: the start-up's second design (architecture.md) is not built;
-       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
-     - no run yet
+     - every action that moves current (kick, pull-downs, vgn and vcn packets, the follower, the
+       amplifier's tail from q, fast) is a clocked packet, a mirror of the clocked bias, or gated by
+       the start state, which only a clocked packet can set; the sleep rows (R22)
+     - gate at most 9.3e-5 V and out0 at most 1.0003 x its running value over 1 ms stops, low and
+       high, at the three corners (R22)
    * - R40
      - a release keyed on the existing VR sensor locks the start-up out
-     - **open**: the start-up's second design (architecture.md) is not built;
-       signoff/pending startup_budget, kick_limit, powerup_mc_margin, sleep_margin
-     - no run yet
+     - the release comparator r compares a copy of M4 with a fraction of the clocked bias; the
+       zero-current detector s, whose zero-current state reads "no current" (its only pull-up is a
+       clocked pump), sets the start state; after a stop with the clock high or low the circuit wakes
+       (sleep_wake); make startup-mc records the release over 50 mismatch samples
+     - wake 70.1 to 95.0 us after 1 ms stops (R22); power-up at every corner (R21); held in the start
+       state, M4's copy reaches 3.4 to 3.6 times r's threshold (doc/design-notes.md), so the release
+       cannot be missed; over 100 mismatch samples every one started and ended steady, the release
+       point spreading (vgp 6.3 / 14.7 mV past its final level on average at tt / ff_hot, 8 samples
+       with a start-state pulse during the ramp; doc/mismatch_startup.md, signoff/pending
+       startup_release_mc)
    * - R41
      - the main loop is positive feedback with no crossover, so margin rows misread it
      - the loop bench cuts the main loop at M3's gate and holds it to abs(T) < 1 at every frequency
@@ -466,28 +501,25 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - no run yet
    * - R46
      - with vn pre-charged the dead time moves to vgp with Cf, then to vgn
-     - **open**: the start-up's second design (architecture.md) is not built
-     - no run yet
+     - Rf's bypass has a pfet half (gate fastb), so Cf follows vgp from a VSG of zero; vgn gets
+       packets until M4's copy shows 0.05 Iq (r2), vcn packets while st; blk_startup prints each
+       node's charge and its level at the release
+     - charge into vgn 0.22 / 0.26 / 0.19 pC and into vcn 0.21 / 0.26 / 0.17 pC; at the release vgn
+       0.438 / 0.493 / 0.371 V against 0.473 / 0.516 / 0.416 V final and vgp 0.790 / 0.565 / 1.053 V
+       against 0.800 / 0.558 / 1.068 V (blk_startup, signoff sim on the circuit of this commit)
    * - R47
      - a vr pre-charge on a timer is lost, and the release comes late
-     - **open**: the start-up's second design (architecture.md) is not built
-     - no run yet
+     - vr held by the follower until the release (not on a timer); the release on the comparator r,
+       the same instant for every action
+     - vr at the release 50.1 / 39.4 / 57.1 mV against 63.6 / 58.3 / 72.2 mV final (the follower
+       holds it from below; M2 carries the forced current there) (blk_startup,
+       signoff sim on the circuit of this commit)
    * - R48
      - the tail's time constant sets the cost of any overshoot
-     - **open**: the start-up's second design (architecture.md) is not built
-     - no run yet
-
-Second review of the plan: cases that held
-------------------------------------------
-
-Cases found by reading the plan (architecture.md) against the specification, entered here in
-short once a simulation showed that they held for the plan, with what the design does about them
-now. The rows named are in ``signoff/ptat_bias.toml`` (the project's own, not locked).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 20 37 38
-
+     - the tail measured on the settle runs: the release leaves every node within a few percent, and
+       what remains relaxes with the loop's own time constant; CA kept (2.5 pF): the loop rows hold
+     - release at 19 to 30 us, within 2 % at 40.3 to 66.1 us at 1.62 V (settle); the last 5 % relax
+       with about 15 to 20 us (the traces of doc/design-notes.md, Start-up, second design)
    * - case
      - finding
      - answered by

@@ -60,7 +60,9 @@ MAX_JOBS = 2                 # ngspice processes at once: the whole circuit, and
 FCLK = 1e6                   # the benches' clock (benches/main.sp, harness)
 TEMPS = (0.0, 27.0, 50.0, 70.0)   # the model's temperatures for the drift (0 to 70 C)
 SWEEP = (10e-9, 36e-9, 0.5e-9)    # I of the block sweeps (A): start, stop, step
-VGP_SPAN = 0.02              # V: the output's sweep of vgp, this far each side of the first balance
+VGP_SPAN = 0.06              # V: the output's sweep of vgp, this far each side of the first balance
+                             # (0.02 V held the running circuit but not the planted start-up fault, which
+                             # moves vgp by 27 mV)
 VGP_STEP = 0.5e-3            # V (out0 linear between points: within 0.003 % of its exponential)
 XCHECK_SPAN = 0.15           # the assembled loop's sweep, this share each side of the model's I
 XCHECK_STEP = 0.25e-9        # A

@@ -6,7 +6,8 @@ VR is the core's DC voltage with M1 and M2 at equal currents (block 1). C1, swit
 between vr and vss, is the resistor 1/(fclk C1); CA holds vr between transfers. Every parameter
 comes from a run of one block at the corner, its neighbours only bench sources and loads
 (model/model_bench.py); none is fitted to the whole circuit, and the loop is closed here. I is the
-current into vr: M2's and the start-up's (its VR sensor, and whatever else it puts on vr).
+current into vr: M2's and the start-up's (once started only leakage; under a fault, whatever it
+puts on vr).
 
 Sawtooth of vr, period T = 1/fclk, phi1 (C1 joined to vr) lasting T1, then T2 = T - T1:
     charge per period (C1 leaves with v_s):  C1 v_s (1 + eps_inj) = I T

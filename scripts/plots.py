@@ -68,9 +68,12 @@ def power_up(run, out):
         tk, m = moving_average(d["time"], d["i(vm0)"], T)
         ax.plot(1e6 * tk, 1e9 * m, lw=1, label=corner)
     ax.axvline(150, color="k", lw=0.8, ls="--")
+    ax.axvline(75, color="k", lw=0.8, ls=":")
     ax.set_ylim(bottom=0)
+    ax.set_xlim(0, 200)
     finish(fig, ax, "time from the start of the 10 us ramp to 1.62 V (us)", "out0, one-period average (nA)",
-           "Power-up (settle bench); dashed: the 150 us limit", out / "power_up.png")
+           "Power-up (settle bench); dashed: the 150 us limit, dotted: the plan's 75 us",
+           out / "power_up.png")
 
 
 def ripple(run, out):

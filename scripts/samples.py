@@ -5,8 +5,9 @@
         --title T --out doc/mismatch.md [-j 4]
 
 `signoff sim` draws the seeds (the same every time) for the rows of the configuration that have
-samples; each sample's run folder (spec/BENCH/CORNER_sample_K) holds the log of the deck and of its
-post script, where each figure is printed as `name = number`. The table lists every sample with the
+samples; each sample's run folder (spec/BENCH/CORNER_sample_K, under build/samples/BENCH or under
+--runs DIR) holds the log of the deck and of its post script, where each figure is printed as
+`name = number`. The table lists every sample with the
 figures asked for, then per corner the count, mean, sigma, lowest and highest of each figure and,
 for a --bound NAME CORNER VALUE, how many samples lie above VALUE and how many sigma the mean lies
 below it. A sample whose run failed, whose post script failed it (its reason is kept beside the
@@ -138,9 +139,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", type=int, default=4)
     parser.add_argument("--no-run", action="store_true", help="tabulate the samples of the last run only")
+    parser.add_argument("--runs", help="the folder of signoff sim's runs (default build/samples/BENCH)")
     args = parser.parse_args(argv)
     bounds = {(name, corner): float(value) for name, corner, value in args.bound}
-    out = Path("build/samples") / args.bench
+    out = Path(args.runs) if args.runs else Path("build/samples") / args.bench
     command = ["signoff", "sim", args.config, args.bench, "--corner", ",".join(args.corners),
                "--samples", str(args.samples), "--out", str(out), "-j", str(args.j)]
     if args.at:

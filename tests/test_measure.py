@@ -310,6 +310,50 @@ def test_settling_time_to_refuses_a_missing_band_or_target(target, band):
         measure.settling_time_to(t, x, T, 0.0, target, band)
 
 
+# --------------------------------------------------------------------------- first_above
+
+
+def test_first_above_exponential_known_answer_from_t_ref():
+    # The moving average of final*(1 - exp(-u/tau)) exceeds a tenth of final from
+    # u_1 = tau * ln((tau/T)(exp(T/tau) - 1) / 0.9) = 2.61 us after the rise (tau = 20 us), on
+    # the grid: at most one step later. The rise starts at 10 us; t_ref is subtracted.
+    t0, tau = 10 * US, 20 * US
+    t = grid(200 * US)
+    x = exp_approach(t, t0, tau)
+    u_1 = tau * math.log((tau / T) * math.expm1(T / tau) / 0.9)
+    got = measure.first_above(t, x, T, t0, 2e-9)
+    assert u_1 - 1e-12 <= got <= u_1 + T / 20 + 1e-12
+    assert measure.first_above(t, x, T, 0.0, 2e-9) == pytest.approx(got + t0, abs=1e-12)
+    # half the final value: u = tau ln((tau/T)(exp(T/tau) - 1) / 0.5) = 14.4 us
+    u_5 = tau * math.log((tau / T) * math.expm1(T / tau) / 0.5)
+    assert u_5 - 1e-12 <= measure.first_above(t, x, T, t0, 10e-9) <= u_5 + T / 20 + 1e-12
+
+
+def test_first_above_takes_the_first_crossing_after_t_ref():
+    # 2 from 20 us to 30 us (1 ns edges), 0 again, then 1 from 100 us: over 0.45 first at
+    # tk = 20.2255 us (grid 20.25 us); from t_ref = 40 us the next crossing, the step at 100 us,
+    # at 100.4505 us (grid 100.5 us); from 20.1 us (a whole period after it, 21.1 us, the
+    # average is already over) the first point, one period.
+    t = grid(200 * US)
+    x = np.interp(t, [0, 20 * US, 20.001 * US, 30 * US, 30.001 * US, 100 * US, 100.001 * US,
+                      200 * US], [0, 0, 2, 2, 0, 0, 1, 1])
+    assert measure.first_above(t, x, T, 0.0, 0.45) == pytest.approx(20.25 * US, abs=1e-12)
+    assert measure.first_above(t, x, T, 40 * US, 0.45) == pytest.approx(60.5 * US, abs=1e-12)
+    assert measure.first_above(t, x, T, 20.1 * US, 0.45) == pytest.approx(T, abs=1e-12)
+
+
+def test_first_above_never_reached_or_bad_input_fails():
+    t = grid(50 * US)
+    x = exp_approach(t, 10 * US, 20 * US)
+    with pytest.raises(MeasureError, match="never exceeds"):
+        measure.first_above(t, x, T, 0.0, 20e-9)          # the final value, never reached
+    with pytest.raises(MeasureError, match="no moving-average point"):
+        measure.first_above(t, x, T, 49.5 * US, 1e-9)     # no whole period after t_ref
+    for level, t_ref in ((math.nan, 0.0), (math.inf, 0.0), (1e-9, math.nan)):
+        with pytest.raises(MeasureError, match="not finite"):
+            measure.first_above(t, x, T, t_ref, level)
+
+
 # --------------------------------------------------------------------------- overshoot_pct and worst_of
 
 

@@ -5,6 +5,7 @@ into a temporary run folder, runs one bench's post step, and reads the printed f
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -166,113 +167,279 @@ def test_ptat_deviation_keeps_its_sign(tmp_path, capsys, scale, expected):
 # --------------------------------------------------------------------------- power-up
 
 
-def power_up_columns(t, tau, final, ref_final, t0=0.0):
+def rise(t, final, tau, t0=0.0):
+    """final (1 - exp(-(t - t0)/tau)) from t0, 0 before."""
+    return final * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+
+
+# The mean of a sampled sawtooth of peak-to-peak A, 50 samples a period (grid's 20 ns), is
+# -A/100: each current of steady_columns (1 % ripple) and power_up_columns reads 1e-4 low.
+SAMPLED = 1 - 1e-4
+
+
+def power_up_columns(t, current, vr=None):
+    """A power-up run as settle.sp and startup.sp write it: out0..out3 carry `current` (an array)
+    with 1 % clock ripple of its end value, vr is `vr` (default flat at 63.4 mV), kick and fast
+    low."""
     cols = {"time": t}
-    rise = final * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
-    for k, name in enumerate(OUT):
-        cols[name] = rise + ripple(t, 0.01 * final)
-        cols[name.replace(")", "r)")] = ref_final + ripple(t, 0.01 * ref_final)
-    for dut in ("xdut", "xref"):
-        cols[f"v({dut}.vr)"] = np.full_like(t, 0.0634)
-        cols[f"v({dut}.kick)"] = np.zeros_like(t)
-        cols[f"v({dut}.fast)"] = np.zeros_like(t)
+    for name in OUT:
+        cols[name] = current + ripple(t, 0.01 * current[-1])
+    cols["v(xdut.vr)"] = np.full_like(t, 0.0634) if vr is None else vr
+    cols["v(xdut.kick)"] = np.zeros_like(t)
+    cols["v(xdut.fast)"] = np.zeros_like(t)
     return cols
+
+
+def write_power_up(folder, bench, current, steady, t, vr=None, steady_vr=0.0634):
+    """BENCH.dat (the power-up run on grid t) and BENCH_steady.dat (the steady run: 170 us at
+    `steady`, vr at steady_vr), as the deck writes them."""
+    write(folder / f"{bench}.dat", power_up_columns(t, current, vr))
+    write(folder / f"{bench}_steady.dat", steady_columns(grid(170e-6), (steady,) * 4, vr=steady_vr))
+
+
+def first_rise(tau, share=0.1):
+    """Analytic time after the rise's start at which the one-period average of final (1 -
+    exp(-u/tau)), final (1 - (tau/T)(exp(T/tau) - 1) exp(-u/tau)) for u >= T, exceeds share x
+    final."""
+    return tau * math.log((tau / T) * math.expm1(T / tau) / (1 - share))
+
+
+def average_peak(f, t_from, t_to, step=1e-9):
+    """The highest one-period average of the function f over windows ending in [t_from, t_to],
+    by the trapezoid rule on a 1 ns grid (independent of benches/measure.py)."""
+    u = np.arange(t_from - T, t_to + step / 2, step)
+    y = f(u)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * step * (y[1:] + y[:-1]))))
+    n = int(round(T / step))
+    return float(np.max(area[n:] - area[:-n]) / T)
 
 
 def test_settle_known_answer(tmp_path, capsys):
     t = grid(400e-6)
     tau = 20e-6
-    write(tmp_path / "settle.dat", power_up_columns(t, tau, 20e-9, 20e-9))
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, tau), 20e-9, t)
     post.settle_bench(tmp_path, 27.0)
     got = figures(capsys.readouterr().out)
     # The one-period average of 1 - exp(-t/tau) enters the 2 % band at about tau ln 50 + T/2.
     assert got["settle_us"] == pytest.approx(1e6 * (tau * math.log(50) + T / 2), abs=0.2)
+    # above 10 % of the final value from 2.61 us, on the grid of T/20: the next point at most
+    assert 1e6 * first_rise(tau) <= got["first_current_us"] <= 1e6 * first_rise(tau) + 0.05 + 1e-9
+    assert got["out0_peak_ratio"] == pytest.approx(1.0, abs=1e-4)    # a rise with no overshoot
+    assert got["vr_peak_ratio"] == 1.0
+    assert got["steady_nA"] == pytest.approx(20.0 * SAMPLED, rel=1e-5)
     assert got["final_vs_steady_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_settle_fails_when_power_up_ends_in_another_state(tmp_path):
+def test_first_current_counts_from_the_reference_to_the_first_crossing(tmp_path, capsys):
+    # Nothing until 30 us, then a rise with tau 10 us: 30 us + 1.15 us from the ramp's start (not
+    # from the rise's start, not twice either).
     t = grid(400e-6)
-    write(tmp_path / "settle.dat", power_up_columns(t, 20e-6, 20e-9, 20.6e-9))   # 3 % apart
-    with pytest.raises(MeasureError, match="not the same state"):
-        post.settle_bench(tmp_path, 27.0)
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, 10e-6, t0=30e-6), 20e-9, t)
+    post.settle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    expected = 1e6 * (30e-6 + first_rise(10e-6))
+    assert expected <= got["first_current_us"] <= expected + 0.05 + 1e-9
+    # A 10 nA kick from 5.01 us to 8 us comes first: its average passes 2 nA at 5.21 us (grid
+    # 5.25 us), long before the rise's crossing, which is not the first one.
+    kick = np.interp(t, [0, 5.00e-6, 5.02e-6, 7.99e-6, 8.01e-6, 1], [0, 0, 10e-9, 10e-9, 0, 0])
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, 10e-6, t0=30e-6) + kick, 20e-9, t)
+    post.settle_bench(tmp_path, 27.0)
+    assert figures(capsys.readouterr().out)["first_current_us"] == pytest.approx(5.25, abs=1e-6)
 
 
 def test_startup_counts_from_the_ramps_end(tmp_path, capsys):
     t = grid(1.3e-3, dt=50e-9)
     tau = 10e-6
-    write(tmp_path / "startup.dat", power_up_columns(t, tau, 20e-9, 20e-9, t0=1e-3))
+    # the rise starts 5 us after the ramp's end (1 ms)
+    write_power_up(tmp_path, "startup", rise(t, 20e-9, tau, t0=1.005e-3), 20e-9, t)
     post.startup_bench(tmp_path, 27.0)
     got = figures(capsys.readouterr().out)
-    assert got["settle_us"] == pytest.approx(1e6 * (tau * math.log(50) + T / 2), abs=0.2)
+    assert got["settle_us"] == pytest.approx(1e6 * (5e-6 + tau * math.log(50) + T / 2), abs=0.2)
+    expected = 1e6 * (5e-6 + first_rise(tau))
+    assert expected <= got["first_current_us"] <= expected + 0.05 + 1e-9
+    assert "final_ripple_pct" not in got                 # startup does not judge the ripple
+    # a current already flowing at the ramp's end: the first whole period after it
+    write_power_up(tmp_path, "startup", rise(t, 20e-9, tau, t0=0.9e-3), 20e-9, t)
+    post.startup_bench(tmp_path, 27.0)
+    assert figures(capsys.readouterr().out)["first_current_us"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_peaks_and_their_ratios_take_the_highest_in_either_order(tmp_path, capsys, first, second):
+    # Two smooth bumps at 60 us and 120 us of unequal height, in both orders, on a rise to 20 nA;
+    # vr rises to 63.4 mV with bumps of 30 mV and 15 mV, and carries a 5 mV sawtooth from 200 us
+    # on (its mean over the last 20 periods 63.35 mV, its last sample 60.9 mV). The steady run's
+    # vr (70 mV) must not enter vr_peak_ratio: its denominator is this run's vr's mean.
+    t = grid(400e-6)
+    tau = 20e-6
+
+    def bumps(u, height):
+        return height * (first * np.exp(-((u - 60e-6) / 10e-6) ** 2)
+                         + second * np.exp(-((u - 120e-6) / 10e-6) ** 2))
+
+    vr = (0.0634 * (1 - np.exp(-t / 5e-6)) + bumps(t, 0.030)
+          + np.where(t > 200e-6, ripple(t, 0.005), 0.0))
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, tau) + bumps(t, 40e-9), 20e-9, t, vr=vr,
+                   steady_vr=0.070)
+    post.settle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    at = 60e-6 if first > second else 120e-6        # the higher bump, on the grid
+    vr_peak = 0.0634 * (1 - math.exp(-at / 5e-6)) + 0.030
+    assert got["vr_peak_mv"] == pytest.approx(1e3 * vr_peak, rel=1e-5)      # printed to 6 digits
+    assert got["vr_peak_ratio"] == pytest.approx(vr_peak / 0.06335, rel=1e-5)
+    peak = average_peak(lambda u: rise(u, 20e-9, tau) + bumps(u, 40e-9), T, 390e-6)
+    assert got["out0_peak_nA"] == pytest.approx(1e9 * peak * SAMPLED, rel=1e-4)
+    assert got["out0_peak_ratio"] == pytest.approx(peak / 20e-9, rel=1e-4)   # about 2.95 or 3.0
+    assert got["out0_peak_ratio"] == pytest.approx(got["out0_peak_nA"] / got["final_nA"], rel=1e-5)
+
+
+@pytest.mark.parametrize("end, steady", [(20e-9, 20.3e-9), (20.3e-9, 20e-9)])
+def test_the_steady_state_is_the_steady_runs_own_with_its_sign(tmp_path, capsys, end, steady):
+    # The power-up run ends at one value and the steady run, in its own file, sits 1.5 % away,
+    # each way: final_vs_steady_pct keeps the sign of (end / steady - 1), within the 2 % bound.
+    t = grid(400e-6)
+    write_power_up(tmp_path, "settle", rise(t, end, 20e-6), steady, t)
+    post.settle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["final_nA"] == pytest.approx(1e9 * end * SAMPLED, rel=1e-5)
+    assert got["steady_nA"] == pytest.approx(1e9 * steady * SAMPLED, rel=1e-5)
+    assert got["final_vs_steady_pct"] == pytest.approx(100 * (end / steady - 1), abs=0.01)
+    assert got["out0_peak_ratio"] == pytest.approx(1.0, abs=1e-4)    # over this run's end
+    # the steady run's own checks, under the names the reference copy's had (ref_*); its vr
+    # carries a 5 mV sampled sawtooth, 0.05 mV low
+    assert got["ref_kick_max_v"] == 0.0 and got["ref_vr_mv"] == pytest.approx(63.35, abs=0.005)
+
+
+@pytest.mark.parametrize("steady", [20.6e-9, 19.4e-9])
+def test_settle_fails_when_power_up_ends_in_another_state(tmp_path, steady):
+    t = grid(400e-6)
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, 20e-6), steady, t)   # 3 % apart, each way
+    with pytest.raises(MeasureError, match="not the same state"):
+        post.settle_bench(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("bench", ["settle", "startup"])
+def test_a_missing_or_garbled_steady_run_fails_after_the_power_up_figures(tmp_path, capsys, bench):
+    t = grid(1.3e-3 if bench == "startup" else 400e-6, dt=50e-9)
+    t0 = 1e-3 if bench == "startup" else 0.0
+    write_power_up(tmp_path, bench, rise(t, 20e-9, 10e-6, t0=t0), 20e-9, t)
+    run = getattr(post, f"{bench}_bench")
+    steady = tmp_path / f"{bench}_steady.dat"
+    steady.unlink()
+    with pytest.raises(MeasureError, match=f"{bench}_steady.dat"):
+        run(tmp_path, 27.0)
+    printed = figures(capsys.readouterr().out)
+    assert {"settle_us", "first_current_us", "out0_peak_ratio", "vr_peak_ratio"} <= set(printed)
+    assert "steady_nA" not in printed
+    cols = steady_columns(grid(170e-6), (20e-9,) * 4)
+    del cols["i(vm0)"]
+    write(steady, cols)
+    with pytest.raises(MeasureError, match="i\\(vm0\\)"):
+        run(tmp_path, 27.0)
+    steady.write_text("time i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.kick) v(xdut.fast)\n"
+                      "0 1e-9 1e-9 1e-9 1e-9 0.06 0 0\n1e-6 x 1e-9 1e-9 1e-9 0.06 0 0\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        run(tmp_path, 27.0)
+    steady.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        run(tmp_path, 27.0)
+
+
+def test_a_steady_run_not_in_the_steady_state_fails(tmp_path):
+    t = grid(400e-6)
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, 20e-6), 20e-9, t)
+    steady = tmp_path / "settle_steady.dat"
+    ts = grid(170e-6)
+    write(steady, steady_columns(ts, (20e-9,) * 4, kick=1.8))
+    with pytest.raises(MeasureError, match="not low"):
+        post.settle_bench(tmp_path, 27.0)
+    write(steady, steady_columns(ts, (20e-9,) * 4, fast=1.8))
+    with pytest.raises(MeasureError, match="not low"):
+        post.settle_bench(tmp_path, 27.0)
+    cols = steady_columns(ts, (20e-9,) * 4)
+    cols["i(vm0)"] = 20e-9 * (1 + 0.2 * ts / ts[-1])
+    write(steady, cols)
+    with pytest.raises(MeasureError, match="not steady"):
+        post.settle_bench(tmp_path, 27.0)
+    cols = steady_columns(ts, (20e-9,) * 4)
+    cols["v(xdut.vr)"] = 0.0634 * (1 + 0.2 * ts / ts[-1])
+    write(steady, cols)
+    with pytest.raises(MeasureError, match="not steady"):
+        post.settle_bench(tmp_path, 27.0)
+    write(steady, steady_columns(ts, (-20e-9,) * 4))
+    with pytest.raises(MeasureError, match="not positive"):
+        post.settle_bench(tmp_path, 27.0)
 
 
 def test_settle_fails_on_ripple_above_its_limit_at_the_end(tmp_path):
     t = grid(400e-6)
-    cols = power_up_columns(t, 20e-6, 20e-9, 20e-9)
-    cols["i(vm0)"] = cols["i(vm0)"] + ripple(t, 0.08 * 20e-9)      # 9 % peak-to-peak in all
-    write(tmp_path / "settle.dat", cols)
-    with pytest.raises(MeasureError, match="ripple after power-up"):
+    write_power_up(tmp_path, "settle", rise(t, 20e-9, 20e-6) + ripple(t, 0.08 * 20e-9), 20e-9, t)
+    with pytest.raises(MeasureError, match="ripple after power-up"):   # 9 % peak-to-peak in all
         post.settle_bench(tmp_path, 27.0)
 
 
-def test_settle_prints_the_peaks_of_vr_and_out0(tmp_path, capsys):
-    t = grid(400e-6)
-    cols = power_up_columns(t, 20e-6, 20e-9, 20e-9)
-    bump = np.exp(-((t - 60e-6) / 10e-6) ** 2)            # a smooth overshoot at 60 us
-    cols["i(vm0)"] = cols["i(vm0)"] + 40e-9 * bump
-    cols["v(xdut.vr)"] = cols["v(xdut.vr)"] + 0.030 * bump
-    write(tmp_path / "settle.dat", cols)
-    post.settle_bench(tmp_path, 27.0)
-    got = figures(capsys.readouterr().out)
-    assert got["vr_peak_mv"] == pytest.approx(93.4, abs=0.1)
-    # one-period average of 20 nA (1 - exp(-t/tau)) + 40 nA bump near 60 us: about 59 nA
-    assert got["out0_peak_nA"] == pytest.approx(20 * (1 - math.exp(-3)) + 40, abs=0.5)
+def test_power_up_takes_one_steady_state():
+    d = power_up_columns(grid(400e-6), rise(grid(400e-6), 20e-9, 20e-6))
+    with pytest.raises(TypeError):
+        post.power_up(d, "x", 0.0)
+    with pytest.raises(TypeError):
+        post.power_up(d, "x", 0.0, steady=20e-9, steady_file=Path("settle_steady.dat"))
 
 
-# --------------------------------------------------------------------------- clock stop
+def design_values(text, pattern, vdd=1.8):
+    """{node: value} of the lines matching pattern (groups: node, value expression), the value's
+    braces evaluated with vdd."""
+    found = {}
+    for node, value in re.findall(pattern, text):
+        found[node] = eval(value.replace("{", "(").replace("}", ")"), {"vdd": vdd})   # noqa: S307
+    return found
 
 
-def stop_columns(t, before, low, after):
-    """Steady at `before` until the stop, an exponential fall toward `low` while stopped, then a
-    rise to `after` with tau 10 us from the clock's return."""
-    stop, back = post.STOP_AT, post.RESUME
-    i = np.where(t < stop, before, low + (before - low) * np.exp(-np.clip(t - stop, 0, None) / 20e-6))
-    i = np.where(t < back, i, after - (after - i[np.searchsorted(t, back)]) * np.exp(-(t - back) / 10e-6))
-    cols = steady_columns(t, (before,) * 4)
-    for name in OUT:
-        cols[name] = i + ripple(t, 0.01 * before)
-    cols["v(xdut.xst.cp)"] = np.where((t > stop + 20e-6) & (t < back), 0.0, 1.8)
+def test_the_steady_runs_hold_holds_the_values_of_ic_spice():
+    # benches/inc/ic_hold.spice repeats benches/inc/ic.spice's design values as held currents,
+    # each scaled by at_steady: the same nodes and values, at two supplies.
+    inc = Path(post.__file__).resolve().parent / "inc"
+    ic = "\n".join(line for line in (inc / "ic.spice").read_text().splitlines()
+                   if line.startswith(".ic"))
+    hold = (inc / "ic_hold.spice").read_text()
+    lines = [line for line in hold.splitlines() if line.startswith("Bic_")]
+    assert len(lines) == 6
+    assert all("i = {at_steady} * (time > 0 ? 0 : 1e3) * (v(" in line for line in lines)
+    for vdd in (1.62, 1.98):
+        held = design_values(hold, r"(?m)^Bic_\w+\s+(\S+)\s+0 i = .*\(v\(\1\) - (.+)\)$", vdd)
+        given = design_values(ic, r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", vdd)
+        assert held.keys() == given.keys() and len(held) == 6
+        for node in held:
+            assert held[node] == pytest.approx(given[node], abs=1e-12)
+
+
+def late_columns(t, noclock, final, ref_final, tau=10e-6):
+    """case_clock_late.sp's file: out0 at `noclock` until the clock (60 us), then a rise to
+    `final` with tau; the reference copy steady at ref_final."""
+    current = np.where(t < 60e-6, noclock, final - (final - noclock) * np.exp(-(t - 60e-6) / tau))
+    cols = power_up_columns(t, current)
+    for k, name in enumerate(OUT):
+        cols[f"i(vm{k}r)"] = ref_final + ripple(t, 0.01 * ref_final)
+    cols["v(xref.vr)"] = np.full_like(t, 0.0634)
+    cols["v(xref.kick)"] = np.zeros_like(t)
+    cols["v(xref.fast)"] = np.zeros_like(t)
     return cols
 
 
-def test_stop_known_answer(tmp_path, capsys):
-    t = grid(post.RESUME + 400e-6, dt=50e-9)
-    write(tmp_path / "stop.dat", stop_columns(t, 19e-9, 0.1e-9, 19e-9))
-    post.stop_case(tmp_path, 27.0)
+def test_late_known_answer_against_its_reference_copy(tmp_path, capsys):
+    t = grid(460e-6)
+    write(tmp_path / "late.dat", late_columns(t, 5e-9, 20e-9, 20e-9))
+    post.late_case(tmp_path, 27.0)
     got = figures(capsys.readouterr().out)
-    assert got["before_nA"] == pytest.approx(19.0, abs=0.01)
-    # the first one-period average inside the stop, over [STOP_AT, STOP_AT + T], of the fall
-    assert got["stopped_max_nA"] == pytest.approx(0.1 + 18.9 * 20 * (1 - math.exp(-1 / 20)), abs=0.02)
-    assert got["stopped_min_nA"] == pytest.approx(0.1, abs=0.01)
-    assert got["stopped_cp_min_v"] == 0.0 and got["stopped_kick_max_v"] == 0.0
-    # from ~0.1 nA to within 2 % of 19 nA with tau 10 us: about tau ln(~50) + T/2
-    assert got["settle_us"] == pytest.approx(1e6 * (10e-6 * math.log(18.9 / 0.38) + T / 2), abs=0.3)
-
-
-def test_stop_fails_when_the_run_ends_elsewhere(tmp_path):
-    t = grid(post.RESUME + 400e-6, dt=50e-9)
-    write(tmp_path / "stop.dat", stop_columns(t, 19e-9, 0.1e-9, 19.8e-9))    # 4 % above
+    assert got["noclock_max_nA"] == pytest.approx(5.0 - 0.002, rel=1e-5)    # 0.2 nA sawtooth
+    # from 5 nA to within 2 % of 20 nA with tau 10 us: tau ln(15 / 0.4) + T/2 from the clock
+    assert got["settle_us"] == pytest.approx(1e6 * (10e-6 * math.log(15 / 0.4) + T / 2), abs=0.1)
+    assert got["first_current_us"] == pytest.approx(1.0, abs=1e-6)   # 5 nA is over 2 nA already
+    assert got["steady_nA"] == pytest.approx(20.0 * SAMPLED, rel=1e-5)
+    assert got["final_vs_steady_pct"] == pytest.approx(0.0, abs=1e-3)
+    write(tmp_path / "late.dat", late_columns(t, 5e-9, 20e-9, 20.6e-9))
     with pytest.raises(MeasureError, match="not the same state"):
-        post.stop_case(tmp_path, 27.0)
-
-
-def test_stop_missing_flag_column_fails(tmp_path):
-    t = grid(post.RESUME + 400e-6, dt=50e-9)
-    cols = stop_columns(t, 19e-9, 0.1e-9, 19e-9)
-    del cols["v(xdut.xst.cp)"]
-    write(tmp_path / "stop.dat", cols)
-    with pytest.raises(MeasureError):
-        post.stop_case(tmp_path, 27.0)
+        post.late_case(tmp_path, 27.0)
 
 
 # --------------------------------------------------------------------------- core

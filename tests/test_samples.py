@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from samples import collect, corner_of, read_figures, summary, table  # noqa: E402
+from samples import collect, corner_of, main, read_figures, summary, table  # noqa: E402
 
 
 def sample(root, name, run="", post=None):
@@ -105,3 +105,22 @@ def test_a_failed_post_keeps_its_figures_and_gives_its_reason(tmp_path):
     k, figures, fault = got["tt"][0]
     assert k == 1 and figures == {"settle_us": 114.0}
     assert fault.startswith("post.py settle:") and "not the same state" in fault
+
+
+def test_main_tabulates_the_runs_folder_given_and_fails_on_too_few_samples(tmp_path):
+    runs = tmp_path / "runs"
+    spec = runs / "spec" / "settle"
+    sample(spec, "tt_vdd_1.62_sample_1", "", post="settle_us = 100\nfirst_current_us = 2.5\n")
+    sample(spec, "tt_vdd_1.62_sample_2", "", post="settle_us = 120\nfirst_current_us = 3.5\n")
+    out = tmp_path / "table.md"
+    args = ["--config", "c.toml", "--bench", "settle", "--corners", "tt", "--figures", "settle_us",
+            "first_current_us", "--bound", "settle_us", "tt", "112", "--title", "T", "--out", str(out),
+            "--no-run", "--runs", str(runs)]
+    assert main(args + ["--samples", "2"]) == 0
+    text = out.read_text()
+    assert "| 1 | 100 | 2.5 | none |" in text and "| 2 | 120 | 3.5 | none |" in text
+    assert "| settle_us | 2 | 110 | 14.1 | 100 | 120 | 112 | 1 | 0.141 |" in text
+    # three asked, two there; and a runs folder that holds none
+    assert main(args + ["--samples", "3"]) == 1
+    args[args.index(str(runs))] = str(tmp_path / "nowhere")
+    assert main(args + ["--samples", "2"]) == 1

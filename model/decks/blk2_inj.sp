@@ -1,8 +1,10 @@
 * model block 2: charge per period that C1 and its switches draw from vr
 *
 * ptat_core with its switches driven by ptat_clkgen (clock 0 to the supply, 5 ns edges, through
-* 1 kOhm) and the phases loaded by ptat_startup's pump as in the top cell; vr held by a source at
-* VR, M1 to M4 held off (vn at 0, vgp at the supply, vd2 at vr). The charge drawn from vr over
+* 1 kOhm) and the phases loaded by ptat_startup's packet switches as in the top cell; vr held by a
+* source at VR, M1 to M4 held off (vn at 0, vgp at the supply, vd2 at vr). The start-up sees its
+* running levels on vn, vgp, vgn and vcn from sources of its own (with the core's vn at 0 it would
+* start, and its follower would then reach vr), so that it loads the phases as it does running. The charge drawn from vr over
 * whole periods, against C1 VR a period, is the switches' charge injection (and every device
 * capacitance on C1's nodes that the netlist reading leaves out). The charge is read from Cint,
 * which Fint charges with Vvr's current, rather than by summing that current's samples: the
@@ -18,7 +20,11 @@ Rclk ckd clk 1k
 xclk vdd 0 clk phi1 phi1b phi2 phi2b ptat_clkgen
 @TRIM@
 @XCORE@
-xst vdd 0 vn vr vgp phi1b phi2b kick fast ptat_startup
+xst vdd 0 sn vr sgp sgn scn sbn phi1b phi2 phi2b kick fast ptat_startup
+Vsn sn 0 0.41
+Vsgp sgp 0 {vdd-1.04}
+Vsgn sgn 0 0.47
+Vscn scn 0 0.59
 Vvr  vr  0 @VR@
 Vvd2 vd2 0 @VR@
 Vvn  vn  0 0

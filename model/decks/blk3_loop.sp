@@ -16,9 +16,9 @@ Vp2  phi2  0 0
 Vp2b phi2b 0 {vdd}
 @TRIM@
 @XCORE@
-xamp vdd 0 vd2 vn vgp vn fast                 ptat_amp
-xst  vdd 0 vn vr vgp phi1b phi2b kick fast    ptat_startup
-xout vdd 0 vgp fast out0 out1 out2 out3       ptat_output
+xamp vdd 0 vd2 vn vgp vbn fast                ptat_amp
+xst  vdd 0 vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast ptat_startup
+xout vdd 0 vgp fast vgn vcn out0 out1 out2 out3 ptat_output
 Vl0 vl0 0 {vdd}
 Vl1 vl1 0 {vdd}
 Vl2 vl2 0 {vdd}
@@ -32,7 +32,7 @@ Vm1 ld1 out1 0
 Vm2 ld2 out2 0
 Vm3 ld3 out3 0
 @VRLOAD@
-.nodeset v(vr)=@VR0@ v(vn)=@VN0@ v(vd2)=@VN0@ v(vgp)=@VGP0@ v(xout.vgpf)=@VGP0@
+.nodeset v(vr)=@VR0@ v(vn)=@VN0@ v(vd2)=@VN0@ v(vgp)=@VGP0@ v(xout.vgpf)=@VGP0@ v(xst.st)=0 v(xst.stb)={vdd} v(xst.sq)=0
 * Tolerances tightened over the header's (reltol 1e-4 lets vgp rest anywhere within 80 uV of
 * its solution, 0.2 % of out0 through the mirror's exponential; the passes moved by that much)
 .control

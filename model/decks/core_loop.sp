@@ -6,10 +6,11 @@
 * - ptat_amp: Evd holds vd2 at vn + Voff (the regulated cascode; Voff from the amplifier alone),
 *   Vmo meters the current that it feeds M2's drain, and Fmo draws that current out of vgp, as the
 *   amplifier's Mo carries it from vgp into vd2;
-* - ptat_startup and ptat_output: the start-up's currents into vr (its VR sensor) and vn, and the
+* - ptat_startup and ptat_output: the start-up's currents into vr and vn (once started only
+*   leakage, and the follower's switch; under a fault, whatever it puts there), and the
 *   start-up's and output stage's currents into vgp, each from its block alone at the last
-*   operating point, as a source in proportion to M2's current (Fsr, Fsn, Fsg), as the sensor
-*   (a copy of M2 on vn and vr) and the leaks follow the core's current.
+*   operating point, as a source in proportion to M2's current (Fsr, Fsn, Fsg), as copies on vn
+*   and vgp follow the core's current.
 * Swept in I at each temperature: vr(I) (VR_loop), vn, vgp, vd2 and M2's current i(vmo). M4
 * carries i(vmo) less Fsg's current.
 .include @HEADER@

@@ -11,7 +11,7 @@
 Vdd vdd 0 {vdd}
 Vfast fast 0 0
 Vgp vgp 0 dc 0.76 ac 1
-xout vdd 0 vgp fast out0 out1 out2 out3 ptat_output
+xout vdd 0 vgp fast vgn vcn out0 out1 out2 out3 ptat_output
 Vl0 vl0 0 {vdd}
 Vl1 vl1 0 {vdd}
 Vl2 vl2 0 {vdd}

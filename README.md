@@ -6,12 +6,15 @@ frequency stays fixed over temperature. The tens-of-megaohm resistor of a weak-i
 beta-multiplier is replaced by a capacitor C1 switched at the 1 MHz clock, Iref = VR fclk C1 with
 VR = (n/m) UT ln 8. C1 is a base plus five binary groups of one unit cap size on static trim pins
 (trim4..trim0, code 14 nominal, about 1.85 % a step at every corner, -26 % to +32 %), so that the
-cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. A current-sensed start-up kicks the loop through a limited current, holds it
-in a fast mode while it is far from target, and turns itself off, so that the outputs are back
-within 2 % of final within 150 us after a 10 us power-up ramp (121 to 125 us, settle row; figures in
-Results). A stopped clock is the IP's sleep state: the kick is enabled only while a clock-present
-flag is up, so the outputs stay at or below their steady value however long the clock is away,
-and settle again when it returns. The core and its error amplifier are drawn (Magic Tcl scripts
+cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. The start-up acts
+on clocked charge alone: it forces the core to a current near its own with vr held by a follower
+(so the core cannot sprint past VR), brings every slow node up by a bounded clocked charge, and
+lets go at once when the mirror reaches the forced level, so that after a 10 us ramp to 1.62 V the
+outputs are within 2 % of final in about 40 to 66 us, without overshoot (own rows at most 75 us,
+out0's peak 1.5 x and vr's 1.1 x; figures in Results). A stopped clock, low or high, is the IP's
+sleep state (under 1 nA at tt): with no clock edges no start-up current can flow, so the outputs
+stay at or below their running value however long the clock is away, and settle again when it
+returns. The core and its error amplifier are drawn (Magic Tcl scripts
 from the kit's device generators; the 1:8 pair and the PMOS mirror in common centroid) and every whole-circuit row is simulated on their extracted
 netlists. The amplifier's local loop keeps at least 58 deg of phase margin and 13.7 dB of gain
 margin at every corner with fast low or high, and the core's main loop, positive feedback, stays
@@ -35,10 +38,10 @@ the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
       │            │          ▲          │
       └─ ptat_amp: OTA on (vn, vd2) drives Mo from vgp into vd2 (regulated cascode: vd2 = vn);
       │            tail mirrored from vn, boosted while fast
-      └─ ptat_startup (vn, vr, vgp, phi1b, phi2b): kick (limited current into vn, stack-set
-                   pull-down on vgp) while the mirror carries little of the diode's current and a
-                   clock-present flag (pumped by the phases) is up; fast while VR < ~77 % of its
-                   target (a replica of M2 against one of M1)
+      └─ ptat_startup (vn vr vgp vgn vcn vbn, phases): from zero current, a clocked set; then a
+                   forced state (M2 mirrors a replica at a clocked bias, vr held), clocked packets
+                   into vn, vgn, vcn, pulls on vgp, the amplifier's tail from the bias, fast; one
+                   release when a copy of M4 reaches the forced level
 ```
 
 The top cell `cells/ptat_bias.spice` (ports `vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1
@@ -129,17 +132,20 @@ make test
 Other targets: `make sim` (the main bench at tt: Iref, the four outputs, ripple and iq),
 `make layout` (the drawn cells into `build/gds`), `make loops` (the clocked pulse cross-check at the three corners,
 `doc/pulse.md`, and the loop-gain bench and the pulse at the crossings outside CI, `doc/loops.md`), `make blocks` (block benches at every corner,
-written to `doc/blocks.md`), `make cases` (the clock-late run and the 3 ms clock-stop run at every
-corner, written to `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make startup-mc` (the
-start-up's sensors over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
+written to `doc/blocks.md`), `make cases` (the clock-late run at every corner, written to
+`doc/cases.md`), `make crossings` (`doc/crossings.md`), `make sleep` (the clock
+stopped for 1 ms low and high, then the wake, at the three corners and at the four crossings of
+ff_hot and ss_cold with typical and with their own cap corners, `doc/sleep.md`), `make startup-mc` (the
+start-up in place, blk_startup, over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
 `make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
 `doc/mismatch_powerup.md`), `make trim-sweep` (the whole circuit at each of the 32 trim codes at
 tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 10 mismatch samples at tt,
 ff_hot and ss_cold, with each sample's C1 steps, `doc/mismatch_trim.md`). `.ci/run` installs what
-CI needs and runs `make test`. Every one of these records is of the current design (the split
-mirror and the one-unit trim) except `doc/mismatch_powerup.md`, which is of the design at commit
-9379094 (before the C1 trim and the mirror split) and was not run again: its comparison with a
-reference copy that is another die is still to be replaced (signoff/pending, powerup_mc_margin).
+CI needs and runs `make test`. `doc/blocks.md`, `doc/cases.md`, `doc/crossings.md`,
+`doc/sleep.md` and the two power-up and start-up mismatch records are of the start-up's second
+design; `doc/loops.md`, `doc/pulse.md`, `doc/trim_sweep.md` and `doc/mismatch_trim.md` are of the
+first start-up design and were not run again (that design's VR sensor took about 1 nA from vr,
+so their Iref figures sit about 5 % under today's).
 
 The IP holds no synthesisable logic: the trim code is static (each pin tied to 0 or vdd, or set
 once by the system), its switches and their inverters are transistors in ptat_core, and the clock
@@ -158,7 +164,8 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
 - `cells/`: the five blocks and the top cell (hand-written SPICE).
 - `benches/`: plain ngspice decks; `benches/inc/` holds the shared rig (supply through 10 Ohm, clock
   through 1 kOhm with 5 ns edges, diode-connected pfet loads), the design-value initial
-  conditions and the power-up reference copy; `benches/measure.py` and `benches/post.py` are the
+  conditions (as .ic, and as a hold at the operating point of the power-up decks' steady run)
+  and the clock-late case's reference copy; `benches/measure.py` and `benches/post.py` are the
   measurements (period average, ripple, settling, overshoot, steadiness), tested in `tests/`;
   `benches/whole.py` runs the whole circuit from a command bench, and `benches/trim.py` is the trim
   search (the row `trim_err`) and the 32-code sweep; `benches/loop.py` is the loop-gain bench (AC at
@@ -173,10 +180,10 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   core's netlist (`core_netlist.py`) and its command bench (`model_bench.py`, the row `model`, with
   its block decks in `model/decks/`: each parameter from a run of one block, the assembled loop
   only as a cross-check); `doc/model.md` gives its equations and figures.
-- `crossings/`: the corners outside CI that `make crossings` runs.
+- `crossings/`: the corners outside CI that `make crossings`, `make loops` and `make sleep` run.
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
   `make powerup-mc`, `make trim-mc`).
-- `scripts/`: `record.py` (the block, case and crossing tables), `samples.py` (the mismatch
+- `scripts/`: `record.py` (the block, case, crossing, loop and sleep tables), `samples.py` (the mismatch
   tables, every sample listed), `results_table.py` (the README's results) and `plots.py` (the
   datasheet's curves).
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted

@@ -231,41 +231,56 @@ acts near the operating point.
 
 ## ptat_startup
 
-Description moved here from the cell's header (cells/ptat_startup.spice); the reasons for each
-device's size stand beside it in the cell.
+The start-up's second design (the first, a kick detector with a kick stack, a steered pull-down,
+a VR sensor and a clock-present flag, is described in doc/design-notes.md, Start-up). The reasons
+for each device's size stand beside it in the cell (cells/ptat_startup.spice).
 
-- Kick detector, node k: pulled up by a·I1 (an NMOS copy of vn, I1/7, through a PMOS mirror) plus
-  a small default, a part of Iw (two stacked diode-connected long pfets), pulled down by b·I3 (a
-  PMOS copy of vgp, a stack of four of the mirror's units in series, about I3/8 since M3 is two
-  units, read four times through an NMOS mirror). With b ≈ 3.5a, k is low whenever the
-  mirror carries the diode's current (I3 = I1, the operating point, at any current above the tiny
-  default). At zero current the default wins and Ck lifts k with the supply: the kick stack (16
-  long pfets in series) feeds a limited current into vn, and a pull-down set by a second stack
-  drains vgp; it is steered off where M4 (two units) would carry a quarter of that stack's
-  current, against a reference of eight units of M4's geometry (four for each of M4's units). Since I1 = I3 + kick, the kick holds until b·I3 > a·(I3 + kick), i.e. until the
-  mirror itself carries about 40 % of the kick current; then a·I1 falls by the kick's share and k
-  drops cleanly.
-- Release of fast from the loop itself (not from an absolute current): five long nfet units with
-  gate vn and source vr (a replica of M2) against one such unit with its source at vss (a replica
-  of M1): the first wins while VR < (n/m) UT ln 5, i.e. below about 77 % of the core's own target
-  VR = (n/m) UT ln 8, at every corner and temperature. fast = kick OR (VR low). Mr's current
-  (about 0.8 nA at target) flows into vr and is taken from M2's share of VR·fclk·C1. The sensor is
-  a slow comparator: its trip lags a moving vr by about 45 us at the operating current and about
-  120 us at a sixth of it (blk_flag), so fast re-arms only on a dip of vr that lasts longer than
-  that; a shorter dip is ridden out by the loop itself.
-- Clock-present flag: the kick is enabled only while the clock runs. A stopped clock is the IP's
-  sleep state: vr then charges, the core's current collapses toward zero, and without the flag the
-  detector fired the kick after a millisecond or so (design review R9). Cs is charged to vdd during
-  phi2 and shares its charge with Cp during phi1, so Cp (node cp) is pumped only while both phases
-  alternate; a copy of the core's current (Mlk, I1/4) and an off nfet (Mlf) leak it. With the clock
-  stopped at either level cp falls through the NAND's threshold while the current collapses, and
-  the kick is held off. When the clock returns, cp rises within a few periods and lifts k through
-  Ckc, as Ck does at power-up, so the kick fires even where the collapsed current has left the
-  default too weak to raise k.
-- Budget: 5 nA after start at tt in the plan, not met: see signoff/pending (startup_budget) and
-  doc/blocks.md (blk_startup, istart_na).
+- **Nothing acts without clock edges.** Every current that the start-up moves is either a packet
+  (a MIM charged to vdd on phi2 and dumped on phi1 through two series pfets) or a mirror of the
+  clocked bias q, which is itself such a packet train into an nfet diode. The start state st that
+  gates them can only be set by a packet (Cset into sq), and only while the zero-current detector
+  s reads no current. With the clock stopped at either level no packet moves, q decays, and s,
+  whose only pull-up is its own clocked pump, can only fall; so a collapsing current in a long
+  stop cannot set st (the race of the first design's flag against its detector, design review
+  R22, R39, does not exist here).
+- **Zero-current detector s.** A copy of M1 at half its current (W=4 L=4 on vn) pulls s down; a
+  clocked pump of about 1 fF (the junctions between two pfet switches) pulls it up, about 1.6 nA,
+  and a 12 fF MIM from s to vdd lifts it with the supply at power-up. Running, the copy (10 nA)
+  outweighs the pump six times; at zero current the pump wins. Its zero-current state reads "no
+  current" (design review R40).
+- **The start state st.** A NOR latch: set by sq (the Cset packet, only while s is high), reset by
+  rst = NOR(rb, s): the release comparator says vgp is up and s says current flows. An off nfet on
+  sq holds it low between the clears of phi2 and in a stop. kick and fast are st, buffered.
+- **The forced state.** While st is high the clocked bias Iq (Cq, 26 fF, into the diode q) sets
+  Ib = Iq/3 through a small pfet mirror (pd8). A flipped follower holds vr: M2r, two units of the
+  core's M2 with gate vn, carries Ib from x to b; Msp (its current limited to 6 Ib) sources into b;
+  b reaches vr through a switch while st. With vr = b, M2 has M2r's gate-source voltage and so
+  mirrors 4 Ib: the core cannot sprint (design review R38, R47), whatever vn does, and vr follows vn
+  down to the level of the forced current. 4 Ib is about Iref at 1.62 V (Iq = Cq vdd fclk, and
+  vdd/VR is about 25 there), so the forced state sits near the running one; the share grows with
+  the supply (about 1.2 Iref at 1.98 V).
+- **The slow nodes brought up, each by a bounded clocked charge.** vn: a kick of packets from Ck
+  (50 fF, 33 to 37 nA, 1.5 to 1.7 Iref) until the kick-stop comparator kq finds I1 above Ib (a quarter of the
+  forced current); then M3 finishes it. vgp with Cf: the bypass of Rf has a pfet half (in
+  ptat_output, gate fastb), so Cf follows vgp from a VSG of zero (design review R46); a pull-down of
+  10 Iq (about 200 nA) until r2 finds M4's copy above 0.05 Iq, then 0.5 Iq until the release. vgn:
+  packets from Cg (18 fF) until r2, while M5 still carries little, so out0 stays under its final
+  value. vcn: packets from Cv (11 fF) while st (a high vcn only adds VDS to the sinks). The
+  amplifier's tail gate vbn is switched from vn to q while st, so vcg is up before the core
+  carries current (the amplifier was the last slow node once vn and vgp were fast).
+- **Release.** r compares M4's copy (W=1 L=20 on vgp, no replica of M4, design review R25) with
+  0.23 Iq: rb falls when vgp is near the forced level, st resets, and every action stops at once:
+  the follower's switch opens, q decays, the pulls and packets stop, vbn returns to vn, fast
+  falls. The loop then settles from a state near its own (vr near VR, the current near Iref).
+- **Running.** Only the copies on vn and vgp and the pump of s stay: 1.2 to 2.0 nA from the
+  supply at the three corners (blk_startup, istart_na).
 
 ## ptat_output
+
+Since the start-up's second design: the bypass of Rf is a transmission gate (the nfet on fast and
+a pfet on fastb, made by an inverter in the cell), so that it conducts from a VSG of zero and Cf
+follows vgp from the start of a power-up; vgn and vcn are ports, for the start-up's packets
+(doc/cells.md, ptat_startup). The rest of this section describes the block's first cut.
 
 Moved here from the cell's header (cells/ptat_output.spice). The runs below were made by
 the block's first cut, with M6 and the outputs at W=4 L=20 before they became L=10, and with

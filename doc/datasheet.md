@@ -22,8 +22,10 @@ schematics). The sign-off runs of every row at every corner are the table under 
 Iref = VR_s fclk C1 (1 + eps_inj + eps_off), VR = (n/m) UT ln 8 (doc/model.md): n/m is 1.18 in
 this kit (model, block 1 at tt: VR 63.39 mV against UT ln 8 = 53.8 mV), eps_inj is the charge the
 switches add (+9.2 % at tt on the drawn core with the trim, most of it the trim switches' channels
-and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR sensor feeds about
-1 nA into vr). Iref is PTAT and linear in fclk and in C1:
+and junctions), eps_off the loop's offset and gain (doc/model.md; the first start-up's VR sensor
+fed about 1 nA into vr and took 4.5 % off Iref, the second design puts nothing into vr once
+started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, signoff sim on the circuit of this
+commit). Iref is PTAT and linear in fclk and in C1:
 
 - **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
   higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.020 to
@@ -33,25 +35,41 @@ and junctions), eps_off the loop's offset and gain (-4.5 %: the start-up's VR se
   20 nA x T/300.15 K; crossings with the cap corner swapped: -12.1 % at ss, 0 C, 1.62 V, cap
   low and +14.3 % at ff, 70 C, 1.98 V, cap high, `make crossings`, doc/crossings.md). The trim
   takes this out (Trim, below).
-- **Sleep state (clock stopped) and wake:** with no switching, vr has no discharge path and the
-  current collapses; the kick is enabled only while a clock-present flag, pumped by the two
-  phases, is up, so it stays off however long the clock is away (the pump needs both phases to
-  alternate, so a clock stopped high stops it too: by construction; only a clock held low was
-  simulated). With the
-  clock held low for 3 ms the outputs never rise above their value before the stop and fall to
-  0.06 to 0.12 nA, the kick never rising above 1.6e-8 V; when the clock returns the flag's rise
-  kicks the loop and out0 is back within 2 % 95.6 / 96.5 / 108.6 us later (case_clock_stop at
-  tt / ss_cold / ff_hot, doc/cases.md). A clock that starts 50 us after the supply holds the
-  outputs at 0.001 to 0.004 nA until it comes, then they settle 104.9 / 116.7 / 111.7 us after
-  its first edge (case_clock_late, doc/cases.md). Both cases are runs of the current design
-  (`make cases`: the split mirror and the one-unit trim).
-- **Start-up:** a kick of a limited current into the core's diode and a steered pull-down on the
-  mirror gate raise the loop from the zero-current state. Then fast (Rf bypassed, amplifier tail
-  boosted) holds until VR reaches about 77 % of its own target, and everything but the start-up's
-  copies, sensor and flag (14.9 nA at tt, blk_startup) turns off. The VR sensor is a slow
-  comparator (its trip lags a moving vr by about 45 us, blk_flag), so fast re-arms only on a dip of
-  vr that lasts longer than that. Over 50 mismatch samples its release stays 6.8 sigma (tt) and 7.1 sigma
-  (ff_hot) below the core's VR (`make startup-mc`, doc/mismatch_startup.md).
+- **Start-up:** every start-up action is clocked (doc/cells.md, ptat_startup). From the zero-current
+  state a clocked set puts the start-up in its start state; the core is then forced to a current
+  near its own (M2 mirrors a replica held at a clocked bias, vr held by a follower, so the core
+  cannot sprint past VR), vn, vgp with Cf, vgn, vcn and the amplifier's vcg are brought up by
+  bounded clocked charges, and everything stops at once when a copy of the mirror's current reaches
+  the forced level. After a 10 us ramp to 1.62 V out0 first passes 10 % of its final value at
+  26.2 / 27.8 / 23.7 us and is within 2 % at 66.1 / 47.0 / 40.3 us, with out0 at most 1.071 /
+  1.003 / 1.019 times and vr at most 1.082 / 1.061 / 1.065 times their final values (tt / ss_cold
+  / ff_hot; settle, signoff sim on the circuit of this commit; vr's figure includes its clock
+  sawtooth, about 5 %). At 1.98 V the forced level is about 1.2 times Iref (it follows the supply,
+  doc/design-notes.md): at ff, 0 C, 1.98 V, cap low out0 peaks at 1.63 times final and settles in
+  79.4 us (settle_ff_cold, same runs); that peak is over the plan's 1.5 and is listed in
+  signoff/pending. Once started the start-up draws 1.7 / 1.2 / 2.0 nA (blk_startup, istart_na,
+  same runs).
+- **Sleep state (clock stopped) and wake:** a stopped clock stops every start-up current (each is
+  a clocked packet or a mirror of the clocked bias), and the start state can only be set by a clocked
+  packet, so nothing fires however long the clock is away, stopped low or high. The outputs fall as
+  the current collapses and never rise above their running value; when the clock returns the
+  start-up runs as at power-up. Figures in the modes table below.
+- **Clock late:** a clock that starts 50 us after the supply holds the outputs near zero until it
+  comes, then they settle as at power-up (case_clock_late, `make cases`, doc/cases.md).
+
+### Modes
+
+Supply current averaged from transients (case_clock_stop: running over the 20 periods before the
+stop; asleep over the second half of a 1 ms stop), the clock driver's own current excluded; wake
+from the clock's return to out0 within 2 % of its value before the stop. signoff sim of
+case_clock_stop on the circuit of this commit (tt / ss_cold / ff_hot).
+
+| mode | entered by | supply current (tt / ss_cold / ff_hot) | outputs | wake |
+|---|---|---|---|---|
+| run | clock running | 204.4 / 187.9 / 240.7 nA | 20 nA x T/300.15 K each (trimmed) | - |
+| sleep, clock held low | clock stopped low | 0.78 / 0.76 / 5.08 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 79.0 / 70.1 / 94.7 us |
+| sleep, clock held high | clock stopped high | 0.74 / 0.76 / 3.11 nA | as above | 79.5 / 72.6 / 95.0 us |
+| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.1 / 47.0 / 40.3 us (10 us ramp to 1.62 V) |
 
 ## Trim
 
@@ -112,7 +130,11 @@ of 1eda893 (Rows; `signoff sim signoff/ptat_bias.toml loop --corner CORNER` gave
 ptat_core and ptat_amp extracted; at the three crossings outside CI (ff 70 C 1.62 V; ff 70 C 1.98 V cap high; ss 0 C
 1.62 V cap low) the local loop keeps 58.2 to 72.6 deg and 13.8 to 18.1 dB and the main loop's
 max abs(T) is 0.336 to 0.337 (`make loops`, doc/loops.md). The local loop's gain and phase:
-doc/img/loop_gain_local.png (Curves).
+doc/img/loop_gain_local.png (Curves). These figures, doc/loops.md and doc/pulse.md are runs of the
+first start-up design, which the loop benches hold off (kick low); on the second design the loop
+bench at tt gave 70.3 / 60.7 deg, 17.8 / 14.7 dB and max abs(T) 0.339, fast low / high (signoff
+sim), and CI's run holds the loop rows at the three corners (README, Results); `make loops` was not
+run again.
 
 The clocked circuit answers a 1 nA, 1 us current pulse as the AC margins predict
 (`benches/pulse.sp`, read against an unpulsed twin copy, `make loops`, doc/pulse.md; the loop
@@ -221,11 +243,12 @@ Further figures:
 | model against transistors (mean Iref), every parameter from a single-block run | 0.17 / 0.12 / 0.26 % (tt / ss_cold / ff_hot) | model (CI run of 1eda893) |
 | local loop: crossover, phase margin, gain margin, fast low / high | 41.2 to 46.4 / 130.9 to 138.6 kHz, 69.9 to 71.6 / 58.1 to 63.4 deg, 16.7 to 19.0 / 13.7 to 15.8 dB over the three corners | loop (CI run of 1eda893) |
 | main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.338, 0.662 to 0.664 (no crossover) | loop (CI run of 1eda893) |
-| start-up's own current after start | 14.9 nA (tt), 12.7 nA (ss_cold), 24.3 nA (ff_hot) | blk_startup (doc/blocks.md) |
+| start-up's own current after start | 1.7 nA (tt), 1.2 nA (ss_cold), 2.0 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.17 to 0.33 % change | blk_output (doc/blocks.md) |
-| settling after a 10 us ramp to 1.62 V | 121.2 us (tt), 125.0 us (ss_cold), 121.15 us (ff_hot) | settle (CI run of 4e5ced8) |
+| settling after a 10 us ramp to 1.62 V | 66.1 us (tt), 47.0 us (ss_cold), 40.3 us (ff_hot); first current 26.2 / 27.8 / 23.7 us | settle (signoff sim on the circuit of the start-up's second design) |
+| supply current asleep (clock stopped 1 ms, low / high) | 0.78 / 0.74 nA (tt), 0.76 / 0.76 nA (ss_cold), 5.08 / 3.11 nA (ff_hot) | case_clock_stop (same) |
 | layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise of out0, estimate from .noise | about 0.072 nA rms, 0.36 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of 4e5ced8) |
 

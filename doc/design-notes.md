@@ -92,6 +92,90 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   circuit is kept (faster units steal Iref, above; a smaller mirror loses the 4 sigma of R8);
   its description now says that fast re-arms only on dips that last longer than the lag.
 
+## Start-up, second design (design review R21, R22, R37 to R40, R46 to R48)
+
+Built on scratch decks (build/, not committed: power-up by a 10 us ramp to 1.62 V at tt with the
+drawn core extracted, nodes traced every 4 us), then on the benches. Each item: what failed, its
+cause, its fix.
+
+- **An ideal pre-charge showed what must be brought up, and how well.** Every slow node switched to
+  its final value through 1 kOhm from 10 to 20 us, the first start-up removed: out0 sat at its final
+  value from 15 us. One node at a time left out: vcn (the cascode bias, fed by 6 nA) held out0 at
+  zero until 35 us and then let vgn overshoot to 34 nA; vcg and vd2 (the amplifier) cost a dip
+  to 13 nA and 45 us; vgn alone cost about 10 us; vr alone cost nothing once the rest was right.
+  Errors of 5 mV in vr or 10 mV in vn, vgp or vgn at the release settled within 2 % in 20 to 35 us.
+  So: vn, vgp with Cf, vgn, vcn and the amplifier's vcg, with vr held, to within about 10 mV.
+- **A follower biased from the core's own current was too slow to hold vr.** A flipped follower
+  whose bias was a copy of I1 makes b equal VR at any current, but at the currents of the first
+  microseconds its gain node x moved at nA into 20 fF: vr stayed near 10 mV while the kick raised
+  vn to 0.4 V, and the core sprinted (vr 2.1 VR). Fix: the follower's bias Ib comes from the
+  clocked bias q, so it is there before the core carries current; with Ib fixed, holding vr at b
+  makes M2 mirror M2r: M2 carries 4 Ib however high vn goes (the forced state).
+- **The unlimited follower ran b to the supply.** When x fell, Msp sourced microamps into CA and b
+  rose past vn; x recovered at Ib / Cx, 0.25 V/us, far slower than b rose (vr 0.94 V). Fix: Msp's
+  current limited to 6 Ib by a pfet mirror in its source (b then slews at most about 12 mV/us);
+  3 Ib was too little to carry C1's demand before the core ran, and x sat at the rail.
+- **Replica and mirror nodes of M1's or M4's size charged as slowly as the core.** A pfet mirror of
+  W=2 L=4 at 5 nA (pd8) took about 13 us to come up; the pull-down's tail of eight W=3 L=4 devices
+  put 0.5 pF on q. Fix: the mirror W=1 L=2, the tail five W=1.5 L=1 (the tail's ratio need not be
+  exact); a replica of M4 for the pull-down's target was dropped.
+- **A steered pull-down does not stop where its reference says.** The pair that steered the
+  pull-down against a replica of M4 leaves half its tail in vgp at the crossing, so with a tail
+  large enough to move vgp and Cf (200 nA) vgp went 90 mV past the replica. Fix: two pulls,
+  each ended by a comparator on one copy of M4 (W=1 L=20): 10 Iq until r2 (vgp about 30 mV above
+  its forced level), 0.5 Iq until the release r; a larger final pull (2 Iq) passed through M3 into
+  vn and overshot out0 to 1.9 x.
+- **The kick overshot vn.** With the kick ended at half the forced current, its comparator's delay
+  let vn reach 0.45 V (target 0.41 V), b followed vn up, and vr peaked at 1.16 VR. Fix: the kick
+  ends at a quarter of the forced current (kq: I1 against Ib) and M3 completes vn; kq's node gets
+  a 12 fF MIM to vdd so that it starts high, before Ib exists (at 5 fF it sat at 0.83 V at tt,
+  1.8 V, near its inverter's threshold). A larger cap (20 fF) delayed kq's fall and cost 10 us.
+- **The amplifier became the last slow node.** With vn and vgp up by 25 us, vcg still sat at
+  0.15 V: the amplifier's tail is a copy of M1 (gate vn), which carries little until vn is up,
+  and Ccg needs 0.1 pC. Fix: vbn, the tail's gate, is switched to q while st (10 nA, and 20 nA
+  more with fast), back to vn at the release.
+- **The start latch had two DC solutions in the operating-point decks.** With the phases static,
+  sq (cleared only on phi2) floated to about 0.9 V and held stb low, so kick read high in the model's
+  and the loop bench's operating points. Fix: an off nfet on sq (its leak outweighs the dump
+  pfets', which also keeps sq low through a stop with the clock high), and a nodeset of st low in
+  those decks.
+- **The forced level follows the supply.** Iq = Cq vdd fclk while Iref = C1 VR fclk, so 4 Ib /
+  Iref goes as vdd / VR: about 1.0 at 1.62 V, about 1.2 at 1.98 V. At 1.98 V the power-up
+  overshoots (out0 1.3 x final at tt, 1.5 x at ff, 0 C, cap low, scratch decks) and then relaxes
+  with the loop's tail. Not mended here: charging Cq to a VR-like level needs a bootstrap (vr is 0
+  at power-up); the rows of the plan are at 1.62 V.
+- **The release level was set by runs, not by ratios.** The copies on vgp (W=1 L=20) are narrow,
+  so their share of M4's current is not their W/L's; r's and r2's thresholds (0.23 Iq and 0.05 Iq)
+  were set from the traces at tt, 1.62 V so that vgp is released within about 10 mV above its final
+  level. Held in the start state (reset disabled, scratch deck), the copy reaches 3.4 to 3.6
+  times r's threshold at the three corners, so the release cannot be missed for want of margin.
+
+- **The packet switches' pfet junctions put the supply's ripple on vgn.** With the last switch of
+  the vn, vgn and vcn packets a pfet (bulk at vdd) and the amplifier's tail gate switched by a
+  transmission gate, main's ripple at ff_hot rose from 1.26 % to 5.93 % (over the locked 5 %), and
+  case_clock_late at ff_hot failed its own 5 % check (5.81 %): each pfet's drain junction to its
+  n-well couples the clock generator's supply dips into vgn, vcn, vn and vbn, the path that design
+  review R30 found through M5's drain. Fix: those switches are nfets gated by st (they pass the
+  packets up to vdd less a threshold, above every target), and vbn returns to vn through an nfet
+  alone: 1.18 % at ff_hot (main, signoff sim).
+- **With nfet dump switches the kick's size had to be chosen again.** An nfet passes the whole
+  packet down to vn where the pfet stopped near its threshold, so the kick grew by about 11 %, and
+  the power-up moved: with Ck at 4.5 x 4.5 um vr peaked at 1.142 x final at ss_cold (over 1.1),
+  at 4.2 x 4.2 um at 1.178 x (ss_cold) and tt slowed to 65.7 us; at 5 x 5 um (kept) 1.082 / 1.061 /
+  1.065 x and 66.1 / 47.0 / 40.3 us (tt / ss_cold / ff_hot; settle at 1.62 V, signoff sim). A larger
+  kick brings vn up before M3 adds the pull-down's current to it, so vn overshoots less and the
+  follower lifts vr less. The settle time moves by tens of microseconds with such choices (tt read
+  40.6 us at 4.5 x 4.5 um): the release lands on a different clock period.
+- **Over mismatch the release point spreads more than its plan.** `make startup-mc` (50 samples at tt
+  and ff_hot, blk_startup at the corner's supply): vgp at the release sits 6.3 mV (tt) and 14.7 mV
+  (ff_hot, 1.98 V) past its final level on average, sigma 8.5 mV at ff_hot, against the 14 mV that
+  4 sigma should clear. 8 of the 100 samples pulsed the start state during the supply ramp, before
+  the clock and the currents were up, and then started from zero current as the others did. Cause:
+  the forced level and the release threshold both come through small devices (the bias mirror
+  pd8, W=1 L=2, the largest term by the kit's Pelgrom figure), and at 1.98 V the forced level is
+  itself high. Not mended here (signoff/pending, startup_release_mc): every power-up sample
+  settles in at most 72.3 us (make powerup-mc: 20 samples at tt and at ss_cold, 1.62 V).
+
 ## Output stage (first cut by a helper, notes from its runs)
 
 - Rf units of W=0.42 L=20 failed the operating point at ss (gmin and source stepping): the model
@@ -145,6 +229,23 @@ decks unless a bench is named; bench figures are from `signoff sim signoff/ptat_
   about 5.5 %, two dies' mismatch), so post.py failed 34 of the 40 samples on the 2 % comparison.
   The comparison is a state check for the nominal die only; the samples' figures are recorded
   with that reason (doc/mismatch_powerup.md), and no limit was changed.
+- **The power-up decks compare each run with a steady run of the same session.** settle.sp and
+  startup.sp run the power-up, then (alterparam at_steady = 1, reset) the same circuit on a fixed
+  supply from design values for 170 us, as main, in the same ngspice session, so on the same die:
+  the mismatch draws (delvto of six devices in all five blocks) printed in both runs of two
+  fixed-seed samples at tt, 1.62 V, agreed to every digit, and differed between the samples. The
+  design values are held at the steady run's operating point by current sources scaled by
+  at_steady (benches/inc/ic_hold.spice), not by .ic: .ic holds for every run after reset, and
+  with .if ngspice 45 keeps the kit's unused models, whose parameters the typical res/cap corner
+  leaves undefined (the deck did not load). In the power-up run those currents are 0: at t = 0
+  vr, vn, vd2, vcg, vgp and vgpf were under 1e-12 V, and at tt, 1.62 V the run gave the figures
+  of the same run without the sources (settle_us 121.15 us, first_current_us 53.3 us,
+  out0_peak_nA 120.46 nA, final 19.982 nA; ripple 1.33 % against 1.37 %). The steady run's Iref
+  was 19.9842 nA against main's 19.9840 nA (+0.001 %); the startup deck's, at its reltol of 1e-3,
+  20.059 nA against main's 20.043 nA at tt (+0.08 %). Over two mismatch samples at tt, 1.62 V
+  (make powerup-mc with SAMPLES_FLAGS for two samples), each run ended -0.012 and -0.010 % from
+  its own steady run. Run times (signoff sim at tt, this machine): settle at 1.62 V 3.5 min
+  against 6.1 min with the reference copy, startup 2.9 min against 7.0 min.
 
 ## Mismatch: the split and the stretch (schematic, tt, 27 C)
 

@@ -42,10 +42,13 @@ The first-order terms, each printed:
     eps_inj = I_avg / (fclk C1 VR) - 1, block 2
 
 For T1 = T2 the sawtooth puts <vr> above v_s by the factor 1 + C1^2/(8 CA (CA + C1)), 1.0014
-with C1 = 0.11 CA, and M2's exponential puts V_eff 0.12 % under <vr>. Iref sits about 4.3 % under
-VR_s fclk C1 (1 + eps_inj): the start-up's VR sensor (Mr, five W=2 L=16 units with their sources
-on vr) carries 1.0 nA of the 20.9 nA that C1 removes at tt, which M2's mirror does not copy
-(eps_m4 -4.7 %), and the output mirror gives back 0.36 %.
+with C1 = 0.11 CA, and M2's exponential puts V_eff 0.12 % under <vr>. With the first start-up
+design Iref sat about 4.3 % under VR_s fclk C1 (1 + eps_inj): its VR sensor (Mr, five W=2 L=16
+units with their sources on vr) carried 1.0 nA of the 20.9 nA that C1 removed at tt, which M2's
+mirror did not copy (eps_m4 -4.7 %). The second design puts nothing into vr once started
+(startup_into_vr_na -6e-5 at tt): eps_m4 +0.07 %, eps_out +0.34 %, eps_off +0.58 %, Iref 21.032 nA
+in the model against 21.079 nA in the whole circuit (model, tt, signoff sim on the circuit of the
+start-up's second design).
 
 ## The runs, and the order in which they close the loop
 
@@ -68,7 +71,7 @@ for a neighbour's function, and real loads.
    currents as sources; the model solved at each temperature. The passes stop when one moves Iref
    by less than 0.1 % at every temperature (`iter_passes`, `iter_move_pct`, the last pass's
    move); six passes without that fail the bench. The start-up's currents enter the core as
-   shares of M2's current (its VR sensor is a copy of M2 on vn and vr), so the second pass has
+   shares of M2's current (the first design's VR sensor was a copy of M2 on vn and vr), so the second pass has
    moved Iref by 0.0003 to 0.001 % at the three corners and by 0.06 % under the planted fault.
 6. At the solution (corner temperature): `coreac` (`core_ports.sp`), `ampac`, `stac`, `outac`,
    each block with its loop pins held at the operating point; `filter` (`filter_devices.sp`) at
@@ -226,28 +229,30 @@ circuit's).
 
 ## The planted fault that the model now carries
 
-`tests/faults/startup_flag_leak_on_vr.patch` (the [[fault]] startup_flag_leak_on_vr of
-signoff/ptat_bias.toml, which must fail spec:iref_tt) types the drain of ptat_startup's flag leak
-Mlk as vr instead of cp. Applied to a copy of the repository (build/h_model_fault, `make layout`
-there), `signoff sim signoff/ptat_bias.toml model --corner tt --out build/h_model_fault_run`
-from that copy, ptat_core and ptat_amp extracted:
+`tests/faults/startup_hold_switch_on_stb.patch` (the [[fault]] startup_hold_switch_on_stb of
+signoff/ptat_bias.toml, which must fail spec:iref_tt) types the gate of the start-up's follower
+switch Mhv as stb instead of st, so that while the circuit runs M2r (two units of M2, its drain
+pulled to vdd) puts current into vr beside M2. Applied to a copy of the repository (/tmp, with this tree's build/gds), `signoff sim signoff/ptat_bias.toml main model --corner tt` from that copy,
+ptat_core and ptat_amp extracted:
 
 | figure (tt) | without the fault | with the fault |
 |---|---|---|
-| startup_into_vr_na (ptat_startup alone at the operating point) | +1.000 | **-3.315** |
-| eps_m4_pct | -4.71 | +15.83 |
-| gain_out0 | 0.9564 | 1.1620 |
-| **iref_model_na** (model) | 20.009 | **24.445** |
-| **iref_sim_na** (whole circuit) | 20.043 | **24.490** |
-| iref_err_pct | 0.169 | 0.181 |
-| xcheck_iref_na | 20.012 | 24.447 |
-| iter_passes, iter_move_pct | 2, 0.0011 | 2, 0.062 |
-| ptat_dev_model_pct | 0.24 | 0.90 |
+| startup_into_vr_na (ptat_startup alone at the operating point) | -6e-5 | **+3.420** |
+| eps_m4_pct | +0.07 | -22.62 |
+| gain_out0 | 1.0041 | 0.7773 |
+| **iref_model_na** (model) | 21.032 | **11.696** |
+| **iref_sim_na** (whole circuit) | 21.079 | **16.201** |
+| xcheck_iref_na (the assembled loop at DC, a sink of I at vr) | 21.036 | 11.700 |
+| iter_passes, iter_move_pct | 2, 0.013 | 2, 0.032 |
 
-The start-up alone, held at the operating point, now takes a net 3.3 nA from vr (Mlk, a quarter
-of M1, sinks more there than its sensor puts in); the core's run takes that as a share of M2's current
-and the model puts Iref 22 % higher, as the circuit does. Both sides move because the fault
-moves the start-up block's own current, which the start-up's single-block run measures.
+The fault moves the start-up block's own current into vr, which its single-block run measures,
+and the model moves with it in the right direction, but 28 % short of the clocked circuit. The
+assembled loop at DC agrees with the model (11.700 nA), so the gap is between a DC sink at vr and
+C1's switching: the faulted follower's current depends on how vr is discharged, and the bench's
+next stage, the loop with C1 as a resistor, found a third balance (14.78 nA) and stopped the bench
+(`model_bench: noise: ... another operating point?`). The model's figure is therefore not a
+prediction of this fault's size; the fault of the first start-up design (a leak from vr, kept in
+the git history) was predicted within 0.2 %. The row `model` is not run under faults in CI.
 
 ## What the model leaves out
 
@@ -260,8 +265,9 @@ moves the start-up block's own current, which the start-up's single-block run me
   current drawn from vgp), the start-up and the output stage as currents in proportion to M2's.
   Away from the operating point these stand-ins are only as good as that proportion; at it, the
   blocks held at the solution balance within 0.02 % (0.17 % under the fault).
-- The start-up is run with its phases static (phi1b = phi2b = vdd: the flag's pump off, cp low,
-  kick held off), as the loop decks always were; its pump's charge per period is not in the model.
+- The start-up is run with its phases static (phi1b = phi2b = vdd, phi2 low: every packet switch
+  off, its start state low), as the loop decks always were; its packets while starting are not in
+  the model.
 - The sawtooth is drawn with a constant current into vr; M2's exponential enters only through
   V_eff. Device capacitances on vr (M2's and the sensor's sources, the switches) are not in CA
   (about 1 % of it; the sawtooth term is 0.2 %).

@@ -39,10 +39,15 @@ jittered) time grids:
   n = 5 and fails at n = 25 (by its definition, n = 5 does not see drifts below 2e-3 per 5
   periods); too-short data fails.
 - `check_low`: a kick outside and inside the window; the interpolated window end counts.
+- `first_above`: the exponential approach against the analytic time of its moving average to a
+  tenth and to half of the final value, within one grid step, t_ref subtracted; the first crossing
+  after t_ref, not an earlier or a later one; one period where the average is over the level a
+  period after t_ref. Must fail: a level never exceeded, no whole period after t_ref, a nan or
+  infinite level or reference.
 
 `test_post.py` tests the post step of the whole-circuit benches (`benches/post.py`) on files
 written as the decks write them, one test group a bench (main, line, ptat, settle and startup,
-clock stop, core). The trim_step group writes both of the deck's files, the stepped run
+core). The trim_step group writes both of the deck's files, the stepped run
 (`trim_step.dat`, 320 us, the step at 150 us) and the steady run at the destination code
 (`trim_step_dest.dat`, 170 us):
 
@@ -62,6 +67,58 @@ clock stop, core). The trim_step group writes both of the deck's files, the step
   column;
 - kick and fast after the step are printed once under the rows' names (the steady-state checks
   print theirs as `before_*` and `dest_*`).
+
+The power-up group writes both files of settle.sp and startup.sp, the power-up run (`settle.dat`,
+400 us on 20 ns; `startup.dat`, 1.3 ms on 50 ns) and the steady run of the same session
+(`settle_steady.dat`, `startup_steady.dat`, 170 us), and the reference-copy file of
+case_clock_late.sp (`late.dat`):
+
+- known answers: `settle_us` (tau ln 50 + T/2), `first_current_us` against the analytic time of
+  the one-period average to a tenth of the final value (within one grid step), from the ramp's
+  start for settle and from the ramp's end for startup (a rise 5 us after it; one period for a
+  current already flowing at it), counted from the reference and not from the rise (a rise at
+  30 us), and the first crossing (a kick at 5 us before the rise reads 5.25 us);
+- peaks: two bumps of unequal height in both orders; `vr_peak_mv` and `vr_peak_ratio` (over this
+  run's vr over the last 20 periods, which carries a sawtooth, not its last sample and not the
+  steady run's vr), `out0_peak_nA` and `out0_peak_ratio` against the highest one-period average
+  integrated apart on a 1 ns grid;
+- the steady state is the steady run's: `steady_nA` from its own file, `final_vs_steady_pct` with
+  its sign (1.5 % each way), its checks printed as `ref_*`; a run 3 % away either way fails;
+- must fail: the steady run missing (after the power-up figures are printed), without out0's
+  column, with a non-numeric field or empty (settle and startup); the steady run with kick or fast
+  high, out0 or vr still rising, or a negative Iref; ripple over 5 % at the end; power_up given
+  no steady state or two;
+- case_clock_late: out0 before the clock, settling and first current from the clock, the end
+  against its reference copy, and a copy 3 % away failing;
+- the steady run's hold (`benches/inc/ic_hold.spice`) holds the nodes and values of
+  `benches/inc/ic.spice`, at 1.62 V and 1.98 V, each scaled by at_steady.
+
+`test_sleep.py` tests the sleep bench's post step (`benches/post.py stop`, `clock_stop`) on
+files written as `benches/case_clock_stop.sp` writes them (the clock stopped for 1 ms at 150 us,
+a 10 us fall while stopped and rise from the clock's return, on a 25 ns grid):
+
+- the stop is found at the clock's last edge before it and its first edge after it, held low and
+  held high; a clock that never stops, stops twice, has not returned by the end, starts late or
+  has no edges fails;
+- known answers at either level: out0 before the stop, its lowest average while stopped, its
+  highest (the first one-period average wholly inside the stop, analytic) and that over the value
+  before; iq over the 20 periods before the stop and over the stop's second half (the supply's
+  current differs before, in the first half and in the second half); the wake's 2 % settling
+  time from the clock's return (analytic, within one grid step);
+- a stop that kicks (kick 540 us into the stop, out0 raised 1.5 times) is printed, not failed:
+  gate_max_v, kick_max_v and sleep_peak_ratio report it; kick and fast of unequal levels in both
+  orders (gate_max_v the higher, each under its own name); two bumps of unequal height in both
+  orders; kick and fast at the wake are not counted as the sleep's;
+- must fail: a wake that ends 4 % away from the value before, a supply current of the wrong
+  sign, vr still rising when the clock stops, a missing column (i(vsup), v(ck01), fast, out0), a
+  missing or garbled file, and (through `post.run`) exit 1 on a clock that never stops.
+
+`test_record.py` tests `scripts/record.py`: result lines of its own bench and corner, and with
+conditions (`--at`) only those asked, values compared as numbers; every combination of --at,
+garbled ones failing; the table with the conditions as columns and two configurations; the run
+folder of a shortened result line (exactly one); the figures read from the logs and their count,
+an ngspice measure printed with its window (`from= to=`) read by its first number, and a garbled
+window refused.
 
 `test_model.py` tests the model (`model/ptat_model.py`), its netlist reader
 (`model/core_netlist.py`) and the command bench's own readings (`model/model_bench.py`):

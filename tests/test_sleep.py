@@ -15,6 +15,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_post import write  # noqa: E402  (a waveform file as the decks write it)
 
 T = 1e-6
 DT = 25e-9                 # grid step: T / 40
@@ -24,14 +25,6 @@ TAU = 10e-6                # the fall after the stop and the rise after the wake
 # edge after it, each a crossing of 0.5 halfway between two samples (half a grid step late).
 EDGES = {0: (STOP - 0.5 * T + DT / 2, STOP + LENGTH + DT / 2),
          1: (STOP + DT / 2, STOP + LENGTH + 0.5 * T + DT / 2)}
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:>16}" for name in names)]
-    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(text):

@@ -72,7 +72,7 @@ def power_up(run, out):
     ax.set_ylim(bottom=0)
     ax.set_xlim(0, 200)
     finish(fig, ax, "time from the start of the 10 us ramp to 1.62 V (us)", "out0, one-period average (nA)",
-           "Power-up (settle bench); dashed: the 150 us limit, dotted: the plan's 75 us",
+           "Power-up (settle); dashed: 150 us limit, dotted: 75 us plan",
            out / "power_up.png")
 
 

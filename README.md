@@ -11,7 +11,7 @@ on clocked charge alone: it forces the core to a current near its own with vr he
 (so the core cannot sprint past VR), brings every slow node up by a bounded clocked charge, and
 lets go at once when the mirror reaches the forced level, so that after a 10 us ramp to 1.62 V the
 outputs are within 2 % of final in about 40 to 66 us, without overshoot (own rows at most 75 us,
-out0's peak 1.5 x and vr's 1.1 x; figures in Results). A stopped clock, low or high, is the IP's
+out0's peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; see Release for the line row). A stopped clock, low or high, is the IP's
 sleep state (under 1 nA at tt): with no clock edges no start-up current can flow, so the outputs
 stay at or below their running value however long the clock is away, and settle again when it
 returns. The core and its error amplifier are drawn (Magic Tcl scripts
@@ -108,16 +108,15 @@ Other open items of signoff/pending (parts not built yet and figures of the plan
 
 ## Release
 
-`signoff run --release` was last run on commit b733cef, before the mirror split and the one-unit
-trim (both configurations SIGNOFF PASS then); it has not been run on the current design. CI's run
-of commit 1eda893 (Results) gave SIGNOFF PASS on both configurations: 37 of 37 rows of
-`signoff/ptat_bias.toml` met (the loop bench's ten rows and the model from single-block runs
-among them), both circuit faults caught, and DRC, LVS, core_iref and the layout fault of
-`signoff/ptat_core.toml`. What stands open is the project's own list in `signoff/pending`: two
-stretch rows missed (ripple 2.28 % at ss_cold against 2 %, mismatch sigma/mean 0.0304 against
-0.02666; a stretch row gates nothing), figures of the plan (the start-up's 14.9 nA against its
-5 nA budget, the kick current above Iref, the power-up margin over mismatch) and a part not built
-yet (the sleep's margin against the flag's race).
+Not releasable now. CI's run of .ci/run on a clean clone of commit 2f10cd9 (the start-up's second
+design; 1256 s) gave SIGNOFF FAIL on `signoff/ptat_bias.toml`: 42 of 43 items met, both circuit
+faults caught, and the locked line row missed at ff_hot, 3.95 %/V against 3 %/V (2.30 at tt, 1.99
+at ss_cold); `make test` then stopped before `signoff/ptat_core.toml`. The first start-up design
+had held that row at 0.72 %/V at ff_hot through its effect on the core at rest, which the second
+design does not reproduce; five attempts and the runs that locate it are in doc/design-notes.md
+(Start-up, second design). The Results above are still those of CI's run of commit 1eda893, the
+first start-up design (SIGNOFF PASS on both configurations then). `signoff run --release` was last
+run on commit b733cef. What else stands open is the project's own list in `signoff/pending`.
 
 ## Use
 

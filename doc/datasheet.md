@@ -133,7 +133,7 @@ max abs(T) is 0.336 to 0.337 (`make loops`, doc/loops.md). The local loop's gain
 doc/img/loop_gain_local.png (Curves). These figures, doc/loops.md and doc/pulse.md are runs of the
 first start-up design, which the loop benches hold off (kick low); on the second design the loop
 bench at tt gave 70.3 / 60.7 deg, 17.8 / 14.7 dB and max abs(T) 0.339, fast low / high (signoff
-sim), and CI's run holds the loop rows at the three corners (README, Results); `make loops` was not
+sim), and CI's run of commit 2f10cd9 met the loop rows at the three corners (README, Release); `make loops` was not
 run again.
 
 The clocked circuit answers a 1 nA, 1 us current pulse as the AC margins predict
@@ -255,8 +255,9 @@ Further figures:
 ## Curves
 
 The first three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of
-.ci/run on a clean clone of commit 4e5ced8 (README, Results): ptat_core and ptat_amp extracted,
-the other blocks schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
+.ci/run on a clean clone: the power-up from that of commit 2f10cd9 (the start-up's second design),
+the other two from that of commit 4e5ced8; ptat_core and ptat_amp extracted, the other blocks
+schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
 layout plots from `layout/plot_layout.py CELL` after `make layout`.
 
 ![Iref against temperature](img/iref_vs_temperature.png)

@@ -166,6 +166,24 @@ cause, its fix.
   kick brings vn up before M3 adds the pull-down's current to it, so vn overshoots less and the
   follower lifts vr less. The settle time moves by tens of microseconds with such choices (tt read
   40.6 us at 4.5 x 4.5 um): the release lands on a different clock period.
+- **Open: the first start-up had been trimming the core's line sensitivity.** CI's run of commit
+  2f10cd9 failed the locked line row at ff_hot: 3.95 %/V (2.30 at tt, 1.99 at ss_cold) against
+  0.72 / 1.10 / 1.49 %/V with the first design. The line bench at ff_hot on scratch cells (build/,
+  not committed), each one run of `signoff sim ... line --corner ff_hot`:
+  - the first design's start-up 0.72 %/V; with no start-up at all 3.29 %/V, with the first
+    design's top and output cell as with the second's (3.29 both): the core and output stage alone
+    rise by 0.87 % from 1.62 to 1.80 V and by 0.32 % from 1.80 to 1.98 V;
+  - the first start-up less one part at a time: less its VR sensor 1.37, less its kick stack 0.48,
+    less Iw 0.45, less its flag's leak 0.97 %/V (less its steered pull-down it kicked and the run
+    failed its steady-state check), so no single one of those parts carries the trim;
+  - five attempts on the second design, none kept: the first design's VR-sensor current path
+    (five L=16 replicas of M2 from a pfet diode into vr, about 1 nA) 3.87; its steered pull-down's
+    pair at rest (MbA, MbB) 3.98; its flag pump with its leak 3.91; the start-up's static switches
+    longer (less leak at ff_hot) 3.95; its phase-gated switches at L=0.15 (a third of their gate
+    load on the phases) 3.99 %/V.
+  Not mended: the line row fails CI at ff_hot. Left to find: which interaction of the first
+  start-up with the core at ff, 70 C, 1.62 V lowered Iref there (its Iref at 1.62 V sat 4.2 % under
+  the no-start-up run's and 5.0 % under at 1.80 V), or a fix of the core's own supply dependence.
 - **Over mismatch the release point spreads more than its plan.** `make startup-mc` (50 samples at tt
   and ff_hot, blk_startup at the corner's supply): vgp at the release sits 6.3 mV (tt) and 14.7 mV
   (ff_hot, 1.98 V) past its final level on average, sigma 8.5 mV at ff_hot, against the 14 mV that

@@ -30,6 +30,8 @@ from measure import (OVERDAMPED_PM_DEG, MeasureError, check_low, check_steady,  
 T = 1e-6                 # clock period (1 MHz)
 I_NOM = 20e-9            # the specification's output current at 300.15 K
 LOGIC_LOW = 0.2          # kick and fast count as low below this (V)
+LINE_STEADY_REL = 5e-4   # a line plateau's last 20 us against the 20 us before: 0.05 %, 1/20 of
+                         # the 1.08 % that the line limit (3 %/V over 0.36 V) allows between plateaus
 OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
 STATE = ["v(xdut.vr)", "v(xdut.kick)", "v(xdut.fast)"]
 # The reference copy of case_clock_late.sp (benches/inc/reference.spice): a second instance on a
@@ -331,14 +333,17 @@ def trim_step_bench(run, _temp_c):
 
 
 def line_bench(run, _temp_c):
-    """Plateaus at 1.62 V (to 150 us), 1.80 V (to 300 us), 1.98 V (to 450 us): Iref over the last
-    20 us of each; |I(1.98) - I(1.62)| / I(1.80) / 0.36 V."""
+    """Plateaus at 1.62 V (to 300 us), 1.80 V (to 450 us), 1.98 V (to 600 us): Iref over the last
+    20 us of each; |I(1.98) - I(1.62)| / I(1.80) / 0.36 V.
+
+    Each plateau passes steady_state and, as the figure is a difference of about 1 % between
+    plateaus, a tighter test: its last 20 us of out0 within LINE_STEADY_REL of the 20 us before."""
     d = read(run / "line.dat", OUTPUTS + STATE)
     t, i = d["time"], d["i(vm0)"]
     levels = []
-    for volts, end in ((1.62, 150e-6), (1.80, 300e-6), (1.98, 450e-6)):
+    for volts, end in ((1.62, 300e-6), (1.80, 450e-6), (1.98, 600e-6)):
         steady_state(d, end)
-        levels.append(mean_over(t, i, end - 20e-6, end))
+        levels.append(check_steady(t, i, T, end, n=20, rel_tol=LINE_STEADY_REL))
         say(f"iref_{int(round(volts * 100))}_nA", 1e9 * levels[-1])
     say("line_pct_per_V", 100.0 * abs(levels[2] - levels[0]) / levels[1] / 0.36)
 

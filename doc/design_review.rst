@@ -87,10 +87,15 @@ Findings R1 to R14
        vr and out0 are steady (5 periods against 5, 0.2 %); tests:
        tests/test_measure.py::test_check_steady_still_rising_ramp_fails,
        tests/test_post.py::test_main_refuses_a_still_rising_vr_or_current,
-       ::test_main_refuses_kick_or_fast_high
+       ::test_main_refuses_kick_or_fast_high; the line bench, whose figure is a difference of
+       about 1 % between plateaus, also needs each plateau's last 20 us of out0 within 0.05 % of
+       the 20 us before (::test_line_refuses_a_plateau_still_moving)
      - every steady-state run printed kick_max_v, fast_max_v and vr_mv and passed the check; the
        line bench's first 100 us plateaus failed it (vr moved 0.42 % between windows) and became
-       150 us (doc/design-notes.md); the tests named pass (pytest)
+       150 us; with the start-up's second design its first plateau still drifted 1.76 % between
+       20 us means at ff_hot within that check (CI's run of 2f10cd9: line 3.95 %/V, failed) and
+       runs to 300 us: line 1.85 / 1.98 / 1.80 %/V at tt / ss_cold / ff_hot (signoff sim; CI's
+       figures in README, Results) (doc/design-notes.md); the tests named pass (pytest)
    * - R7
      - clock generator current and CI time do not close
      - clock generator with a current-limited input stage and long pull-ups for the gap, its

@@ -131,17 +131,53 @@ def test_run_exits_nonzero_on_a_measurement_error(monkeypatch, tmp_path):
 # --------------------------------------------------------------------------- line and ptat
 
 
-@pytest.mark.parametrize("levels", [(19.8e-9, 20e-9, 20.2e-9), (20.2e-9, 20e-9, 19.8e-9)])
-def test_line_known_answer_either_sign(tmp_path, capsys, levels):
-    t = grid(450e-6)
-    level = np.where(t < 152.5e-6, levels[0], np.where(t < 302.5e-6, levels[1], levels[2]))
+def line_columns(levels, drift=(0.0, 0.0, 0.0)):
+    """Plateaus ending at 300, 450 and 600 us; each may drift linearly by drift[k] (relative) over
+    its last 40 us."""
+    t = grid(600e-6)
+    level = np.zeros_like(t)
+    for (start, end), value, slope in zip(((0, 302.5e-6), (302.5e-6, 452.5e-6), (452.5e-6, 1.0)),
+                                          levels, drift):
+        on = (t >= start) & (t < end)
+        plateau_end = min(end - 2.5e-6, 600e-6)
+        level[on] = value * (1 + slope * np.clip((t[on] - (plateau_end - 40e-6)) / 40e-6, 0, 1))
     cols = steady_columns(t, [1.0] * 4)
     for name in OUT:
         cols[name] = level + ripple(t, 0.01 * 20e-9)
-    write(tmp_path / "line.dat", cols)
+    return cols
+
+
+@pytest.mark.parametrize("levels", [(19.8e-9, 20e-9, 20.2e-9), (20.2e-9, 20e-9, 19.8e-9)])
+def test_line_known_answer_either_sign(tmp_path, capsys, levels):
+    write(tmp_path / "line.dat", line_columns(levels))
     post.line_bench(tmp_path, 27.0)
     expected = 100 * 0.4e-9 / 20e-9 / 0.36          # 5.556 %/V
     assert figures(capsys.readouterr().out)["line_pct_per_V"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("plateau", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_line_refuses_a_plateau_still_moving(tmp_path, plateau, sign):
+    # a 0.2 % ramp over the last 40 us moves the last 20 us mean 0.1 % from the 20 us before: within
+    # steady_state's 0.2 % a 5 us, but twice the line's 0.05 %
+    drift = [0.0, 0.0, 0.0]
+    drift[plateau] = sign * 2e-3
+    write(tmp_path / "line.dat", line_columns((20e-9, 20.1e-9, 20.2e-9), tuple(drift)))
+    with pytest.raises(MeasureError, match="not steady"):
+        post.line_bench(tmp_path, 27.0)
+
+
+def test_line_takes_a_plateau_settled_within_its_bound(tmp_path, capsys):
+    # 0.04 % over the last 40 us: 0.02 % between the 20 us means, inside 0.05 %
+    write(tmp_path / "line.dat", line_columns((20e-9, 20.1e-9, 20.2e-9), (4e-4, 0.0, -4e-4)))
+    post.line_bench(tmp_path, 27.0)
+    assert figures(capsys.readouterr().out)["line_pct_per_V"] == pytest.approx(
+        100 * (20.2e-9 * (1 - 3e-4) - 20e-9 * (1 + 3e-4)) / 20.1e-9 / 0.36, rel=2e-3)
+
+
+def test_line_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.line_bench(tmp_path, 27.0)
 
 
 def ptat_files(tmp_path, scale_at_0c=1.0):

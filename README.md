@@ -10,8 +10,9 @@ cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. The
 on clocked charge alone: it forces the core to a current near its own with vr held by a follower
 (so the core cannot sprint past VR), brings every slow node up by a bounded clocked charge, and
 lets go at once when the mirror reaches the forced level, so that after a 10 us ramp to 1.62 V the
-outputs are within 2 % of final in about 40 to 66 us, without overshoot (own rows at most 75 us,
-out0's peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; see Release for the line row). A stopped clock, low or high, is the IP's
+outputs are within 2 % of final in about 40 to 66 us, out0 peaking at most 1.07 x final on the way
+(own rows at most 75 us, out0's peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; at 1.98 V
+and 0 C out0 peaks higher, see signoff/pending). A stopped clock, low or high, is the IP's
 sleep state (under 1 nA at tt): with no clock edges no start-up current can flow, so the outputs
 stay at or below their running value however long the clock is away, and settle again when it
 returns. The core and its error amplifier are drawn (Magic Tcl scripts

@@ -166,24 +166,25 @@ cause, its fix.
   kick brings vn up before M3 adds the pull-down's current to it, so vn overshoots less and the
   follower lifts vr less. The settle time moves by tens of microseconds with such choices (tt read
   40.6 us at 4.5 x 4.5 um): the release lands on a different clock period.
-- **Open: the first start-up had been trimming the core's line sensitivity.** CI's run of commit
-  2f10cd9 failed the locked line row at ff_hot: 3.95 %/V (2.30 at tt, 1.99 at ss_cold) against
-  0.72 / 1.10 / 1.49 %/V with the first design. The line bench at ff_hot on scratch cells (build/,
-  not committed), each one run of `signoff sim ... line --corner ff_hot`:
-  - the first design's start-up 0.72 %/V; with no start-up at all 3.29 %/V, with the first
-    design's top and output cell as with the second's (3.29 both): the core and output stage alone
-    rise by 0.87 % from 1.62 to 1.80 V and by 0.32 % from 1.80 to 1.98 V;
-  - the first start-up less one part at a time: less its VR sensor 1.37, less its kick stack 0.48,
-    less Iw 0.45, less its flag's leak 0.97 %/V (less its steered pull-down it kicked and the run
-    failed its steady-state check), so no single one of those parts carries the trim;
-  - five attempts on the second design, none kept: the first design's VR-sensor current path
-    (five L=16 replicas of M2 from a pfet diode into vr, about 1 nA) 3.87; its steered pull-down's
-    pair at rest (MbA, MbB) 3.98; its flag pump with its leak 3.91; the start-up's static switches
-    longer (less leak at ff_hot) 3.95; its phase-gated switches at L=0.15 (a third of their gate
-    load on the phases) 3.99 %/V.
-  Not mended: the line row fails CI at ff_hot. Left to find: which interaction of the first
-  start-up with the core at ff, 70 C, 1.62 V lowered Iref there (its Iref at 1.62 V sat 4.2 % under
-  the no-start-up run's and 5.0 % under at 1.80 V), or a fix of the core's own supply dependence.
+- **The line row failed at ff_hot, and the cause was the bench's first plateau.** CI's run of
+  commit 2f10cd9 failed the locked line row at ff_hot: 3.95 %/V (2.30 at tt, 1.99 at ss_cold)
+  against 0.72 / 1.10 / 1.49 %/V with the first design. Runs of the line bench on scratch cells
+  (the first start-up less one part at a time, no start-up at all, five changes to the second)
+  read 0.45 to 3.99 %/V at ff_hot and pointed at no single part. Cause: the line bench starts from
+  design values, and at 1.62 V the second start-up leaves them slowly (out0 falls to about 0.5 nA
+  and comes back through a start), so at the first plateau's end, 150 us, out0 was still rising:
+  1.76 % between its last two 20 us means at ff_hot and 0.47 % at tt (the data of CI's run of
+  2f10cd9). The steady check (5 periods against 5, within 0.2 %) passes a drift of that size, and
+  the figure took an unsettled I(1.62 V). The first design happened to leave the design values
+  quickly, so the part-by-part runs compared plateaus that had settled by different amounts, not
+  the core's supply dependence. Fix: the first plateau runs to 300 us, and each plateau's last
+  20 us of out0 must lie within 0.05 % of the 20 us before (a twentieth of the 1.08 % that the
+  limit allows between plateaus; tests/test_post.py, test_line_refuses_a_plateau_still_moving).
+  With it the line reads 1.85 / 1.98 / 1.80 %/V (tt / ss_cold / ff_hot, signoff sim on this
+  commit's circuit); at ff_hot the same deck read 1.83 %/V at reltol 1e-5 with a 10 ns step limit
+  and 1.84 %/V with gear integration (ngspice on copies of the run's deck). For scale, the output stage alone (ptat_output under an ideal 20 nA into a
+  copy of M4, DC sweep, scratch deck) moves 1.0 %/V at tt and at ff_hot: M5's VSD follows the
+  supply while M4's is its VSG.
 - **Over mismatch the release point spreads more than its plan.** `make startup-mc` (50 samples at tt
   and ff_hot, blk_startup at the corner's supply): vgp at the release sits 6.3 mV (tt) and 14.7 mV
   (ff_hot, 1.98 V) past its final level on average, sigma 8.5 mV at ff_hot, against the 14 mV that
@@ -225,7 +226,8 @@ cause, its fix.
   charge into M2 and vr jumped to ~120 mV, and the settle-in no longer sufficed. Fix: vcg is in
   the .ic set (benches/inc/ic.spice).
 - **The line bench's 100 us plateaus were too short** for the steadiness check (vr's period average
-  moved 0.42 % between the last two 5-period windows at tt). Fix: 150 us plateaus.
+  moved 0.42 % between the last two 5-period windows at tt). Fix: 150 us plateaus (later 300 us
+  for the first, see Start-up, second design).
 - **The startup bench did not finish within the sign-off's 30 minutes.** 1.3 ms of two whole
   circuits at reltol 1e-4 (the configuration's) ran past `signoff sim`'s time-out at tt. A 50 ns
   step limit instead of 20 ns did not help (settle at tt: 103.9 us against 103.85 us, same run

@@ -24,16 +24,16 @@ this kit (model, block 1 at tt: VR 63.39 mV against UT ln 8 = 53.8 mV), eps_inj 
 switches add (+9.2 % at tt on the drawn core with the trim, most of it the trim switches' channels
 and junctions), eps_off the loop's offset and gain (doc/model.md; the first start-up's VR sensor
 fed about 1 nA into vr and took 4.5 % off Iref, the second design puts nothing into vr once
-started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, signoff sim on the circuit of this
-commit). Iref is PTAT and linear in fclk and in C1:
+started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). Iref is PTAT and linear in fclk and in C1:
 
 - **Clock frequency off nominal:** Iref scales with fclk, so a clock 5 % fast gives outputs 5 %
-  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.020 to
-  0.031 % overshoot (of the step) at the three corners (CI run of 4e5ced8).
+  higher. The stab bench steps the clock from 1.00 to 1.05 MHz; the loop follows with 0.028 to
+  0.040 % overshoot (of the step) at the three corners (CI run of e7334d5).
 - **C1 spread:** the cap_mim_m3_1 corners move C1, and so Iref, by about +/-15 % (main, CI run of
-  4e5ced8, code 14: +15.5 % at ss_cold with cap high, -13.1 % at ff_hot with cap low, against
-  20 nA x T/300.15 K; crossings with the cap corner swapped: -12.1 % at ss, 0 C, 1.62 V, cap
-  low and +14.3 % at ff, 70 C, 1.98 V, cap high, `make crossings`, doc/crossings.md). The trim
+  e7334d5, code 14: +5.3 % at tt, +21.1 % at ss_cold with cap high, -8.6 % at ff_hot with cap
+  low, against 20 nA x T/300.15 K; crossings with the cap corner swapped: -7.9 % at ss, 0 C,
+  1.62 V, cap low and +20.3 % at ff, 70 C, 1.98 V, cap high, `make crossings`, doc/crossings.md,
+  on this circuit). The trim
   takes this out (Trim, below).
 - **Start-up:** every start-up action is clocked (doc/cells.md, ptat_startup). From the zero-current
   state a clocked set puts the start-up in its start state; the core is then forced to a current
@@ -80,16 +80,16 @@ cap corner. A group that is off has its top plate held at vss; the code is stati
 changed while running.
 
 - **Transfer at tt** (the whole circuit at each code, drawn core; `make trim-sweep`,
-  doc/trim_sweep.md): monotonic, steps 1.84 to 1.91 % of Iref at code 14, Iref from -26.1 %
-  (code 0) to +31.9 % (code 31) of its value at code 14.
+  doc/trim_sweep.md): monotonic, steps 1.84 to 1.92 % of Iref at code 14, Iref from -26.1 %
+  (code 0) to +32.0 % (code 31) of its value at code 14.
 - **C1's steps at every corner** (the block run of ptat_core alone, c1_codes, inside the trim
   search; rows trim_c1_step_max and trim_c1_step_min): 1.80 to 1.87 % of C1 at code 14 at tt,
   1.84 to 1.89 % at ss_cold (cap high), 1.76 to 1.85 % at ff_hot (cap low); C1 from -25.7 % to
   +31.1 % of code 14 at tt (`signoff sim signoff/ptat_bias.toml trim --corner CORNER`). At the
-  crossings that pair a process with the other cap setting: 1.79 to 1.84 % at ff, 70 C, 1.62 V, cap low; 1.83 to 1.88 % at ff, 70 C,
-  1.98 V, cap high; 1.80 to 1.86 % at ss, 0 C, 1.62 V, cap low, the trim search landing within
-  -0.82 to +1.01 % of 20 nA x T/300.15 K there (`make crossings`,
-  doc/crossings.md).
+  crossings that pair a process with the other cap setting: 1.79 to 1.84 % at ff, 70 C, 1.62 V,
+  cap low; 1.83 to 1.88 % at ff, 70 C, 1.98 V, cap high; 1.80 to 1.86 % at ss, 0 C, 1.62 V, cap
+  low, the trim search landing within -0.15 to +0.85 % of 20 nA x T/300.15 K there (`make
+  crossings`, doc/crossings.md).
 - **How to trim** (the trim search, `benches/trim.py search`, the row trim_err): measure Iref at
   code 14; Iref is linear in C1, so the code is the one whose C1 (the block run of ptat_core at
   each code, or, without it, 14 + round((Itarget / I14 - 1) / 0.0187)) gives 20 nA x T/300.15 K;
@@ -97,7 +97,12 @@ changed while running.
   trim_err and iout in Rows below.
 - **Over mismatch** (the search on each of 10 fixed-seed samples at tt, ff_hot and ss_cold, so on
   the lowest and highest of them, each sample's C1 steps from its own block run; `make trim-mc`,
-  doc/mismatch_trim.md): untrimmed -7.2 to +2.3 % (tt), -18.8 to -11.5 % (ff_hot), +6.3 to +18.2 % (ss_cold) against 20 nA x T/300.15 K; codes 13 to 18, 21 to 27 and 6 to 11 (at tt codes 15, 16 and 18 among them, across the major carry); trimmed -0.80 to +0.82 %, -0.50 to +0.77 % and -1.23 to +0.59 %; every sample's C1 steps 1.73 to 1.92 % of C1 at code 14, none above 2 %.
+  doc/mismatch_trim.md, this circuit): untrimmed +1.4 to +9.0 % (tt), -11.6 to -5.8 % (ff_hot),
+  +16.2 to +25.7 % (ss_cold) against 20 nA x T/300.15 K; codes 10 to 13, 17 to 21 and 3 to 7;
+  trimmed -0.51 to +0.85 %, -0.62 to +0.82 % and -1.60 to +0.62 %; every sample's C1 steps 1.73
+  to 1.92 % of C1 at code 14, none above 2 %. Code 0 takes Iref 26.1 % under code 14 (trim
+  sweep), which covers an untrimmed error up to +35 %; ss_cold's mean plus 3 sigma of these 10
+  samples is +32.8 %.
 - **Code steps while running** (trim_step: 15 to 16, one LSB with every bit switching, and 0 to
   31 and 31 to 0, at every corner; rows trim_step, trim_step_end, trim_step_lsb,
   trim_step_lsb_size and their kick and fast rows): out0 ends within 0.5 % of a steady run at the
@@ -120,21 +125,18 @@ point held to the clocked circuit's Iref within 5 %), fast low (running) and hig
 
 | corner | fast | local fc | local phase margin | local gain margin | main T(0) | main max abs(T) | main min abs(1 + T) |
 |---|---|---|---|---|---|---|---|
-| tt | low / high | 44.0 / 135.8 kHz | 70.4 / 60.4 deg | 17.8 / 14.7 dB | -9.45 dB | 0.337 | 0.663 |
-| ss_cold | low / high | 41.2 / 130.9 kHz | 71.6 / 63.4 deg | 19.0 / 15.8 dB | -9.41 dB | 0.338 | 0.662 |
-| ff_hot | low / high | 46.4 / 138.6 kHz | 69.9 / 58.1 deg | 16.7 / 13.7 dB | -9.48 dB | 0.336 | 0.664 |
+| tt | low / high | 45.3 / 141.5 kHz | 70.3 / 60.7 deg | 17.8 / 14.7 dB | -9.45 dB | 0.339 / 0.337 | 0.663 |
+| ss_cold | low / high | 42.4 / 135.7 kHz | 71.3 / 63.7 deg | 19.0 / 15.9 dB | -9.41 dB | 0.339 / 0.340 | 0.662 |
+| ff_hot | low / high | 47.6 / 144.8 kHz | 70.1 / 58.4 deg | 16.7 / 13.7 dB | -9.48 dB | 0.357 / 0.336 | 0.664 |
 
 Rows: local phase margin at least 45 deg and gain margin at least 10 dB, fast low and high; main
 loop max abs(T) at most 1 and min abs(1 + T) at least 0.5. Figures from the loop bench of CI's run
-of 1eda893 (Rows; `signoff sim signoff/ptat_bias.toml loop --corner CORNER` gave the same),
-ptat_core and ptat_amp extracted; at the three crossings outside CI (ff 70 C 1.62 V; ff 70 C 1.98 V cap high; ss 0 C
-1.62 V cap low) the local loop keeps 58.2 to 72.6 deg and 13.8 to 18.1 dB and the main loop's
-max abs(T) is 0.336 to 0.337 (`make loops`, doc/loops.md). The local loop's gain and phase:
-doc/img/loop_gain_local.png (Curves). These figures, doc/loops.md and doc/pulse.md are runs of the
-first start-up design, which the loop benches hold off (kick low); on the second design the loop
-bench at tt gave 70.3 / 60.7 deg, 17.8 / 14.7 dB and max abs(T) 0.339, fast low / high (signoff
-sim), and CI's run of commit 2f10cd9 met the loop rows at the three corners (README, Release); `make loops` was not
-run again.
+of e7334d5 (Rows), ptat_core and ptat_amp extracted. At the three crossings outside CI (ff 70 C
+1.62 V; ff 70 C 1.98 V cap high; ss 0 C 1.62 V cap low) the local loop kept 58.2 to 72.6 deg and
+13.8 to 18.1 dB and the main loop's max abs(T) was 0.336 to 0.337 (`make loops`, doc/loops.md);
+those runs, doc/pulse.md and the pulse figures below are of the first start-up design, which the
+loop benches hold off (kick low), and `make loops` was not run again. The local loop's gain and
+phase: doc/img/loop_gain_local.png (Curves).
 
 The clocked circuit answers a 1 nA, 1 us current pulse as the AC margins predict
 (`benches/pulse.sp`, read against an unpulsed twin copy, `make loops`, doc/pulse.md; the loop
@@ -148,23 +150,23 @@ ringing in 60 us, clocked and equivalent alike.
 The model (doc/model.md) is held against the transistors at each corner by the row model
 (`model.iref_err_pct`, at most 3 %). It takes every parameter from a run of one block at the
 corner (the core alone in its loop, ptat_amp, ptat_startup and ptat_output alone, the switches'
-injection) and solves the loop itself: 0.17 / 0.12 / 0.26 % from the whole circuit at tt /
+injection) and solves the loop itself: 0.18 / 0.13 / 0.22 % from the whole circuit at tt /
 ss_cold / ff_hot (`signoff sim ... model`, drawn core; doc/model.md). The noise of out0 is an
 **estimate from .noise** (ngspice has no periodic noise analysis and its devices are silent in
 transient; the assembled loop with C1 as its resistor 1/(fclk C1), 10 Hz to 500 kHz): about
-0.072 nA rms, 0.36 % of Iref at tt.
+0.074 nA rms, 0.35 % of Iref at tt (CI's run of e7334d5).
 
 The corner of a subthreshold gm-C filter biased by an output, fo = Iref / (2 pi n_eff UT C),
-moves with its own transconductor's n_eff = ID / (gm UT), since Iref/T holds within 0.3 %. The
-model runs two transconductors alone at Iref over 0 to 70 C (model, `signoff sim ... model` at
-each corner):
+moves with its own transconductor's n_eff = ID / (gm UT), since Iref/T holds within 0.4 %. The
+model runs two transconductors alone at Iref over 0 to 70 C (model at each corner, CI's run of
+e7334d5):
 
 | transconductor at Iref | inversion coefficient, 0 / 70 C | n_eff, 0 / 70 C | fo drift, 0 to 70 C |
 |---|---|---|---|
-| pfet_01v8 W=4 L=2, diode (the benches' load) | 1.41 / 0.96 (moderate) | 2.28 / 2.05 | +10.4 % tt, +9.4 % ss_cold, +11.4 % ff_hot |
-| nfet_01v8 pair W=10 L=2 each side, Iref/2 a side | 0.20 / 0.18 (weak) | 1.42 / 1.41 | +0.35 % tt, +0.33 % ss_cold, +0.36 % ff_hot |
+| pfet_01v8 W=4 L=2, diode (the benches' load) | 1.41 / 0.96 (moderate) | 2.28 / 2.05 | +9.8 % tt, +8.9 % ss_cold, +10.8 % ff_hot |
+| nfet_01v8 pair W=10 L=2 each side, Iref/2 a side | 0.20 / 0.18 (weak) | 1.42 / 1.41 | +0.10 % tt, +0.14 % ss_cold, +0.05 % ff_hot |
 
-A weak-inversion transconductor keeps the corner within 0.4 % over temperature; one in moderate
+A weak-inversion transconductor keeps the corner within 0.2 % over temperature; one in moderate
 inversion drifts with its falling n_eff.
 
 ## Rows
@@ -175,51 +177,57 @@ row compares the model with the transistors). Written by scripts/results_table.p
 README's Results.
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 1eda893 (wall time 1508 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit e7334d5 (wall time 1075 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
 `signoff/ptat_bias.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 20.04 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iout | main.iout_dev_pct | >= -25 and <= 25 % | 0.2146 | 15.54 | -13.14 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ptat | ptat.ptat_dev_pct | <= 3 % | 0.243 | 0.2489 | 0.2388 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle | settle.settle_us | <= 150 us | 121.2 (vdd=1.62) | 125 (vdd=1.62) | 121.2 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| overshoot | step.overshoot_pct | <= 10 % | 5.18 | 5.829 | 4.61 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple | main.ripple_pct | <= 5 % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 1.776 | 2.28 | 1.258 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| line | line.line_pct_per_V | <= 3 %/V | 1.095 | 1.487 | 0.7178 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iq | main.iq_nA | <= 500 nA | 194 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03038 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| stability | stab.overshoot_pct | <= 20 % | 0.02048 | 0.03094 | 0.02292 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup | startup.settle_us | <= 150 us | 5.1 | -8 | 8.3 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| model | model.iref_err_pct | <= 3 % | 0.1688 | 0.1204 | 0.2607 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | -0.0004335 (vdd=1.62) | -0.00027 (vdd=1.62) | -0.0004963 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.0002538 | -0.00021 | -0.0002572 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 105.8 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.01678 | 0.05891 | 0.01862 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | 0.2146 | 0.08061 | -0.3683 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_c1_step_max | trim.c1_step_max_pct | <= 2 % | 1.867 | 1.892 | 1.847 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_c1_step_min | trim.c1_step_min_pct | >= 0.001 % | 1.796 | 1.845 | 1.763 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step | trim_step.settle_us | <= 150 us | 63.8 (trim_case=2), 79.55 (trim_case=3) | 56.9 (trim_case=2), 72 (trim_case=3) | 74.8 (trim_case=2), 92.35 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.01002 (trim_case=1), -0.004676 (trim_case=2), -0.02212 (trim_case=3) | 0.005145 (trim_case=1), 0.003616 (trim_case=2), 0.03443 (trim_case=3) | -0.07998 (trim_case=1), -0.0414 (trim_case=2), -0.1966 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 1.955e-05 (trim_case=2), 2.42e-05 (trim_case=3) | 8.685e-06 (trim_case=2), 7.705e-06 (trim_case=3) | 3.676e-05 (trim_case=2), 3.616e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.151e-05 (trim_case=2), 5.141e-05 (trim_case=3) | 2.812e-05 (trim_case=2), 2.464e-05 (trim_case=3) | 8.042e-05 (trim_case=2), 7.245e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 48.5 (trim_case=1) | 15.85 (trim_case=1) | 75.35 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.833 (trim_case=1) | 1.927 (trim_case=1) | 1.588 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 2.449e-05 (trim_case=1) | 6.555e-06 (trim_case=1) | 3.647e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.141e-05 (trim_case=1) | 2.888e-05 (trim_case=1) | 7.246e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_op | loop.op_vs_tran_lo_pct | >= -5 and <= 5 % | -0.2405 | 0.02118 | -0.5272 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_op_fast | loop.op_vs_tran_hi_pct | >= -5 and <= 5 % | -0.2919 | -0.01031 | -0.6288 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_local_pm | loop.local_pm_lo_deg | >= 45 deg | 70.44 | 71.61 | 69.92 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_local_pm_fast | loop.local_pm_hi_deg | >= 45 deg | 60.44 | 63.41 | 58.12 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_local_gm | loop.local_gm_lo_db | >= 10 dB | 17.8 | 18.96 | 16.71 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_local_gm_fast | loop.local_gm_hi_db | >= 10 dB | 14.69 | 15.85 | 13.72 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_main_t | loop.main_tmax_lo | <= 1  | 0.337 | 0.3384 | 0.3358 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_main_t_fast | loop.main_tmax_hi | <= 1  | 0.337 | 0.3384 | 0.3358 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_main_sep | loop.main_min_one_plus_t_lo | >= 0.5  | 0.663 | 0.6616 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_main_sep_fast | loop.main_min_one_plus_t_hi | >= 0.5  | 0.663 | 0.6616 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iref_tt | main.iref_nA | >= 18 and <= 22 nA | 21.07 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | 5.334 | 21.14 | -8.581 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.3678 | 0.3456 | 0.3948 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 66.1 (vdd=1.62) | 47 (vdd=1.62) | 40.25 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.354 | 6.025 | 4.721 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 1.585 | 1.926 | 2.161 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 1.585 | 1.926 | 2.161 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| line | line.line_pct_per_V | <= 3 %/V | 1.855 | 1.976 | 1.797 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 203.2 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03439 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03439 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.02783 | 0.03502 | 0.03973 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 3.35 | -10.35 | 6.7 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.1767 | 0.1332 | 0.2157 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | 0.003806 (vdd=1.62) | 0.005236 (vdd=1.62) | 0.003982 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.002832 | -0.06504 | -0.0287 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 79.35 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.02064 | 0.0475 | 0.01677 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.5444 | 0.3176 | -0.1475 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_max | trim.c1_step_max_pct | <= 2 % | 1.867 | 1.892 | 1.865 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_c1_step_min | trim.c1_step_min_pct | >= 0.001 % | 1.801 | 1.845 | 1.753 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step | trim_step.settle_us | <= 150 us | 55.65 (trim_case=2), 69.25 (trim_case=3) | 49.35 (trim_case=2), 61.75 (trim_case=3) | 66.6 (trim_case=2), 82.65 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.011 (trim_case=1), -0.005693 (trim_case=2), -0.01852 (trim_case=3) | 0.01193 (trim_case=1), 0.006524 (trim_case=2), 0.02464 (trim_case=3) | -0.03426 (trim_case=1), -0.01526 (trim_case=2), -0.09564 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 6.043e-05 (trim_case=2), 6.263e-05 (trim_case=3) | 4.877e-05 (trim_case=2), 4.933e-05 (trim_case=3) | 8.292e-05 (trim_case=2), 8.022e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 7.002e-05 (trim_case=2), 7.144e-05 (trim_case=3) | 3.943e-05 (trim_case=2), 3.686e-05 (trim_case=3) | 9.867e-05 (trim_case=2), 9.287e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 41 (trim_case=1) | 11.8 (trim_case=1) | 58.65 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.851 (trim_case=1) | 1.932 (trim_case=1) | 1.707 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 6.191e-05 (trim_case=1) | 4.93e-05 (trim_case=1) | 8.045e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 7.048e-05 (trim_case=1) | 3.704e-05 (trim_case=1) | 9.3e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_plan | settle.settle_us | <= 75 us | 66.1 (vdd=1.62) | 47 (vdd=1.62) | 40.25 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_out0_peak | settle.out0_peak_ratio | <= 1.5  | 1.071 (vdd=1.62) | 1.003 (vdd=1.62) | 1.018 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_vr_peak | settle.vr_peak_ratio | <= 1.1  | 1.082 (vdd=1.62) | 1.061 (vdd=1.62) | 1.065 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| sleep_peak | case_clock_stop.sleep_peak_ratio | <= 1.01  | 1 (stop_level=0), 1 (stop_level=1) | 1 (stop_level=0), 1 (stop_level=1) | 0.9995 (stop_level=0), 0.9995 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| sleep_gate | case_clock_stop.gate_max_v | <= 0.2 V | 2.059e-05 (stop_level=0), 6.828e-05 (stop_level=1) | 1.686e-05 (stop_level=0), 4.539e-05 (stop_level=1) | 4.108e-05 (stop_level=0), 9.344e-05 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| sleep_wake | case_clock_stop.settle_us | <= 150 us | 79 (stop_level=0), 79.5 (stop_level=1) | 70.1 (stop_level=0), 72.65 (stop_level=1) | 94.7 (stop_level=0), 95.05 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op | loop.op_vs_tran_lo_pct | >= -5 and <= 5 % | -0.2273 | 0.02668 | -0.4505 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op_fast | loop.op_vs_tran_hi_pct | >= -5 and <= 5 % | -0.2702 | 0.00252 | -0.5392 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_pm | loop.local_pm_lo_deg | >= 45 deg | 70.32 | 71.27 | 70.15 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_pm_fast | loop.local_pm_hi_deg | >= 45 deg | 60.74 | 63.73 | 58.42 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_gm | loop.local_gm_lo_db | >= 10 dB | 17.78 | 18.96 | 16.68 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_local_gm_fast | loop.local_gm_hi_db | >= 10 dB | 14.71 | 15.89 | 13.74 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_t | loop.main_tmax_lo | <= 1  | 0.3389 | 0.3389 | 0.3569 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_t_fast | loop.main_tmax_hi | <= 1  | 0.3371 | 0.3402 | 0.3358 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_sep | loop.main_min_one_plus_t_lo | >= 0.5  | 0.663 | 0.6617 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_main_sep_fast | loop.main_min_one_plus_t_hi | >= 0.5  | 0.663 | 0.6617 | 0.6642 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 
 `signoff/ptat_core.toml`, verdict PASS:
 
@@ -227,7 +235,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 |---|---|---|---|---|---|---|---|
 | core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `startup_budget`: the start-up draws 14.9 nA at tt after start (blk_startup, istart_na, doc/blocks.md: the copy of vgp, the a*I1 branch, the VR sensor, the clock-present flag's leak and Iw; 17.5 nA before the mirror split, whose copy now carries about I3/8), over the plan's 5 nA budget; iq as a whole is 194.0 nA of its 500 nA (main at tt, CI run of commit 4e5ced8, drawn core extracted); the start-up's second design is not built yet; `kick_limit`: the kick current is 19 to 52 nA over the corners (blk_startup: 33 nA at tt, 52 nA at ff_hot), above the plan's limit of Iref at every corner; a longer stack would lower it but delays the kick (doc/design-notes.md); `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0304 over 50 samples at tt (mc, seed 1, CI run of commit 4e5ced8, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `powerup_mc_margin`: the plan keeps 25 % margin on the settle figure over mismatch (at most 112 us for every sample); the record (doc/mismatch_powerup.md, make powerup-mc) is of the design before the C1 trim and the mirror split and compares each sample with a reference copy that is another die (design review R20): worst 114.3 us at tt and 118.2 us at ss_cold there; on the current design settle at 1.62 V is 121.2 / 125.0 / 121.15 us nominal (settle, CI run of commit 4e5ced8; tt / ss_cold / ff_hot), within the locked 150 us, so the 112 us would be missed; the per-sample steady state and the start-up's second design are not built yet; `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.28 % at ss_cold against 2 % (main; 1.78 % tt, 1.26 % ff_hot; CI run of commit 4e5ced8; 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `sleep_margin`: the clock-present flag races the kick detector after the clock stops: at ff, 1.98 V, 70 C with typical MIM the kick fired 540 us into a stop (design review R22, a run of the circuit before the trim); no bounded-time flag or clocked kick yet, and no margin row; case_clock_stop at the crossings is not run.
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0344 over 50 samples at tt (mc, seed 1, CI run of commit 2f10cd9, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0304 in CI's run of 4e5ced8, before the start-up's second design reordered the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.16 % at ff_hot against 2 % (main; 1.59 % tt, 1.93 % ss_cold; CI run of commit 2f10cd9; 2.28 % at ss_cold in CI's run of 4e5ced8, 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.071 / 1.003 / 1.019) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, 79.4 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on this commit's circuit). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply) the release comparator lets vgp pass its final level by 14.7 mV mean, sigma 8.5 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply) and by 6.3 mV mean at tt, against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 24 of 50 samples above it at tt and 30 of 50 at ff_hot. 8 of the 100 samples (1 at tt, 7 at ff_hot) show the start state pulse during the supply ramp, before any charge moved (kick falls 5.5 to 6.5 us after the ramp's start); each then started from its zero-current state and ended steady, but the bench reads the first release, so their release figures are not those of the real one. The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 72.3 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
 <!-- results:end -->
 
 ## Figures
@@ -236,13 +244,13 @@ Further figures:
 
 | figure | value | run |
 |---|---|---|
-| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.9 % (tt), +20.8 % (ss_cold), -9.4 % (ff_hot) | core (CI run of 4e5ced8, signoff/ptat_core.toml) |
-| Iref at tt, 1.8 V, 27 C, code 14 | 20.04 nA | main, tt (CI run of 4e5ced8) |
-| quiescent current at tt (clock generator included, outputs excluded) | 194.0 nA | main, tt (CI run of 4e5ced8) |
-| trimmed accuracy (trim search) against untrimmed (code 14) | +0.21 / +0.08 / -0.37 % against +0.21 / +15.5 / -13.1 % (tt / ss_cold / ff_hot) | trim and main (CI run of 4e5ced8) |
-| model against transistors (mean Iref), every parameter from a single-block run | 0.17 / 0.12 / 0.26 % (tt / ss_cold / ff_hot) | model (CI run of 1eda893) |
-| local loop: crossover, phase margin, gain margin, fast low / high | 41.2 to 46.4 / 130.9 to 138.6 kHz, 69.9 to 71.6 / 58.1 to 63.4 deg, 16.7 to 19.0 / 13.7 to 15.8 dB over the three corners | loop (CI run of 1eda893) |
-| main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.338, 0.662 to 0.664 (no crossover) | loop (CI run of 1eda893) |
+| core's branch current against 20 nA x T/300.15 K, core and amplifier alone, extracted | +4.9 % (tt), +20.8 % (ss_cold), -9.4 % (ff_hot) | core (CI run of e7334d5, signoff/ptat_core.toml) |
+| Iref at tt, 1.8 V, 27 C, code 14 | 21.07 nA | main, tt (CI run of e7334d5) |
+| quiescent current at tt (clock generator included, outputs excluded) | 203.2 nA | main, tt (CI run of e7334d5) |
+| trimmed accuracy (trim search) against untrimmed (code 14) | -0.54 / +0.32 / -0.15 % against +5.3 / +21.1 / -8.6 % (tt / ss_cold / ff_hot) | trim and main (CI run of e7334d5) |
+| model against transistors (mean Iref), every parameter from a single-block run | 0.18 / 0.13 / 0.22 % (tt / ss_cold / ff_hot) | model (CI run of e7334d5) |
+| local loop: crossover, phase margin, gain margin, fast low / high | 42.4 to 47.6 / 135.7 to 144.8 kHz, 70.1 to 71.3 / 58.4 to 63.7 deg, 16.7 to 19.0 / 13.7 to 15.9 dB over the three corners | loop (CI run of e7334d5) |
+| main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.357, 0.662 to 0.664 (no crossover) | loop (CI run of e7334d5) |
 | start-up's own current after start | 1.7 nA (tt), 1.2 nA (ss_cold), 2.0 nA (ff_hot) | blk_startup (doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
@@ -250,15 +258,14 @@ Further figures:
 | settling after a 10 us ramp to 1.62 V | 66.1 us (tt), 47.0 us (ss_cold), 40.3 us (ff_hot); first current 26.2 / 27.8 / 23.7 us | settle (signoff sim on the circuit of the start-up's second design) |
 | supply current asleep (clock stopped 1 ms, low / high) | 0.78 / 0.74 nA (tt), 0.76 / 0.76 nA (ss_cold), 5.08 / 3.11 nA (ff_hot) | case_clock_stop (same) |
 | layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
-| noise of out0, estimate from .noise | about 0.072 nA rms, 0.36 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of 4e5ced8) |
+| noise of out0, estimate from .noise | about 0.074 nA rms, 0.35 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of e7334d5) |
 
 ## Curves
 
-The first three curves were written by `scripts/plots.py` from the waveforms of CI's whole run of
-.ci/run on a clean clone: the power-up from that of commit 2f10cd9 (the start-up's second design),
-the other two from that of commit 4e5ced8; ptat_core and ptat_amp extracted, the other blocks
-schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md), the
-layout plots from `layout/plot_layout.py CELL` after `make layout`.
+The first three curves and the loop gain were written by `scripts/plots.py` from the waveforms of
+CI's whole run of .ci/run on a clean clone of commit e7334d5, ptat_core and ptat_amp extracted,
+the other blocks schematics. The trim transfer is from `make trim-sweep` (doc/trim_sweep.md, the
+same circuit), the layout plots from `layout/plot_layout.py CELL` after `make layout`.
 
 ![Iref against temperature](img/iref_vs_temperature.png)
 

@@ -185,6 +185,16 @@ cause, its fix.
   and 1.84 %/V with gear integration (ngspice on copies of the run's deck). For scale, the output stage alone (ptat_output under an ideal 20 nA into a
   copy of M4, DC sweep, scratch deck) moves 1.0 %/V at tt and at ff_hot: M5's VSD follows the
   supply while M4's is its VSG.
+- **Iref at code 14 rose 5 % with the second design.** At tt, 1.8 V it is 21.07 nA (main, CI's
+  run of e7334d5) against 20.04 nA with the first design, and code 14 is no longer the code for
+  20 nA (about 11 now, trim sweep). Cause: C1 had been sized with the first design's VR sensor,
+  which drew about 1 nA from vr (model, eps_m4 -4.7 %); the second draws nothing there once started
+  (startup_into_vr_na -6e-5 nA at tt, eps_m4 +0.07 %). Not redrawn: the untrimmed 18 to 22 nA at tt
+  holds, and the trim still lands every sample (`make trim-mc`: trimmed -1.60 to +0.85 % over 30
+  samples at tt, ff_hot and ss_cold). The cost is trim range at the high end: ss_cold with cap high
+  now reads +16.2 to +25.7 % untrimmed (codes 3 to 7), and code 0 covers up to +35 %, against
+  +32.8 % for the mean plus 3 sigma of those samples. Shrinking C1's base instead would lift every
+  LSB by the same 5 %, past the 2 % step limit at ss_cold (1.92 % now).
 - **Over mismatch the release point spreads more than its plan.** `make startup-mc` (50 samples at tt
   and ff_hot, blk_startup at the corner's supply): vgp at the release sits 6.3 mV (tt) and 14.7 mV
   (ff_hot, 1.98 V) past its final level on average, sigma 8.5 mV at ff_hot, against the 14 mV that

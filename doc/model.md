@@ -140,58 +140,57 @@ from gm/ID by EKV, gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)).
 
 | device (tt) | n_eff 0 / 27 / 70 C | n 0 / 70 C | IC 0 / 27 / 70 C | fo drift 0 to 70 C |
 |---|---|---|---|---|
-| pfet W=4 L=2 diode, ID = Iref | 2.276 / 2.203 / 2.048 | 1.274 / 1.281 | 1.41 / 1.25 / 0.96 | +10.4 % |
-| nfet pair W=10 L=2, ID = Iref/2 | 1.416 / 1.411 / 1.406 | 1.211 / 1.214 | 0.20 / 0.19 / 0.18 | +0.35 % |
+| pfet W=4 L=2 diode, ID = Iref | 2.276 / 2.205 / 2.053 | 1.273 / 1.281 | 1.41 / 1.25 / 0.97 | +9.8 % |
+| nfet pair W=10 L=2, ID = Iref/2 | 1.418 / 1.413 / 1.407 | 1.211 / 1.214 | 0.20 / 0.19 / 0.18 | +0.10 % |
 
 The pfet load sits in moderate inversion (IC 1.4 at 0 C to 0.96 at 70 C): as Ispec rises with
 temperature its IC falls, n_eff falls from 2.28 to 2.05 while the slope factor stays near 1.28,
 and gm = ID / (n_eff UT) rises with temperature: its corner moves by about +10 % although Iref/T
-holds within 0.3 %. The pair, at IC 0.18 to 0.20, keeps n_eff within 0.7 % and its corner within
-0.4 % from 0 to 70 C (+0.33 % ss_cold, +0.36 % ff_hot). A filter's corner drift is that of its
+holds within 0.4 %. The pair, at IC 0.18 to 0.20, keeps n_eff within 0.8 % and its corner within
+0.2 % from 0 to 70 C (+0.14 % ss_cold, +0.05 % ff_hot). A filter's corner drift is that of its
 own transconductor's n_eff.
 
 ## Figures
 
-`signoff sim signoff/ptat_bias.toml model --corner CORNER --out build/h_model_CORNER`, ptat_core
-and ptat_amp extracted (the default; `make layout` had built build/gds), the other cells as
-schematics. Wall time 77 s (tt), 79 s (ss_cold), 81 s (ff_hot), on 8 cores shared with other
-runs; the whole-circuit run takes 73 to 77 s of it, the block runs 45 to 63 s beside it.
+The model bench (`signoff sim signoff/ptat_bias.toml model --corner CORNER`) as CI's run of
+commit e7334d5 printed it: ptat_core and ptat_amp extracted, the other cells as schematics.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| iref_model_na (model) | 20.009 | 21.004 | 19.808 |
-| iref_sim_na (whole circuit) | 20.043 | 21.030 | 19.860 |
-| **iref_err_pct** (row, at most 3) | **0.169** | **0.120** | **0.261** |
-| iref_first_order_na | 20.086 | 21.079 | 19.887 |
-| i_vr_na (current into vr) | 20.922 | 21.970 | 20.671 |
+| iref_model_na (model) | 21.030 | 22.019 | 20.858 |
+| iref_sim_na (whole circuit) | 21.067 | 22.049 | 20.903 |
+| **iref_err_pct** (row, at most 3) | **0.177** | **0.133** | **0.216** |
+| iref_first_order_na | 21.019 | 22.016 | 20.836 |
+| i_vr_na (current into vr) | 20.944 | 21.992 | 20.691 |
 | c1_ff / ca_pf | 302.16 / 2.680 | 349.06 / 2.993 | 260.55 / 2.385 |
-| vr_mv (blk1), n_over_m | 63.403, 1.1788 | 58.196, 1.1890 | 71.833, 1.1682 |
-| vr_loop_mv (core in its loop) | 63.425 | 58.145 | 71.968 |
-| vn_mv / vgp_mv | 411.28 / 803.23 | 459.11 / 561.05 | 346.72 / 1072.18 |
-| voff_mv (ptat_amp alone) | +0.652 | -1.957 | +3.718 |
-| amp_gain_db (OTA, 10 Hz) | 35.58 | 35.75 | 35.56 |
-| startup_into_vr_na (ptat_startup alone) | +1.000 | +0.995 | +1.025 |
-| startup_into_vn_na | 0.0014 | 0.0012 | 0.0018 |
-| startup_into_vgp_pa / output_into_vgp_pa | -0.81 / -12.9 | -0.56 / -9.0 | -1.31 / -18.4 |
-| i_m2_na / i_m4_na | 19.924 / 19.938 | 20.977 / 20.986 | 19.659 / 19.679 |
-| out_ratio (ptat_output alone, out0 / I_M4) | 1.00358 | 1.00086 | 1.00658 |
-| eps_vr_pct / eps_m4_pct / eps_out_pct | +0.035 / -4.706 / +0.358 | -0.089 / -4.477 / +0.086 | +0.188 / -4.797 / +0.658 |
-| eps_off_pct, gain_out0 | -4.33, 0.9564 | -4.48, 0.9561 | -3.98, 0.9583 |
-| eps_inj_pct (blk2), t1_ns | +9.25, 496.95 | +8.37, 494.14 | +10.30, 498.21 |
-| vr_avg_model_mv / vr_avg_sim_mv | 63.500 / 63.453 | 58.217 / 58.167 | 72.050 / 72.015 |
-| vr_step_mv (sawtooth peak-to-peak), exp_corr_uv | 7.41, 75.0 | 6.96, 72.1 | 8.24, 81.8 |
-| iter_passes, iter_move_pct | 2, 0.0011 | 2, 0.0007 | 2, 0.0003 |
-| ports_kcl_worst_pct | 0.004 | 0.007 | 0.016 |
-| ripple_est_pct (estimate) / ripple_vgp_per_vr | 0.0011 / 0.0624 | 0.0019 / 0.0703 | 0.0004 / 0.0564 |
-| ripple_sim_pct (whole circuit, main's measure) | 1.78 | 2.28 | 1.26 |
-| rfcf_pole_khz / vgn_pole_khz (ptat_output alone) | 11.1 / 206 | 15.5 / 221 | 5.2 / 192 |
-| noise_est_rms_na, noise_est_rms_pct (assembled loop, estimate) | 0.072, 0.36 | 0.075, 0.36 | 0.070, 0.36 |
-| fo_drift_pct (pfet W=4 L=2) | +10.4 | +9.4 | +11.4 |
-| fo_drift_nfet_pair_pct (nfet pair W=10 L=2) | +0.35 | +0.33 | +0.36 |
-| ptat_dev_model_pct | 0.24 | 0.26 | 0.23 |
+| vr_mv (blk1), n_over_m | 63.405, 1.1789 | 58.198, 1.1890 | 71.835, 1.1682 |
+| vr_loop_mv (core in its loop) | 63.505 | 58.219 | 72.062 |
+| vn_mv / vgp_mv | 413.26 / 800.23 | 460.83 / 558.42 | 349.05 / 1068.70 |
+| voff_mv (ptat_amp alone) | +0.599 | -2.003 | +3.654 |
+| amp_gain_db (OTA, 10 Hz) | 35.59 | 35.77 | 35.57 |
+| startup_into_vr_na (ptat_startup alone) | -6.1e-05 | -5.8e-05 | +1.9e-04 |
+| startup_into_vn_na | -0.0017 | -0.0018 | -0.0021 |
+| startup_into_vgp_pa / output_into_vgp_pa | -1.79 / -10.8 | -1.13 / -6.8 | -5.86 / -16.4 |
+| i_m2_na / i_m4_na | 20.945 / 20.958 | 21.994 / 22.002 | 20.704 / 20.727 |
+| out_ratio (ptat_output alone, out0 / I_M4) | 1.00343 | 1.00076 | 1.00634 |
+| eps_vr_pct / eps_m4_pct / eps_out_pct | +0.158 / +0.068 / +0.343 | +0.036 / +0.047 / +0.076 | +0.317 / +0.172 / +0.634 |
+| eps_off_pct, gain_out0 | +0.57, 1.0041 | +0.16, 1.0012 | +1.12, 1.0081 |
+| eps_inj_pct (blk2), t1_ns | +9.23, 496.75 | +8.34, 493.77 | +10.26, 498.04 |
+| vr_avg_model_mv / vr_avg_sim_mv | 63.580 / 63.547 | 58.291 / 58.256 | 72.144 / 72.114 |
+| vr_step_mv (sawtooth peak-to-peak), exp_corr_uv | 7.42, 75.2 | 6.97, 72.3 | 8.25, 82.0 |
+| iter_passes, iter_move_pct | 2, 0.0116 | 2, 0.0070 | 2, 0.0185 |
+| ports_kcl_worst_pct | 0.041 | 0.025 | 0.073 |
+| ripple_est_pct (estimate) / ripple_vgp_per_vr | 0.0016 / 0.0893 | 0.0027 / 0.0997 | 0.0006 / 0.0817 |
+| ripple_sim_pct (whole circuit, main's measure) | 1.59 | 1.93 | 2.16 |
+| rfcf_pole_khz / vgn_pole_khz (ptat_output alone) | 11.3 / 207 | 15.7 / 223 | 5.4 / 193 |
+| noise_est_rms_na, noise_est_rms_pct (assembled loop, estimate) | 0.074, 0.35 | 0.078, 0.35 | 0.073, 0.35 |
+| fo_drift_pct (pfet W=4 L=2) | +9.8 | +8.9 | +10.8 |
+| fo_drift_nfet_pair_pct (nfet pair W=10 L=2) | +0.10 | +0.14 | +0.05 |
+| ptat_dev_model_pct | 0.36 | 0.36 | 0.38 |
 
 The whole circuit's Iref is converged in the simulator's tolerance: the same deck at tt with
-reltol 1e-5 instead of the configuration's 1e-4 gave 20.0425 nA against 20.0429 nA (0.002 %).
+reltol 1e-5 instead of the configuration's 1e-4 gave 20.0425 nA against 20.0429 nA (0.002 %; a
+run of the first start-up design).
 
 ## The cross-check against the assembled loop
 

@@ -34,9 +34,9 @@ XM4a vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.2
 XM4b vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * --- C1 base: four MIM units 5.01 x 5.01 um (~53 fF each at tt), bottom plate at vss. With the
 *     trim groups at code 14 (01110), the switches' share and the drawn wiring (c1t alone ~20 fF),
-*     C1 is ~330 fF in the extracted core, so that VR fclk C1 = 20 nA at tt, 27 C with the charge
-*     the switches add and the first start-up design's 4.5 % drawn from vr; the second design
-*     draws nothing there, and Iref at code 14 is 21.1 nA (doc/design-notes.md, Start-up).
+*     C1 is ~330 fF in the extracted core: VR fclk C1 ~21 nA at tt, 27 C, which the first start-up
+*     design, drawing 4.5 % of it from vr, brought to 20 nA; the second draws nothing there, and
+*     Iref at code 14 is 21.1 nA (doc/design-notes.md, Start-up, second design).
 XC1a c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
 XC1b c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
 XC1c c1t vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01

@@ -426,6 +426,23 @@ def check_low(t, v, t0, t1, level):
     return peak
 
 
+def time_above(t, x, level):
+    """Total time over which x lies above level, x linear between samples (each crossing
+    interpolated). 0 if x never rises above level.
+
+    Raises MeasureError if t, x is not a valid series.
+    """
+    t, x = _series(t, x)
+    dt = np.diff(t)
+    a, b = x[:-1] - level, x[1:] - level
+    both = (a > 0) & (b > 0)
+    total = float(np.sum(dt[both]))
+    cross = (a > 0) != (b > 0)
+    # the share of a crossing segment on the high side, from the interpolated crossing
+    share = np.where(a[cross] > 0, a[cross], b[cross]) / np.abs(a[cross] - b[cross])
+    return total + float(np.sum(dt[cross] * share))
+
+
 # --------------------------------------------------------------------------- pulse response
 
 

@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (OVERDAMPED_PM_DEG, MeasureError, check_low, check_steady,  # noqa: E402
                      difference, first_above, max_abs_over, mean_over, moving_average,
                      overshoot_pct, peak_and_undershoot, phase_margin_deg, read_wrdata, ripple_pct,
-                     settle_within, settling_time, settling_time_to, step_overshoot_pct, worst_of,
+                     settle_within, settling_time, settling_time_to, step_overshoot_pct, time_above, worst_of,
                      zeta_from_ratio)
 
 T = 1e-6                 # clock period (1 MHz)
@@ -178,6 +178,62 @@ def startup_bench(run, _temp_c):
     # period averages but not the ripple's shape, so the ripple is judged by settle and main only.
     power_up(read(run / "startup.dat", POWER_UP), "startup", 1e-3, judge_ripple=False,
              steady_file=run / "startup_steady.dat")
+
+
+SUPPLY = "v(vsrc)"        # power_cycle: the supply source's own level, before the 10 Ohm
+SUPPLY_EDGE = 1e-6        # power_cycle: a share of the supply's level that marks an edge's ends (the
+                          # source's PWL corners are time steps of the run, so its level and 0 V are exact there)
+
+
+def supply_cycle(t, v):
+    """(fall, ramp) of one power-down and return of the supply v: fall, the last sample at its
+    level (within SUPPLY_EDGE of its highest value) before it first falls through half of it;
+    ramp, the last sample at 0 V (within SUPPLY_EDGE of that level) before it rises through half
+    of it again. Fails unless the supply starts low, rises, falls and rises exactly once each
+    (three crossings of half its level) and ends at its level."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError(f"power_cycle: no supply waveform ({SUPPLY})")
+    level = float(v.max())
+    if not level > 0:
+        raise MeasureError(f"power_cycle: the supply never rises ({level:.4g} V)")
+    high = v >= 0.5 * level
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    if high[0] or k.size != 3:
+        raise MeasureError(f"power_cycle: the supply crosses half its level {k.size} times "
+                           f"(starting {'high' if high[0] else 'low'}), not up, down and up once each")
+    if v[-1] < (1.0 - SUPPLY_EDGE) * level:
+        raise MeasureError(f"power_cycle: the supply ends at {v[-1]:.4g} V, not at its level {level:.4g} V")
+    at_level = np.nonzero(v[:k[1] + 1] >= (1.0 - SUPPLY_EDGE) * level)[0]
+    at_zero = np.nonzero(v[:k[2] + 1] <= SUPPLY_EDGE * level)[0]
+    at_zero = at_zero[at_zero > k[1]]
+    if at_level.size == 0 or at_zero.size == 0:
+        raise MeasureError("power_cycle: the supply neither reaches its level before the fall nor "
+                           "0 V between the fall and the return")
+    return float(t[at_level[-1]]), float(t[at_zero[-1]])
+
+
+def power_cycle_bench(run, _temp_c):
+    """A power-down of the running circuit and its return (benches/power_cycle.sp), found from the
+    supply (supply_cycle): before the fall, the steady state (printed as pre_*) and out0's mean
+    over its last 20 periods (before_nA); down_us, the time from the fall's start to the ramp's
+    start; from the ramp's start, the start state's (kick's) highest level and the time it spends
+    above half the supply's level (start_state_us: 0 if the start-up never ran); then the power-up figures from the ramp's start, against the value before the fall
+    (the run must end in the state it started from), with the ripple."""
+    d = read(run / "power_cycle.dat", POWER_UP + [SUPPLY])
+    t = d["time"]
+    fall, ramp = supply_cycle(t, d[SUPPLY])
+    t0, t1 = steady_state(d, fall, tag="pre_")
+    before = mean_over(t, d["i(vm0)"], t0, t1)
+    if not before > 0:
+        raise MeasureError(f"power_cycle: out0 before the fall ({before * 1e9:.4g} nA) is not positive")
+    say("before_nA", 1e9 * before)
+    say("down_us", 1e6 * (ramp - fall))
+    after = t >= ramp
+    kick = d["v(xdut.kick)"][after]
+    say("start_kick_max_v", float(kick.max()))
+    say("start_state_us", 1e6 * time_above(t[after], kick, 0.5 * float(d[SUPPLY][after].max())))
+    power_up(d, "power_cycle", ramp, steady=before)
 
 
 LATE = POWER_UP + REF_OUTPUTS + REF_STATE
@@ -490,7 +546,7 @@ def read(path, columns):
 BENCHES = {"main": main_bench, "ptat": ptat_bench, "settle": settle_bench, "startup": startup_bench,
            "step": step_bench, "line": line_bench, "stab": stab_bench, "stab_fast": stab_fast_bench, "mc": mc_bench,
            "late": late_case, "stop": stop_case, "core": core_bench,
-           "trim_step": trim_step_bench, "pulse": pulse_bench}
+           "trim_step": trim_step_bench, "pulse": pulse_bench, "power_cycle": power_cycle_bench}
 
 
 def run(argv):

@@ -539,3 +539,33 @@ def test_check_low_interpolates_window_end():
     assert measure.check_low(t, v, 0.0, 50.0, 0.5) == pytest.approx(0.5)
     with pytest.raises(MeasureError, match="not low"):
         measure.check_low(t, v, 0.0, 50.5, 0.5)  # v(50.5) = 0.505
+
+
+# --------------------------------------------------------------------------- time above
+
+
+def test_time_above_known_answer_with_interpolated_crossings():
+    # a trapezoid 0 -> 2 over 1 us, 2 for 3 us, 2 -> 0 over 1 us, and a triangle of 2 us base
+    # later: above 1.0 for 0.5 + 3 + 0.5 us and 1 us of the triangle's 2
+    t = np.array([0, 1, 2, 5, 6, 10, 11, 12, 20]) * US
+    x = np.array([0, 0, 2, 2, 0, 0, 2, 0, 0.0])
+    assert measure.time_above(t, x, 1.0) == pytest.approx(5.0 * US, rel=1e-12)
+    assert measure.time_above(t, x, 1.5) == pytest.approx((3.5 + 0.5) * US, rel=1e-12)
+    assert measure.time_above(t, -x, -1.0) == pytest.approx(15.0 * US, rel=1e-12)   # the complement
+    assert measure.time_above(t, x, 2.0) == 0.0                                      # never above
+
+
+def test_time_above_on_a_jittered_grid_of_a_sine():
+    # sin above 0.5 for a third of each period
+    t = grid(20 * US)
+    x = np.sin(2 * math.pi * t / T)
+    assert measure.time_above(t, x, 0.5) == pytest.approx(20 * US / 3, rel=2e-3)
+
+
+def test_time_above_bad_input_fails():
+    with pytest.raises(MeasureError):
+        measure.time_above([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(MeasureError):
+        measure.time_above([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.time_above([0.0], [1.0], 0.5)

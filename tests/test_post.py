@@ -449,6 +449,125 @@ def test_the_steady_runs_hold_holds_the_values_of_ic_spice():
             assert held[node] == pytest.approx(given[node], abs=1e-12)
 
 
+# --------------------------------------------------------------------------- power cycle
+
+
+FALL, RAMP = 200e-6, 266e-6     # power_cycle: the fall's and the second ramp's start (65 us off)
+
+
+def cycle_supply(t, level=1.62, fall=FALL, ramp=RAMP):
+    """The deck's supply: 0 to level in 10 us, level until fall, 0 V 1 us later, 0 V until ramp,
+    level 10 us after it (every corner on the grid of 20 ns)."""
+    return np.interp(t, [0, 10e-6, fall, fall + 1e-6, ramp, ramp + 10e-6, 1.0],
+                     [0, level, level, 0, 0, level, level])
+
+
+def cycle_columns(t, current, kick=None, level=1.62):
+    cols = power_up_columns(t, current)
+    cols["v(vsrc)"] = cycle_supply(t, level)
+    if kick is not None:
+        cols["v(xdut.kick)"] = kick
+    return cols
+
+
+def cycle_current(t, before=20e-9, after=20e-9, tau=20e-6):
+    """out0 steady at `before` until the fall, near 0 while the supply is off, then a rise with
+    tau from the second ramp's start to `after`."""
+    return np.where(t <= FALL, before, 0.0) + rise(t, after, tau, t0=RAMP)
+
+
+def test_supply_cycle_known_answer():
+    t = grid(566e-6)
+    assert post.supply_cycle(t, cycle_supply(t)) == (pytest.approx(FALL, abs=1e-12),
+                                                      pytest.approx(RAMP, abs=1e-12))
+    # another off time and another level: the ramp's start moves with it, the fall does not
+    fall, ramp = post.supply_cycle(t, cycle_supply(t, level=1.98, ramp=202e-6))
+    assert fall == pytest.approx(FALL, abs=1e-12) and ramp == pytest.approx(202e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, values, message", [
+    ([0, 10e-6, 1.0], [0, 1.62, 1.62], "1 times"),                           # never falls
+    ([0, 10e-6, FALL, FALL + 1e-6, 1.0], [0, 1.62, 1.62, 0, 0], "2 times"),     # never returns
+    ([0, 1.0], [1.62, 1.62], "0 times"),                                      # starts at its level
+    ([0, 10e-6, 100e-6, 101e-6, 150e-6, 160e-6, FALL, FALL + 1e-6, RAMP, RAMP + 10e-6, 1.0],
+     [0, 1.62, 1.62, 0, 0, 1.62, 1.62, 0, 0, 1.62, 1.62], "5 times"),          # falls twice
+    ([0, 10e-6, FALL, FALL + 1e-6, RAMP, RAMP + 10e-6, 1.0],
+     [0, 1.62, 1.62, 0, 0, 1.2, 1.2], "ends at"),                              # returns lower
+    ([0, 1.0], [0, 0], "never rises"),
+])
+def test_supply_cycle_refuses_any_other_supply(points, values, message):
+    t = grid(566e-6)
+    with pytest.raises(MeasureError, match=message):
+        post.supply_cycle(t, np.interp(t, points, values))
+
+
+def test_power_cycle_known_answer_from_the_second_ramp(tmp_path, capsys):
+    # Steady at 20 nA before the fall, then a rise with tau 20 us from the second ramp's start:
+    # settling counts from 266 us (not from 0 or from the fall); the start state is high 8 to
+    # 20 us on the first power-up and 270 to 282 us on the second, of which only the second counts.
+    t = grid(566e-6)
+    kick = np.interp(t, [0, 8e-6, 8.02e-6, 20e-6, 20.02e-6, 270e-6, 270.02e-6, 282e-6, 282.02e-6, 1],
+                     [0, 0, 1.62, 1.62, 0, 0, 1.62, 1.62, 0, 0])
+    write(tmp_path / "power_cycle.dat", cycle_columns(t, cycle_current(t), kick))
+    post.power_cycle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["settle_us"] == pytest.approx(1e6 * (20e-6 * math.log(50) + T / 2), abs=0.2)
+    assert got["down_us"] == pytest.approx(66.0, abs=1e-6)
+    assert got["start_state_us"] == pytest.approx(12.0, abs=0.03)
+    assert got["start_kick_max_v"] == pytest.approx(1.62)
+    assert got["before_nA"] == pytest.approx(20.0 * SAMPLED, rel=1e-5)
+    assert got["pre_kick_max_v"] == 0.0
+    assert got["final_vs_steady_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("before, after", [(20e-9, 20.6e-9), (20.6e-9, 20e-9)])
+def test_power_cycle_fails_unless_it_ends_where_it_started(tmp_path, capsys, before, after):
+    t = grid(566e-6)
+    write(tmp_path / "power_cycle.dat", cycle_columns(t, cycle_current(t, before, after)))
+    with pytest.raises(MeasureError, match="not the same state"):
+        post.power_cycle_bench(tmp_path, 27.0)
+    # 1.5 % apart, each way, is the same state, with its sign
+    write(tmp_path / "power_cycle.dat",
+          cycle_columns(t, cycle_current(t, before, before + 0.5 * (after - before))))
+    post.power_cycle_bench(tmp_path, 27.0)
+    gap = figures(capsys.readouterr().out)["final_vs_steady_pct"]
+    assert gap == pytest.approx(100 * (0.5 * (before + after) / before - 1), abs=0.01)
+
+
+def test_power_cycle_without_a_start_state_reads_zero(tmp_path, capsys):
+    t = grid(566e-6)
+    write(tmp_path / "power_cycle.dat", cycle_columns(t, cycle_current(t)))
+    post.power_cycle_bench(tmp_path, 27.0)
+    got = figures(capsys.readouterr().out)
+    assert got["start_state_us"] == 0.0 and got["start_kick_max_v"] == 0.0
+
+
+def test_power_cycle_refuses_a_circuit_not_steady_before_the_fall(tmp_path):
+    t = grid(566e-6)
+    current = cycle_current(t) + np.where(t <= FALL, 10e-9 * t / FALL, 0.0)   # still rising
+    write(tmp_path / "power_cycle.dat", cycle_columns(t, current))
+    with pytest.raises(MeasureError, match="not steady"):
+        post.power_cycle_bench(tmp_path, 27.0)
+    kick = np.where((t > 190e-6) & (t < FALL), 1.62, 0.0)                       # kick still high
+    write(tmp_path / "power_cycle.dat", cycle_columns(t, cycle_current(t), kick))
+    with pytest.raises(MeasureError, match="not low"):
+        post.power_cycle_bench(tmp_path, 27.0)
+
+
+def test_power_cycle_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.power_cycle_bench(tmp_path, 27.0)                                 # no file
+    t = grid(566e-6)
+    cols = cycle_columns(t, cycle_current(t))
+    del cols["v(vsrc)"]
+    write(tmp_path / "power_cycle.dat", cols)
+    with pytest.raises(MeasureError, match="v\\(vsrc\\)"):
+        post.power_cycle_bench(tmp_path, 27.0)
+    (tmp_path / "power_cycle.dat").write_text("time v(vsrc) i(vm0)\n0 0 x\n")
+    with pytest.raises(MeasureError):
+        post.power_cycle_bench(tmp_path, 27.0)
+
+
 def late_columns(t, noclock, final, ref_final, tau=10e-6):
     """case_clock_late.sp's file: out0 at `noclock` until the clock (60 us), then a rise to
     `final` with tau; the reference copy steady at ref_final."""

@@ -12,7 +12,8 @@ on clocked charge alone: it forces the core to a current near its own with vr he
 lets go at once when the mirror reaches the forced level, so that after a 10 us ramp to 1.62 V the
 outputs are within 2 % of final in about 40 to 66 us, out0 peaking at most 1.07 x final on the way
 (own rows at most 75 us, out0's peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; at 1.98 V
-and 0 C out0 peaks higher, see signoff/pending). A stopped clock, low or high, is the IP's
+and 0 C out0 peaks higher, see signoff/pending). After a power-down of the running circuit it fails: the
+power-up then takes up to 158 us at ff_hot, over the 150 us row (signoff/pending). A stopped clock, low or high, is the IP's
 sleep state (under 1 nA at tt): with no clock edges no start-up current can flow, so the outputs
 stay at or below their running value however long the clock is away, and settle again when it
 returns. The core and its error amplifier are drawn (Magic Tcl scripts

@@ -47,7 +47,10 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
   sawtooth, about 5 %). At 1.98 V the forced level is about 1.2 times Iref (it follows the supply,
   doc/design-notes.md): at ff, 0 C, 1.98 V, cap low out0 peaks at 1.63 times final and settles in
   79.4 us (settle_ff_cold, same runs); that peak is over the plan's 1.5 and is listed in
-  signoff/pending. Once started the start-up draws 1.7 / 1.2 / 2.0 nA (blk_startup, istart_na,
+  signoff/pending. After a power-down of the running circuit (1 us fall, 2 to 100 us at 0 V, the
+  same ramp) the start-up fails at ff_hot: out0 is within 2 % only 65.7 to 158.4 us after the ramp's
+  start, over 150 us for 60 to 75 us off (power_cycle, scripts/record.py on this commit's circuit;
+  signoff/pending). Once started the start-up draws 1.7 / 1.2 / 2.0 nA (blk_startup, istart_na,
   same runs).
 - **Sleep state (clock stopped) and wake:** a stopped clock stops every start-up current (each is
   a clocked packet or a mirror of the clocked bias), and the start state can only be set by a clocked
@@ -69,7 +72,7 @@ case_clock_stop on the circuit of this commit (tt / ss_cold / ff_hot).
 | run | clock running | 204.4 / 187.9 / 240.7 nA | 20 nA x T/300.15 K each (trimmed) | - |
 | sleep, clock held low | clock stopped low | 0.78 / 0.76 / 5.08 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 79.0 / 70.1 / 94.7 us |
 | sleep, clock held high | clock stopped high | 0.74 / 0.76 / 3.11 nA | as above | 79.5 / 72.6 / 95.0 us |
-| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.1 / 47.0 / 40.3 us (10 us ramp to 1.62 V) |
+| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.1 / 47.0 / 40.3 us (10 us ramp to 1.62 V); after a power-down it fails at ff_hot: up to 158.4 us |
 
 ## Trim
 

@@ -39,6 +39,9 @@ jittered) time grids:
   n = 5 and fails at n = 25 (by its definition, n = 5 does not see drifts below 2e-3 per 5
   periods); too-short data fails.
 - `check_low`: a kick outside and inside the window; the interpolated window end counts.
+- `time_above`: a trapezoid and a triangle against the analytic time over two levels, with the
+  crossings interpolated, and its complement; a sine on a jittered grid (a third of each period
+  above 0.5); 0 for a level never passed. Must fail: nan, decreasing time, one sample.
 - `first_above`: the exponential approach against the analytic time of its moving average to a
   tenth and to half of the final value, within one grid step, t_ref subtracted; the first crossing
   after t_ref, not an earlier or a later one; one period where the average is over the level a
@@ -92,6 +95,19 @@ case_clock_late.sp (`late.dat`):
   against its reference copy, and a copy 3 % away failing;
 - the steady run's hold (`benches/inc/ic_hold.spice`) holds the nodes and values of
   `benches/inc/ic.spice`, at 1.62 V and 1.98 V, each scaled by at_steady.
+
+The power-cycle group writes the file of `benches/power_cycle.sp` (the supply 0 to 1.62 V in
+10 us, down in 1 us at 200 us, 0 V to 266 us, up again in 10 us; 566 us on 20 ns):
+
+- the fall and the second ramp are found from the supply (`supply_cycle`) at 200 us and 266 us,
+  and at 202 us for a shorter off time and another level; a supply that never falls, never
+  returns, starts at its level, falls twice, returns to a lower level or never rises fails;
+- known answers: `settle_us` counted from the second ramp (tau ln 50 + T/2), `down_us` 66 us, the
+  start state's time high after the second ramp (12 us, not the 12 us of the first power-up as
+  well), 0 with no start state; an end 1.5 % from the value before the fall, each way, keeps its
+  sign, and 3 % fails ("not the same state");
+- must fail: out0 still rising or kick high before the fall, a missing file, no supply column, a
+  garbled file.
 
 `test_sleep.py` tests the sleep bench's post step (`benches/post.py stop`, `clock_stop`) on
 files written as `benches/case_clock_stop.sp` writes them (the clock stopped for 1 ms at 150 us,

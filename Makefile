@@ -82,17 +82,21 @@ sleep: layout
 	  --also crossings/ptat_bias_crossings.toml $(SLEEP_CROSSINGS) --at stop_level=0,1 -j $(SLEEP_J)
 
 # Power-up after a power-down (power_cycle: the running circuit falls to 0 V in 1 us, stays off
-# for off_us, ramps to 1.62 V in 10 us with the clock running) over off times of 2 to 100 us at
-# the three corners and at the crossings of ff_hot and ss_cold with the other cap corners;
-# written to doc/power_cycle.md.
+# for off_us, ramps to 1.62 V in 10 us with the clock running): off times of 2 to 100 us at the
+# three corners, and four of them at the crossings of ff_hot and ss_cold with the other cap
+# corners; written to doc/power_cycle.md and doc/power_cycle_crossings.md.
 POWER_CYCLE_J ?= 6
 POWER_CYCLE_OFF := 2,5,10,20,30,40,50,60,65,69,75,85,100
+POWER_CYCLE_OFF_CROSSINGS := 2,20,65,100
 
 power-cycle: layout
 	$(PYTHON) scripts/record.py --title "Power-up after a power-down, off times of 2 to 100 us" \
 	  --out doc/power_cycle.md --benches power_cycle --corners $(CORNERS) \
-	  --also crossings/ptat_bias_crossings.toml $(SLEEP_CROSSINGS) \
 	  --at vdd=1.62 --at off_us=$(POWER_CYCLE_OFF) -j $(POWER_CYCLE_J)
+	$(PYTHON) scripts/record.py --config crossings/ptat_bias_crossings.toml \
+	  --title "Power-up after a power-down at the crossings outside CI" \
+	  --out doc/power_cycle_crossings.md --benches power_cycle --corners $(SLEEP_CROSSINGS) \
+	  --at vdd=1.62 --at off_us=$(POWER_CYCLE_OFF_CROSSINGS) -j $(POWER_CYCLE_J)
 
 # Mismatch outside CI (mismatch/ptat_bias_mismatch.toml), every sample tabulated in doc/:
 # the start-up in place over 50 samples at tt and ff_hot (blk_startup: its release, the level at

@@ -24,8 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (OVERDAMPED_PM_DEG, MeasureError, check_low, check_steady,  # noqa: E402
                      difference, first_above, max_abs_over, mean_over, moving_average,
                      overshoot_pct, peak_and_undershoot, phase_margin_deg, read_wrdata, ripple_pct,
-                     settle_within, settling_time, settling_time_to, step_overshoot_pct, time_above, worst_of,
-                     zeta_from_ratio)
+                     settle_within, settling_time, settling_time_to, step_overshoot_pct, time_above,
+                     worst_of, zeta_from_ratio)
 
 T = 1e-6                 # clock period (1 MHz)
 I_NOM = 20e-9            # the specification's output current at 300.15 K
@@ -181,8 +181,8 @@ def startup_bench(run, _temp_c):
 
 
 SUPPLY = "v(vsrc)"        # power_cycle: the supply source's own level, before the 10 Ohm
-SUPPLY_EDGE = 1e-6        # power_cycle: a share of the supply's level that marks an edge's ends (the
-                          # source's PWL corners are time steps of the run, so its level and 0 V are exact there)
+SUPPLY_EDGE = 1e-6        # power_cycle: a share of the supply's level that marks an edge's ends
+                          # (the source's PWL corners are time steps of the run, exact there)
 
 
 def supply_cycle(t, v):
@@ -218,8 +218,9 @@ def power_cycle_bench(run, _temp_c):
     supply (supply_cycle): before the fall, the steady state (printed as pre_*) and out0's mean
     over its last 20 periods (before_nA); down_us, the time from the fall's start to the ramp's
     start; from the ramp's start, the start state's (kick's) highest level and the time it spends
-    above half the supply's level (start_state_us: 0 if the start-up never ran); then the power-up figures from the ramp's start, against the value before the fall
-    (the run must end in the state it started from), with the ripple."""
+    above half the supply's level (start_state_us: 0 if the start-up never ran); then the power-up
+    figures from the ramp's start, against the value before the fall (the run must end in the
+    state it started from), with the ripple."""
     d = read(run / "power_cycle.dat", POWER_UP + [SUPPLY])
     t = d["time"]
     fall, ramp = supply_cycle(t, d[SUPPLY])

@@ -3,7 +3,9 @@
 * Every action that moves charge is a clocked packet or a mirror of the clocked bias q, so nothing
 * acts without clock edges. While st is high the core is forced to 4 Ib (M2 mirrored from M2r, vr held
 * by a flipped follower), vn, vgp, vgn and vcn are brought up, and the amplifier's tail runs from q;
-* st ends when M4's copy reaches the forced level. How it works and its runs: doc/cells.md.
+* st ends when M4's copy reaches the forced level. A rise of the supply requests a start whatever charge
+* a power-down left on the slow nodes, and that start lasts at least a count of clock periods.
+* How it works and its runs: doc/cells.md.
 *
 * Ports: vdd vss vn vr vgp vgn vcn vbn phi1b phi2 phi2b kick fast
 *   vbn: the amplifier's tail gate (vn while running, q while st); kick and fast: st, buffered.
@@ -14,14 +16,16 @@ XMsd s vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XMj1 pj phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pj to vdd on phi2
 XMj2 pj phi1b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pj into s on phi1: junctions only, small standing charge
 XCsu s vdd sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF: s follows vdd up at power-up (reads zero current at once)
-XIs1p sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar, s moves slowly
-XIs1n sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb = not s
+XIs1p sp1 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar, s moves slowly
+XIs2p sb req sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb = NOR(s, req): low with zero
+XIs1n sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current or while a power-up is
+XIs2n sb req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ requested (req, below)
 *
 * --- clocked set: Cset charged on phi2, dumped into sq on phi1 only while s is high; sq cleared on phi2 ---
 XMc1 cset phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cset
 XCset cset vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against sq's 3 fF: sq rises past the latch's threshold
 XMd1 cset phi1b m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
-XMd2 m1 sb sq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only with zero current (sb low); blocked, Cset draws nothing
+XMd2 m1 sb sq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only with zero current or a request (sb low); blocked, Cset draws nothing
 XMsr sq phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set lasts one phi1 at most
 XMsk sq vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held off: its leak outweighs the dump pfets', so sq stays low in a stop
 *
@@ -103,11 +107,30 @@ XCv cv vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 11 fF: about 10 nA into vcn 
 XMv2 cv phi1b v1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
 XMv3 v1 st vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while st: an nfet, no junction from vcn to vdd
 *
-* --- the start state st: set by sq, reset by rst = NOR(rb, s) (vgp up and current present) -------------
+* --- power-up request req: Creq lifts it with the supply; it enables the set and holds the reset ----------
+XCreq req vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, over ten times the node's own: req rises with any supply ramp faster than its leak
+XMrc req tmd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared once st has run its count; off, its leak holds req at vss at DC
+*
+* --- the count: Cm charged on phi2, dumped into tm on phi1 while st; tm cleared while st is low ---------
+XMm1 cm phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cm
+XCm cm vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against Ctm's 100 fF: tm steps 1/12 of the way to vdd a period
+XMm2 cm phi1b m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump on phi1
+XMm3 m2 stb tm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only while st
+XCtm tm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF: tm passes half the supply about 12 periods after st rises, when q is up
+XMmc tm stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared while st is low (100 fF in tens of ns)
+XIm1 tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tmd = tm through two inverters:
+XIm2 tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ req is cleared at half the supply,
+XIm3 tmd tmb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not at XMrc's threshold
+XIm4 tmd tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: small crowbar
+*
+* --- the start state st: set by sq, reset by rst = NOR(rb, s, req) (vgp up, current present, no request);
+*     req sits at vss at DC whatever st is, so an operating point's rst is NOR(rb, s) as without it
 XRa1 ra1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
-XRa2 rst s ra1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: r, s move slowly
+XRa2 ra2 s ra1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: r, s move slowly
+XRa5 rst req ra2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third input
 XRa3 rst rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
 XRa4 rst s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
+XRa6 rst req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR rst
 XLa1 la1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ st = NOR(rst, stb)
 XLa2 st stb la1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
 XLa3 st rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch
@@ -123,6 +146,7 @@ XFo2 fast stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 *
 * Estimated wire loads (removed when the block is drawn); st low and stb high at power-up by their caps.
 Cw_s   s   vss 2f
+Cw_sp1 sp1 vss 1f
 Cw_sq  sq  vss 2f
 Cw_r   r   vss 2f
 Cw_r2  r2  vss 2f
@@ -135,4 +159,8 @@ Cw_pj  pj  vss 0.5f
 Cw_tb  tb  vss 2f
 Cw_tw  tw  vss 1f
 Cw_sl  sl  vss 1f
+Cw_req req vss 2f
+Cw_tm  tm  vss 2f
+Cw_m2  m2  vss 1f
+Cw_tmd tmd vss 1f
 .ends ptat_startup

@@ -310,8 +310,8 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        the running one, every slow node brought up by a bounded clocked charge, one release; own rows
        settle_plan (at most 75 us), settle_out0_peak (1.5) and settle_vr_peak (1.1) at every corner
        at 1.62 V, first_current_us printed
-     - settle at 1.62 V 66.1 / 47.0 / 40.3 us, first current (10 % of final) 26.2 / 27.8 / 23.7 us,
-       out0 peak 1.071 / 1.003 / 1.019 x final, vr peak 1.082 / 1.061 / 1.065 x (tt / ss_cold /
+     - settle at 1.62 V 66.2 / 47.3 / 40.1 us, first current (10 % of final) 26.2 / 27.8 / 23.7 us,
+       out0 peak 1.071 / 1.002 / 1.020 x final, vr peak 1.082 / 1.061 / 1.065 x (tt / ss_cold /
        ff_hot; settle, signoff sim on the circuit of this commit); at ff, 0 C, 1.98 V, cap low
        79.4 us with out0 at 1.63 x
        (settle_ff_cold; the forced level follows the supply, signoff/pending
@@ -439,8 +439,8 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - while the start-up acts vr is held by a flipped follower at b, and M2 mirrors M2r (two units
        at the clocked Ib): M2 carries 4 Ib whatever vn does, so the core cannot sprint
      - vr peak 1.082 / 1.061 / 1.065 x its final mean at 1.62 V, its clock sawtooth (about 5 %)
-       included (settle_vr_peak, signoff sim on the circuit of this commit); at 1.98 V 1.11 (ss, 0 C),
-       1.14 (tt, 0 C) and 1.18 (ff, 0 C, cap low), where the forced level is about 1.2 Iref
+       included (settle_vr_peak, signoff sim on the circuit of this commit); at 1.98 V 1.15 (ss, 0 C,
+       cap high), 1.14 (tt, 0 C) and 1.18 (ff, 0 C, cap low), where the forced level is about 1.2 Iref
    * - R39
      - without the flag, the vgp pull-down and fast still fire with no clock
      - every action that moves current (kick, pull-downs, vgn and vcn packets, the follower, the
@@ -523,8 +523,12 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the tail's time constant sets the cost of any overshoot
      - the tail measured on the settle runs: the release leaves every node within a few percent, and
        what remains relaxes with the loop's own time constant; CA kept (2.5 pF): the loop rows hold
-     - release at 19 to 30 us, within 2 % at 40.3 to 66.1 us at 1.62 V (settle); the last 5 % relax
+     - release at 19 to 30 us, within 2 % at 40.1 to 66.2 us at 1.62 V (settle); the last 5 % relax
        with about 15 to 20 us (the traces of doc/design-notes.md, Start-up, second design)
+   * - power cycle
+     - a power-up after a power-down missed the settle row at ff_hot (154 us)
+     - row ``settle_power_cycle`` (65 us off); ``make power-cycle`` (2 to 100 us off)
+     - 76.4 / 80.0 / 88.1 us at 65 us off (tt / ss_cold / ff_hot); doc/power_cycle.md
    * - case
      - finding
      - answered by

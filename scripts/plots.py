@@ -5,6 +5,7 @@
 
 Reads the waveform files that the decks wrote in the run folders of `signoff run` (or of
 `signoff sim ... --out RUN`): spec/ptat/<corner>/ptat_<T>.dat, spec/settle/<corner>_vdd_1.62/settle.dat,
+spec/power_cycle/<corner>_*/power_cycle.dat,
 spec/main/tt/main.dat and the loop bench's probe files spec/loop/<corner>/local_*.dat; and the figures that `make trim-sweep` printed (Iref at each code, tt).
 Writes small PNGs; each names the run folder it came from. A missing file
 stops the script with its name.
@@ -62,17 +63,25 @@ def iref_vs_temperature(run, out):
 
 
 def power_up(run, out):
+    """out0 after the settle bench's ramp from 0 V (solid) and after the power-cycle bench's ramp,
+    65 us after a power-down (dashed, from that ramp's start, found as post.py finds it)."""
+    from post import supply_cycle  # noqa: E402
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for k, corner in enumerate(CORNERS):
         d = read_wrdata(one(run, f"spec/settle/{corner}_vdd_1.62/settle.dat"), ["time", "i(vm0)"])
         tk, m = moving_average(d["time"], d["i(vm0)"], T)
-        ax.plot(1e6 * tk, 1e9 * m, lw=1, label=corner)
-    ax.axvline(150, color="k", lw=0.8, ls="--")
-    ax.axvline(75, color="k", lw=0.8, ls=":")
+        ax.plot(1e6 * tk, 1e9 * m, lw=1, color=f"C{k}", label=corner)
+        d = read_wrdata(one(run, f"spec/power_cycle/{corner}_*/power_cycle.dat"),
+                        ["time", "v(vsrc)", "i(vm0)"])
+        _, ramp = supply_cycle(d["time"], d["v(vsrc)"])
+        after = d["time"] >= ramp
+        tk, m = moving_average(d["time"][after], d["i(vm0)"][after], T)
+        ax.plot(1e6 * (tk - ramp), 1e9 * m, lw=1, ls="--", color=f"C{k}")
+    ax.axvline(150, color="k", lw=0.8, ls=":")
     ax.set_ylim(bottom=0)
     ax.set_xlim(0, 200)
     finish(fig, ax, "time from the start of the 10 us ramp to 1.62 V (us)", "out0, one-period average (nA)",
-           "Power-up (settle); dashed: 150 us limit, dotted: 75 us plan",
+           "Power-up from 0 V (settle, solid) and after 65 us at 0 V\n(power_cycle, dashed); dotted: the 150 us limit",
            out / "power_up.png")
 
 

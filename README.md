@@ -9,11 +9,15 @@ VR = (n/m) UT ln 8. C1 is a base plus five binary groups of one unit cap size on
 cap corners and mismatch can be trimmed to within 2 % of 20 nA x T/300.15 K. The start-up acts
 on clocked charge alone: it forces the core to a current near its own with vr held by a follower
 (so the core cannot sprint past VR), brings every slow node up by a bounded clocked charge, and
-lets go at once when the mirror reaches the forced level, so that after a 10 us ramp to 1.62 V the
-outputs are within 2 % of final in about 40 to 66 us, out0 peaking at most 1.07 x final on the way
-(own rows at most 75 us, out0's peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; at 1.98 V
-and 0 C out0 peaks higher, see signoff/pending). After a power-down of the running circuit it fails: the
-power-up then takes up to 158 us at ff_hot, over the 150 us row (signoff/pending). A stopped clock, low or high, is the IP's
+lets go at once when the mirror reaches the forced level; a rise of the supply requests a start
+whatever charge a power-down left on the slow nodes and holds it for at least about 12 clock
+periods, by which time its clocked bias is up. After a 10 us ramp to 1.62 V the outputs are within
+2 % of final in about 40 to 66 us, out0 peaking at most 1.07 x final on the way (own rows at most 75 us, out0's
+peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; at 1.98 V and 0 C out0 peaks higher, see
+signoff/pending); after a power-down of the running circuit (a 1 us fall, 2 to 100 us at 0 V, the
+same ramp) in 69 to 88 us at the three corners and 46 to 95 us at four crossings (ff_hot and
+ss_cold with typical and with the opposite cap corner), vr peaking at up to 1.26 x final
+(doc/power_cycle.md, doc/power_cycle_crossings.md). A stopped clock, low or high, is the IP's
 sleep state (under 1 nA at tt): with no clock edges no start-up current can flow, so the outputs
 stay at or below their running value however long the clock is away, and settle again when it
 returns. The core and its error amplifier are drawn (Magic Tcl scripts
@@ -40,10 +44,11 @@ the sign-off configurations include (`signoff/ptat_bias.limits.toml`,
       │            │          ▲          │
       └─ ptat_amp: OTA on (vn, vd2) drives Mo from vgp into vd2 (regulated cascode: vd2 = vn);
       │            tail mirrored from vn, boosted while fast
-      └─ ptat_startup (vn vr vgp vgn vcn vbn, phases): from zero current, a clocked set; then a
-                   forced state (M2 mirrors a replica at a clocked bias, vr held), clocked packets
-                   into vn, vgn, vcn, pulls on vgp, the amplifier's tail from the bias, fast; one
-                   release when a copy of M4 reaches the forced level
+      └─ ptat_startup (vn vr vgp vgn vcn vbn, phases): from zero current or on a supply rise, a
+                   clocked set; then a forced state (M2 mirrors a replica at a clocked bias, vr
+                   held), clocked packets into vn, vgn, vcn, pulls on vgp, the amplifier's tail from
+                   the bias, fast; one release when a copy of M4 reaches the forced level (after
+                   a supply rise, not before about 12 clock periods)
 ```
 
 The top cell `cells/ptat_bias.spice` (ports `vdd vss clk trim0 trim1 trim2 trim3 trim4 out0 out1
@@ -139,15 +144,19 @@ Other targets: `make sim` (the main bench at tt: Iref, the four outputs, ripple 
 written to `doc/blocks.md`), `make cases` (the clock-late run at every corner, written to
 `doc/cases.md`), `make crossings` (`doc/crossings.md`), `make sleep` (the clock
 stopped for 1 ms low and high, then the wake, at the three corners and at the four crossings of
-ff_hot and ss_cold with typical and with their own cap corners, `doc/sleep.md`), `make startup-mc` (the
+ff_hot and ss_cold with typical and with their own cap corners, `doc/sleep.md`), `make power-cycle`
+(power-up after a power-down: the running circuit falls to 0 V in 1 us, stays off for 2 to 100 us
+and ramps back with the clock running, at the three corners, `doc/power_cycle.md`, and four of those
+off times at the same four crossings, `doc/power_cycle_crossings.md`), `make startup-mc` (the
 start-up in place, blk_startup, over 50 mismatch samples at tt and ff_hot, `doc/mismatch_startup.md`) and
 `make powerup-mc` (power-up at 1.62 V over 20 mismatch samples at tt and ss_cold,
 `doc/mismatch_powerup.md`), `make trim-sweep` (the whole circuit at each of the 32 trim codes at
 tt, `doc/trim_sweep.md`) and `make trim-mc` (the trim search over 10 mismatch samples at tt,
 ff_hot and ss_cold, with each sample's C1 steps, `doc/mismatch_trim.md`). `.ci/run` installs what
 CI needs and runs `make test`. `doc/blocks.md`, `doc/cases.md`, `doc/crossings.md`,
-`doc/sleep.md` and the two power-up and start-up mismatch records are of the start-up's second
-design; `doc/loops.md`, `doc/pulse.md`, `doc/trim_sweep.md` and `doc/mismatch_trim.md` are of the
+`doc/sleep.md`, the two power-cycle records and the two power-up and start-up mismatch records
+are of this circuit (the start-up's second design with its power-up request and least duration);
+`doc/loops.md`, `doc/pulse.md`, `doc/trim_sweep.md` and `doc/mismatch_trim.md` are of the
 first start-up design and were not run again (that design's VR sensor took about 1 nA from vr,
 so their Iref figures sit about 5 % under today's).
 
@@ -184,10 +193,11 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   core's netlist (`core_netlist.py`) and its command bench (`model_bench.py`, the row `model`, with
   its block decks in `model/decks/`: each parameter from a run of one block, the assembled loop
   only as a cross-check); `doc/model.md` gives its equations and figures.
-- `crossings/`: the corners outside CI that `make crossings`, `make loops` and `make sleep` run.
+- `crossings/`: the corners outside CI that `make crossings`, `make loops`, `make sleep` and
+  `make power-cycle` run.
 - `mismatch/`: the configuration of the mismatch runs outside CI (`make startup-mc`,
   `make powerup-mc`, `make trim-mc`).
-- `scripts/`: `record.py` (the block, case, crossing, loop and sleep tables), `samples.py` (the mismatch
+- `scripts/`: `record.py` (the block, case, crossing, loop, sleep and power-cycle tables), `samples.py` (the mismatch
   tables, every sample listed), `results_table.py` (the README's results) and `plots.py` (the
   datasheet's curves).
 - `tests/`: unit tests of the measurements (`tests/cases/` holds their inputs) and the planted
@@ -197,6 +207,7 @@ the list of open items, `signoff/pending`, which `make test` prints; `SIGNOFF FA
   each finding of the design review and each case of the second review, with the run that answers
   it), `cells.md` (notes on the cells: structure, itemised charge and runs), `model.md` (the
   model's equations, the block runs that feed it and its figures), and the generated
-  `blocks.md`, `cases.md`, `crossings.md`, `loops.md`, `pulse.md`, `trim_sweep.md` and the
-  `mismatch_*.md` tables (their make targets);
+  `blocks.md`, `cases.md`, `crossings.md`, `loops.md`, `pulse.md`, `sleep.md`,
+  `power_cycle.md`, `power_cycle_crossings.md`, `trim_sweep.md` and the `mismatch_*.md` tables
+  (their make targets);
   `doc/img` holds the datasheet's curves (`scripts/plots.py`) and the layout plots.

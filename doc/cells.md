@@ -239,18 +239,33 @@ for each device's size stand beside it in the cell (cells/ptat_startup.spice).
   (a MIM charged to vdd on phi2 and dumped on phi1 through two series pfets) or a mirror of the
   clocked bias q, which is itself such a packet train into an nfet diode. The start state st that
   gates them can only be set by a packet (Cset into sq), and only while the zero-current detector
-  s reads no current. With the clock stopped at either level no packet moves, q decays, and s,
-  whose only pull-up is its own clocked pump, can only fall; so a collapsing current in a long
-  stop cannot set st (the race of the first design's flag against its detector, design review
+  s reads no current or a power-up is requested (req, below; only a rise of the supply lifts req).
+  With the clock stopped at either level no packet moves, q decays, and s, whose only pull-up is
+  its own clocked pump, can only fall; so a collapsing current in a long stop cannot set st (the race of the first design's flag against its detector, design review
   R22, R39, does not exist here).
 - **Zero-current detector s.** A copy of M1 at half its current (W=4 L=4 on vn) pulls s down; a
   clocked pump of about 1 fF (the junctions between two pfet switches) pulls it up, about 1.6 nA,
   and a 12 fF MIM from s to vdd lifts it with the supply at power-up. Running, the copy (10 nA)
   outweighs the pump six times; at zero current the pump wins. Its zero-current state reads "no
   current" (design review R40).
-- **The start state st.** A NOR latch: set by sq (the Cset packet, only while s is high), reset by
-  rst = NOR(rb, s): the release comparator says vgp is up and s says current flows. An off nfet on
-  sq holds it low between the clears of phi2 and in a stop. kick and fast are st, buffered.
+- **The start state st.** A NOR latch: set by sq (the Cset packet, only while s or req is high),
+  reset by rst = NOR(rb, s, req): the release comparator says vgp is up, s says current flows and
+  no power-up request stands. An off nfet on sq holds it low between the clears of phi2 and in a
+  stop. kick and fast are st, buffered.
+- **Power-up request req and its count.** A power-down leaves charge on the slow nodes: vn keeps
+  about 0.17 V, and vgp and vr are pushed about 0.17 V below vss as the supply falls (power_cycle,
+  ff_hot, 65 us at 0 V). On the return s can read that charge as current, and r, whose threshold
+  comes from q, reads vgp as up while q is still low; without req the start state ended within
+  about 2 us of its set, or was never set (doc/design-notes.md, Start-up after a power-down). req,
+  a node lifted with the supply by a 50 fF MIM to vdd, enables the set (sb = NOR(s, req)) and holds
+  the reset on any supply ramp faster than its leak, whatever s and r read. It is cleared once the
+  start state has run its count: packets from Cm (9 fF) into Ctm (100 fF) on each phi1 while st,
+  tm cleared while st is low, and req cleared by an nfet when tm passes half the supply (two
+  inverters), about 12 periods after st rises, by which time q is up and r reads vgp against its
+  real threshold. Both are ratios of MIM caps and a count of clock periods, like q itself. At DC
+  (phases static, no packet) req sits at vss whatever st is, so an operating point's rst is
+  NOR(rb, s) as before and the latch has the one operating point it had (a count fed into the
+  reset directly let the loop bench's operating point land st midway, 0.47 V).
 - **The forced state.** While st is high the clocked bias Iq (Cq, 26 fF, into the diode q) sets
   Ib = Iq/3 through a small pfet mirror (pd8). A flipped follower holds vr: M2r, two units of the
   core's M2 with gate vn, carries Ib from x to b; Msp (its current limited to 6 Ib) sources into b;
@@ -269,11 +284,12 @@ for each device's size stand beside it in the cell (cells/ptat_startup.spice).
   amplifier's tail gate vbn is switched from vn to q while st, so vcg is up before the core
   carries current (the amplifier was the last slow node once vn and vgp were fast).
 - **Release.** r compares M4's copy (W=1 L=20 on vgp, no replica of M4, design review R25) with
-  0.23 Iq: rb falls when vgp is near the forced level, st resets, and every action stops at once:
+  0.23 Iq: rb falls when vgp is near the forced level, and, with no request standing, st resets
+  and every action stops at once:
   the follower's switch opens, q decays, the pulls and packets stop, vbn returns to vn, fast
   falls. The loop then settles from a state near its own (vr near VR, the current near Iref).
-- **Running.** Only the copies on vn and vgp and the pump of s stay: 1.2 to 2.0 nA from the
-  supply at the three corners (blk_startup, istart_na).
+- **Running.** Only the copies on vn and vgp and the pump of s stay: 1.2 to 1.8 nA from the
+  supply at the three corners (blk_startup, istart_na, doc/blocks.md).
 
 ## ptat_output
 

@@ -36,22 +36,30 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
   on this circuit). The trim
   takes this out (Trim, below).
 - **Start-up:** every start-up action is clocked (doc/cells.md, ptat_startup). From the zero-current
-  state a clocked set puts the start-up in its start state; the core is then forced to a current
-  near its own (M2 mirrors a replica held at a clocked bias, vr held by a follower, so the core
-  cannot sprint past VR), vn, vgp with Cf, vgn, vcn and the amplifier's vcg are brought up by
-  bounded clocked charges, and everything stops at once when a copy of the mirror's current reaches
-  the forced level. After a 10 us ramp to 1.62 V out0 first passes 10 % of its final value at
-  26.2 / 27.8 / 23.7 us and is within 2 % at 66.1 / 47.0 / 40.3 us, with out0 at most 1.071 /
-  1.003 / 1.019 times and vr at most 1.082 / 1.061 / 1.065 times their final values (tt / ss_cold
-  / ff_hot; settle, signoff sim on the circuit of this commit; vr's figure includes its clock
-  sawtooth, about 5 %). At 1.98 V the forced level is about 1.2 times Iref (it follows the supply,
-  doc/design-notes.md): at ff, 0 C, 1.98 V, cap low out0 peaks at 1.63 times final and settles in
-  79.4 us (settle_ff_cold, same runs); that peak is over the plan's 1.5 and is listed in
-  signoff/pending. After a power-down of the running circuit (1 us fall, 2 to 100 us at 0 V, the
-  same ramp) the start-up fails at ff_hot: out0 is within 2 % only 65.7 to 158.4 us after the ramp's
-  start, over 150 us for 60 to 75 us off (power_cycle, scripts/record.py on this commit's circuit;
-  signoff/pending). Once started the start-up draws 1.7 / 1.2 / 2.0 nA (blk_startup, istart_na,
-  same runs).
+  state, or on any rise of the supply, a clocked set puts the start-up in its start state; the core
+  is then forced to a current near its own (M2 mirrors a replica held at a clocked bias, vr held by a
+  follower, so the core cannot sprint past VR), vn, vgp with Cf, vgn, vcn and the amplifier's vcg
+  are brought up by bounded clocked charges, and everything stops at once when a copy of the
+  mirror's current reaches the forced level; a start that a supply rise requested is not released
+  before about 12 clock periods, by which time the clocked bias is up. After a 10 us ramp to 1.62 V
+  out0 first passes 10 % of its final value at 26.2 / 27.8 / 23.7 us and is within 2 % at 66.2 /
+  47.3 / 40.1 us, with out0 at most 1.071 / 1.002 / 1.020 times and vr at most 1.082 / 1.061 /
+  1.065 times their final values (tt /
+  ss_cold / ff_hot; settle, signoff sim on the circuit of this commit; vr's figure includes its
+  clock sawtooth, about 5 %). At 1.98 V the forced level is about 1.2 times Iref (it follows the
+  supply, doc/design-notes.md): at ff, 0 C, 1.98 V, cap low out0 peaks at 1.63 times final and
+  settles in 79.4 us (settle_ff_cold, same runs); that peak is over the plan's 1.5 and is listed in
+  signoff/pending. After a power-down of the running circuit (the supply falls to 0 V in 1 us,
+  stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.3 to
+  83.4 / 78.4 to 82.5 / 68.6 to 88.1 us after the ramp's start (power_cycle, `make power-cycle`,
+  doc/power_cycle.md, on this circuit; at ff_hot with 65 us off 88.1 us at the deck's 20 ns step,
+  87.4 us at 10 ns and 87.3 us with gear, ngspice on copies of the run's deck), and 46.0 to
+  95.2 us at ff_hot and ss_cold with typical and with the opposite cap corner (2, 20, 65 and 100 us
+  off, doc/power_cycle_crossings.md); the charge a power-down leaves lifts vr's peak to up to 1.23
+  times final at the three corners and 1.26 at ss, 0 C, cap low, and out0 rises without
+  overshoot. Once started the start-up draws 1.4 / 1.2 / 1.8 nA (blk_startup, istart_na,
+  `make blocks`, doc/blocks.md); the count's two switches load the clock phases, which adds about
+  4 nA to the supply current (main at tt, signoff sim: 207.3 nA against 203.2 nA before).
 - **Sleep state (clock stopped) and wake:** a stopped clock stops every start-up current (each is
   a clocked packet or a mirror of the clocked bias), and the start state can only be set by a clocked
   packet, so nothing fires however long the clock is away, stopped low or high. The outputs fall as
@@ -64,15 +72,15 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
 
 Supply current averaged from transients (case_clock_stop: running over the 20 periods before the
 stop; asleep over the second half of a 1 ms stop), the clock driver's own current excluded; wake
-from the clock's return to out0 within 2 % of its value before the stop. signoff sim of
-case_clock_stop on the circuit of this commit (tt / ss_cold / ff_hot).
+from the clock's return to out0 within 2 % of its value before the stop. case_clock_stop on the
+circuit of this commit (`make sleep`, doc/sleep.md; tt / ss_cold / ff_hot).
 
 | mode | entered by | supply current (tt / ss_cold / ff_hot) | outputs | wake |
 |---|---|---|---|---|
-| run | clock running | 204.4 / 187.9 / 240.7 nA | 20 nA x T/300.15 K each (trimmed) | - |
-| sleep, clock held low | clock stopped low | 0.78 / 0.76 / 5.08 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 79.0 / 70.1 / 94.7 us |
-| sleep, clock held high | clock stopped high | 0.74 / 0.76 / 3.11 nA | as above | 79.5 / 72.6 / 95.0 us |
-| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.1 / 47.0 / 40.3 us (10 us ramp to 1.62 V); after a power-down it fails at ff_hot: up to 158.4 us |
+| run | clock running | 209.2 / 193.0 / 246.5 nA | 20 nA x T/300.15 K each (trimmed) | - |
+| sleep, clock held low | clock stopped low | 0.79 / 0.77 / 5.10 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 80.0 / 71.7 / 96.7 us |
+| sleep, clock held high | clock stopped high | 0.75 / 0.77 / 3.13 nA | as above | 80.5 / 71.0 / 96.2 us |
+| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.2 / 47.3 / 40.1 us (10 us ramp to 1.62 V); after a power-down (1 us fall, 2 to 100 us at 0 V) at most 83.4 / 82.5 / 88.1 us |
 
 ## Trim
 

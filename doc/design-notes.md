@@ -196,7 +196,8 @@ cause, its fix.
   +32.8 % for the mean plus 3 sigma of those samples. Shrinking C1's base instead would lift every
   LSB by the same 5 %, past the 2 % step limit at ss_cold (1.92 % now).
 - **Over mismatch the release point spreads more than its plan.** `make startup-mc` (50 samples at tt
-  and ff_hot, blk_startup at the corner's supply): vgp at the release sits 6.3 mV (tt) and 14.7 mV
+  and ff_hot, blk_startup at the corner's supply, before the power-up request; signoff/pending holds
+  today's figures): vgp at the release sits 6.3 mV (tt) and 14.7 mV
   (ff_hot, 1.98 V) past its final level on average, sigma 8.5 mV at ff_hot, against the 14 mV that
   4 sigma should clear. 8 of the 100 samples pulsed the start state during the supply ramp, before
   the clock and the currents were up, and then started from zero current as the others did. Cause:
@@ -204,6 +205,79 @@ cause, its fix.
   pd8, W=1 L=2, the largest term by the kit's Pelgrom figure), and at 1.98 V the forced level is
   itself high. Not mended here (signoff/pending, startup_release_mc): every power-up sample
   settles in at most 72.3 us (make powerup-mc: 20 samples at tt and at ss_cold, 1.62 V).
+
+## Start-up after a power-down (power_cycle)
+
+The IP's supplies are switched off between bursts, and every power-up bench started from the
+operating point at 0 V. The bench benches/power_cycle.sp runs the circuit steadily, lets the supply
+fall to 0 V in 1 us, holds it there for off_us and ramps it back to 1.62 V in 10 us with the clock
+running; the row settle_power_cycle holds the settling at 65 us off to the locked 150 us. Scratch
+decks below are copies of that bench's run deck (build/, not committed) with the start-up's
+nodes saved.
+
+- **A power-up after a power-down missed the settle row at ff_hot.** With the second design
+  unchanged, out0 was within 2 % only 154.05 us after the ramp's start at ff_hot with 65 us off
+  (signoff sim); over the thirteen off times of 2 to 100 us (scripts/record.py at the three
+  corners, outside CI) 152.6 to 158.4 us for 60 to 75 us off, 65.7 to 146.8 us otherwise at
+  ff_hot, 100.5 to 119.8 us at tt and 98.4 to 110.7 us at ss_cold, against 40 to 66 us from 0 V.
+  Cause, from the saved nodes at ff_hot: the fall leaves vn at about 0.17 V and pushes vgp and vr
+  to about -0.17 V, and the charge stays through the off time. On the return vgp lags the supply
+  and vn rises to 0.3 V during the ramp; the zero-current detector s (a copy of M1 on vn) reads
+  that as current, and the release comparator r, whose threshold is a copy of the clocked bias q,
+  reads vgp as up while q is at 0.3 V of its 0.38 V. The start state was set about 7 us after
+  the ramp's start and reset within about 2 us, before it had done anything (the start state's time after
+  the ramp, start_state_us, 2.2 us at 65 us off), or never set at all at short off times (0 us at
+  ff_hot for 2 to 20 us off). The loop then climbed back unaided from about 2 % of its current.
+- **A least duration alone did not set the start state.** A count of clock periods (packets of
+  9 fF into 100 fF while st) added to the reset held the start state for about 12 periods once set:
+  87.5 us at ff_hot with 65 us off, but with 2 us and 20 us off the start state was still never set
+  and the figures stayed at 120.9 and 138.5 us (scratch decks).
+- **A request bled by a pfet switch never let go at tt.** A node lifted with the supply by a MIM to
+  vdd, enabling the set and blocking the reset until a clocked switched capacitor bled it while st,
+  gave 70.0 and 72.8 us at ff_hot with 2 and 65 us off, but its bleed passed through a pfet on
+  phi1b, which stops near its threshold: at tt the node stalled at 0.63 to 0.77 V, above the reset
+  NOR's nfet threshold, and the start state was never released (kick high to the run's end). Its
+  first power-up at ff_hot also took 64.3 us instead of 42.9 us (scratch decks).
+- **A count of periods in the reset left the latch without one operating point.** The request
+  (cleared by the count) with the count itself holding the reset, rst = NOR(rb, s, not tm), gave
+  85.8 and 88.2 us at ff_hot with 2 and 65 us off and 81.2 us at tt with 2 us off (scratch decks),
+  but tm is 0 at DC (st low clears it), so rst no longer forced st low at an operating point: from
+  the design values of benches/inc/ic.spice at 1.62 V ngspice landed st = stb = 0.65 V at tt and
+  ff_hot. Holding the reset with hold = NOR(stb, tm) instead, and an off pfet keeping tm at st's
+  level at DC, fixed those decks (st 1e-8 V), and power-up after 65 us off took 77.8 / 79.6 /
+  85.7 us (tt / ss_cold / ff_hot, signoff sim); but the loop bench's operating point (phases static,
+  a nodeset of st low) then landed st at 0.47 V with stb at 0.03 V and kick high, and the loop and
+  model benches refused it at tt. A second dump pfet on sq, the request's own enable, had also
+  lifted sq there to 0.79 V (0.50 V without it) through its junction.
+- **Kept: the request holds the reset, the count clears the request.** rst = NOR(rb, s, req); req (a
+  50 fF MIM to vdd) lets Cset set the start state on any supply ramp faster than its leak, through
+  the one dump pfet as before, now gated by sb = NOR(s, req), and holds the reset whatever r and s
+  read; tm (Cm 9 fF into Ctm 100 fF on each phi1 while st, cleared while st is low) clears req
+  through two inverters when it passes half the supply, about 12 periods after st rises, by which
+  time q is up. req sits at vss at DC whatever st is, so every operating point's rst is NOR(rb, s)
+  as before: the loop bench's operating point is that of the circuit without the request (st
+  6e-9 V, stb 1.80 V, sq 0.497 V in both), and the steady decks' has st 5e-9 V and rst at the
+  supply (transients of 4 ns from the design values at 1.62 V, tt and ff_hot). A start set by s
+  alone (a wake from sleep, a collapse) has no request and releases as before.
+- **Figures of the kept design** (signoff sim): the power cycle with 65 us off settles in 76.4 /
+  80.0 / 88.1 us (tt / ss_cold / ff_hot), the start state lasting 20.9 / 16.8 / 12.7 us; over 2 to
+  100 us off 75.3 to 83.4 / 78.4 to 82.5 / 68.6 to 88.1 us (doc/power_cycle.md), and 46.0 to
+  95.2 us at ff_hot and ss_cold with typical and with the opposite cap corner
+  (doc/power_cycle_crossings.md); at ff_hot with 65 us off the figure reads 87.4 us with a 10 ns
+  step and 87.3 us with gear, against 88.1 us at the deck's 20 ns (ngspice on copies of the run's
+  deck); the first
+  power-up is as before the change: 66.2 / 47.3 / 40.1 us (66.1 / 47.0 / 40.3 before), out0
+  peaking at 1.071 / 1.002 / 1.020 and vr at 1.082 / 1.061 / 1.065 times final; at ff, 0 C, 1.98 V,
+  cap low 79.4 us and out0 at 1.626 x (1.63 before), at tt, 0 C, 1.98 V 1.487 x (1.49 before), vr
+  at ss, 0 C, 1.98 V, cap high 1.148 x (1.11 before; no row holds vr's peak at 1.98 V); the sleep
+  at ff_hot wakes in 96.7 / 96.2 us (clock held low / high; 94.7 / 95.05 before). After a
+  power-down vr peaks higher than from 0 V: 1.173 / 1.190 / 1.081 times final with 65 us off, up to
+  1.23 over the sweep and 1.26 at ss, 0 C, cap low (no
+  row holds vr's peak after a power-down; settle_vr_peak's 1.1 is the plan's for a power-up from
+  0 V; its cause was not traced here). out0 itself rises without overshoot (at most 1.0001 times
+  final). The count's two switches load phi1b and phi2b: iq at tt rose from 203.2 to 207.3 nA
+  (main, signoff sim), and main's ripple at tt read 0.96 % against 1.59 % (not converged: design
+  review R30).
 
 ## Output stage (first cut by a helper, notes from its runs)
 

@@ -108,8 +108,10 @@ XMv2 cv phi1b v1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 XMv3 v1 st vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while st: an nfet, no junction from vcn to vdd
 *
 * --- power-up request req: Creq lifts it with the supply; it enables the set and holds the reset ----------
+* (a 10 us ramp pushes ~10 nA through Creq; the copy of M1 sinks ~0.1 nA at a power-down's leftover vn)
 XCreq req vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, over ten times the node's own: req rises with any supply ramp faster than its leak
 XMrc req tmd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared once st has run its count; off, its leak holds req at vss at DC
+XMrs req vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ M1 at 1/19: ~1 nA while the core runs, over a slow ramp's ~0.1 nA into Creq
 *
 * --- the count: Cm charged on phi2, dumped into tm on phi1 while st; tm cleared while st is low ---------
 XMm1 cm phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge Cm

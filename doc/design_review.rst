@@ -301,9 +301,10 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        session (alterparam and reset keep the sample's draws; benches/inc/ic_hold.spice holds the
        design values at the second run's operating point); ``make powerup-mc``: 20 fixed-seed
        samples at tt and at ss_cold, 1.62 V, bound 112 us (doc/mismatch_powerup.md)
-     - every sample ends within 0.016 % of its own steady run; settle 40.8 to 69.8 us (tt) and 44.4
-       to 72.3 us (ss_cold), none above 112 us (6.1 and 6.6 sigma under it); out0's peak at most
-       1.104 / 1.123 x and vr's at most 1.092 / 1.099 x final
+     - every sample ends within 0.011 % of its own steady run; settle 41.4 to 71.25 us (tt) and 43.2
+       to 68.55 us (ss_cold), none above 112 us (5.4 and 7.3 sigma under it); out0's peak at most
+       1.126 / 1.103 x and vr's at most 1.096 / 1.093 x final (``make powerup-mc`` on the circuit of
+       this commit)
    * - R21
      - power-up still over-charges and waits
      - the start-up's second design (cells/ptat_startup.spice, doc/cells.md): a forced state near
@@ -325,13 +326,12 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        (at most 150 us) at every corner with the clock stopped 1 ms low and high; the crossings ff
        70 C 1.98 V typical and high MIM, ss 0 C 1.62 V typical and low MIM by ``make sleep``
        (doc/sleep.md)
-     - at tt / ss_cold / ff_hot, clock low and high: sleep_peak 0.99999 and 0.99999 / 1.0003 and
-       1.0003 / 0.99947 and 0.99948; gate at most 2.1e-5 and 6.8e-5 / 1.7e-5 and 4.5e-5 / 4.1e-5
-       and 9.3e-5 V; wake 79.0 and 79.5 / 70.1 and 72.6 / 94.7 and 95.0 us (case_clock_stop, signoff
-       sim on the circuit of this commit); at the four crossings (ff 70 C 1.98 V typical and high
-       MIM, ss 0 C 1.62 V typical and low MIM, low and high) sleep_peak at most 1.0003, gate at
-       most 9.4e-5 V, wake 82.9 to 92.7 us, supply asleep 0.69 to 5.17 nA (``make sleep``,
-       doc/sleep.md)
+     - at tt / ss_cold / ff_hot, clock low and high: sleep_peak 0.99999 and 0.99999 / 1.0002 and
+       1.0002 / 0.99946 and 0.99947; gate at most 1.8e-5 and 5.2e-5 / 1.0e-5 and 3.3e-5 / 2.4e-5
+       and 7.4e-5 V; wake 79.8 and 80.7 / 70.3 and 71.7 / 96.7 and 96.2 us; at the four crossings
+       (ff 70 C 1.98 V typical and high MIM, ss 0 C 1.62 V typical and low MIM, low and high)
+       sleep_peak at most 1.0009, gate at most 7.4e-5 V, wake 75.8 to 94.3 us, supply asleep 0.70
+       to 5.19 nA (case_clock_stop, ``make sleep`` on the circuit of this commit, doc/sleep.md)
    * - R23
      - stopping the phases leaves the clock generator's input stage switching
      - **open**: the enable pin is not built (the plan's next step)
@@ -342,17 +342,18 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        periods, tracking C1's MIM and fclk, and it cannot fire without a clock; its charge is bounded
        by the kick-stop comparator (it ends at a quarter of the forced current). blk_startup prints
        the kick against Iref and its charge into vn at every corner
-     - kick 35.0 / 32.7 / 36.6 nA, 1.66 / 1.48 / 1.75 Iref, ended 15.6 / 19.2 / 12.3 us after the
-       ramp's start; charge into vn up to the release 0.37 / 0.40 / 0.31 pC (tt / ss_cold / ff_hot;
-       blk_startup, signoff sim on the circuit of this commit); the wake rows above
+     - kick 34.8 / 32.5 / 36.4 nA, 1.65 / 1.47 / 1.74 Iref, ended 15.6 / 19.2 / 12.3 us after the
+       ramp's start; charge into vn up to the release 0.37 / 0.39 / 0.30 pC (tt / ss_cold / ff_hot;
+       blk_startup, ``make blocks`` on the circuit of this commit, doc/blocks.md); the wake rows above
    * - R25
      - splitting M3/M4 loads vgp and slows the start-up through its copies
      - the pull-down is steered by comparators on one narrow copy of M4 (W=1 L=20 on vgp, r and r2)
        against fractions of the clocked bias, with no replica of M4; vgp carries M3/M4's four units,
        M5's two, Cf through the bypass and two such copies; blk_startup prints the release time and
        the charge taken from vgp at every corner
-     - release 23.4 / 29.7 / 19.5 us after the ramp's start, charge taken from vgp and Cf 1.70 / 1.91
-       / 1.45 pC (tt / ss_cold / ff_hot; blk_startup, signoff sim on the circuit of this commit); settle above (R21)
+     - release 23.4 / 29.7 / 19.5 us after the ramp's start, charge taken from vgp and Cf 1.69 / 1.91
+       / 1.45 pC (tt / ss_cold / ff_hot; blk_startup, ``make blocks`` on the circuit of this commit,
+       doc/blocks.md); settle above (R21)
    * - R26
      - raising en is not a power-up while vr keeps its charge
      - **open**: the enable pin is not built
@@ -431,7 +432,7 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the kick (packets of Ck, about 25 nA) raises vn until I1 reaches a quarter of the forced
        current; M3 completes it as vgp comes down; blk_startup prints the charge into vn and vn at the
        release against its final level
-     - charge into vn 0.37 / 0.40 / 0.31 pC; vn at the release 0.388 / 0.423 / 0.343 V against
+     - charge into vn 0.37 / 0.39 / 0.30 pC; vn at the release 0.387 / 0.423 / 0.341 V against
        0.413 / 0.461 / 0.349 V final; first current 26.2 / 27.8 / 23.7 us at 1.62 V (blk_startup and
        settle, signoff sim on the circuit of this commit)
    * - R38
@@ -454,12 +455,12 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        zero-current detector s, whose zero-current state reads "no current" (its only pull-up is a
        clocked pump), sets the start state; after a stop with the clock high or low the circuit wakes
        (sleep_wake); make startup-mc records the release over 50 mismatch samples
-     - wake 70.1 to 95.0 us after 1 ms stops (R22); power-up at every corner (R21); held in the start
+     - wake 70.3 to 96.7 us after 1 ms stops (R22); power-up at every corner (R21); held in the start
        state, M4's copy reaches 3.4 to 3.6 times r's threshold (doc/design-notes.md), so the release
        cannot be missed; over 100 mismatch samples every one started and ended steady, the release
-       point spreading (vgp 6.3 / 14.7 mV past its final level on average at tt / ff_hot, 8 samples
-       with a start-state pulse during the ramp; doc/mismatch_startup.md, signoff/pending
-       startup_release_mc)
+       point spreading (vgp 14.5 / 17.3 mV past its final level on average at tt / ff_hot, 4 samples
+       with a start-state pulse during the ramp; ``make startup-mc`` on the circuit of this commit,
+       doc/mismatch_startup.md, signoff/pending startup_release_mc)
    * - R41
      - the main loop is positive feedback with no crossover, so margin rows misread it
      - the loop bench cuts the main loop at M3's gate and holds it to abs(T) < 1 at every frequency
@@ -516,9 +517,9 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - a vr pre-charge on a timer is lost, and the release comes late
      - vr held by the follower until the release (not on a timer); the release on the comparator r,
        the same instant for every action
-     - vr at the release 50.1 / 39.4 / 57.1 mV against 63.6 / 58.3 / 72.2 mV final (the follower
-       holds it from below; M2 carries the forced current there) (blk_startup,
-       signoff sim on the circuit of this commit)
+     - vr at the release 50.0 / 39.1 / 58.2 mV against 63.6 / 58.3 / 72.2 mV final (the follower
+       holds it from below; M2 carries the forced current there) (blk_startup, ``make blocks`` on
+       the circuit of this commit, doc/blocks.md)
    * - R48
      - the tail's time constant sets the cost of any overshoot
      - the tail measured on the settle runs: the release leaves every node within a few percent, and

@@ -262,7 +262,10 @@ for each device's size stand beside it in the cell (cells/ptat_startup.spice).
   start state has run its count: packets from Cm (9 fF) into Ctm (100 fF) on each phi1 while st,
   tm cleared while st is low, and req cleared by an nfet when tm passes half the supply (two
   inverters), about 12 periods after st rises, by which time q is up and r reads vgp against its
-  real threshold. Both are ratios of MIM caps and a count of clock periods, like q itself. At DC
+  real threshold. Both are ratios of MIM caps and a count of clock periods, like q itself. While
+  the core runs, a copy of M1 at 1/19 (gate vn) sinks about 1 nA from req, ten times what the rest
+  of a slow ramp pushes through Creq, so a 1 ms ramp asks for one start and not a second one near
+  its end; at the vn a power-down leaves it sinks under 2 % of a 10 us ramp's push (estimate). At DC
   (phases static, no packet) req sits at vss whatever st is, so an operating point's rst is
   NOR(rb, s) as before and the latch has the one operating point it had (a count fed into the
   reset directly let the loop bench's operating point land st midway, 0.47 V).

@@ -50,11 +50,11 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
   supply, doc/design-notes.md): at ff, 0 C, 1.98 V, cap low out0 peaks at 1.63 times final and
   settles in 79.4 us (settle_ff_cold, same runs); that peak is over the plan's 1.5 and is listed in
   signoff/pending. After a power-down of the running circuit (the supply falls to 0 V in 1 us,
-  stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.3 to
-  83.4 / 78.4 to 82.5 / 68.6 to 88.1 us after the ramp's start (power_cycle, `make power-cycle`,
-  doc/power_cycle.md, on this circuit; at ff_hot with 65 us off 88.1 us at the deck's 20 ns step,
-  87.4 us at 10 ns and 87.3 us with gear, ngspice on copies of the run's deck), and 46.0 to
-  95.2 us at ff_hot and ss_cold with typical and with the opposite cap corner (2, 20, 65 and 100 us
+  stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.7 to
+  83.6 / 78.4 to 82.4 / 68.5 to 88.5 us after the ramp's start (power_cycle, `make power-cycle`,
+  doc/power_cycle.md, on this circuit; at ff_hot with 65 us off 88.5 us at the deck's 20 ns step,
+  87.45 us at 10 ns and 87.35 us with gear, ngspice on copies of the run's deck), and 45.6 to
+  95.3 us at ff_hot and ss_cold with typical and with the opposite cap corner (2, 20, 65 and 100 us
   off, doc/power_cycle_crossings.md); the charge a power-down leaves lifts vr's peak to up to 1.23
   times final at the three corners and 1.26 at ss, 0 C, cap low, and out0 rises without
   overshoot. Once started the start-up draws 1.4 / 1.2 / 1.8 nA (blk_startup, istart_na,
@@ -78,9 +78,9 @@ circuit of this commit (`make sleep`, doc/sleep.md; tt / ss_cold / ff_hot).
 | mode | entered by | supply current (tt / ss_cold / ff_hot) | outputs | wake |
 |---|---|---|---|---|
 | run | clock running | 209.2 / 193.0 / 246.5 nA | 20 nA x T/300.15 K each (trimmed) | - |
-| sleep, clock held low | clock stopped low | 0.79 / 0.77 / 5.10 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 80.0 / 71.7 / 96.7 us |
-| sleep, clock held high | clock stopped high | 0.75 / 0.77 / 3.13 nA | as above | 80.5 / 71.0 / 96.2 us |
-| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.2 / 47.3 / 40.1 us (10 us ramp to 1.62 V); after a power-down (1 us fall, 2 to 100 us at 0 V) at most 83.4 / 82.5 / 88.1 us |
+| sleep, clock held low | clock stopped low | 0.79 / 0.77 / 5.10 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 79.8 / 70.3 / 96.7 us |
+| sleep, clock held high | clock stopped high | 0.75 / 0.77 / 3.13 nA | as above | 80.7 / 71.7 / 96.2 us |
+| power-up | supply ramp, clock running | - | at most 1.071 x final (1.62 V) | 66.2 / 47.3 / 40.1 us (10 us ramp to 1.62 V); after a power-down (1 us fall, 2 to 100 us at 0 V) at most 83.6 / 82.4 / 88.5 us (doc/power_cycle.md) |
 
 ## Trim
 
@@ -188,49 +188,50 @@ row compares the model with the transistors). Written by scripts/results_table.p
 README's Results.
 
 <!-- results:begin -->
-Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit e7334d5 (wall time 1075 s, 8 cores, empty HOME) (2026-12-25). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
+Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean clone of commit 5830f5b (wall time 1324 s, 8 cores, empty HOME) (2026-12-26) (2026-12-26). Each figure is from transistors: the column 'simulated on' says which cells were extracted from their layouts (capacitance only) and which were schematics (junction areas, estimated wire loads); the run of each row is the bench its figure names. Status is the sign-off command's; `open` rows stand in `signoff/pending` with their reason.
 
 `signoff/ptat_bias.toml`, verdict PASS:
 
 | row | figure (bench.name) | limit | tt | ss_cold | ff_hot | simulated on | status |
 |---|---|---|---|---|---|---|---|
 | iref_tt | main.iref_nA | >= 18 and <= 22 nA | 21.07 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iout | main.iout_dev_pct | >= -25 and <= 25 % | 5.334 | 21.14 | -8.581 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ptat | ptat.ptat_dev_pct | <= 3 % | 0.3678 | 0.3456 | 0.3948 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle | settle.settle_us | <= 150 us | 66.1 (vdd=1.62) | 47 (vdd=1.62) | 40.25 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| overshoot | step.overshoot_pct | <= 10 % | 5.354 | 6.025 | 4.721 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple | main.ripple_pct | <= 5 % | 1.585 | 1.926 | 2.161 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 1.585 | 1.926 | 2.161 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| line | line.line_pct_per_V | <= 3 %/V | 1.855 | 1.976 | 1.797 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| iq | main.iq_nA | <= 500 nA | 203.2 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.03439 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.03439 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
-| stability | stab.overshoot_pct | <= 20 % | 0.02783 | 0.03502 | 0.03973 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup | startup.settle_us | <= 150 us | 3.35 | -10.35 | 6.7 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| model | model.iref_err_pct | <= 3 % | 0.1767 | 0.1332 | 0.2157 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | 0.003806 (vdd=1.62) | 0.005236 (vdd=1.62) | 0.003982 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.002832 | -0.06504 | -0.0287 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iout | main.iout_dev_pct | >= -25 and <= 25 % | 5.328 | 21.14 | -8.599 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ptat | ptat.ptat_dev_pct | <= 3 % | 0.3525 | 0.3582 | 0.3912 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle | settle.settle_us | <= 150 us | 66.15 (vdd=1.62) | 47.25 (vdd=1.62) | 40.05 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| overshoot | step.overshoot_pct | <= 10 % | 5.352 | 6.044 | 4.739 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple | main.ripple_pct | <= 5 % | 0.9602 | 1.765 | 1.096 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| ripple_stretch | main.ripple_pct | <= 2 (stretch) % | 0.9602 | 1.765 | 1.096 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: met |
+| line | line.line_pct_per_V | <= 3 %/V | 1.858 | 1.91 | 1.765 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| iq | main.iq_nA | <= 500 nA | 207.3 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch | mc.iref_nA | sigma/mean <= 0.05, 50 samples  | 0.02931 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| mismatch_stretch | mc.iref_nA | sigma/mean <= 0.02666, 50 samples (stretch)  | 0.02931 | not run | not run | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | stretch: missed |
+| stability | stab.overshoot_pct | <= 20 % | 0.03826 | 0.1052 | 0.06901 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup | startup.settle_us | <= 150 us | 2.9 | -9.8 | 49.65 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| model | model.iref_err_pct | <= 3 % | 0.1851 | 0.1368 | 0.2016 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_state | settle.final_vs_steady_pct | >= -2 and <= 2 % | 0.0052 (vdd=1.62) | 0.006942 (vdd=1.62) | 0.002813 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| startup_state | startup.final_vs_steady_pct | >= -2 and <= 2 % | -0.003466 | -0.1222 | -0.01589 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | settle_ff_cold | settle.settle_us | <= 150 us | not run | not run | 79.35 (temp=0 vdd=1.98) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.02064 | 0.0475 | 0.01677 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.5444 | 0.3176 | -0.1475 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| stability_fast | stab_fast.overshoot_pct | <= 20 % | 0.04064 | 0.1387 | 0.03998 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_err | trim.trim_err_pct | >= -2 and <= 2 % | -0.5528 | 0.3048 | -0.1673 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | trim_c1_step_max | trim.c1_step_max_pct | <= 2 % | 1.867 | 1.892 | 1.865 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | trim_c1_step_min | trim.c1_step_min_pct | >= 0.001 % | 1.801 | 1.845 | 1.753 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step | trim_step.settle_us | <= 150 us | 55.65 (trim_case=2), 69.25 (trim_case=3) | 49.35 (trim_case=2), 61.75 (trim_case=3) | 66.6 (trim_case=2), 82.65 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.011 (trim_case=1), -0.005693 (trim_case=2), -0.01852 (trim_case=3) | 0.01193 (trim_case=1), 0.006524 (trim_case=2), 0.02464 (trim_case=3) | -0.03426 (trim_case=1), -0.01526 (trim_case=2), -0.09564 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 6.043e-05 (trim_case=2), 6.263e-05 (trim_case=3) | 4.877e-05 (trim_case=2), 4.933e-05 (trim_case=3) | 8.292e-05 (trim_case=2), 8.022e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 7.002e-05 (trim_case=2), 7.144e-05 (trim_case=3) | 3.943e-05 (trim_case=2), 3.686e-05 (trim_case=3) | 9.867e-05 (trim_case=2), 9.287e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 41 (trim_case=1) | 11.8 (trim_case=1) | 58.65 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.851 (trim_case=1) | 1.932 (trim_case=1) | 1.707 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 6.191e-05 (trim_case=1) | 4.93e-05 (trim_case=1) | 8.045e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 7.048e-05 (trim_case=1) | 3.704e-05 (trim_case=1) | 9.3e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_plan | settle.settle_us | <= 75 us | 66.1 (vdd=1.62) | 47 (vdd=1.62) | 40.25 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| settle_out0_peak | settle.out0_peak_ratio | <= 1.5  | 1.071 (vdd=1.62) | 1.003 (vdd=1.62) | 1.018 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step | trim_step.settle_us | <= 150 us | 55.7 (trim_case=2), 69.2 (trim_case=3) | 49.45 (trim_case=2), 61.95 (trim_case=3) | 66.55 (trim_case=2), 82.65 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_end | trim_step.end_vs_dest_pct | >= -0.5 and <= 0.5 % | -0.006595 (trim_case=1), -0.003158 (trim_case=2), -0.01552 (trim_case=3) | 0.01165 (trim_case=1), 0.009901 (trim_case=2), 0.02624 (trim_case=3) | -0.03576 (trim_case=1), -0.01715 (trim_case=2), -0.09634 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_kick | trim_step.kick_max_v | <= 0.2 V | 4.069e-05 (trim_case=2), 4.108e-05 (trim_case=3) | 3.192e-05 (trim_case=2), 3.253e-05 (trim_case=3) | 5.844e-05 (trim_case=2), 5.661e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_fast | trim_step.fast_max_v | <= 0.2 V | 5.268e-05 (trim_case=2), 5.364e-05 (trim_case=3) | 2.893e-05 (trim_case=2), 2.232e-05 (trim_case=3) | 7.871e-05 (trim_case=2), 7.362e-05 (trim_case=3) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb | trim_step.settle_fine_us | <= 150 us | 40.9 (trim_case=1) | 11.65 (trim_case=1) | 58.85 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_size | trim_step.step_pct | >= 0.9 % | 1.856 (trim_case=1) | 1.937 (trim_case=1) | 1.701 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_kick | trim_step.kick_max_v | <= 0.2 V | 4.069e-05 (trim_case=1) | 3.191e-05 (trim_case=1) | 5.664e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| trim_step_lsb_fast | trim_step.fast_max_v | <= 0.2 V | 5.255e-05 (trim_case=1) | 2.68e-05 (trim_case=1) | 7.366e-05 (trim_case=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_plan | settle.settle_us | <= 75 us | 66.15 (vdd=1.62) | 47.25 (vdd=1.62) | 40.05 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_out0_peak | settle.out0_peak_ratio | <= 1.5  | 1.071 (vdd=1.62) | 1.002 (vdd=1.62) | 1.02 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | settle_vr_peak | settle.vr_peak_ratio | <= 1.1  | 1.082 (vdd=1.62) | 1.061 (vdd=1.62) | 1.065 (vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| settle_power_cycle | power_cycle.settle_us | <= 150 us | 76.4 (off_us=65 vdd=1.62) | 80 (off_us=65 vdd=1.62) | 88.1 (off_us=65 vdd=1.62) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | sleep_peak | case_clock_stop.sleep_peak_ratio | <= 1.01  | 1 (stop_level=0), 1 (stop_level=1) | 1 (stop_level=0), 1 (stop_level=1) | 0.9995 (stop_level=0), 0.9995 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| sleep_gate | case_clock_stop.gate_max_v | <= 0.2 V | 2.059e-05 (stop_level=0), 6.828e-05 (stop_level=1) | 1.686e-05 (stop_level=0), 4.539e-05 (stop_level=1) | 4.108e-05 (stop_level=0), 9.344e-05 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| sleep_wake | case_clock_stop.settle_us | <= 150 us | 79 (stop_level=0), 79.5 (stop_level=1) | 70.1 (stop_level=0), 72.65 (stop_level=1) | 94.7 (stop_level=0), 95.05 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_op | loop.op_vs_tran_lo_pct | >= -5 and <= 5 % | -0.2273 | 0.02668 | -0.4505 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
-| loop_op_fast | loop.op_vs_tran_hi_pct | >= -5 and <= 5 % | -0.2702 | 0.00252 | -0.5392 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| sleep_gate | case_clock_stop.gate_max_v | <= 0.2 V | 1.827e-05 (stop_level=0), 5.225e-05 (stop_level=1) | 1.016e-05 (stop_level=0), 3.346e-05 (stop_level=1) | 2.392e-05 (stop_level=0), 7.394e-05 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| sleep_wake | case_clock_stop.settle_us | <= 150 us | 80.05 (stop_level=0), 80.55 (stop_level=1) | 71.7 (stop_level=0), 71 (stop_level=1) | 96.7 (stop_level=0), 96.25 (stop_level=1) | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op | loop.op_vs_tran_lo_pct | >= -5 and <= 5 % | -0.2219 | 0.02942 | -0.4307 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
+| loop_op_fast | loop.op_vs_tran_hi_pct | >= -5 and <= 5 % | -0.2647 | 0.005248 | -0.5195 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | loop_local_pm | loop.local_pm_lo_deg | >= 45 deg | 70.32 | 71.27 | 70.15 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | loop_local_pm_fast | loop.local_pm_hi_deg | >= 45 deg | 60.74 | 63.73 | 58.42 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
 | loop_local_gm | loop.local_gm_lo_db | >= 10 dB | 17.78 | 18.96 | 16.68 | extracted ptat_core, ptat_amp; schematic ptat_clkgen, ptat_startup, ptat_output | met |
@@ -246,7 +247,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 |---|---|---|---|---|---|---|---|
 | core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0344 over 50 samples at tt (mc, seed 1, CI run of commit 2f10cd9, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0304 in CI's run of 4e5ced8, before the start-up's second design reordered the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.16 % at ff_hot against 2 % (main; 1.59 % tt, 1.93 % ss_cold; CI run of commit 2f10cd9; 2.28 % at ss_cold in CI's run of 4e5ced8, 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.071 / 1.003 / 1.019) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, 79.4 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on this commit's circuit). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply) the release comparator lets vgp pass its final level by 14.7 mV mean, sigma 8.5 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply) and by 6.3 mV mean at tt, against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 24 of 50 samples above it at tt and 30 of 50 at ff_hot. 8 of the 100 samples (1 at tt, 7 at ff_hot) show the start state pulse during the supply ramp, before any charge moved (kick falls 5.5 to 6.5 us after the ramp's start); each then started from its zero-current state and ended steady, but the bench reads the first release, so their release figures are not those of the real one. The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 72.3 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0344 over 50 samples at tt (mc, seed 1, CI run of commit 2f10cd9, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0304 in CI's run of 4e5ced8, before the start-up's second design reordered the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, missed: ripple 2.16 % at ff_hot against 2 % (main; 1.59 % tt, 1.93 % ss_cold; CI run of commit 2f10cd9; 2.28 % at ss_cold in CI's run of 4e5ced8, 0.28 to 0.42 % before the mirror split). Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.071 / 1.003 / 1.019) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, 79.4 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on this commit's circuit). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply, on this circuit) the release comparator lets vgp pass its final level by 16.5 mV mean, sigma 8.2 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply) and by 7.0 mV mean at tt, against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 27 of 50 samples above it at tt and 35 of 50 at ff_hot. The circuit before the power-up request read 14.7 mV mean, sigma 8.5 mV, 30 of 50 at ff_hot and 6.3 mV, 24 of 50 at tt on other draws (every change of a netlist reorders them); on the same 50 draws at ff_hot with the request tied to vss (the reset logic of that circuit; scripts/samples.py on a patched copy, outside the repository) each of the 46 samples that released normally in both gave the same release to within 0.44 mV and 0.03 us, mean 16.7 mV, sigma 7.7 mV, so the request moves no release. 5 of the 100 samples (1 at tt, 4 at ff_hot) show the start state pulse during the supply ramp, before any charge moved (kick falls 5.5 to 6.5 us after the ramp's start); each then started from its zero-current state or on the power-up request and ended steady, but the bench reads the first release, so their release figures are not those of the real one. The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 70.4 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
 <!-- results:end -->
 
 ## Figures
@@ -262,12 +263,12 @@ Further figures:
 | model against transistors (mean Iref), every parameter from a single-block run | 0.18 / 0.13 / 0.22 % (tt / ss_cold / ff_hot) | model (CI run of e7334d5) |
 | local loop: crossover, phase margin, gain margin, fast low / high | 42.4 to 47.6 / 135.7 to 144.8 kHz, 70.1 to 71.3 / 58.4 to 63.7 deg, 16.7 to 19.0 / 13.7 to 15.9 dB over the three corners | loop (CI run of e7334d5) |
 | main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.357, 0.662 to 0.664 (no crossover) | loop (CI run of e7334d5) |
-| start-up's own current after start | 1.7 nA (tt), 1.2 nA (ss_cold), 2.0 nA (ff_hot) | blk_startup (doc/blocks.md) |
+| start-up's own current after start | 1.4 nA (tt), 1.2 nA (ss_cold), 1.8 nA (ff_hot) | blk_startup (`make blocks` on the circuit of this commit, doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.17 to 0.33 % change | blk_output (doc/blocks.md) |
 | settling after a 10 us ramp to 1.62 V | 66.1 us (tt), 47.0 us (ss_cold), 40.3 us (ff_hot); first current 26.2 / 27.8 / 23.7 us | settle (signoff sim on the circuit of the start-up's second design) |
-| supply current asleep (clock stopped 1 ms, low / high) | 0.78 / 0.74 nA (tt), 0.76 / 0.76 nA (ss_cold), 5.08 / 3.11 nA (ff_hot) | case_clock_stop (same) |
+| supply current asleep (clock stopped 1 ms, low / high) | 0.79 / 0.75 nA (tt), 0.77 / 0.77 nA (ss_cold), 5.10 / 3.13 nA (ff_hot) | case_clock_stop (`make sleep` on the circuit of this commit, doc/sleep.md) |
 | layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise of out0, estimate from .noise | about 0.074 nA rms, 0.35 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of e7334d5) |
 

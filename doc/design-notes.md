@@ -259,25 +259,30 @@ nodes saved.
   6e-9 V, stb 1.80 V, sq 0.497 V in both), and the steady decks' has st 5e-9 V and rst at the
   supply (transients of 4 ns from the design values at 1.62 V, tt and ff_hot). A start set by s
   alone (a wake from sleep, a collapse) has no request and releases as before.
-- **Figures of the kept design** (signoff sim): the power cycle with 65 us off settles in 76.4 /
-  80.0 / 88.1 us (tt / ss_cold / ff_hot), the start state lasting 20.9 / 16.8 / 12.7 us; over 2 to
-  100 us off 75.3 to 83.4 / 78.4 to 82.5 / 68.6 to 88.1 us (doc/power_cycle.md), and 46.0 to
-  95.2 us at ff_hot and ss_cold with typical and with the opposite cap corner
-  (doc/power_cycle_crossings.md); at ff_hot with 65 us off the figure reads 87.4 us with a 10 ns
-  step and 87.3 us with gear, against 88.1 us at the deck's 20 ns (ngspice on copies of the run's
-  deck); the first
-  power-up is as before the change: 66.2 / 47.3 / 40.1 us (66.1 / 47.0 / 40.3 before), out0
-  peaking at 1.071 / 1.002 / 1.020 and vr at 1.082 / 1.061 / 1.065 times final; at ff, 0 C, 1.98 V,
-  cap low 79.4 us and out0 at 1.626 x (1.63 before), at tt, 0 C, 1.98 V 1.487 x (1.49 before), vr
-  at ss, 0 C, 1.98 V, cap high 1.148 x (1.11 before; no row holds vr's peak at 1.98 V); the sleep
-  at ff_hot wakes in 96.7 / 96.2 us (clock held low / high; 94.7 / 95.05 before). After a
-  power-down vr peaks higher than from 0 V: 1.173 / 1.190 / 1.081 times final with 65 us off, up to
-  1.23 over the sweep and 1.26 at ss, 0 C, cap low (no
-  row holds vr's peak after a power-down; settle_vr_peak's 1.1 is the plan's for a power-up from
-  0 V; its cause was not traced here). out0 itself rises without overshoot (at most 1.0001 times
-  final). The count's two switches load phi1b and phi2b: iq at tt rose from 203.2 to 207.3 nA
-  (main, signoff sim), and main's ripple at tt read 0.96 % against 1.59 % (not converged: design
-  review R30).
+- **The request asked again near the end of a slow ramp.** With only the count to clear it, req was
+  free again once the start state ended, and the rest of a 1 ms ramp lifted it through Creq
+  (about 0.1 nA) past the set's threshold: at ff_hot the startup bench showed a second start state
+  from 992.2 to 998.5 us, out0 dipping from 21.4 to 18.8 nA, and settled 49.65 us after the ramp's
+  end against 6.7 us before (CI's run of commit 5830f5b). Fix: a copy of M1 at 1/19 (W=0.42 L=4,
+  gate vn) sinks about 1 nA from req while the core runs; at the vn a power-down leaves (0.17 to
+  0.3 V) it sinks under 2 % of a 10 us ramp's 10 nA through Creq (estimate from M1 at 0.3 V). One start state at ff_hot
+  again (523.5 to 562.2 us), settled 6.65 us after the ramp's end (signoff sim).
+- **Figures of the kept design:** the power cycle with 65 us off settles in 77.75 / 80.0 / 88.5 us
+  (tt / ss_cold / ff_hot), the start state lasting 20.6 / 16.8 / 12.7 us; over 2 to 100 us off
+  75.65 to 83.6 / 78.4 to 82.35 / 68.5 to 88.5 us (`make power-cycle`, doc/power_cycle.md), and
+  45.55 to 95.3 us at ff_hot and ss_cold with typical and with the opposite cap corner
+  (doc/power_cycle_crossings.md); at ff_hot with 65 us off the figure reads 87.45 us with a 10 ns
+  step and 87.35 us with gear, against 88.5 us at the deck's 20 ns (ngspice on copies of the run's
+  deck). At 1.98 V and 0 C out0 peaks at 1.494 x final at tt (1.49 before the request) and vr at
+  1.135 x at ss, 0 C, cap high (1.11 before; no row holds vr's peak at 1.98 V) (settle, signoff sim).
+  After a power-down vr peaks higher than from 0 V: 1.172 / 1.190 / 1.079 times final with 65 us
+  off, up to 1.234 over the sweep and 1.255 at ss, 0 C, cap low (no row holds vr's peak after a
+  power-down; settle_vr_peak's 1.1 is the plan's for a power-up from 0 V; its cause was not traced
+  here). out0 itself rises without overshoot (at most 1.0001 times final). The count's two
+  switches load phi1b and phi2b: iq at tt rose from 203.2 to 207.3 nA (main, CI's run of commit
+  5830f5b against e7334d5), and main's ripple read 0.96 / 1.77 / 1.10 % against 1.59 / 1.93 /
+  2.16 % (the same runs; a change that should not move it, so the figure is not taken as
+  converged: design review R30, signoff/pending ripple_stretch).
 
 ## Output stage (first cut by a helper, notes from its runs)
 

@@ -311,11 +311,11 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        the running one, every slow node brought up by a bounded clocked charge, one release; own rows
        settle_plan (at most 75 us), settle_out0_peak (1.5) and settle_vr_peak (1.1) at every corner
        at 1.62 V, first_current_us printed
-     - settle at 1.62 V 66.2 / 47.3 / 40.1 us, first current (10 % of final) 26.2 / 27.8 / 23.7 us,
-       out0 peak 1.071 / 1.002 / 1.020 x final, vr peak 1.082 / 1.061 / 1.065 x (tt / ss_cold /
-       ff_hot; settle, signoff sim on the circuit of this commit); at ff, 0 C, 1.98 V, cap low
-       79.4 us with out0 at 1.63 x
-       (settle_ff_cold; the forced level follows the supply, signoff/pending
+     - settle at 1.62 V 66.85 / 46.45 / 49.85 us, first current (10 % of final) 26.2 / 27.85 /
+       23.65 us, out0 peak 1.075 / 1.005 / 1.020 x final, vr peak 1.084 / 1.062 / 1.065 x (tt /
+       ss_cold / ff_hot; settle, CI's run of commit 7ae1884; at ff_hot 40.05 us at 10 and 5 ns, the
+       peak on the band's edge, doc/datasheet.md); at ff, 0 C, 1.98 V, cap low 79.45 us with out0
+       at 1.63 x (settle_ff_cold; the forced level follows the supply, signoff/pending
        startup_peak_high_supply)
    * - R22
      - the clock-present flag races the kick detector after the clock stops
@@ -433,8 +433,8 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        current; M3 completes it as vgp comes down; blk_startup prints the charge into vn and vn at the
        release against its final level
      - charge into vn 0.37 / 0.39 / 0.30 pC; vn at the release 0.387 / 0.423 / 0.341 V against
-       0.413 / 0.461 / 0.349 V final; first current 26.2 / 27.8 / 23.7 us at 1.62 V (blk_startup and
-       settle, signoff sim on the circuit of this commit)
+       0.413 / 0.461 / 0.349 V final; first current 26.2 / 27.85 / 23.65 us at 1.62 V (blk_startup,
+       ``make blocks``, and settle, CI's run of commit 7ae1884)
    * - R38
      - the overshoot is the core's own sprint, which a release keyed on VR cannot catch
      - while the start-up acts vr is held by a flipped follower at b, and M2 mirrors M2r (two units
@@ -524,12 +524,14 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the tail's time constant sets the cost of any overshoot
      - the tail measured on the settle runs: the release leaves every node within a few percent, and
        what remains relaxes with the loop's own time constant; CA kept (2.5 pF): the loop rows hold
-     - release at 19 to 30 us, within 2 % at 40.1 to 66.2 us at 1.62 V (settle); the last 5 % relax
+     - release at 19 to 30 us, within 2 % at 40.05 to 66.85 us at 1.62 V (settle); the last 5 % relax
        with about 15 to 20 us (the traces of doc/design-notes.md, Start-up, second design)
    * - power cycle
      - a power-up after a power-down missed the settle row at ff_hot (154 us)
-     - row ``settle_power_cycle`` (65 us off); ``make power-cycle`` (2 to 100 us off)
-     - 76.4 / 80.0 / 88.1 us at 65 us off (tt / ss_cold / ff_hot); doc/power_cycle.md
+     - a power-up request in ptat_startup; row ``settle_power_cycle`` (65 us off); ``make
+       power-cycle`` (2 to 100 us off)
+     - 77.75 / 80.0 / 88.5 us at 65 us off (CI's run of commit 7ae1884); 68.5 to 88.5 us over
+       2 to 100 us off (doc/power_cycle.md)
    * - case
      - finding
      - answered by

@@ -304,7 +304,7 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
      - every sample ends within 0.011 % of its own steady run; settle 41.4 to 71.25 us (tt) and 43.2
        to 68.55 us (ss_cold), none above 112 us (5.4 and 7.3 sigma under it); out0's peak at most
        1.126 / 1.103 x and vr's at most 1.096 / 1.093 x final (``make powerup-mc`` on the circuit of
-       this commit)
+       commit 7ae1884)
    * - R21
      - power-up still over-charges and waits
      - the start-up's second design (cells/ptat_startup.spice, doc/cells.md): a forced state near
@@ -331,7 +331,7 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        and 7.4e-5 V; wake 79.8 and 80.7 / 70.3 and 71.7 / 96.7 and 96.2 us; at the four crossings
        (ff 70 C 1.98 V typical and high MIM, ss 0 C 1.62 V typical and low MIM, low and high)
        sleep_peak at most 1.0009, gate at most 7.4e-5 V, wake 75.8 to 94.3 us, supply asleep 0.70
-       to 5.19 nA (case_clock_stop, ``make sleep`` on the circuit of this commit, doc/sleep.md)
+       to 5.19 nA (case_clock_stop, ``make sleep`` on the circuit of commit 7ae1884, doc/sleep.md)
    * - R23
      - stopping the phases leaves the clock generator's input stage switching
      - **open**: the enable pin is not built (the plan's next step)
@@ -344,7 +344,7 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        the kick against Iref and its charge into vn at every corner
      - kick 34.8 / 32.5 / 36.4 nA, 1.65 / 1.47 / 1.74 Iref, ended 15.6 / 19.2 / 12.3 us after the
        ramp's start; charge into vn up to the release 0.37 / 0.39 / 0.30 pC (tt / ss_cold / ff_hot;
-       blk_startup, ``make blocks`` on the circuit of this commit, doc/blocks.md); the wake rows above
+       blk_startup, ``make blocks`` on the circuit of commit 7ae1884, doc/blocks.md); the wake rows above
    * - R25
      - splitting M3/M4 loads vgp and slows the start-up through its copies
      - the pull-down is steered by comparators on one narrow copy of M4 (W=1 L=20 on vgp, r and r2)
@@ -352,7 +352,7 @@ named otherwise; figures marked CI are from CI's run of .ci/run on a clean clone
        M5's two, Cf through the bypass and two such copies; blk_startup prints the release time and
        the charge taken from vgp at every corner
      - release 23.4 / 29.7 / 19.5 us after the ramp's start, charge taken from vgp and Cf 1.69 / 1.91
-       / 1.45 pC (tt / ss_cold / ff_hot; blk_startup, ``make blocks`` on the circuit of this commit,
+       / 1.45 pC (tt / ss_cold / ff_hot; blk_startup, ``make blocks`` on the circuit of commit 7ae1884,
        doc/blocks.md); settle above (R21)
    * - R26
      - raising en is not a power-up while vr keeps its charge
@@ -439,9 +439,10 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the overshoot is the core's own sprint, which a release keyed on VR cannot catch
      - while the start-up acts vr is held by a flipped follower at b, and M2 mirrors M2r (two units
        at the clocked Ib): M2 carries 4 Ib whatever vn does, so the core cannot sprint
-     - vr peak 1.082 / 1.061 / 1.065 x its final mean at 1.62 V, its clock sawtooth (about 5 %)
-       included (settle_vr_peak, signoff sim on the circuit of this commit); at 1.98 V 1.15 (ss, 0 C,
-       cap high), 1.14 (tt, 0 C) and 1.18 (ff, 0 C, cap low), where the forced level is about 1.2 Iref
+     - vr peak 1.084 / 1.062 / 1.065 x its final mean at 1.62 V, its clock sawtooth (about 5 %)
+       included (settle_vr_peak, CI's run of commit 7ae1884); at 1.98 V 1.14 (ss, 0 C, cap high;
+       tt, 0 C; signoff sim) and 1.18 (ff, 0 C, cap low; settle_ff_cold, the same CI run), where the
+       forced level is about 1.2 Iref
    * - R39
      - without the flag, the vgp pull-down and fast still fire with no clock
      - every action that moves current (kick, pull-downs, vgn and vcn packets, the follower, the
@@ -459,7 +460,7 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        state, M4's copy reaches 3.4 to 3.6 times r's threshold (doc/design-notes.md), so the release
        cannot be missed; over 100 mismatch samples every one started and ended steady, the release
        point spreading (vgp 14.5 / 17.3 mV past its final level on average at tt / ff_hot, 4 samples
-       with a start-state pulse during the ramp; ``make startup-mc`` on the circuit of this commit,
+       with a start-state pulse during the ramp; ``make startup-mc`` on the circuit of commit 7ae1884,
        doc/mismatch_startup.md, signoff/pending startup_release_mc)
    * - R41
      - the main loop is positive feedback with no crossover, so margin rows misread it
@@ -510,16 +511,17 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - Rf's bypass has a pfet half (gate fastb), so Cf follows vgp from a VSG of zero; vgn gets
        packets until M4's copy shows 0.05 Iq (r2), vcn packets while st; blk_startup prints each
        node's charge and its level at the release
-     - charge into vgn 0.22 / 0.26 / 0.19 pC and into vcn 0.21 / 0.26 / 0.17 pC; at the release vgn
-       0.438 / 0.493 / 0.371 V against 0.473 / 0.516 / 0.416 V final and vgp 0.790 / 0.565 / 1.053 V
-       against 0.800 / 0.558 / 1.068 V (blk_startup, signoff sim on the circuit of this commit)
+     - charge into vgn 0.22 / 0.27 / 0.19 pC and into vcn 0.21 / 0.25 / 0.18 pC; at the release vgn
+       0.437 / 0.493 / 0.370 V against 0.473 / 0.516 / 0.416 V final and vgp 0.790 / 0.565 / 1.048 V
+       against 0.800 / 0.558 / 1.068 V (blk_startup, ``make blocks`` on the circuit of commit
+       7ae1884, doc/blocks.md)
    * - R47
      - a vr pre-charge on a timer is lost, and the release comes late
      - vr held by the follower until the release (not on a timer); the release on the comparator r,
        the same instant for every action
      - vr at the release 50.0 / 39.1 / 58.2 mV against 63.6 / 58.3 / 72.2 mV final (the follower
        holds it from below; M2 carries the forced current there) (blk_startup, ``make blocks`` on
-       the circuit of this commit, doc/blocks.md)
+       the circuit of commit 7ae1884, doc/blocks.md)
    * - R48
      - the tail's time constant sets the cost of any overshoot
      - the tail measured on the settle runs: the release leaves every node within a few percent, and

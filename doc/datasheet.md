@@ -79,7 +79,7 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
 Supply current averaged from transients (case_clock_stop: running over the 20 periods before the
 stop; asleep over the second half of a 1 ms stop), the clock driver's own current excluded; wake
 from the clock's return to out0 within 2 % of its value before the stop. case_clock_stop on the
-circuit of this commit (`make sleep`, doc/sleep.md; tt / ss_cold / ff_hot).
+circuit of commit 7ae1884 (`make sleep`, doc/sleep.md; tt / ss_cold / ff_hot).
 
 | mode | entered by | supply current (tt / ss_cold / ff_hot) | outputs | wake |
 |---|---|---|---|---|
@@ -269,12 +269,12 @@ Further figures:
 | model against transistors (mean Iref), every parameter from a single-block run | 0.18 / 0.14 / 0.21 % (tt / ss_cold / ff_hot) | model (CI run of 7ae1884) |
 | local loop: crossover, phase margin, gain margin, fast low / high | 42.4 to 47.6 / 135.7 to 144.8 kHz, 70.1 to 71.3 / 58.4 to 63.7 deg, 16.7 to 19.0 / 13.7 to 15.9 dB over the three corners | loop (CI run of e7334d5) |
 | main loop: largest abs(T), least abs(1 + T) | 0.336 to 0.357, 0.662 to 0.664 (no crossover) | loop (CI run of e7334d5) |
-| start-up's own current after start | 1.4 nA (tt), 1.2 nA (ss_cold), 1.8 nA (ff_hot) | blk_startup (`make blocks` on the circuit of this commit, doc/blocks.md) |
+| start-up's own current after start | 1.4 nA (tt), 1.2 nA (ss_cold), 1.8 nA (ff_hot) | blk_startup (`make blocks` on the circuit of commit 7ae1884, doc/blocks.md) |
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.17 to 0.33 % change | blk_output (doc/blocks.md) |
 | settling after a 10 us ramp to 1.62 V | 66.85 us (tt), 46.45 us (ss_cold), 49.85 us (ff_hot, on the band's edge, see Start-up); first current 26.2 / 27.85 / 23.65 us | settle (CI run of 7ae1884) |
-| supply current asleep (clock stopped 1 ms, low / high) | 0.79 / 0.75 nA (tt), 0.77 / 0.77 nA (ss_cold), 5.10 / 3.13 nA (ff_hot) | case_clock_stop (`make sleep` on the circuit of this commit, doc/sleep.md) |
+| supply current asleep (clock stopped 1 ms, low / high) | 0.79 / 0.75 nA (tt), 0.77 / 0.77 nA (ss_cold), 5.10 / 3.13 nA (ff_hot) | case_clock_stop (`make sleep` on the circuit of commit 7ae1884, doc/sleep.md) |
 | layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise of out0, estimate from .noise | about 0.074 nA rms, 0.35 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of e7334d5) |
 

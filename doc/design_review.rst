@@ -534,6 +534,11 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
        power-cycle`` (2 to 100 us off)
      - 77.75 / 80.0 / 88.5 us at 65 us off (CI's run of commit 7ae1884); 68.5 to 88.5 us over
        2 to 100 us off (doc/power_cycle.md)
+   * - power-up conditions
+     - the documents stated the power-up peaks for more conditions than were run
+     - README, datasheet and signoff/pending name the settle bench's: the three sign-off corners,
+       the clock's first edge at the ramp's start
+     - documents only; no run
    * - case
      - finding
      - answered by

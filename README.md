@@ -13,7 +13,9 @@ lets go at once when the mirror reaches the forced level; a rise of the supply r
 whatever charge a power-down left on the slow nodes and holds it for at least about 12 clock
 periods, by which time its clocked bias is up. After a 10 us ramp to 1.62 V the outputs are within
 2 % of final in about 46 to 67 us at tt and ss_cold and in 40 or 50 us at ff_hot (out0's
-overshoot there peaks on the band's edge), out0 peaking at most 1.075 x final on the way (own rows at most 75 us, out0's
+overshoot there peaks on the band's edge), out0 peaking at most 1.075 x final on the way, at the
+three sign-off corners, with the clock's first edge at the ramp's start; the peak depends on the
+clock's phase against the ramp and is higher at other process and temperature points (own rows at most 75 us, out0's
 peak 1.5 x and vr's 1.1 x; figures in doc/datasheet.md; at 1.98 V and 0 C out0 peaks higher, see
 signoff/pending); after a power-down of the running circuit (a 1 us fall, 2 to 100 us at 0 V, the
 same ramp) in 68.5 to 88.5 us at the three corners and 45.6 to 95.3 us at four crossings (ff_hot
@@ -118,7 +120,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 |---|---|---|---|---|---|---|---|
 | core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0351 over 50 samples at tt (mc, seed 1, CI run of commit 7ae1884, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0293 in CI's run of 5830f5b, 0.0344 in 2f10cd9's and 0.0304 in 4e5ced8's, each change of the start-up's netlist reordering the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, not taken as met: main's ripple reads 0.96 / 1.86 / 1.09 % (tt / ss_cold / ff_hot; CI run of commit 7ae1884; 0.96 / 1.77 / 1.10 % in 5830f5b's), under the 2 % stretch, against 1.59 / 1.93 / 2.16 % in CI's run of 2f10cd9 on the same core and output stage (2.28 % at ss_cold in 4e5ced8's, 0.28 to 0.42 % before the mirror split). The change between those runs (the start-up's power-up request and its count, two switches on phi1b and phi2b) should not halve the output's ripple, and the figure has not been shown to converge with the time step or the integration method (design review R30), so the best figure is not a met one. Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.075 / 1.005 / 1.020, CI run of commit 7ae1884) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, same run, 79.45 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on the circuit of commit 7ae1884). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply, on this circuit) the release comparator lets vgp pass its final level by 14.5 mV mean, sigma 4.7 mV at tt and by 17.3 mV mean, sigma 8.6 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply), against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 27 of 50 samples above it at tt and 36 of 50 at ff_hot (the mismatch configuration's own row, sigma at most 3.5 mV, fails, so signoff sim exits 1 on these runs). On the same 50 draws at ff_hot with the power-up request tied to vss (Creq's top plate on vss: scripts/samples.py on a patched copy, outside the repository) each of the 45 samples that released normally in both gave the same release to within 0.53 mV and 0.02 us, so the request moves no release. 4 of the 100 samples (all at ff_hot) show the start state pulse during the supply ramp, before any charge moved (the first release 5.5 to 5.6 us after the ramp's start; the copy with the request tied to vss shows it in 4 samples too, 3 of them the same); each then started again from its zero-current state or on the power-up request and ended steady, but the bench reads the first release, so their release figures are not those of the real one (without them ff_hot reads 19.0 mV mean, sigma 6.5 mV, 36 of 46 above 14 mV). The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 71.25 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md, on this circuit). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0351 over 50 samples at tt (mc, seed 1, CI run of commit 7ae1884, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0293 in CI's run of 5830f5b, 0.0344 in 2f10cd9's and 0.0304 in 4e5ced8's, each change of the start-up's netlist reordering the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, not taken as met: main's ripple reads 0.96 / 1.86 / 1.09 % (tt / ss_cold / ff_hot; CI run of commit 7ae1884; 0.96 / 1.77 / 1.10 % in 5830f5b's), under the 2 % stretch, against 1.59 / 1.93 / 2.16 % in CI's run of 2f10cd9 on the same core and output stage (2.28 % at ss_cold in 4e5ced8's, 0.28 to 0.42 % before the mirror split). The change between those runs (the start-up's power-up request and its count, two switches on phi1b and phi2b) should not halve the output's ripple, and the figure has not been shown to converge with the time step or the integration method (design review R30), so the best figure is not a met one. Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.075 / 1.005 / 1.020, CI run of commit 7ae1884) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, same run, 79.45 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on the circuit of commit 7ae1884), both with the clock's first edge at the ramp's start (a later clock phase gives a higher peak). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply, on this circuit) the release comparator lets vgp pass its final level by 14.5 mV mean, sigma 4.7 mV at tt and by 17.3 mV mean, sigma 8.6 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply), against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 27 of 50 samples above it at tt and 36 of 50 at ff_hot (the mismatch configuration's own row, sigma at most 3.5 mV, fails, so signoff sim exits 1 on these runs). On the same 50 draws at ff_hot with the power-up request tied to vss (Creq's top plate on vss: scripts/samples.py on a patched copy, outside the repository) each of the 45 samples that released normally in both gave the same release to within 0.53 mV and 0.02 us, so the request moves no release. 4 of the 100 samples (all at ff_hot) show the start state pulse during the supply ramp, before any charge moved (the first release 5.5 to 5.6 us after the ramp's start; the copy with the request tied to vss shows it in 4 samples too, 3 of them the same); each then started again from its zero-current state or on the power-up request and ended steady, but the bench reads the first release, so their release figures are not those of the real one (without them ff_hot reads 19.0 mV mean, sigma 6.5 mV, 36 of 46 above 14 mV). The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 71.25 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md, on this circuit). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
 <!-- results:end -->
 
 ## Release

@@ -45,14 +45,16 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
   out0 first passes 10 % of its final value at 26.2 / 27.85 / 23.65 us and is within 2 % at 66.85 /
   46.45 / 49.85 us, with out0 at most 1.075 / 1.005 / 1.020 times and vr at most 1.084 / 1.062 /
   1.065 times their final values (tt / ss_cold / ff_hot; settle, CI's run of commit 7ae1884; vr's
-  figure includes its clock sawtooth, about 5 %). At ff_hot out0 enters the 2 % band at about
+  figure includes its clock sawtooth, about 5 %), with the clock's first edge at the ramp's start
+  (a later clock phase gives a higher peak). At ff_hot out0 enters the 2 % band at about
   40 us and its overshoot then peaks at 1.020 times final, on the band's edge (1.0197 to 1.0203
   over the deck's 20 ns step, 10 ns, 5 ns and gear), so that figure reads 40.05 us (10 and 5 ns)
   or 49.85 / 50.7 us (20 ns, gear); at tt it reads 66.6 us at 5 ns and 66.35 us with gear, out0
   peaking at 1.073 / 1.072 (ngspice, with the run folder's .spiceinit, on copies of the run's
   decks). At 1.98 V the forced
   level is about 1.2 times Iref (it follows the supply, doc/design-notes.md): at ff, 0 C, 1.98 V,
-  cap low out0 peaks at 1.63 times final and settles in 79.45 us (settle_ff_cold, same run); that
+  cap low out0 peaks at 1.63 times final with the clock's first edge at the ramp's start (a later
+  clock phase gives a higher peak) and settles in 79.45 us (settle_ff_cold, same run); that
   peak is over the plan's 1.5 and is listed in signoff/pending. After a power-down of the running circuit (the supply falls to 0 V in 1 us,
   stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.7 to
   83.6 / 78.4 to 82.4 / 68.5 to 88.5 us after the ramp's start (power_cycle, `make power-cycle`,
@@ -86,7 +88,7 @@ circuit of commit 7ae1884 (`make sleep`, doc/sleep.md; tt / ss_cold / ff_hot).
 | run | clock running | 209.2 / 193.0 / 246.5 nA | 20 nA x T/300.15 K each (trimmed) | - |
 | sleep, clock held low | clock stopped low | 0.79 / 0.77 / 5.10 nA | fall to 0.19 / 0.18 / 0.28 nA within 1 ms, never above their running value | 79.8 / 70.3 / 96.7 us |
 | sleep, clock held high | clock stopped high | 0.75 / 0.77 / 3.13 nA | as above | 80.7 / 71.7 / 96.2 us |
-| power-up | supply ramp, clock running | - | at most 1.075 x final (1.62 V) | 66.85 / 46.45 / 49.85 us (10 us ramp to 1.62 V; CI's run of commit 7ae1884); after a power-down (1 us fall, 2 to 100 us at 0 V) at most 83.6 / 82.4 / 88.5 us (doc/power_cycle.md) |
+| power-up | supply ramp, clock running | - | at most 1.075 x final (1.62 V, the three sign-off corners, the clock's first edge at the ramp's start) | 66.85 / 46.45 / 49.85 us (10 us ramp to 1.62 V; CI's run of commit 7ae1884); after a power-down (1 us fall, 2 to 100 us at 0 V) at most 83.6 / 82.4 / 88.5 us (doc/power_cycle.md) |
 
 ## Trim
 
@@ -253,7 +255,7 @@ Written by `scripts/results_table.py` from CI's whole run of .ci/run on a clean 
 |---|---|---|---|---|---|---|---|
 | core_iref | core.iref_dev_pct | >= -25 and <= 25 % | 4.868 | 20.8 | -9.366 | extracted ptat_core, ptat_amp | met |
 
-Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0351 over 50 samples at tt (mc, seed 1, CI run of commit 7ae1884, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0293 in CI's run of 5830f5b, 0.0344 in 2f10cd9's and 0.0304 in 4e5ced8's, each change of the start-up's netlist reordering the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, not taken as met: main's ripple reads 0.96 / 1.86 / 1.09 % (tt / ss_cold / ff_hot; CI run of commit 7ae1884; 0.96 / 1.77 / 1.10 % in 5830f5b's), under the 2 % stretch, against 1.59 / 1.93 / 2.16 % in CI's run of 2f10cd9 on the same core and output stage (2.28 % at ss_cold in 4e5ced8's, 0.28 to 0.42 % before the mirror split). The change between those runs (the start-up's power-up request and its count, two switches on phi1b and phi2b) should not halve the output's ripple, and the figure has not been shown to converge with the time step or the integration method (design review R30), so the best figure is not a met one. Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.075 / 1.005 / 1.020, CI run of commit 7ae1884) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, same run, 79.45 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on the circuit of commit 7ae1884). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply, on this circuit) the release comparator lets vgp pass its final level by 14.5 mV mean, sigma 4.7 mV at tt and by 17.3 mV mean, sigma 8.6 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply), against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 27 of 50 samples above it at tt and 36 of 50 at ff_hot (the mismatch configuration's own row, sigma at most 3.5 mV, fails, so signoff sim exits 1 on these runs). On the same 50 draws at ff_hot with the power-up request tied to vss (Creq's top plate on vss: scripts/samples.py on a patched copy, outside the repository) each of the 45 samples that released normally in both gave the same release to within 0.53 mV and 0.02 us, so the request moves no release. 4 of the 100 samples (all at ff_hot) show the start state pulse during the supply ramp, before any charge moved (the first release 5.5 to 5.6 us after the ramp's start; the copy with the request tied to vss shows it in 4 samples too, 3 of them the same); each then started again from its zero-current state or on the power-up request and ended steady, but the bench reads the first release, so their release figures are not those of the real one (without them ff_hot reads 19.0 mV mean, sigma 6.5 mV, 36 of 46 above 14 mV). The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 71.25 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md, on this circuit). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
+Other open items of signoff/pending (parts not built yet and figures of the plan not met, under keys with no colon): `mismatch_stretch`: stretch row, gates nothing, missed: sigma/mean of Iref 0.0351 over 50 samples at tt (mc, seed 1, CI run of commit 7ae1884, drawn core extracted, C1 at code 14; limit 0.02666, the locked row's 0.05 is met; 0.0293 in CI's run of 5830f5b, 0.0344 in 2f10cd9's and 0.0304 in 4e5ced8's, each change of the start-up's netlist reordering the draws). Attempts: three on ptat_output alone (best 0.0246, not kept: ripple tripled, 59 nA more iq, tt only; doc/design-notes.md, Mismatch) and one at the core, kept: M3 and M4 two units each in common centroid, M5 two units, which gave 0.0264 (seed 1, before the trim's one-unit redraw), 0.0304 (seed 1) and 0.0261 (seed 2, signoff sim --seed 2) on the final netlist: 0.0284 over those 100 samples, no clear gain on one unit a device (0.0284, CI run of b733cef); every change of a netlist reorders the draws, and a 50-sample sigma carries about 10 % of its own spread. Left: M1/M2 at twice the area and four units a mirror device, each with its cost in gate load, ripple (M5) and settle (doc/design-notes.md, Drawn core, second pass); `ripple_stretch`: stretch row, gates nothing, not taken as met: main's ripple reads 0.96 / 1.86 / 1.09 % (tt / ss_cold / ff_hot; CI run of commit 7ae1884; 0.96 / 1.77 / 1.10 % in 5830f5b's), under the 2 % stretch, against 1.59 / 1.93 / 2.16 % in CI's run of 2f10cd9 on the same core and output stage (2.28 % at ss_cold in 4e5ced8's, 0.28 to 0.42 % before the mirror split). The change between those runs (the start-up's power-up request and its count, two switches on phi1b and phi2b) should not halve the output's ripple, and the figure has not been shown to converge with the time step or the integration method (design review R30), so the best figure is not a met one. Bursts of about 0.3 ns at the clock generator's edges couple through M5's doubled drain capacitance into vgn and the cascode nodes, and the trapezoidal method's step-to-step alternation multiplies them; levers tried by hand are in doc/design-notes.md (Drawn core, second pass); `startup_peak_high_supply`: the plan's out0 peak of at most 1.5 x final is met at 1.62 V at every corner (settle_out0_peak: 1.075 / 1.005 / 1.020, CI run of commit 7ae1884) but not at 1.98 V: out0 peaks at 1.63 x final at ff, 0 C, 1.98 V, cap low (settle_ff_cold, same run, 79.45 us to settle, within its 150 us) and at 1.49 x at tt, 0 C, 1.98 V (settle, signoff sim on the circuit of commit 7ae1884), both with the clock's first edge at the ramp's start (a later clock phase gives a higher peak). The start-up's forced level 4 Ib comes from a clocked bias Iq = Cq vdd fclk, so it grows with the supply against Iref = C1 VR fclk (about 1.0 Iref at 1.62 V, 1.2 at 1.98 V). Attempts: Cq of 3.4 x 3.4 um gave 1.51 x there (scratch deck), but left ff_hot at 1.62 V slower; 3.6 x 3.6 um (kept) gave 1.89 x with a kick of 4.5 x 4.5 um, and gives 1.63 x with the kick of 5 x 5 um (kept). Left: a bias that follows VR rather than vdd (Cq charged to the follower's b, which needs a bootstrap from zero) (doc/design-notes.md, Start-up, second design); `startup_release_mc`: over 50 mismatch samples at tt and at ff_hot (make startup-mc, doc/mismatch_startup.md, blk_startup at the corner's supply, on this circuit) the release comparator lets vgp pass its final level by 14.5 mV mean, sigma 4.7 mV at tt and by 17.3 mV mean, sigma 8.6 mV at ff_hot (1.98 V; the forced level follows the supply, see startup_peak_high_supply), against the 14 mV (M4 at 1.5 x its final current) that 4 sigma should clear: 27 of 50 samples above it at tt and 36 of 50 at ff_hot (the mismatch configuration's own row, sigma at most 3.5 mV, fails, so signoff sim exits 1 on these runs). On the same 50 draws at ff_hot with the power-up request tied to vss (Creq's top plate on vss: scripts/samples.py on a patched copy, outside the repository) each of the 45 samples that released normally in both gave the same release to within 0.53 mV and 0.02 us, so the request moves no release. 4 of the 100 samples (all at ff_hot) show the start state pulse during the supply ramp, before any charge moved (the first release 5.5 to 5.6 us after the ramp's start; the copy with the request tied to vss shows it in 4 samples too, 3 of them the same); each then started again from its zero-current state or on the power-up request and ended steady, but the bench reads the first release, so their release figures are not those of the real one (without them ff_hot reads 19.0 mV mean, sigma 6.5 mV, 36 of 46 above 14 mV). The decision itself keeps its margin: held in the start state M4's copy reaches 3.4 to 3.6 times the release threshold, so no sample failed to release, and all 40 power-up samples settle in at most 71.25 us against the plan's 112 us (make powerup-mc, doc/mismatch_powerup.md, on this circuit). Left: the bias mirror pd8 (W=1 L=2 pfets, about 12 % sigma in current by the kit's Pelgrom figure, estimate) is the largest term; larger units slow the bias's rise (doc/design-notes.md, Start-up, second design).
 <!-- results:end -->
 
 ## Figures
@@ -273,7 +275,7 @@ Further figures:
 | clock generator: non-overlap gap, current | 3.9 ns, 106 nA (tt); 2.6 ns, 143 nA (ff_hot) | blk_clkgen (doc/blocks.md) |
 | output filter tau_f | 7.6 us (tt), 6.5 us (ss_cold), 11.0 us (ff_hot) | blk_output (doc/blocks.md) |
 | output compliance, 0.4 V to vdd | 0.17 to 0.33 % change | blk_output (doc/blocks.md) |
-| settling after a 10 us ramp to 1.62 V | 66.85 us (tt), 46.45 us (ss_cold), 49.85 us (ff_hot, on the band's edge, see Start-up); first current 26.2 / 27.85 / 23.65 us | settle (CI run of 7ae1884) |
+| settling after a 10 us ramp to 1.62 V, the clock's first edge at the ramp's start | 66.85 us (tt), 46.45 us (ss_cold), 49.85 us (ff_hot, on the band's edge, see Start-up); first current 26.2 / 27.85 / 23.65 us | settle (CI run of 7ae1884) |
 | supply current asleep (clock stopped 1 ms, low / high) | 0.79 / 0.75 nA (tt), 0.77 / 0.77 nA (ss_cold), 5.10 / 3.13 nA (ff_hot) | case_clock_stop (`make sleep` on the circuit of commit 7ae1884, doc/sleep.md) |
 | layout area | ptat_core 7020 um^2 (92.2 x 76.2 um, C1 trim included), ptat_amp 967 um^2 (32.5 x 29.7 um) | signoff run signoff/ptat_core.toml |
 | noise of out0, estimate from .noise | about 0.074 nA rms, 0.35 % of Iref, 10 Hz to 500 kHz (model) | model, tt, drawn core (CI run of e7334d5) |

@@ -526,7 +526,8 @@ ptat_core and ptat_amp drawn and extracted, unless named otherwise.
      - the tail's time constant sets the cost of any overshoot
      - the tail measured on the settle runs: the release leaves every node within a few percent, and
        what remains relaxes with the loop's own time constant; CA kept (2.5 pF): the loop rows hold
-     - release at 19 to 30 us, within 2 % at 40.05 to 66.85 us at 1.62 V (settle); the last 5 % relax
+     - release at 19 to 30 us, within 2 % at 1.62 V at 46.45 to 66.85 us at tt and ss_cold and at
+       40 or 50 us at ff_hot with the time step (settle; doc/design-notes.md); the last 5 % relax
        with about 15 to 20 us (the traces of doc/design-notes.md, Start-up, second design)
    * - power cycle
      - a power-up after a power-down missed the settle row at ff_hot (154 us)

@@ -47,21 +47,18 @@ started: Iref at tt, 1.8 V is 21.07 nA at code 14, main, CI's run of e7334d5). I
   1.065 times their final values (tt / ss_cold / ff_hot; settle, CI's run of commit 7ae1884; vr's
   figure includes its clock sawtooth, about 5 %), with the clock's first edge at the ramp's start
   (a later clock phase gives a higher peak). At ff_hot out0 enters the 2 % band at about
-  40 us and its overshoot then peaks at 1.020 times final, on the band's edge (1.0197 to 1.0203
-  over the deck's 20 ns step, 10 ns, 5 ns and gear), so that figure reads 40.05 us (10 and 5 ns)
-  or 49.85 / 50.7 us (20 ns, gear); at tt it reads 66.6 us at 5 ns and 66.35 us with gear, out0
-  peaking at 1.073 / 1.072 (ngspice, with the run folder's .spiceinit, on copies of the run's
-  decks). At 1.98 V the forced
-  level is about 1.2 times Iref (it follows the supply, doc/design-notes.md): at ff, 0 C, 1.98 V,
+  40 us and its overshoot then peaks at 1.020 times final, on the band's edge, so that figure reads
+  about 40 or about 50 us with the time step and the integration method, at most 50.7 us; the tt
+  figure moves by under 0.5 us at 5 ns and with gear (doc/design-notes.md, Start-up after a
+  power-down). At 1.98 V the forced level is about 1.2 times Iref (it follows the supply, doc/design-notes.md): at ff, 0 C, 1.98 V,
   cap low out0 peaks at 1.63 times final with the clock's first edge at the ramp's start (a later
   clock phase gives a higher peak) and settles in 79.45 us (settle_ff_cold, same run); that
-  peak is over the plan's 1.5 and is listed in signoff/pending. After a power-down of the running circuit (the supply falls to 0 V in 1 us,
-  stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.7 to
+  peak is over the plan's 1.5 and is listed in signoff/pending. After a power-down of the running
+  circuit (the supply falls to 0 V in 1 us, stays there 2 to 100 us and ramps back in 10 us, the clock running) out0 is within 2 % 75.7 to
   83.6 / 78.4 to 82.4 / 68.5 to 88.5 us after the ramp's start (power_cycle, `make power-cycle`,
   doc/power_cycle.md, on this circuit; at ff_hot with 65 us off 88.5 us at the deck's 20 ns step,
   87.1 us at 10 ns and 87.0 us with gear, ngspice on copies of the deck of CI's run of commit
-  7ae1884), and 45.6 to
-  95.3 us at ff_hot and ss_cold with typical and with the opposite cap corner (2, 20, 65 and 100 us
+  7ae1884), and 45.6 to 95.3 us at ff_hot and ss_cold with typical and with the opposite cap corner (2, 20, 65 and 100 us
   off, doc/power_cycle_crossings.md); the charge a power-down leaves lifts vr's peak to up to 1.23
   times final at the three corners and 1.26 at ss, 0 C, cap low, and out0 rises without
   overshoot. Once started the start-up draws 1.4 / 1.2 / 1.8 nA (blk_startup, istart_na,

@@ -265,17 +265,19 @@ nodes saved.
   from 992.2 to 998.5 us, out0 dipping from 21.4 to 18.8 nA, and settled 49.65 us after the ramp's
   end against 6.7 us before (CI's run of commit 5830f5b). Fix: a copy of M1 at 1/19 (W=0.42 L=4,
   gate vn) sinks about 1 nA from req while the core runs; at the vn a power-down leaves (0.17 to
-  0.3 V) it sinks under 2 % of a 10 us ramp's 10 nA through Creq (estimate from M1 at 0.3 V). One start state at ff_hot
-  again (523.5 to 562.2 us), settled 6.65 us after the ramp's end (signoff sim).
+  0.3 V) it sinks under 2 % of a 10 us ramp's 10 nA through Creq (estimate from M1 at 0.3 V).
+  One start state at ff_hot again (523.5 to 562.2 us), settled 6.65 us after the ramp's end
+  (signoff sim).
 - **The first power-up's figure at ff_hot read 49.85 us against 40.05 us before the M1-copy sink.**
   Cause: out0 enters the 2 % band at about 40 us and its overshoot then peaks at 1.020 times final,
   on the band's edge, so the fifth digit of that peak decides whether the band is left again. On
   copies of the deck of CI's run of commit 7ae1884 (ngspice with the run folder's .spiceinit) the
   peak reads 1.0200 / 1.0197 / 1.0198 / 1.0203 and the figure 49.85 / 40.05 / 40.05 / 50.7 us at
   the deck's 20 ns step, 10 ns, 5 ns and with gear: the peak has converged, the figure cannot.
-  The peak read 1.02 in CI's run of commit 5830f5b too (settle_out0_peak); the datasheet gives
-  both figures, and 50.7 us bounds them (limits 75 and 150 us). At tt the figure reads 66.85 / 64.6 / 66.6 / 66.35 us, out0 peaking at 1.075 /
-  1.062 / 1.073 / 1.072; ss_cold 46.45 us at 20 and 10 ns; ff, 0 C, 1.98 V, cap low 79.45 / 79.4 us.
+  The peak read 1.02 in CI's run of commit 5830f5b too (settle_out0_peak); 50.7 us bounds the
+  figure (limits 75 and 150 us). At tt it reads 66.85 / 64.6 / 66.6 / 66.35 us, out0 peaking at
+  1.075 / 1.062 / 1.073 / 1.072; ss_cold 46.45 us at 20 and 10 ns; ff, 0 C, 1.98 V, cap low
+  79.45 / 79.4 us.
 - **Figures of the kept design:** the power cycle with 65 us off settles in 77.75 / 80.0 / 88.5 us
   (tt / ss_cold / ff_hot), the start state lasting 20.6 / 16.8 / 12.7 us; over 2 to 100 us off
   75.65 to 83.6 / 78.4 to 82.35 / 68.5 to 88.5 us (`make power-cycle`, doc/power_cycle.md), and
@@ -285,8 +287,9 @@ nodes saved.
   .spiceinit, on copies of the deck of CI's run of commit 7ae1884). The first power-up settles in
   66.85 / 46.45 / 49.85 us, out0 peaking at 1.075 / 1.005 / 1.020 and vr at 1.084 / 1.062 / 1.065
   times final (settle, CI's run of commit 7ae1884; 66.15 / 47.25 / 40.05 us in 5830f5b's, before
-  the M1-copy sink); at ff, 0 C, 1.98 V, cap low 79.45 us and out0 at 1.63 x (settle_ff_cold). At 1.98 V and 0 C out0 peaks at 1.494 x final at tt (1.49 before the request) and vr at
-  1.135 x at ss, 0 C, cap high (1.11 before; no row holds vr's peak at 1.98 V) (settle, signoff sim).
+  the M1-copy sink), out0 at 1.63 x at ff, 0 C, 1.98 V, cap low (settle_ff_cold). At 1.98 V and
+  0 C out0 peaks at 1.494 x final at tt (1.49 before the request) and vr at 1.135 x at ss, 0 C,
+  cap high (1.11 before; no row holds vr's peak at 1.98 V) (settle, signoff sim).
   After a power-down vr peaks higher than from 0 V: 1.172 / 1.190 / 1.079 times final with 65 us
   off, up to 1.234 over the sweep and 1.255 at ss, 0 C, cap low (no row holds vr's peak after a
   power-down; settle_vr_peak's 1.1 is the plan's for a power-up from 0 V; its cause was not traced
